@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who saw only the specification and the plan. Each
+fault below was shown with a worked case on the plan's own numbers, and the plan now carries its fix. A second
+reading of the plan added cases R2-1 to R2-5. The last column names the run or test that covers each fix and where
+it stands today; a row that is still open is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - DR-1
+     - One 0.08 % trim step through a 3 us filter moved the phase by 18 ps nominal and 30 ps at loop gain -25 %
+       with the fast corner's RC, against 25 ps.
+     - serious
+     - Trim filter of 10 us nominal (7.6 us at the fast corner), 13 ps worst.
+     - Row trim_filter (vco bench, schematic): STATUS_DR1. Row tracking_step (model bench): not built yet.
+   * - DR-2
+     - Out of the window after a cold start, a tracker stepping every 0.64 us ran ahead of its filter: 15 to 21
+       steps in a burst held the phase 164 to 245 ps off.
+     - serious
+     - An 11-bit up/down counter stepped every 32 cycles whose top six bits drive the DAC, so a run of decisions
+       moves the DAC at most once every 1024 cycles.
+     - Tracker testbench (Icarus, make test): met. Model run of a 10-step trim slew: not built yet.
+   * - DR-3
+     - The trim filter started from 0 V, so 0.4 to 0.6 % of frequency was still to come at release and cold
+       start took 14 to 19 us.
+     - serious
+     - trim_load bypasses the filter resistor through reset, the bias wait and every trim load.
+     - Bias testbench (trim_load settle time): STATUS_DR3. Row cold_start (model bench): not built yet.
+   * - DR-4
+     - Logic clocked by the reference alone sees no fb edge in lock (they align within 40 ps), and miscounts
+       rings 3 % fast or slow in the search.
+     - serious
+     - Count fb on its own clock, gated by a window flag synchronised from ref, read back through a two-flop
+       handshake.
+     - Logic bench cases and flow rows: not built yet.
+   * - DR-5
+     - A four-step binary search never measures code 0 and raises no error for a target above band 0.
+     - serious
+     - A fifth count of the code the search points to, the least error of the five kept, and an error flag
+       when an end code is still off by more than half a band.
+     - Logic bench with targets outside the bank: not built yet.
+   * - DR-6
+     - Released half a band off at the slow corner, the loop reached 20 ps only after 15 to 16 us in all.
+     - serious
+     - C1 = 45 pF, I_cp = 3.6 uA x N, and vctrl preset to vhi or vlo by the sign of the kept count error.
+     - Built into lpf, cp and bias. Rows cold_start, bandwidth_low, bandwidth_high and peaking (model bench):
+       not built yet.
+   * - DR-7
+     - A 1.0 GHz schematic target assumed the best extraction ratio. At 0.6, N = 14 and 16 cannot lock at the
+       slow corner.
+     - serious
+     - Centre the ring on the schematic with wire loads, then again on the extracted netlist.
+     - Rows range_low, range_high and band_overlap (vco bench, schematic): STATUS_DR7. Extracted ring: not built
+       yet.
+   * - DR-8
+     - The ring's 6 ps share of the jitter needs L(1 MHz) of -96 dBc/Hz at 800 MHz, and a typical ring at 125 C
+       gives 10.3 ps in total.
+     - serious
+     - Ring target -96 dBc/Hz at 1 MHz at every corner, tail and load lengths twice minimum, up to 4.8 mA.
+     - Row jitter (model bench, estimate): not built yet.
+   * - DR-9
+     - A 2 us transistor run from 300 ps at the slow corner still held 5.6 to 8.5 ps of slow tail, and a 250 ps
+       reset pulse made the pump term 12.5 ps: 46 to 47 ps in all.
+     - serious
+     - Start from 100 ps with C1 and C2 preset 1 mV below the lock voltage, reset pulse 120 to 160 ps, pump
+       mismatch under 4 %.
+     - Row static_phase_error (loop bench, schematic), and the settling residue that the loop bench prints:
+       STATUS_DR9.
+   * - DR-10
+     - About 450 transistors for 2 us cost about 45 minutes a corner, over the 30 minutes allowed.
+     - serious
+     - A 1 us transistor run from the preset start, the two-run form where a corner needs more than 30 minutes,
+       and circuit faults aimed at the short benches.
+     - CPU seconds printed by the loop bench at each corner: STATUS_DR10.
+   * - DR-11
+     - The jitter budget's rss was written as 7.4 ps instead of 7.6 ps.
+     - minor
+     - Corrected.
+     - Row jitter: not built yet.
+   * - R2-1
+     - A steady frequency error under 1/64 never makes two fb counts differ by two, so lock stays high while the
+       loop slips a reference cycle every 2 us.
+     - serious
+     - Keep a running fb-minus-reference count across windows and drop lock when it moves by two.
+     - Lock detection is not built yet; the rule is in the control logic's description and the case is listed.
+   * - R2-2
+     - Locked cold, a loop has about 6 % of range left for drift, and a beta-multiplier ring drifts by more than
+       that from -40 to 125 C at fixed band and trim.
+     - serious
+     - Budget the drift at fixed band and trim over temperature and supply, and compensate the ring bias.
+     - STATUS_R22
+   * - R2-3
+     - In bypass fb stops, the fb count never returns, lock stays high, and the tracker drives the trim to its
+       end.
+     - serious
+     - A reference-clocked time-out on each count that drops lock and raises error; bypass stops the pump and
+       tracker and leaving it is a cold start.
+     - Control logic not built yet; the rule is in its description and the case is listed.
+   * - R2-4
+     - The window flag launched on the reference edge meets fb flops whose edges coincide in lock, so every
+       window may count 63 or 65 and lock is never declared.
+     - serious
+     - Launch the window flag on the falling reference edge and bound the crossing's delay.
+     - Control logic not built yet; the rule is in its description and the case is listed.
+   * - R2-5
+     - Nothing can hold the four clocks low in standby, because qbuf has no standby input.
+     - serious
+     - A standby input on qbuf that forces its output low after the bypass mux and turns the converter off.
+     - STATUS_R25

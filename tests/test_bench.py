@@ -1,0 +1,36 @@
+import pytest
+
+from model.bench import BenchError, Setting, echoed
+
+
+def test_echoed_reads_each_tagged_value():
+    log = "noise\nlevel vmid 0.9\nlevel vhi 1.0125\nother vmid 3\n"
+    assert echoed(log, "level", ["vmid", "vhi"]) == {"vmid": 0.9, "vhi": 1.0125}
+
+
+def test_echoed_fails_on_a_missing_value():
+    with pytest.raises(BenchError, match="vlo"):
+        echoed("level vmid 0.9\n", "level", ["vmid", "vlo"])
+
+
+def test_echoed_fails_on_a_garbled_value():
+    with pytest.raises(BenchError, match="not a number"):
+        echoed("level vmid 0.9V\n", "level", ["vmid"])
+
+
+def test_echoed_fails_on_a_repeated_value():
+    with pytest.raises(BenchError, match="twice"):
+        echoed("trim code1 1e-7\ntrim code1 2e-7\n", "trim", ["code1"])
+
+
+def test_setting_bits_put_the_most_significant_bit_first():
+    bits = Setting(n=14, band=6, trim=33, preset=2).bits()
+    assert [bits[f"n_sel{k}"] for k in (2, 1, 0)] == [0, 1, 1]
+    assert [bits[f"band{k}"] for k in (3, 2, 1, 0)] == [0, 1, 1, 0]
+    assert [bits[f"trim{k}"] for k in (5, 4, 3, 2, 1, 0)] == [1, 0, 0, 0, 0, 1]
+    assert (bits["preset1"], bits["preset0"]) == (1, 0)
+
+
+def test_setting_refuses_a_ratio_the_divider_lacks():
+    with pytest.raises(BenchError):
+        Setting(n=9).bits()

@@ -12,14 +12,13 @@ cwire_ref ref 0 5f
 
 * feedback: 50 ohm into a kit buffer, standing in for the divider's output stage
 * fb edge offset from ref (source side): 0, +1 ns, -1 ns, -20 ps, +20 ps, 0
-.param skew=0
 vfb fbsrc 0 pwl(0 0
-+ {2n+skew} 0 {2.1n+skew} {vdd} {12n+skew} {vdd} {12.1n+skew} 0
-+ {23n+skew} 0 {23.1n+skew} {vdd} {33n+skew} {vdd} {33.1n+skew} 0
-+ {41n+skew} 0 {41.1n+skew} {vdd} {51n+skew} {vdd} {51.1n+skew} 0
-+ {61.98n+skew} 0 {62.08n+skew} {vdd} {72n+skew} {vdd} {72.1n+skew} 0
-+ {82.02n+skew} 0 {82.12n+skew} {vdd} {92n+skew} {vdd} {92.1n+skew} 0
-+ {102n+skew} 0 {102.1n+skew} {vdd} {112n+skew} {vdd} {112.1n+skew} 0)
++ 2n 0 2.1n {vdd} 12n {vdd} 12.1n 0
++ 23n 0 23.1n {vdd} 33n {vdd} 33.1n 0
++ 41n 0 41.1n {vdd} 51n {vdd} 51.1n 0
++ 61.98n 0 62.08n {vdd} 72n {vdd} 72.1n 0
++ 82.02n 0 82.12n {vdd} 92n {vdd} 92.1n 0
++ 102n 0 102.1n {vdd} 112n {vdd} 112.1n 0)
 rfb fbsrc fbin 50
 xfbdrv fbin 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
 cwire_fb fb 0 5f
@@ -71,7 +70,7 @@ cwire_dnb dnb 0 3f
 .meas tran offset_ps param={off1*1e12}
 .meas tran up_lead_fb_ps param={wup2*1e12}
 .meas tran dn_lead_fb_ps param={wdn2*1e12}
-.meas tran gain param={((wup4-wdn4)-(wup3-wdn3))/(off4-off3)}
+.meas tran gain_near_zero param={((wup4-wdn4)-(wup3-wdn3))/(off4-off3)}
 .meas tran asymmetry_ps param={(off3-(wup3-wdn3)*(off4-off3)/((wup4-wdn4)-(wup3-wdn3)))*1e12}
 .meas tran up_skew_ps param={max(abs(tupb_f-tup_r),abs(tupb_r-tup_f))*1e12}
 .meas tran dn_skew_ps param={max(abs(tdnb_f-tdn_r),abs(tdnb_r-tdn_f))*1e12}

@@ -32,14 +32,13 @@ cload_dnb dnb 0 4f
 .meas tran e_rise trig v(out) val={0.2*vdd} rise=2 targ v(out) val={0.8*vdd} rise=2
 .meas tran e_fall trig v(out) val={0.8*vdd} fall=2 targ v(out) val={0.2*vdd} fall=2
 .meas tran ibuf avg i(vbuf) from=20n to=60n
-.meas tran delay_rise_ps param='t_rise*1e12'
-.meas tran delay_fall_ps param='t_fall*1e12'
-.meas tran rise_ps param='e_rise*1e12'
-.meas tran fall_ps param='e_fall*1e12'
-.meas tran power_uw param='-ibuf*vdd*1e6'
+.meas tran delay_rise_ps param={t_rise*1e12}
+.meas tran delay_fall_ps param={t_fall*1e12}
+.meas tran rise_ps param={e_rise*1e12}
+.meas tran fall_ps param={e_fall*1e12}
+.meas tran power_uw param={-ibuf*vdd*1e6}
 
 .control
 set num_threads=1
-run
 .endc
 .end

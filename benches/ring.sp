@@ -1,5 +1,7 @@
 tyrstrobe ring bench: ring with four qbufs, band, N and vctrl stepped in one run
 
+* one transient steps through the settings named by the measures below, 18 ns each at N = 16 and 26 ns at N = 8
+
 * supplies: the ring alone on vdd_ring so its current can be read
 vsup vdd 0 {vdd}
 vring vdd_ring 0 {vdd}

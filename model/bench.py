@@ -19,12 +19,14 @@ N_LOOP = 16
 F_TARGET = N_LOOP * F_REF
 BANDS = range(16)
 EDGE_VCTRL = (0.5, 1.3)
-# Each tuning point is a transient of its own: 14 ns for the ring to start and settle, then at least
-# four cycles of the slowest band. The points are shared among a few ngspice runs side by side.
-SWEEP_STEP = "20p"
-SWEEP_STOP = "28n"
-SWEEP_SAVE = "12n"
-WORKERS = 3
+# Tuning runs: 20 ns for the ring to start, then a segment for each band and control voltage, of which
+# the first 4 ns settle and the rest (at least two cycles of the slowest band) is measured.
+SWEEP_STEP = 20e-12
+START = 20e-9
+SETTLE = 4e-9
+SEGMENT_N8 = 14e-9
+SEGMENT_N16 = 10e-9
+TRIM_FROM = 10e-9
 
 LOGIC_INPUTS = ["n_sel2", "n_sel1", "n_sel0", "band3", "band2", "band1", "band0",
                 "trim5", "trim4", "trim3", "trim2", "trim1", "trim0",
@@ -177,43 +179,76 @@ def oscillator_deck(run, title, setting, skip=()):
     return text
 
 
-def sweep_frequencies(run, name, points, workers=WORKERS):
-    """Frequency of clk0 at each (setting, vctrl) point, one transient each, split over a few ngspice runs."""
-    chunks = [list(range(len(points)))[k::workers] for k in range(min(workers, len(points)))]
+def pwl(levels, times, edge):
+    """A PWL source text that holds levels[k] from times[k] on, with edges of the given length."""
+    pairs = [f"0 {levels[0]:.5f}"]
+    for level, before, at in zip(levels[1:], levels, times[1:]):
+        pairs.append(f"{at:.6e} {before:.5f} {at + edge:.6e} {level:.5f}")
+    return "pwl(" + " ".join(pairs) + ")"
 
-    def one(k, indices):
-        deck = oscillator_deck(run, f"{name}: tuning points, part {k}", points[indices[0]][0])
-        control = [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "op",
-                   *(f"echo level {key} $&v({key})" for key in ("vmid", "vhi", "vlo")), "destroy all"]
-        for index in indices:
-            setting, vctrl = points[index]
-            control.append(alter_setting(setting, run.vdd, NSEL_BITS + BAND_BITS + TRIM_BITS).rstrip())
-            control.append(f"alter vctl dc = {vctrl:.5f}")
-            control.append(f"tran {SWEEP_STEP} {SWEEP_STOP} {SWEEP_SAVE} {SWEEP_STEP}")
-            control.append(f"wrdata {name}_{index:03d}.txt v(clk0)")
-            control.append("destroy all")
-        control += ["quit", ".endc", ".end", ""]
-        return run.ngspice(f"{name}_{k}", deck + "\n".join(control))
 
-    with ThreadPoolExecutor(len(chunks)) as pool:
-        logs = list(pool.map(one, range(len(chunks)), chunks))
-    results = []
-    for index, (setting, vctrl) in enumerate(points):
-        t, v = measure.read_wrdata(run.folder / f"{name}_{index:03d}.txt", ["v(clk0)"])["v(clk0)"]
-        edges = measure.crossings(t, v, run.vdd / 2, "rise")
-        if len(edges) < 4:
-            raise BenchError(f"the ring gave {len(edges)} edges at N = {setting.n}, band {setting.band}, "
-                             f"vctrl = {vctrl:.3f} V, trim {setting.trim}: it does not oscillate there")
-        results.append(measure.frequency(t, v, run.vdd / 2, 1))
-    return np.array(results), echoed(logs[0], "level", ("vmid", "vhi", "vlo"))
+def tuning_run(run, name, n, segments, trims=(), dwell=None):
+    """Frequencies of clk0 at one ratio N, trim at mid code.
+
+    One transient walks through the (band, vctrl) segments, starting from band 8 at vctrl 0.9 V, so the
+    ring starts once. Then a transient from the operating point for each trim code in trims, at band 8
+    and 0.9 V, because the trim filter would take tens of us to follow a code step.
+    Returns ({(band, vctrl): Hz}, {code: Hz}).
+    """
+    dwell = dwell or (SEGMENT_N8 if n == 8 else SEGMENT_N16)
+    steps = [(8, 0.9)] + list(segments)
+    starts = [0.0] + [START + k * dwell for k in range(len(segments))]
+    stop = START + len(segments) * dwell
+
+    deck = oscillator_deck(run, f"{name}: tuning at N = {n}", Setting(n=n, band=8, trim=32), skip=("vctl",) + tuple(BAND_BITS))
+    deck = deck.replace("vctl vctrl_src 0 dc 0.9", "vctl vctrl_src 0 " + pwl([v for _, v in steps], starts, 100e-12))
+    for k, bit in enumerate(BAND_BITS):
+        levels = [run.vdd * ((band >> (3 - k)) & 1) for band, _ in steps]
+        deck += f"v_{bit} s_{bit} 0 {pwl(levels, starts, 50e-12)}\n"
+        deck += f"xbuf_{bit} s_{bit} 0 0 vdd_bench vdd_bench {bit} sky130_fd_sc_hd__buf_2\n"
+    control = [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
+               f"tran {SWEEP_STEP:.3e} {stop:.6e} {START - SETTLE:.6e} {SWEEP_STEP:.3e}",
+               f"wrdata {name}_stairs.txt v(clk0)", "destroy all"]
+    for code in trims:
+        control.append(alter_setting(Setting(n=n, trim=code), run.vdd, TRIM_BITS).rstrip())
+        control.append(f"tran {SWEEP_STEP:.3e} {START:.6e} {TRIM_FROM:.6e} {SWEEP_STEP:.3e}")
+        control.append(f"wrdata {name}_trim{code}.txt v(clk0)")
+        control.append("destroy all")
+    control += ["quit", ".endc", ".end", ""]
+    run.ngspice(name, deck + "\n".join(control))
+
+    t, v = measure.read_wrdata(run.folder / f"{name}_stairs.txt", ["v(clk0)"])["v(clk0)"]
+    found = {}
+    for k, (band, vctrl) in enumerate(segments):
+        begin = starts[k + 1] + SETTLE
+        found[(band, vctrl)] = segment_frequency(t, v, run.vdd, begin, starts[k + 1] + dwell, f"N = {n}, band {band}, vctrl {vctrl:.3f} V")
+    trimmed = {}
+    for code in trims:
+        t, v = measure.read_wrdata(run.folder / f"{name}_trim{code}.txt", ["v(clk0)"])["v(clk0)"]
+        trimmed[code] = segment_frequency(t, v, run.vdd, TRIM_FROM, START, f"N = {n}, trim {code}")
+    return found, trimmed
+
+
+def segment_frequency(t, v, vdd, begin, end, where):
+    inside = (t >= begin) & (t <= end)
+    edges = measure.crossings(t[inside], v[inside], vdd / 2, "rise")
+    if len(edges) < 3:
+        raise BenchError(f"the ring gave {len(edges)} edges in {(end - begin) * 1e9:.1f} ns at {where}: it does not oscillate there")
+    return (len(edges) - 1) / float(edges[-1] - edges[0])
+
+
+def tuning_runs(run, jobs):
+    """Several tuning runs side by side, one ngspice each: jobs are (name, n, segments, trims)."""
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        return list(pool.map(lambda job: tuning_run(run, *job), jobs))
 
 
 def window_levels(run):
-    """vhi, vmid and vlo of the bias at the operating point."""
-    deck = oscillator_deck(run, "window levels", Setting(n=16))
+    """vhi, vmid and vlo of the bias at the operating point, and its trim filter level at N = 16 and mid code."""
+    deck = oscillator_deck(run, "window levels", Setting(n=16, trim=32))
     control = [".control", "op", *(f"echo level {key} $&v({key})" for key in ("vmid", "vhi", "vlo")),
-               "quit", ".endc", ".end", ""]
-    return echoed(run.ngspice("levels", deck + "\n".join(control)), "level", ("vmid", "vhi", "vlo"))
+               "echo level vtrim $&v(xbias.vtf)", "quit", ".endc", ".end", ""]
+    return echoed(run.ngspice("levels", deck + "\n".join(control)), "level", ("vmid", "vhi", "vlo", "vtrim"))
 
 
 def trim_currents(run, n):
@@ -272,18 +307,11 @@ def trim_time_constant(run):
 
 
 def vco_bench(run):
-    points, layout = [], []
-    for n in (8, 16):
-        for band in BANDS:
-            for vctrl in ((0.5, 1.3) if n == 8 else (0.5, 0.9, 1.3)):
-                points.append((Setting(n=n, band=band, trim=32), vctrl))
-                layout.append((n, band, vctrl))
-    for n in (8, 16):
-        for code in (0, 32, 63):
-            points.append((Setting(n=n, band=8, trim=code), 0.9))
-            layout.append((n, "trim", code))
-    freqs, levels = sweep_frequencies(run, "tuning", points)
-    table = {key: f for key, f in zip(layout, freqs)}
+    edges = [(band, vctrl) for band in BANDS for vctrl in EDGE_VCTRL]
+    low, high, top = tuning_runs(run, [("n8_low", 8, edges[:16], (0, 32, 63)), ("n8_high", 8, edges[16:], ()),
+                                      ("n16", 16, edges, (0, 32, 63))])
+    table = {(8, band, vctrl): f for (band, vctrl), f in (low[0] | high[0]).items()}
+    table |= {(16, band, vctrl): f for (band, vctrl), f in top[0].items()}
     f_low = table[(8, 15, 0.5)]
     f_high = table[(16, 0, 1.3)]
     overlaps = []
@@ -298,12 +326,12 @@ def vco_bench(run):
 
     # one trim step in frequency: DAC current steps from operating points, times the ring's gain in Hz/A
     lsb = []
-    for n in (8, 16):
+    for n, ends in ((8, low[1]), (16, top[1])):
         currents = trim_currents(run, n)
-        ends = [table[(n, "trim", code)] for code in (0, 32, 63)]
-        gain = (ends[2] - ends[0]) / (currents[63] - currents[0])
-        steps = np.abs(np.diff(currents)) * abs(gain) / ends[1]
+        gain = (ends[63] - ends[0]) / (currents[63] - currents[0])
+        steps = np.abs(np.diff(currents)) * abs(gain) / ends[32]
         lsb.append(100 * float(steps.max()))
+    levels = window_levels(run)
     tau = trim_time_constant(run)
 
     plot_tuning(run, table, levels)
@@ -326,7 +354,7 @@ def plot_tuning(run, table, levels):
     figure, axes = plt.subplots(1, 2, figsize=(9, 4), sharey=True)
     for axis, n in zip(axes, (8, 16)):
         for band in BANDS:
-            volts = [v for v in (0.5, 0.9, 1.3) if (n, band, v) in table]
+            volts = list(EDGE_VCTRL)
             axis.plot(volts, [table[(n, band, v)] / 1e6 for v in volts], marker=".", lw=1)
         axis.axhline(n * F_REF / 1e6, color="k", lw=0.6, ls="--")
         axis.axvspan(levels["vlo"], levels["vhi"], color="0.9")

@@ -1,59 +1,66 @@
 """Whole transistor loop at N = 16 from a preset band, trim and control voltage, with a phase error."""
 
+import re
 import resource
 
 import numpy as np
 
 from . import measure
 from .bench import (BAND_BITS, F_REF, F_TARGET, N_LOOP, NSEL_BITS, T_REF, BenchError, Setting, clock_loads,
-                    logic_sources, sweep_frequencies, window_levels)
+                    logic_sources, tuning_run, tuning_runs, window_levels)
 
 STEP = 25e-12
 RUN = 1e-6
 INITIAL_ERROR = 100e-12
-RELEASE_EDGE = 2
-RESET_RELEASE = 1e-9
+RELEASE_EDGE = 3
+RESET_RELEASE = 5e-9
+REFINE_DWELL = 16e-9
+TRIM_FILTER_NODES = ["vtr", "vtf"] + [f"rf{k}" for k in range(1, 10)]
 CLOCKS = ["clk0", "clk90", "clk180", "clk270"]
 LOGIC_OUT = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "pump_en", "trim_load"]
 
 
 def lock_point(run):
     """The band nearest 800 MHz at vmid, with trim at mid code, and the control voltage that gives 800 MHz in it."""
-    vmid = window_levels(run)["vmid"]
+    levels = window_levels(run)
+    vmid = levels["vmid"]
     if abs(vmid - 0.9) > 0.1:
         raise BenchError(f"vmid is {vmid:.3f} V")
-    points = [(Setting(n=N_LOOP, band=band, trim=32), vmid) for band in range(16)]
-    at_vmid, _ = sweep_frequencies(run, "bands_vmid", points)
-    band = int(np.argmin(np.abs(at_vmid - F_TARGET)))
+    halves = tuning_runs(run, [("bands_fast", N_LOOP, [(band, vmid) for band in range(8)]),
+                               ("bands_slow", N_LOOP, [(band, vmid) for band in range(8, 16)])])
+    at_vmid = {band: f for found, _ in halves for (band, _), f in found.items()}
+    band = min(at_vmid, key=lambda b: abs(at_vmid[b] - F_TARGET))
 
     volts = [vmid - 0.2, vmid, vmid + 0.2]
-    setting = Setting(n=N_LOOP, band=band, trim=32)
-    freqs, _ = sweep_frequencies(run, "lock_bracket", [(setting, v) for v in volts])
+    found, _ = tuning_run(run, "bracket", N_LOOP, [(band, v) for v in volts], dwell=REFINE_DWELL)
+    freqs = np.array([found[(band, v)] for v in volts])
     order = np.argsort(freqs)
     if not freqs[order[0]] <= F_TARGET <= freqs[order[-1]]:
         raise BenchError(f"band {band} spans {freqs.min() / 1e6:.1f} to {freqs.max() / 1e6:.1f} MHz "
                          f"over vctrl {volts[0]:.2f} to {volts[-1]:.2f} V and misses {F_TARGET / 1e6:.0f} MHz")
     guess = float(np.interp(F_TARGET, freqs[order], np.array(volts)[order]))
     samples = list(zip(volts, freqs))
-    for _ in range(2):
-        f_guess, _ = sweep_frequencies(run, "lock_refine", [(setting, guess)])
-        samples.append((guess, float(f_guess[0])))
+    for step in range(2):
+        found, _ = tuning_run(run, f"refine{step}", N_LOOP, [(band, guess)], dwell=REFINE_DWELL)
+        samples.append((guess, found[(band, guess)]))
         below = max((s for s in samples if s[1] <= F_TARGET), key=lambda s: s[1], default=None)
         above = min((s for s in samples if s[1] >= F_TARGET), key=lambda s: s[1], default=None)
         if below is None or above is None or above[1] == below[1]:
             break
         guess = below[0] + (F_TARGET - below[1]) * (above[0] - below[0]) / (above[1] - below[1])
     kvco = (freqs[2] - freqs[0]) / 0.4
-    return band, guess, vmid, kvco, at_vmid
+    return band, guess, vmid, kvco, levels["vtrim"]
 
 
-def loop_deck(run, band, v_start, t_ref_delay, stop, release):
+def loop_deck(run, band, v_start, v_trim, t_ref_delay, stop, release):
     """The whole transistor loop with the logic in d_cosim behind kit buffers."""
     vdd = run.vdd
     so = run.root / "build" / "cosim" / "loop_logic.so"
     if not so.is_file():
         raise BenchError(f"{so} is missing: run make cosim first")
     top = run.root / "spice" / "tyrstrobe_analog.spice"
+    bits = Setting(n=N_LOOP, band=band).bits()
+    static = {name: "static_hi" if bits[name] else "static_lo" for name in NSEL_BITS + BAND_BITS + ["standby", "preset1", "preset0", "bypass"]}
     deck = run.preamble("whole transistor loop, N = 16")
     deck += f'.include "{top}"\n'
     deck += f"""
@@ -62,17 +69,22 @@ vdd_bench vdd_bench 0 {vdd}
 * reference through 50 ohm with 100 ps edges
 vref ref_src 0 pulse(0 {vdd} {t_ref_delay:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})
 rref ref_src ref_in 50
-xtop ref_in n_sel2 n_sel1 n_sel0 band3 band2 band1 band0
-+ trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0 pump_en bypass
+xtop ref_in {static["n_sel2"]} {static["n_sel1"]} {static["n_sel0"]} {static["band3"]} {static["band2"]} {static["band1"]} {static["band0"]}
++ trim5 trim4 trim3 trim2 trim1 trim0 trim_load {static["standby"]} {static["preset1"]} {static["preset0"]} pump_en {static["bypass"]}
 + clk0 clk90 clk180 clk270 ref_clk fb_clk cmp_hi cmp_lo vdd 0 tyrstrobe_analog
 cfb_logic fb_clk 0 3f
+* static settings: one kit buffer for each level
+v_static_hi s_static_hi 0 dc {vdd}
+xbuf_static_hi s_static_hi 0 0 vdd_bench vdd_bench static_hi sky130_fd_sc_hd__buf_2
+v_static_lo s_static_lo 0 dc 0
+xbuf_static_lo s_static_lo 0 0 vdd_bench vdd_bench static_lo sky130_fd_sc_hd__buf_2
 """
-    setting = Setting(n=N_LOOP, band=band)
-    deck += logic_sources(setting, vdd, names=NSEL_BITS + BAND_BITS + ["standby", "preset1", "preset0", "bypass"])
     deck += clock_loads(CLOCKS)
     deck += f"""
 * control logic in d_cosim, its outputs through kit buffers
-v_rst rst_src 0 pwl(0 0 {release:.6e} 0 {release + 50e-12:.6e} {vdd})
+* d_cosim acts only on events and its outputs are low at the operating point, so reset is asserted
+* by an edge at 10 ps; the release comes after the first reference edge.
+v_rst rst_src 0 pwl(0 {vdd} 10p {vdd} 60p 0 {release:.6e} 0 {release + 50e-12:.6e} {vdd})
 a_in [ref_clk rst_src cmp_hi cmp_lo] [d_ref d_rst d_hi d_lo] logic_in
 a_logic [d_ref d_rst d_hi d_lo] [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_pump d_load] logic_model
 a_out [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_pump d_load] [l_t5 l_t4 l_t3 l_t2 l_t1 l_t0 l_pump l_load] logic_out
@@ -83,12 +95,48 @@ a_out [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_pump d_load] [l_t5 l_t4 l_t3 l_t2 l_t1 l_
     for short, name in zip(["t5", "t4", "t3", "t2", "t1", "t0", "pump", "load"], LOGIC_OUT):
         deck += f"xbuf_{name} l_{short} 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__buf_2\n"
     deck += f".ic v(xtop.vctrl)={v_start:.6f} v(xtop.xlpf.vc1)={v_start:.6f} v(xtop.p0)={0.75 * vdd:.3f} v(xtop.n0)={0.35 * vdd:.3f}\n"
-    deck += "\n".join([".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
+    # d_cosim's outputs are all low at the operating point, so the trim filter would start from code 0.
+    # Preset it to the mid code's level, measured on the oscillator bench, as the run starts at mid code.
+    deck += ".ic " + " ".join(f"v(xtop.xbias.{node})={v_trim:.6f}" for node in TRIM_FILTER_NODES) + "\n"
+    # XSPICE devices cut trtol to 1, which triples the number of steps; the 25 ps bound holds either way.
+    deck += "\n".join([".control", "set xtrtol=7", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
                        "save v(xtop.ref) v(xtop.fb) v(clk0) v(xtop.vctrl) i(vdd)",
                        f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
                        "wrdata loop.txt v(xtop.ref) v(xtop.fb) v(clk0) v(xtop.vctrl) i(vdd)",
                        "quit", ".endc", ".end", ""])
     return deck
+
+
+def model_residue(run, kvco, v_lock, vmid):
+    """The behavioural loop from the same start, its ring set to the measured gain and lock voltage.
+
+    Only the oscillator is set from this corner's runs (the pump current and detector are nominal), so
+    the figures are the model's and are printed as such. Returns the phase errors, one per reference cycle.
+    """
+    text = (run.root / "model" / "loop_behavioural.sp").read_text()
+    f0 = F_TARGET - kvco * (v_lock - vmid)
+    replacements = [
+        (r"^\.lib .*$", ""),
+        (r"^\.option scale=1u$", ""),
+        (r"^\.include \.\./spice/lpf\.spice$", ""),
+        (r"^\.param vdd = .*$", f".param vdd = {run.vdd}"),
+        (r"^\.param f0 = .*$", f".param f0 = {f0:.6e}"),
+        (r"^\.param kvco = .*$", f".param kvco = {kvco:.6e}"),
+        (r"^\.param vmid = .*$", f".param vmid = {vmid:.6f}"),
+        (r"^pre_osdi ring\.osdi$", f"pre_osdi {run.root / 'build' / 'model' / 'ring.osdi'}"),
+    ]
+    for pattern, new in replacements:
+        text, count = re.subn(pattern, new, text, flags=re.M)
+        if count != 1:
+            raise BenchError(f"the behavioural deck has {count} lines for {pattern}, one expected")
+    lines = text.split("\n")
+    deck = run.preamble(lines[0].lstrip("* ")) + "\n".join(lines[1:])
+    run.ngspice("model", deck)
+    waves = measure.read_wrdata(run.folder / "detector.txt", ["v(ref_probe)", "v(fb_probe)", "v(vctrl)", "v(xlpf.vc1)"])
+    t, ref = waves["v(ref_probe)"]
+    _, fb = waves["v(fb_probe)"]
+    half = run.vdd / 2
+    return measure.phase_errors(measure.crossings(t, ref, half, "rise"), measure.crossings(t, fb, half, "rise"))[1]
 
 
 def read_loop(run, name):
@@ -98,13 +146,13 @@ def read_loop(run, name):
 
 
 def loop_bench(run):
-    band, v_lock, vmid, kvco, at_vmid = lock_point(run)
+    band, v_lock, vmid, kvco, v_trim = lock_point(run)
     v_start = v_lock - 1e-3
     half = run.vdd / 2
 
     # pre-run with the pump held off: where the fb edges fall
-    pre_stop = 90e-9
-    deck = loop_deck(run, band, v_start, 5e-9, pre_stop, release=1.0)
+    pre_stop = 84e-9
+    deck = loop_deck(run, band, v_start, v_trim, 5e-9, pre_stop, release=2 * pre_stop)
     run.ngspice("prerun", deck.replace("loop.txt", "prerun.txt"))
     data = read_loop(run, "prerun.txt")
     t, ref = data["v(xtop.ref)"]
@@ -115,7 +163,7 @@ def loop_bench(run):
         raise BenchError(f"the pre-run gave {len(ref_edges)} reference and {len(fb_edges)} fb edges")
     ref_delay = float(ref_edges[0] - (5e-9 + 50e-12))
     first_pumped = RELEASE_EDGE * T_REF
-    candidates = [edge for edge in fb_edges if edge - INITIAL_ERROR - first_pumped - ref_delay > 2e-9]
+    candidates = [edge for edge in fb_edges if edge - INITIAL_ERROR - first_pumped - ref_delay > 0.5e-9]
     if not candidates:
         raise BenchError("no fb edge late enough in the pre-run to place the reference against")
     t_fb = candidates[0]
@@ -123,7 +171,7 @@ def loop_bench(run):
 
     # the run itself
     stop = t_ref_delay + first_pumped + RUN
-    deck = loop_deck(run, band, v_start, t_ref_delay, stop, release=RESET_RELEASE)
+    deck = loop_deck(run, band, v_start, v_trim, t_ref_delay, stop, release=t_ref_delay + RESET_RELEASE)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     run.ngspice("loop", deck)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -136,6 +184,9 @@ def loop_bench(run):
     fb_edges = measure.crossings(t_fb_wave, fb, half, "rise")
     ref_edges = ref_edges[ref_edges < fb_edges[-1] - T_REF / 2]
     times, errors = measure.phase_errors(ref_edges, fb_edges)
+    if abs(errors[0] - INITIAL_ERROR) > 25e-12:
+        raise BenchError(f"the first pumped cycle starts {errors[0] * 1e12:.1f} ps off, not {INITIAL_ERROR * 1e12:.0f} ps: "
+                         "the fb edges moved between the pre-run and the run")
     wander = measure.lock_wander(errors, 10)
     static = measure.static_phase_error(errors, 10)
     window = (times[-11], times[-1])
@@ -148,6 +199,10 @@ def loop_bench(run):
     t_i, current = data["i(vdd)"]
     power = measure.mean_power(t_i, run.vdd, current, window[0], window[1], current="source")
 
+    modelled = model_residue(run, kvco, v_lock, vmid)
+    if len(modelled) < 90:
+        raise BenchError(f"the behavioural run gave {len(modelled)} cycles, 90 needed")
+
     plot_lock(run, times, errors, data["v(xtop.vctrl)"], t_ref_delay + first_pumped)
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {v_lock:.4f}")
@@ -159,6 +214,8 @@ def loop_bench(run):
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"vco_mhz = {f_vco / 1e6:.3f}")
     print(f"cycles = {len(errors)}")
+    print(f"model_window_ps = {np.mean(modelled[len(errors) - 10:len(errors)]) * 1e12:.3f}")
+    print(f"model_residue_ps = {np.mean(modelled[80:90]) * 1e12:.3f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -1,8 +1,9 @@
-// The control logic that acts during the transistor loop run, wrapped for d_cosim. A reset
-// synchroniser releases the tracker on the second rising edge of ref after rst_n rises, and
-// the pump is enabled with the trim filter unbypassed on the falling edge that follows, in
-// the half cycle where the detector is idle. Verilator reorders ports, so the wrapper has
-// one input vector {ref, rst_n, cmp_hi, cmp_lo} and one output vector {trim, pump_en, trim_load}.
+// The control logic that acts during the transistor loop run, wrapped for d_cosim. rst_n resets
+// everything at once; a synchroniser releases the pump, with the trim filter unbypassed, on the
+// falling edge of ref after the second rising edge that follows rst_n, in the half cycle where the
+// detector is idle, and the tracker counts only while the pump runs. Verilator reorders ports, so
+// the wrapper has one input vector {ref, rst_n, cmp_hi, cmp_lo} and one output vector
+// {trim, pump_en, trim_load}.
 module loop_logic (
   input  logic [3:0] in,
   output logic [7:0] out
@@ -37,9 +38,11 @@ module loop_logic (
       pump_en <= 1'b1;
   end
 
+  // The tracker takes rst_n itself, so its code is at mid-scale as soon as reset is asserted.
+  // Its release needs no synchroniser: enable stays low until pump_en, a synchronised signal.
   tracker tracker (
     .clk    (ref_clk),
-    .rst_n  (run),
+    .rst_n  (rst_n),
     .enable (pump_en),
     .cmp_hi (cmp_hi),
     .cmp_lo (cmp_lo),

@@ -8,47 +8,44 @@ cwire_refn refn vss 0.5f
 cwire_fbn fbn vss 0.5f
 
 * up side: input gate, set latch, output gate
-xg1 refn upn ua vdd vss pfd_nand2 wn=2 wp=2
+xg1 refn upn ua vdd vss pfd_nand2 wn=2 wp=3
 xg2 ua ul ulb vdd vss pfd_nand2
 xg3 rstd ulb ul vdd vss pfd_nand2
-xg7 rstd ulb ua upn vdd vss pfd_nand3 wn=3 wp=3
+xg7 ulb ua rstd upn vdd vss pfd_nand3 wn=2 wp=3
 cwire_ua ua vss 0.5f
 cwire_ulb ulb vss 0.5f
 cwire_upn upn vss 0.5f
 
 * dn side, the mirror image
-xg4 fbn dnn da vdd vss pfd_nand2 wn=2 wp=2
+xg4 fbn dnn da vdd vss pfd_nand2 wn=2 wp=3
 xg5 da dl dlb vdd vss pfd_nand2
 xg6 rstd dlb dl vdd vss pfd_nand2
-xg8 rstd dlb da dnn vdd vss pfd_nand3 wn=3 wp=3
+xg8 dlb da rstd dnn vdd vss pfd_nand3 wn=2 wp=3
 cwire_da da vss 0.5f
 cwire_dlb dlb vss 0.5f
 cwire_dnn dnn vss 0.5f
 
 * reset gate and delay
-* four long-channel inverters stretch the reset pulse to about 140 ps, well past the pump's switching time
-xg9 ua ulb da dlb rst vdd vss pfd_nand4 wn=2 wp=1
-xd1 rst rd1 vdd vss pfd_inv wn=1.5 wp=4
-xd2 rd1 rstd vdd vss pfd_inv wn=3 wp=8
+* the weak first inverter into the large second one sets the reset pulse near 140 ps, long enough
+* for the pump to switch fully before both outputs fall
+xg9 ua ulb da dlb rst vdd vss pfd_nand4 wn=3 wp=2
+xd1 rst rd1 vdd vss pfd_inv wn=0.8 wp=2
+xd2 rd1 rstd vdd vss pfd_inv wn=4 wp=10
 cwire_rst rst vss 1f
 cwire_rstd rstd vss 2f
 
 * output drivers
 * up goes through a pass gate where upb goes through an inverter, so the two final inverters switch together
-xtu upn upm vdd vss pfd_pass wn=1.5 wp=2
-xiu upn upbm vdd vss pfd_inv wn=0.9 wp=4
+xtu upn upm vdd vss pfd_pass wn=1 wp=1.5
+xiu upn upbm vdd vss pfd_inv wn=0.9 wp=3
 xfu upm up vdd vss pfd_inv wn=1.5 wp=4
 xfub upbm upb vdd vss pfd_inv wn=1.5 wp=4
-xku1 upm upbm vdd vss pfd_inv wn=0.42 wp=0.6
-xku2 upbm upm vdd vss pfd_inv wn=0.42 wp=0.6
 cwire_upm upm vss 0.5f
 cwire_upbm upbm vss 0.5f
-xtd dnn dnm vdd vss pfd_pass wn=1.5 wp=2
-xid dnn dnbm vdd vss pfd_inv wn=0.9 wp=4
+xtd dnn dnm vdd vss pfd_pass wn=1 wp=1.5
+xid dnn dnbm vdd vss pfd_inv wn=1 wp=3.5
 xfd dnm dn vdd vss pfd_inv wn=1.5 wp=4
 xfdb dnbm dnb vdd vss pfd_inv wn=1.5 wp=4
-xkd1 dnm dnbm vdd vss pfd_inv wn=0.42 wp=0.6
-xkd2 dnbm dnm vdd vss pfd_inv wn=0.42 wp=0.6
 cwire_dnm dnm vss 0.5f
 cwire_dnbm dnbm vss 0.5f
 .ends pfd

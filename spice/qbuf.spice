@@ -35,8 +35,8 @@ xnref ref sel_ref y vdd vss qbuf_nand2 wp=2 wn=2
 xnor x y z vdd vss qbuf_nand2 wp=3.7 wn=3
 
 * driver for a clkbuf_8 and 50 fF of wire
-xid1 z zb vdd vss qbuf_inv wp=2.75 wn=1.75
-xid2 zb out vdd vss qbuf_inv wp=11 wn=4.5
+xid1 z zb vdd vss qbuf_inv wp=2.85 wn=1.65
+xid2 zb out vdd vss qbuf_inv wp=10.5 wn=4.75
 
 cwire_a a vss 1f
 cwire_b b vss 1f

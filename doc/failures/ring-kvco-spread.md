@@ -7,4 +7,12 @@ With R_deg at about 1.1 kohm next to a native pair of 60 um, K_vco read 148 and 
 2/gm of the pair was 40 % of the degeneration, and gm moves with temperature and process. The ring's frequency also rises less than in proportion to its current (the supply node climbs with current), so df/dI is higher at N = 8 than at N = 16 and the same G gives different gains.
 
 ## Fix
-The pair's vctrl side now feeds a pfet mirror that puts 3 x its current into the ring, so R_deg can be about 3.5 kohm and the vmid side drains to vdd. This narrowed the corner spread at N = 16. The N = 8 to N = 16 ratio of about 1.4 is still open (see the measured values in the oscillator bench).
+The pair's vctrl side now feeds a pfet mirror that puts 3 x its current into the ring, so R_deg can be about 3.5 kohm and the vmid side drains to vdd. The vmid side no longer runs out of drain voltage. The gain is still outside the window at two points and stays open:
+
+| corner | K_vco at N = 16 (MHz/V) | K_vco at N = 8 (MHz/V) |
+|---|---|---|
+| typical | 114 | 167 |
+| slow | 86 | 123 |
+| fast | 158 | 233 |
+
+The N = 8 to N = 16 ratio (about 1.45) comes from the ring's sublinear f(I), and the corner spread from R_deg (+-15 %) and the pair's gm. Both need a ring whose frequency is closer to proportional to its current, or a G that scales with the tail.

@@ -3,7 +3,7 @@ VENV ?= $(BUILD)/venv
 PYTHON := $(abspath $(VENV))/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv test signoff pending clean
+.PHONY: all venv test signoff pending plots clean
 
 all: venv model-osdi cosim
 
@@ -27,3 +27,9 @@ pending:
 
 clean:
 	rm -rf $(BUILD)
+
+# The oscillator and loop benches draw their plots in the sign-off run folder; these copies are committed.
+plots:
+	mkdir -p doc/img
+	cp build/signoff/tyrstrobe/spec/vco/typical/tuning.png doc/img/tuning_typical.png
+	cp build/signoff/tyrstrobe/spec/loop/typical/lock.png doc/img/lock_typical.png

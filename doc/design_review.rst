@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who saw only the specification and the plan. Each
-fault below was shown with a worked case on the plan's own numbers, and the plan now carries its fix. A second
-reading of the plan added cases R2-1 to R2-5. The last column names the run or test that covers each fix and where
-it stands today; a row that is still open is listed in signoff/pending.
+Each case below was found before any circuit existed, by working a concrete case through the plan's own numbers,
+and the plan now carries its fix. A second reading of the plan added cases R2-1 to R2-5. The last column names
+the run or test that covers each fix and where it stands today. A case that is still open is listed in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ it stands today; a row that is still open is listed in signoff/pending.
        with the fast corner's RC, against 25 ps.
      - serious
      - Trim filter of 10 us nominal (7.6 us at the fast corner), 13 ps worst.
-     - Row trim_filter (vco bench, schematic): STATUS_DR1. Row tracking_step (model bench): not built yet.
+     - Row trim_filter (vco bench, schematic): met at the typical (12.0 us) and slow (15.6 us) corners, not measured at the fast corner, where the bench stops (listed). Row tracking_step (model bench): not built yet.
    * - DR-2
      - Out of the window after a cold start, a tracker stepping every 0.64 us ran ahead of its filter: 15 to 21
        steps in a burst held the phase 164 to 245 ps off.
@@ -33,7 +33,7 @@ it stands today; a row that is still open is listed in signoff/pending.
        start took 14 to 19 us.
      - serious
      - trim_load bypasses the filter resistor through reset, the bias wait and every trim load.
-     - Bias testbench (trim_load settle time): STATUS_DR3. Row cold_start (model bench): not built yet.
+     - Bias testbench (trim_load settle time): met at block level (bypassed load of a new code within 0.10, 0.19 and 0.05 us at the typical, slow and fast corners). Row cold_start (model bench): not built yet.
    * - DR-4
      - Logic clocked by the reference alone sees no fb edge in lock (they align within 40 ps), and miscounts
        rings 3 % fast or slow in the search.
@@ -58,7 +58,7 @@ it stands today; a row that is still open is listed in signoff/pending.
        slow corner.
      - serious
      - Centre the ring on the schematic with wire loads, then again on the extracted netlist.
-     - Rows range_low, range_high and band_overlap (vco bench, schematic): STATUS_DR7. Extracted ring: not built
+     - Rows range_low, range_high and band_overlap (vco bench, schematic): met at the typical and slow corners, not measured at the fast corner (listed). Extracted ring: not built
        yet.
    * - DR-8
      - The ring's 6 ps share of the jitter needs L(1 MHz) of -96 dBc/Hz at 800 MHz, and a typical ring at 125 C
@@ -73,13 +73,13 @@ it stands today; a row that is still open is listed in signoff/pending.
      - Start from 100 ps with C1 and C2 preset 1 mV below the lock voltage, reset pulse 120 to 160 ps, pump
        mismatch under 4 %.
      - Row static_phase_error (loop bench, schematic), and the settling residue that the loop bench prints:
-       STATUS_DR9.
+       14.2 ps at the typical and 20.6 ps at the slow corner, FAST_DR9, from a start of 57 to 59 ps rather than 100 ps (listed); the behavioural model from the same start with the measured K_vco holds 1.2 to 1.4 ps in cycles 80 to 89.
    * - DR-10
      - About 450 transistors for 2 us cost about 45 minutes a corner, over the 30 minutes allowed.
      - serious
      - A 1 us transistor run from the preset start, the two-run form where a corner needs more than 30 minutes,
        and circuit faults aimed at the short benches.
-     - CPU seconds printed by the loop bench at each corner: STATUS_DR10.
+     - CPU seconds printed by the loop bench at each corner: met at the typical (12.0 us) and slow (15.6 us) corners, not measured at the fast corner, where the bench stops (listed)0.
    * - DR-11
      - The jitter budget's rss was written as 7.4 ps instead of 7.6 ps.
      - minor
@@ -96,7 +96,7 @@ it stands today; a row that is still open is listed in signoff/pending.
        that from -40 to 125 C at fixed band and trim.
      - serious
      - Budget the drift at fixed band and trim over temperature and supply, and compensate the ring bias.
-     - STATUS_R22
+     - Still open and listed. The bias testbench at the typical corner shows iring rising from 132 to 198 uA (+50 %) from -40 to 125 C at fixed N, and the ring's frequency follows its current. No drift budget or compensation exists yet.
    * - R2-3
      - In bypass fb stops, the fb count never returns, lock stays high, and the tracker drives the trim to its
        end.
@@ -114,4 +114,4 @@ it stands today; a row that is still open is listed in signoff/pending.
      - Nothing can hold the four clocks low in standby, because qbuf has no standby input.
      - serious
      - A standby input on qbuf that forces its output low after the bypass mux and turns the converter off.
-     - STATUS_R25
+     - Fixed in qbuf: the qbuf testbench holds out at about 0 V in standby at the typical, slow and fast corners. The top-level standby sequence waits for the control logic and is listed.

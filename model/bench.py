@@ -78,6 +78,7 @@ class Run:
         except KeyError as missing:
             raise BenchError(f"{missing} is not set: run this bench through signoff") from None
         self.root = Path.cwd()
+        self.niceness = 0
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
@@ -90,7 +91,7 @@ class Run:
         path = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         path.write_text(deck)
-        done = subprocess.run(["ngspice", "-b", path.name, "-o", log.name], cwd=self.folder,
+        done = subprocess.run(["nice", "-n", str(self.niceness), "ngspice", "-b", path.name, "-o", log.name], cwd=self.folder,
                               stdin=subprocess.DEVNULL, capture_output=True, text=True)
         text = log.read_text(errors="replace") if log.exists() else ""
         text += done.stdout + done.stderr
@@ -307,6 +308,8 @@ def trim_time_constant(run):
 
 
 def vco_bench(run):
+    # The loop bench at the same corner is the longest run; the oscillator bench yields the cores to it.
+    run.niceness = 10
     edges = [(band, vctrl) for band in BANDS for vctrl in EDGE_VCTRL]
     low, high, top = tuning_runs(run, [("n8_low", 8, edges[:16], (0, 32, 63)), ("n8_high", 8, edges[16:], ()),
                                       ("n16", 16, edges, (0, 32, 63))])
@@ -371,6 +374,8 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in ("vco", "loop"):
         print("usage: python3 -m model.bench vco|loop", file=sys.stderr)
         return 2
+    # Run as python3 -m, this file is __main__, and loop.py raises the BenchError of model.bench.
+    from . import bench as bench_module
     try:
         run = Run()
         if argv[1] == "vco":
@@ -378,7 +383,7 @@ def main(argv):
         else:
             from .loop import loop_bench
             loop_bench(run)
-    except (BenchError, ValueError) as error:
+    except (BenchError, ValueError, bench_module.BenchError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,25 @@
+# Loop closed block by block: one more group of blocks on transistors at each step
+
+BUILD ?= build
+PYTHON ?= python3
+
+STEPS_DIR := $(BUILD)/steps
+STEP_LOCK = $(PYTHON) -m model.lock --osdi $(BUILD)/model/ring.osdi --tstop 1e-6
+
+.PHONY: loop-step1 loop-step2 loop-step3 loop-step4
+
+# pump, bias and filter
+loop-step1: model-osdi venv
+	$(STEP_LOCK) --deck model/steps/step1_pump.sp --run $(STEPS_DIR)/step1
+
+# and the reference buffer and detector
+loop-step2: model-osdi venv
+	$(STEP_LOCK) --deck model/steps/step2_detector.sp --run $(STEPS_DIR)/step2
+
+# and the dividers, clocked from the behavioural ring
+loop-step3: model-osdi venv
+	$(STEP_LOCK) --deck model/steps/step3_dividers.sp --run $(STEPS_DIR)/step3
+
+# the whole transistor loop, about 40 minutes at one corner
+loop-step4: model-osdi venv cosim
+	signoff sim signoff/tyrstrobe.toml loop --corner typical --out $(STEPS_DIR)/loop

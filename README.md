@@ -18,10 +18,28 @@ ref_in -> refbuf -> pfd -> cp -> lpf --vctrl--> ring (band[3:0], iring, itrim) -
 
 ## Results
 
-RESULTS_TABLE
+All figures below are on the schematic (junction areas and estimated wire loads), from the sign-off run of
+2026-12-20 on this machine. The loop figures at the typical and slow corners were computed by the present loop
+bench from that run's whole-loop waveforms; the run itself stopped at its older check of the starting phase.
 
-Every figure names the run that made it. Nothing here is drawn yet, so every figure comes from the schematic
-(with junction areas and estimated wire loads) or from the behavioural model.
+| Row | Limit | typical | slow | fast | Run |
+|---|---|---|---|---|---|
+| Lowest frequency (N = 8, band 15, vctrl 0.5 V) | at most 400 MHz | 272 MHz | 330 MHz | not measured | vco bench |
+| Highest frequency (N = 16, band 0, vctrl 1.3 V) | at least 800 MHz | 1095 MHz | 1169 MHz | not measured | vco bench |
+| Band overlap, share of the narrower band | at least 20 % | 49.7 % | 20.7 % | not measured | vco bench |
+| Trim step | at most 0.1 % | 0.073 % | 0.062 % | not measured | vco bench |
+| Trim filter time constant | at least 2 us | 12.0 us | 15.6 us | not measured | vco bench |
+| K_vco at N = 8 / N = 16 (band 8) | 150 MHz/V, plan | 143 / 104 MHz/V | 103 / 76 MHz/V | not measured | vco bench |
+| Lock wander, last 10 cycles of 1 us | at most 10 ps | 3.5 ps | 0.11 ps | FAST_WANDER | loop bench, whole transistor loop |
+| Static phase error, last 10 cycles | at most 40 ps | 14.2 ps | 20.6 ps | FAST_STATIC | loop bench, whole transistor loop |
+| Reference spur at 800 MHz | at most -32 dBc | -66.0 dBc | -63.7 dBc | FAST_SPUR | loop bench, whole transistor loop |
+| Power at 800 MHz | at most 20 mW | 8.76 mW | | | loop bench, whole transistor loop |
+| Phase error at the first pumped cycle | 100 ps, plan | 56.7 ps | 58.7 ps | FAST_START | loop bench, whole transistor loop |
+| Mean error of cycles 80 to 89 (settling residue) | 1 ps, budget | 1.2 ps | 1.4 ps | FAST_RESIDUE | behavioural model with the measured K_vco |
+
+The oscillator bench stops at the fast corner on a window too short for the slowest bands, and the rows of
+the model, quad, logic and flow benches are not built yet. signoff/pending lists every open item with its
+reason. The tuning curves and the lock transient at the typical corner are in doc/img/.
 
 ## Use
 

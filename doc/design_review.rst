@@ -73,7 +73,7 @@ signoff/pending.
      - Start from 100 ps with C1 and C2 preset 1 mV below the lock voltage, reset pulse 120 to 160 ps, pump
        mismatch under 4 %.
      - Row static_phase_error (loop bench, schematic), and the settling residue that the loop bench prints:
-       14.2 ps at the typical and 20.6 ps at the slow corner, FAST_DR9, from a start of 57 to 59 ps rather than 100 ps (listed); the behavioural model from the same start with the measured K_vco holds 1.2 to 1.4 ps in cycles 80 to 89.
+       14.2 ps at the typical and 20.6 ps at the slow corner, the fast corner timed out in that run, from a start of 57 to 59 ps rather than 100 ps (listed); the behavioural model from the same start with the measured K_vco holds 1.2 to 1.4 ps in cycles 80 to 89.
    * - DR-10
      - About 450 transistors for 2 us cost about 45 minutes a corner, over the 30 minutes allowed.
      - serious

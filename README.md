@@ -30,14 +30,16 @@ bench from that run's whole-loop waveforms; the run itself stopped at its older 
 | Trim step | at most 0.1 % | 0.073 % | 0.062 % | not measured | vco bench |
 | Trim filter time constant | at least 2 us | 12.0 us | 15.6 us | not measured | vco bench |
 | K_vco at N = 8 / N = 16 (band 8) | 150 MHz/V, plan | 143 / 104 MHz/V | 103 / 76 MHz/V | not measured | vco bench |
-| Lock wander, last 10 cycles of 1 us | at most 10 ps | 3.5 ps | 0.11 ps | FAST_WANDER | loop bench, whole transistor loop |
-| Static phase error, last 10 cycles | at most 40 ps | 14.2 ps | 20.6 ps | FAST_STATIC | loop bench, whole transistor loop |
-| Reference spur at 800 MHz | at most -32 dBc | -66.0 dBc | -63.7 dBc | FAST_SPUR | loop bench, whole transistor loop |
+| Lock wander, last 10 cycles of 1 us | at most 10 ps | 3.5 ps | 0.11 ps | run timed out | loop bench, whole transistor loop |
+| Static phase error, last 10 cycles | at most 40 ps | 14.2 ps | 20.6 ps | run timed out | loop bench, whole transistor loop |
+| Reference spur at 800 MHz | at most -32 dBc | -66.0 dBc | -63.7 dBc | run timed out | loop bench, whole transistor loop |
 | Power at 800 MHz | at most 20 mW | 8.76 mW | | | loop bench, whole transistor loop |
-| Phase error at the first pumped cycle | 100 ps, plan | 56.7 ps | 58.7 ps | FAST_START | loop bench, whole transistor loop |
-| Mean error of cycles 80 to 89 (settling residue) | 1 ps, budget | 1.2 ps | 1.4 ps | FAST_RESIDUE | behavioural model with the measured K_vco |
+| Phase error at the first pumped cycle | 100 ps, plan | 56.7 ps | 58.7 ps | run timed out | loop bench, whole transistor loop |
+| Mean error of cycles 80 to 89 (settling residue) | 1 ps, budget | 1.2 ps | 1.4 ps | run timed out | behavioural model with the measured K_vco |
 
-The oscillator bench stops at the fast corner on a window too short for the slowest bands, and the rows of
+At the fast corner the loop bench found band 6 and a lock voltage of 1.045 V with K_vco = 161 MHz/V, but its
+whole-loop run was stopped by that run's 80-minute bench limit, now 110 minutes. The oscillator bench stops at
+the fast corner on a window too short for the slowest bands, and the rows of
 the model, quad, logic and flow benches are not built yet. signoff/pending lists every open item with its
 reason. The tuning curves and the lock transient at the typical corner are in doc/img/.
 

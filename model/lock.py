@@ -32,18 +32,23 @@ def run_deck(deck, osdi, run_dir, defines):
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def lock_figures(run_dir, vdd, tstop):
-    """Phase error a reference cycle from the run's detector waveforms.
-
-    Writes phase_error.txt beside them and returns the figures by name.
-    """
+def detector_errors(run_dir, vdd, tstop):
+    """Reference edge times and the phase error of each cycle, from the run's detector waveforms."""
     waves = measure.read_wrdata(Path(run_dir) / "detector.txt", VECTORS)
     time, ref = waves["v(ref_probe)"]
     if time[-1] < tstop * (1 - 1e-6):
         raise ValueError(f"transient stopped at {time[-1]:.4e} s of {tstop:.4e} s")
     _, fb = waves["v(fb_probe)"]
-    ref_edges, errors = measure.phase_errors(
+    return measure.phase_errors(
         measure.crossings(time, ref, vdd / 2, "rise"), measure.crossings(time, fb, vdd / 2, "rise"))
+
+
+def lock_figures(run_dir, vdd, tstop):
+    """Phase error a reference cycle from the run's detector waveforms.
+
+    Writes phase_error.txt beside them and returns the figures by name.
+    """
+    ref_edges, errors = detector_errors(run_dir, vdd, tstop)
 
     table = np.column_stack([np.arange(errors.size), ref_edges, errors * 1e12])
     np.savetxt(Path(run_dir) / "phase_error.txt", table, fmt=["%d", "%.6e", "%.4f"],

@@ -6,6 +6,7 @@ import resource
 import numpy as np
 
 from . import measure
+from .lock import detector_errors
 from .bench import (BAND_BITS, F_REF, F_TARGET, N_LOOP, NSEL_BITS, T_REF, BenchError, Setting, clock_loads,
                     logic_sources, tuning_run, tuning_runs, window_levels)
 
@@ -15,6 +16,7 @@ INITIAL_ERROR = 100e-12
 RELEASE_EDGE = 3
 RESET_RELEASE = 5e-9
 REFINE_DWELL = 16e-9
+MODEL_RUN = 2e-6
 TRIM_FILTER_NODES = ["vtr", "vtf"] + [f"rf{k}" for k in range(1, 10)]
 CLOCKS = ["clk0", "clk90", "clk180", "clk270"]
 LOGIC_OUT = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "pump_en", "trim_load"]
@@ -132,11 +134,7 @@ def model_residue(run, kvco, v_lock, vmid):
     lines = text.split("\n")
     deck = run.preamble(lines[0].lstrip("* ")) + "\n".join(lines[1:])
     run.ngspice("model", deck)
-    waves = measure.read_wrdata(run.folder / "detector.txt", ["v(ref_probe)", "v(fb_probe)", "v(vctrl)", "v(xlpf.vc1)"])
-    t, ref = waves["v(ref_probe)"]
-    _, fb = waves["v(fb_probe)"]
-    half = run.vdd / 2
-    return measure.phase_errors(measure.crossings(t, ref, half, "rise"), measure.crossings(t, fb, half, "rise"))[1]
+    return detector_errors(run.folder, run.vdd, MODEL_RUN)[1]
 
 
 def read_loop(run, name):

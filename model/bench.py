@@ -24,7 +24,7 @@ EDGE_VCTRL = (0.5, 1.3)
 SWEEP_STEP = 20e-12
 START = 20e-9
 SETTLE = 4e-9
-SEGMENT_N8 = 14e-9
+SEGMENT_N8 = 18e-9
 SEGMENT_N16 = 10e-9
 TRIM_FROM = 10e-9
 
@@ -90,7 +90,10 @@ class Run:
         """Run a deck in batch mode; any error or a non-zero exit fails the bench."""
         path = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
-        path.write_text(deck)
+        # ngspice's OpenMP device loop runs two threads by default; the corners already share the cores
+        if deck.count(".control\n") != 1:
+            raise BenchError(f"{name} needs exactly one .control block")
+        path.write_text(deck.replace(".control\n", ".control\nset num_threads=1\n"))
         done = subprocess.run(["nice", "-n", str(self.niceness), "ngspice", "-b", path.name, "-o", log.name], cwd=self.folder,
                               stdin=subprocess.DEVNULL, capture_output=True, text=True)
         text = log.read_text(errors="replace") if log.exists() else ""
@@ -163,8 +166,8 @@ xq0 p0 n0 0 0 standby clk0 vdd 0 qbuf
 xq90 p2 n2 0 0 standby clk90 vdd 0 qbuf
 xq180 n0 p0 0 0 standby clk180 vdd 0 qbuf
 xq270 n2 p2 0 0 standby clk270 vdd 0 qbuf
-xqfb p1 n1 0 0 standby ring_clk vdd 0 qbuf
-xqdummy p3 n3 0 0 standby dummy_clk vdd 0 qbuf
+xqfb p1 n1 standby ring_clk vdd 0 qbuf_tap
+xqdummy p3 n3 standby dummy_clk vdd 0 qbuf_tap
 * divider input and dummy, estimated
 cdiv_in ring_clk 0 12f
 cdummy dummy_clk 0 4f

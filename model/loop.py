@@ -143,29 +143,47 @@ def read_loop(run, name):
     return {key: data[key] for key in names}
 
 
-def loop_bench(run):
-    band, v_lock, vmid, kvco, v_trim = lock_point(run)
-    v_start = v_lock - 1e-3
+def prerun_edges(run, name):
+    data = read_loop(run, name)
     half = run.vdd / 2
-
-    # pre-run with the pump held off: where the fb edges fall
-    pre_stop = 84e-9
-    deck = loop_deck(run, band, v_start, v_trim, 5e-9, pre_stop, release=2 * pre_stop)
-    run.ngspice("prerun", deck.replace("loop.txt", "prerun.txt"))
-    data = read_loop(run, "prerun.txt")
     t, ref = data["v(xtop.ref)"]
     ref_edges = measure.crossings(t, ref, half, "rise")
     t, fb = data["v(xtop.fb)"]
     fb_edges = measure.crossings(t, fb, half, "rise")
     if len(ref_edges) < 2 or len(fb_edges) < 3:
-        raise BenchError(f"the pre-run gave {len(ref_edges)} reference and {len(fb_edges)} fb edges")
+        raise BenchError(f"{name} gave {len(ref_edges)} reference and {len(fb_edges)} fb edges")
+    return ref_edges, fb_edges
+
+
+def loop_bench(run):
+    band, v_lock, vmid, kvco, v_trim = lock_point(run)
+    v_start = v_lock - 1e-3
+    half = run.vdd / 2
+
+    # pre-runs with the pump held off: where the fb edges fall
+    # The first pre-run places the reference anywhere, so its detector pulses are long and they move vctrl
+    # through the pump's switches. The second repeats the run's own start up to the first pumped edge, with the
+    # reference already 100 ps ahead, and its fb edge sets the final delay.
+    pre_stop = 84e-9
+    deck = loop_deck(run, band, v_start, v_trim, 5e-9, pre_stop, release=2 * pre_stop)
+    run.ngspice("prerun", deck.replace("loop.txt", "prerun.txt"))
+    ref_edges, fb_edges = prerun_edges(run, "prerun.txt")
     ref_delay = float(ref_edges[0] - (5e-9 + 50e-12))
     first_pumped = RELEASE_EDGE * T_REF
     candidates = [edge for edge in fb_edges if edge - INITIAL_ERROR - first_pumped - ref_delay > 0.5e-9]
     if not candidates:
         raise BenchError("no fb edge late enough in the pre-run to place the reference against")
-    t_fb = candidates[0]
-    t_ref_delay = t_fb - INITIAL_ERROR - first_pumped - ref_delay
+    t_ref_delay = candidates[0] - INITIAL_ERROR - first_pumped - ref_delay
+
+    check_stop = t_ref_delay + first_pumped + T_REF / 2
+    deck = loop_deck(run, band, v_start, v_trim, t_ref_delay, check_stop, release=2 * check_stop)
+    run.ngspice("prerun2", deck.replace("loop.txt", "prerun2.txt"))
+    ref_edges, fb_edges = prerun_edges(run, "prerun2.txt")
+    ref_pumped = ref_edges[np.argmin(abs(ref_edges - (t_ref_delay + first_pumped)))]
+    after = fb_edges[fb_edges > ref_pumped - T_REF / 4]
+    if not len(after) or after[0] - ref_pumped > T_REF / 4:
+        raise BenchError("the second pre-run has no fb edge near the first pumped reference edge")
+    t_ref_delay += float(after[0] - ref_pumped) - INITIAL_ERROR
 
     # the run itself
     stop = t_ref_delay + first_pumped + RUN
@@ -182,9 +200,7 @@ def loop_bench(run):
     fb_edges = measure.crossings(t_fb_wave, fb, half, "rise")
     ref_edges = ref_edges[ref_edges < fb_edges[-1] - T_REF / 2]
     times, errors = measure.phase_errors(ref_edges, fb_edges)
-    # The pre-run places fb within tens of ps (see doc/failures/loop-prerun-drift.md), so the start is
-    # checked only for a gross miss, such as a slipped cycle; the figure is printed.
-    if not 0.3 * INITIAL_ERROR < errors[0] < 1.7 * INITIAL_ERROR:
+    if not 0.75 * INITIAL_ERROR < errors[0] < 1.25 * INITIAL_ERROR:
         raise BenchError(f"the first pumped cycle starts {errors[0] * 1e12:.1f} ps off, not near {INITIAL_ERROR * 1e12:.0f} ps: "
                          "the fb edges moved between the pre-run and the run")
     wander = measure.lock_wander(errors, 10)

@@ -2,48 +2,74 @@
 .subckt qbuf inp inn ref bypass standby out vdd vss
 
 * mode decode
-xisb standby standby_b vdd vss qbuf_inv wp=1 wn=0.5
-xibp bypass bypass_b vdd vss qbuf_inv wp=1 wn=0.5
-xselr bypass standby sel_ring vdd vss qbuf_nor2 wp=2 wn=0.5
-xself bypass_b standby sel_ref vdd vss qbuf_nor2 wp=2 wn=0.5
+xisb standby run vdd vss qbuf_inv wp=1 wn=0.5
+xsel bypass standby sel_ring vdd vss qbuf_nor2 wp=2 wn=0.5
 
-* level shift: the ring swings between vss and its starved supply, so only nfets see it
+* level shift and ring select
+xfront inp inn run sel_ring x xdum vdd vss qbuf_front
+
+* ref select and output, a NAND wide enough for the clkbuf_8 and 50 fF of wire
+xnref ref bypass run y vdd vss qbuf_nand3 wp=2 wn=3
+xnout x y out vdd vss qbuf_nand2 wp=8 wn=8
+
+* the dummy side carries the same gate load as x, so a and b switch alike
+xcxp vdd xdum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+xcxn vss xdum vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+
+cwire_y y vss 1f
+.ends qbuf
+
+* divider tap and ring dummy: same front and loading as qbuf, no bypass, output for div2
+.subckt qbuf_tap inp inn standby out vdd vss
+
+xisb standby run vdd vss qbuf_inv wp=1 wn=0.5
+xfront inp inn run run x xdum vdd vss qbuf_front
+
+* div2 input about 12 fF plus 3 fF of wire
+xiout x out vdd vss qbuf_inv wp=2.5 wn=2
+
+* make x and xdum up to the gate load they see in qbuf
+xcxp vdd x vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
+xcxn vss x vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1
+xcdp vdd xdum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+xcdn vss xdum vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+
+cwire_out out vss 1f
+.ends qbuf_tap
+
+* DCVSL level shifter and ring-select NAND, shared by qbuf and qbuf_tap
+* x is high while inn is high, and sel low holds it high
+.subckt qbuf_front inp inn run sel x xdum vdd vss
+
+* input pair, same gates as the ring was sized for
 xna a inp foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 xnb b inn foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-xnf foot standby_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-xpa a b vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=1
-xpb b a vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78 m=1
+xnf foot run vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+
+* cross-coupled loads: wider is a quicker rise and a closer duty over corners, narrower flips at a lower ring swing
+xpa a b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+xpb b a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+
+* The followers lift the rising side straight from the opposite input, so it no longer waits for the
+* other side to fall. They are off whenever their side has to fall, so they add no contention.
+xfa vdd inn a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+xfb vdd inp b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
 * standby parks both sides high
-xpsa a standby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
-xpsb b standby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+xpsa a run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+xpsb b run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
 
-* two cross-coupled inverter levels restore the crossing point, which sets the duty cycle
-xia1 a a1 vdd vss qbuf_inv wp=2 wn=1
-xib1 b b1 vdd vss qbuf_inv wp=2 wn=1
-xla1 a1 b1 vdd vss qbuf_inv wp=0.6 wn=0.42
-xlb1 b1 a1 vdd vss qbuf_inv wp=0.6 wn=0.42
-xia2 a1 a2 vdd vss qbuf_inv wp=3 wn=1.5
-xib2 b1 b2 vdd vss qbuf_inv wp=3 wn=1.5
-xla2 a2 b2 vdd vss qbuf_inv wp=1 wn=0.5
-xlb2 b2 a2 vdd vss qbuf_inv wp=1 wn=0.5
-
-* mux, a dummy gate keeps the two sides loaded alike
-xnring b2 sel_ring x vdd vss qbuf_nand2 wp=1.75 wn=2.5
-xndum a2 sel_ring xdum vdd vss qbuf_nand2 wp=1.75 wn=2.5
-xnref ref sel_ref y vdd vss qbuf_nand2 wp=2 wn=2
-xnor x y z vdd vss qbuf_nand2 wp=3.7 wn=3
-
-* driver for a clkbuf_8 and 50 fF of wire
-xid1 z zb vdd vss qbuf_inv wp=2.85 wn=1.65
-xid2 zb out vdd vss qbuf_inv wp=10.5 wn=4.75
+* Strong pull-down and weak pull-up set a low threshold that catches the slow rise of b early;
+* this ratio trims the duty cycle. The dummy gate loads a like b.
+xnx b sel x vdd vss qbuf_nand2 wp=1.05 wn=2
+xndum a sel xdum vdd vss qbuf_nand2 wp=1.05 wn=2
 
 cwire_a a vss 1f
 cwire_b b vss 1f
-cwire_x x vss 1f
-cwire_z z vss 1f
-cwire_zb zb vss 2f
-.ends qbuf
+cwire_foot foot vss 1f
+cwire_x x vss 2f
+cwire_xdum xdum vss 2f
+.ends qbuf_front
 
 .subckt qbuf_inv a y vdd vss wp=1 wn=0.5
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
@@ -56,6 +82,15 @@ xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 xna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends qbuf_nand2
+
+.subckt qbuf_nand3 a b c y vdd vss wp=1 wn=1
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xna y a mid1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends qbuf_nand3
 
 .subckt qbuf_nor2 a b y vdd vss wp=2 wn=0.5
 xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}

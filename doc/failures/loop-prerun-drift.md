@@ -12,5 +12,8 @@ pulses are short, so the ring's phase drifts differently before the pump starts.
 difference was 8 ps over two cycles; at the slow corner it was 41 ps.
 
 ## Fix
-Not applied yet. A second pre-run with the reference at the corrected phase makes the detector's activity
-the same as in the run. The pump should also hold its steering switches off while pump_en is low.
+The bench now makes a second pre-run with the reference already placed 100 ps ahead of the fb edge that the
+first pre-run found, so the detector's activity before the first pumped edge is the run's own. The fb edge of
+that second pre-run sets the final delay. On a 40 ns trial at the typical corner (old qbuf netlist) the first
+pumped cycle then started 102 ps off, and the start check was narrowed to 75 to 125 ps. The pump still lets
+its steering switches toggle while pump_en is low, which is listed as open.

@@ -166,8 +166,8 @@ xq0 p0 n0 0 0 standby clk0 vdd 0 qbuf
 xq90 p2 n2 0 0 standby clk90 vdd 0 qbuf
 xq180 n0 p0 0 0 standby clk180 vdd 0 qbuf
 xq270 n2 p2 0 0 standby clk270 vdd 0 qbuf
-xqfb p1 n1 standby ring_clk vdd 0 qbuf_tap
-xqdummy p3 n3 standby dummy_clk vdd 0 qbuf_tap
+xqfb p1 n1 0 0 standby ring_clk vdd 0 qbuf
+xqdummy p3 n3 0 0 standby dummy_clk vdd 0 qbuf
 * divider input and dummy, estimated
 cdiv_in ring_clk 0 12f
 cdummy dummy_clk 0 4f

@@ -19,25 +19,7 @@ xcxn vss xdum vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.5
 cwire_y y vss 1f
 .ends qbuf
 
-* divider tap and ring dummy: same front and loading as qbuf, no bypass, output for div2
-.subckt qbuf_tap inp inn standby out vdd vss
-
-xisb standby run vdd vss qbuf_inv wp=1 wn=0.5
-xfront inp inn run run x xdum vdd vss qbuf_front
-
-* div2 input about 12 fF plus 3 fF of wire
-xiout x out vdd vss qbuf_inv wp=2.5 wn=2
-
-* make x and xdum up to the gate load they see in qbuf
-xcxp vdd x vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=1
-xcxn vss x vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1
-xcdp vdd xdum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-xcdn vss xdum vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
-
-cwire_out out vss 1f
-.ends qbuf_tap
-
-* DCVSL level shifter and ring-select NAND, shared by qbuf and qbuf_tap
+* DCVSL level shifter and ring-select NAND
 * x is high while inn is high, and sel low holds it high
 .subckt qbuf_front inp inn run sel x xdum vdd vss
 

@@ -23,8 +23,8 @@ xq180 n0 p0 refb bypass standby clk180 vdd vss qbuf
 xq270 n2 p2 refb bypass standby clk270 vdd vss qbuf
 
 * feedback tap and its matched dummy on the odd stages
-xqfb p1 n1 standby ring_clk vdd vss qbuf_tap
-xqdummy p3 n3 standby dummy_clk vdd vss qbuf_tap
+xqfb p1 n1 vss vss standby ring_clk vdd vss qbuf
+xqdummy p3 n3 vss vss standby dummy_clk vdd vss qbuf
 cwire_dummy dummy_clk vss 4f
 
 * feedback dividers

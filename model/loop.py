@@ -7,7 +7,7 @@ import numpy as np
 
 from . import measure
 from .lock import detector_errors
-from .bench import (BAND_BITS, F_REF, F_TARGET, N_LOOP, NSEL_BITS, T_REF, BenchError, Setting, clock_loads,
+from .bench import (BAND_BITS, F_REF, F_TARGET, N_LOOP, NSEL_BITS, T_REF, TRIM_BITS, BenchError, Setting, clock_loads,
                     logic_sources, tuning_run, tuning_runs, window_levels)
 
 STEP = 25e-12
@@ -100,6 +100,11 @@ a_out [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_pump d_load] [l_t5 l_t4 l_t3 l_t2 l_t1 l_
     # d_cosim's outputs are all low at the operating point, so the trim filter would start from code 0.
     # Preset it to the mid code's level, measured on the oscillator bench, as the run starts at mid code.
     deck += ".ic " + " ".join(f"v(xtop.xbias.{node})={v_trim:.6f}" for node in TRIM_FILTER_NODES) + "\n"
+    # The DAC must hold the mid code at the operating point too. From code 0 its node swings 30 mV in the
+    # first nanosecond, the bypassed filter follows, and the 0.5 mV left when trim_load falls drifts the ring
+    # for microseconds (doc/failures/loop-trim-kick.md).
+    mid = Setting(n=N_LOOP, band=band).bits()
+    deck += ".ic " + " ".join(f"v({name})={vdd if mid[name] else 0}" for name in TRIM_BITS) + "\n"
     # XSPICE devices cut trtol to 1, which triples the number of steps; the 25 ps bound holds either way.
     deck += "\n".join([".control", "set xtrtol=7", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
                        "save v(xtop.ref) v(xtop.fb) v(clk0) v(xtop.vctrl) i(vdd)",

@@ -20,7 +20,8 @@ signoff/pending.
        with the fast corner's RC, against 25 ps.
      - serious
      - Trim filter of 10 us nominal (7.6 us at the fast corner), 13 ps worst.
-     - Row trim_filter (vco bench, schematic): met at the typical (12.0 us) and slow (15.6 us) corners, not measured at the fast corner, where the bench stops (listed). Row tracking_step (model bench): not built yet.
+     - Row trim_filter (vco bench, schematic): met at every corner (12.0, 15.6 and 9.2 us at the typical, slow
+       and fast corners). Row tracking_step (model bench): not built yet.
    * - DR-2
      - Out of the window after a cold start, a tracker stepping every 0.64 us ran ahead of its filter: 15 to 21
        steps in a burst held the phase 164 to 245 ps off.
@@ -58,8 +59,9 @@ signoff/pending.
        slow corner.
      - serious
      - Centre the ring on the schematic with wire loads, then again on the extracted netlist.
-     - Rows range_low, range_high and band_overlap (vco bench, schematic): met at the typical and slow corners, not measured at the fast corner (listed). Extracted ring: not built
-       yet.
+     - Rows range_low, range_high and band_overlap (vco bench, schematic): met at every corner, with 242 to
+       329 MHz at the low end, 1088 to 1161 MHz at the high end and an overlap of 20.8 % at the slow corner.
+       Extracted ring: not built yet.
    * - DR-8
      - The ring's 6 ps share of the jitter needs L(1 MHz) of -96 dBc/Hz at 800 MHz, and a typical ring at 125 C
        gives 10.3 ps in total.
@@ -72,14 +74,20 @@ signoff/pending.
      - serious
      - Start from 100 ps with C1 and C2 preset 1 mV below the lock voltage, reset pulse 120 to 160 ps, pump
        mismatch under 4 %.
-     - Row static_phase_error (loop bench, schematic), and the settling residue that the loop bench prints:
-       14.2 ps at the typical and 20.6 ps at the slow corner, the fast corner timed out in that run, from a start of 57 to 59 ps rather than 100 ps (listed); the behavioural model from the same start with the measured K_vco holds 1.2 to 1.4 ps in cycles 80 to 89.
+     - Row static_phase_error (loop bench, schematic): 41.1 ps at the typical corner (not met, listed), 18.8
+       ps at slow and 18.4 ps at fast, from starts of 102 to 115 ps. The behavioural model from the same start
+       with the measured K_vco holds 0.8 to 1.4 ps in cycles 80 to 89 and 2.5 to 2.7 ps in the run's last 10
+       cycles. The transistor loop's larger error comes from a ring drift that the plan did not have, the
+       floating bottom plates of the off band capacitors (doc/failures/ring-floating-bank.md).
    * - DR-10
      - About 450 transistors for 2 us cost about 45 minutes a corner, over the 30 minutes allowed.
      - serious
      - A 1 us transistor run from the preset start, the two-run form where a corner needs more than 30 minutes,
        and circuit faults aimed at the short benches.
-     - CPU seconds printed by the loop bench at each corner: met at the typical (12.0 us) and slow (15.6 us) corners, not measured at the fast corner, where the bench stops (listed)0.
+     - CPU seconds printed by the loop bench at each corner: 19, 17 and 24 minutes for the 1 us run at the
+       typical, slow and fast corners, and 35 minutes for the whole sign-off run on 8 cores. A first qbuf with
+       regenerative inverter pairs doubled the fast corner's time (doc/failures/qbuf-newton-cost.md). No
+       circuit fault is built yet.
    * - DR-11
      - The jitter budget's rss was written as 7.4 ps instead of 7.6 ps.
      - minor
@@ -114,4 +122,4 @@ signoff/pending.
      - Nothing can hold the four clocks low in standby, because qbuf has no standby input.
      - serious
      - A standby input on qbuf that forces its output low after the bypass mux and turns the converter off.
-     - Fixed in qbuf: the qbuf testbench holds out at about 0 V in standby at the typical, slow and fast corners. The top-level standby sequence waits for the control logic and is listed.
+     - Fixed in qbuf: the qbuf testbench holds out under 0.2 mV in standby at the typical, slow and fast corners. The top-level standby sequence waits for the control logic and is listed.

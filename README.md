@@ -18,30 +18,34 @@ ref_in -> refbuf -> pfd -> cp -> lpf --vctrl--> ring (band[3:0], iring, itrim) -
 
 ## Results
 
-All figures below are on the schematic (junction areas and estimated wire loads), from the sign-off run of
-2026-12-20 on this machine. The loop figures at the typical and slow corners were computed by the present loop
-bench from that run's whole-loop waveforms; the run itself stopped at its older check of the starting phase.
+All figures below are on the schematic (junction areas and estimated wire loads), from one sign-off run of the
+project on this machine (`make signoff`, 8 cores, 35 minutes). The whole-loop figures come from the 1 us
+transistor run of the loop bench at N = 16. The settling residue comes from the behavioural model with the
+ring's measured gain.
 
 | Row | Limit | typical | slow | fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency (N = 8, band 15, vctrl 0.5 V) | at most 400 MHz | 272 MHz | 330 MHz | not measured | vco bench |
-| Highest frequency (N = 16, band 0, vctrl 1.3 V) | at least 800 MHz | 1095 MHz | 1169 MHz | not measured | vco bench |
-| Band overlap, share of the narrower band | at least 20 % | 49.7 % | 20.7 % | not measured | vco bench |
-| Trim step | at most 0.1 % | 0.073 % | 0.062 % | not measured | vco bench |
-| Trim filter time constant | at least 2 us | 12.0 us | 15.6 us | not measured | vco bench |
-| K_vco at N = 8 / N = 16 (band 8) | 150 MHz/V, plan | 143 / 104 MHz/V | 103 / 76 MHz/V | not measured | vco bench |
-| Lock wander, last 10 cycles of 1 us | at most 10 ps | 3.5 ps | 0.11 ps | run timed out | loop bench, whole transistor loop |
-| Static phase error, last 10 cycles | at most 40 ps | 14.2 ps | 20.6 ps | run timed out | loop bench, whole transistor loop |
-| Reference spur at 800 MHz | at most -32 dBc | -66.0 dBc | -63.7 dBc | run timed out | loop bench, whole transistor loop |
-| Power at 800 MHz | at most 20 mW | 8.76 mW | | | loop bench, whole transistor loop |
-| Phase error at the first pumped cycle | 100 ps, plan | 56.7 ps | 58.7 ps | run timed out | loop bench, whole transistor loop |
-| Mean error of cycles 80 to 89 (settling residue) | 1 ps, budget | 1.2 ps | 1.4 ps | run timed out | behavioural model with the measured K_vco |
+| Lowest frequency (N = 8, band 15, vctrl 0.5 V) | at most 400 MHz | 271 MHz | 329 MHz | 242 MHz | vco bench |
+| Highest frequency (N = 16, band 0, vctrl 1.3 V) | at least 800 MHz | 1088 MHz | 1161 MHz | 1089 MHz | vco bench |
+| Band overlap, share of the narrower band | at least 20 % | 50.6 % | 20.8 % | 69.7 % | vco bench |
+| Trim step | at most 0.1 % | 0.073 % | 0.062 % | 0.078 % | vco bench |
+| Trim filter time constant | at least 2 us | 12.0 us | 15.6 us | 9.2 us | vco bench |
+| K_vco at N = 8 / N = 16 (band 8) | 150 MHz/V, plan | 143 / 103 MHz/V | 103 / 76 MHz/V | 208 / 145 MHz/V | vco bench |
+| Lock wander, last 10 cycles of 1 us | at most 10 ps | 6.1 ps | 0.30 ps | 0.69 ps | loop bench, whole transistor loop |
+| Static phase error, last 10 cycles | at most 40 ps | 41.1 ps (not met) | 18.8 ps | 18.4 ps | loop bench, whole transistor loop |
+| Reference spur at 800 MHz | at most -32 dBc | -53.5 dBc | -64.7 dBc | -57.8 dBc | loop bench, whole transistor loop |
+| Power at 800 MHz | at most 20 mW | 7.59 mW | | | loop bench, whole transistor loop |
+| Phase error at the first pumped cycle | 100 ps, plan | 102.3 ps | 104.4 ps | 115.3 ps | loop bench, whole transistor loop |
+| Band and lock voltage found | | 5, 0.885 V | 6, 0.736 V | 5, 0.868 V | loop bench, oscillator deck |
+| CPU of the 1 us transistor run | 25 min, plan | 19 min | 17 min | 24 min | loop bench |
+| Mean error of cycles 80 to 89 (settling residue) | 1 ps, budget | 1.2 ps | 1.4 ps | 0.8 ps | behavioural model with the measured K_vco |
 
-At the fast corner the loop bench found band 6 and a lock voltage of 1.045 V with K_vco = 161 MHz/V, but its
-whole-loop run was stopped by that run's 80-minute bench limit, now 110 minutes. The oscillator bench stops at
-the fast corner on a window too short for the slowest bands, and the rows of
-the model, quad, logic and flow benches are not built yet. signoff/pending lists every open item with its
-reason. The tuning curves and the lock transient at the typical corner are in doc/img/.
+The static phase error at the typical corner is not met. The ring's switched-off band capacitors have floating
+bottom plates that settle over microseconds, so the ring speeds up by about 0.05 % during the run and the loop
+ends up tracking a slow vctrl ramp (doc/failures/ring-floating-bank.md). The rows of the model, quad, logic and
+flow benches are not built yet. signoff/pending lists every open item with its reason. The tuning curves and
+the lock transient at the typical corner are in doc/img/, copied from that run's bench folders (the vco and
+loop benches write them).
 
 ## Use
 

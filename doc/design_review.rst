@@ -84,8 +84,8 @@ signoff/pending.
      - serious
      - A 1 us transistor run from the preset start, the two-run form where a corner needs more than 30 minutes,
        and circuit faults aimed at the short benches.
-     - CPU seconds printed by the loop bench at each corner: 19, 17 and 24 minutes for the 1 us run at the
-       typical, slow and fast corners, and 35 minutes for the whole sign-off run on 8 cores. A first qbuf with
+     - CPU seconds printed by the loop bench at each corner: 17, 15 and 21 minutes for the 1 us run at the
+       typical, slow and fast corners, and 30 minutes for the whole sign-off run on 8 cores. A first qbuf with
        regenerative inverter pairs doubled the fast corner's time (doc/failures/qbuf-newton-cost.md). No
        circuit fault is built yet.
    * - DR-11

@@ -19,7 +19,7 @@ ref_in -> refbuf -> pfd -> cp -> lpf --vctrl--> ring (band[3:0], iring, itrim) -
 ## Results
 
 All figures below are on the schematic (junction areas and estimated wire loads), from one sign-off run of the
-project on this machine (`make signoff`, 8 cores, 35 minutes). The whole-loop figures come from the 1 us
+project on this machine (`make signoff`, 8 cores, 30 minutes). The whole-loop figures come from the 1 us
 transistor run of the loop bench at N = 16. The settling residue comes from the behavioural model with the
 ring's measured gain.
 
@@ -37,7 +37,7 @@ ring's measured gain.
 | Power at 800 MHz | at most 20 mW | 7.59 mW | | | loop bench, whole transistor loop |
 | Phase error at the first pumped cycle | 100 ps, plan | 102.3 ps | 104.4 ps | 115.3 ps | loop bench, whole transistor loop |
 | Band and lock voltage found | | 5, 0.885 V | 6, 0.736 V | 5, 0.868 V | loop bench, oscillator deck |
-| CPU of the 1 us transistor run | 25 min, plan | 19 min | 17 min | 24 min | loop bench |
+| CPU of the 1 us transistor run | 25 min, plan | 17 min | 15 min | 21 min | loop bench |
 | Mean error of cycles 80 to 89 (settling residue) | 1 ps, budget | 1.2 ps | 1.4 ps | 0.8 ps | behavioural model with the measured K_vco |
 
 The static phase error at the typical corner is not met. The ring's switched-off band capacitors have floating

@@ -103,8 +103,7 @@ a_out [d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_pump d_load] [l_t5 l_t4 l_t3 l_t2 l_t1 l_
     # The DAC must hold the mid code at the operating point too. From code 0 its node swings 30 mV in the
     # first nanosecond, the bypassed filter follows, and the 0.5 mV left when trim_load falls drifts the ring
     # for microseconds (doc/failures/loop-trim-kick.md).
-    mid = Setting(n=N_LOOP, band=band).bits()
-    deck += ".ic " + " ".join(f"v({name})={vdd if mid[name] else 0}" for name in TRIM_BITS) + "\n"
+    deck += ".ic " + " ".join(f"v({name})={vdd if bits[name] else 0}" for name in TRIM_BITS) + "\n"
     # XSPICE devices cut trtol to 1, which triples the number of steps; the 25 ps bound holds either way.
     deck += "\n".join([".control", "set xtrtol=7", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
                        "save v(xtop.ref) v(xtop.fb) v(clk0) v(xtop.vctrl) i(vdd)",
@@ -148,9 +147,8 @@ def read_loop(run, name):
     return {key: data[key] for key in names}
 
 
-def prerun_edges(run, name):
-    data = read_loop(run, name)
-    half = run.vdd / 2
+def detector_edges(data, vdd, name):
+    half = vdd / 2
     t, ref = data["v(xtop.ref)"]
     ref_edges = measure.crossings(t, ref, half, "rise")
     t, fb = data["v(xtop.fb)"]
@@ -172,7 +170,7 @@ def loop_bench(run):
     pre_stop = 84e-9
     deck = loop_deck(run, band, v_start, v_trim, 5e-9, pre_stop, release=2 * pre_stop)
     run.ngspice("prerun", deck.replace("loop.txt", "prerun.txt"))
-    ref_edges, fb_edges = prerun_edges(run, "prerun.txt")
+    ref_edges, fb_edges = detector_edges(read_loop(run, "prerun.txt"), run.vdd, "prerun.txt")
     ref_delay = float(ref_edges[0] - (5e-9 + 50e-12))
     first_pumped = RELEASE_EDGE * T_REF
     candidates = [edge for edge in fb_edges if edge - INITIAL_ERROR - first_pumped - ref_delay > 0.5e-9]
@@ -183,7 +181,7 @@ def loop_bench(run):
     check_stop = t_ref_delay + first_pumped + T_REF / 2
     deck = loop_deck(run, band, v_start, v_trim, t_ref_delay, check_stop, release=2 * check_stop)
     run.ngspice("prerun2", deck.replace("loop.txt", "prerun2.txt"))
-    ref_edges, fb_edges = prerun_edges(run, "prerun2.txt")
+    ref_edges, fb_edges = detector_edges(read_loop(run, "prerun2.txt"), run.vdd, "prerun2.txt")
     ref_pumped = ref_edges[np.argmin(abs(ref_edges - (t_ref_delay + first_pumped)))]
     after = fb_edges[fb_edges > ref_pumped - T_REF / 4]
     if not len(after) or after[0] - ref_pumped > T_REF / 4:
@@ -198,11 +196,8 @@ def loop_bench(run):
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     data = read_loop(run, "loop.txt")
-    t, ref = data["v(xtop.ref)"]
-    ref_edges = measure.crossings(t, ref, half, "rise")
+    ref_edges, fb_edges = detector_edges(data, run.vdd, "loop.txt")
     ref_edges = ref_edges[ref_edges > t_ref_delay + first_pumped - T_REF / 4]
-    t_fb_wave, fb = data["v(xtop.fb)"]
-    fb_edges = measure.crossings(t_fb_wave, fb, half, "rise")
     ref_edges = ref_edges[ref_edges < fb_edges[-1] - T_REF / 2]
     times, errors = measure.phase_errors(ref_edges, fb_edges)
     if not 0.75 * INITIAL_ERROR < errors[0] < 1.25 * INITIAL_ERROR:

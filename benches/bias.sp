@@ -34,7 +34,7 @@ vpreset0 preset0_src 0 dc 0 pwl(0 0 50n 0 8.0u 0 8001n {vdd} 15.0u {vdd} 15001n 
 xbuf_preset0 preset0_src 0 0 vdd vdd preset0 sky130_fd_sc_hd__buf_2
 
 xdut n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
-+ vctrl ipump iring itrim vhi vmid vlo vdd_bias 0 bias
++ vctrl vc1 ipump iring itrim vhi vmid vlo vdd_bias 0 bias
 
 * consumers: diode-connected pfets as in the pump and the ring
 vsense_pump vdd pump_top 0
@@ -48,7 +48,7 @@ cwire_iring iring 0 30f
 cwire_itrim itrim 0 30f
 
 * loop filter on vctrl
-xlpf vctrl 0 lpf
+xlpf vctrl vc1 0 lpf
 cwire_vctrl vctrl 0 20f
 
 * leakage probe, open (1 Tohm) in the transient and closed for the leakage operating points
@@ -147,7 +147,7 @@ end
 * preset vmid to vhi at 8 us, within 5 mV of vhi at vctrl and at C1
 let pwin = (tw gt 8u)*(tw lt 15u)
 let preset_vctrl_us = (vecmax(tw*pwin*(abs(v(vctrl) - v(vhi)) gt 5m)) - 8u)*1e6
-let preset_settle_us = (vecmax(tw*pwin*(abs(v(xlpf.vc1) - v(vhi)) gt 5m)) - 8u)*1e6
+let preset_settle_us = (vecmax(tw*pwin*(abs(v(vc1) - v(vhi)) gt 5m)) - 8u)*1e6
 print preset_vctrl_us preset_settle_us
 
 * N = 8, mid code

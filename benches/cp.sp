@@ -36,8 +36,8 @@ xidn dnn vss vss vdd vdd dn sky130_fd_sc_hd__inv_2
 xidnb dnbn vss vss vdd vdd dnb sky130_fd_sc_hd__inv_2
 xcp up upb dn dnb ipump_lock pump_en vctrl_cp vdd vss cp
 vmeas vctrl_cp vctrl 0
-xlpf vctrl vss lpf
-.ic v(vctrl)=0.9 v(xlpf.vc1)=0.9
+xlpf vctrl vc1 vss lpf
+.ic v(vctrl)=0.9 v(vc1)=0.9
 
 .control
 set num_threads=1

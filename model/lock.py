@@ -11,7 +11,7 @@ import numpy as np
 
 from . import measure
 
-VECTORS = ["v(ref_probe)", "v(fb_probe)", "v(vctrl)", "v(xlpf.vc1)"]
+VECTORS = ["v(ref_probe)", "v(fb_probe)", "v(vctrl)", "v(vc1)"]
 
 
 def run_deck(deck, osdi, run_dir, defines):

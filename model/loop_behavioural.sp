@@ -65,8 +65,8 @@ bpump 0 vctrl i = {icp} * (v(up) - v(dn))
 
 * loop filter
 .include ../spice/lpf.spice
-xlpf vctrl 0 lpf
-.ic v(vctrl)={vstart} v(xlpf.vc1)={vstart}
+xlpf vctrl vc1 0 lpf
+.ic v(vctrl)={vstart} v(vc1)={vstart}
 
 * detector inputs for measurement
 aprobe [ref_d fb_d] [ref_probe fb_probe] probe
@@ -87,7 +87,7 @@ tran 25p $tstop 0 25p
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata detector.txt v(ref_probe) v(fb_probe) v(vctrl) v(xlpf.vc1)
+wrdata detector.txt v(ref_probe) v(fb_probe) v(vctrl) v(vc1)
 .endc
 
 .end

@@ -1,6 +1,6 @@
 * tyrstrobe bias: beta multiplier, N legs, trim DAC with RC filter, window ladder, vctrl preset
 .subckt bias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
-+ vctrl ipump iring itrim vhi vmid vlo vdd vss
++ vctrl vc1 ipump iring itrim vhi vmid vlo vdd vss
 
 * logic polarities
 xistby standby stby_b vdd vss bias_inv
@@ -130,26 +130,27 @@ xoff_vbpt vbpt stby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 xoff_vtr vtr standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoff_vtf vtf standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* window ladder, 18 equal units of 1 kohm (8:1:1:8), taps follow vdd
-xlad1 vdd lt1 vss sky130_fd_pr__res_high_po w=1.41 l=3.13
-xlad2 lt1 lt2 vss sky130_fd_pr__res_high_po w=1.41 l=3.13
-xlad3 lt2 lt3 vss sky130_fd_pr__res_high_po w=1.41 l=3.13
-xlad4 lt3 lt4 vss sky130_fd_pr__res_high_po w=1.41 l=3.13
-xlad5 lt4 lt5 vss sky130_fd_pr__res_high_po w=1.41 l=3.13
-xlad6 lt5 lt6 vss sky130_fd_pr__res_high_po w=1.41 l=3.13
-xlad7 lt6 lt7 vss sky130_fd_pr__res_high_po w=1.41 l=3.13
-xlad8 lt7 vhi vss sky130_fd_pr__res_high_po w=1.41 l=3.13
-xlad9 vhi vmid vss sky130_fd_pr__res_high_po w=1.41 l=3.13
-xlad10 vmid vlo vss sky130_fd_pr__res_high_po w=1.41 l=3.13
-xlad11 vlo lb1 vss sky130_fd_pr__res_high_po w=1.41 l=3.13
-xlad12 lb1 lb2 vss sky130_fd_pr__res_high_po w=1.41 l=3.13
-xlad13 lb2 lb3 vss sky130_fd_pr__res_high_po w=1.41 l=3.13
-xlad14 lb3 lb4 vss sky130_fd_pr__res_high_po w=1.41 l=3.13
-xlad15 lb4 lb5 vss sky130_fd_pr__res_high_po w=1.41 l=3.13
-xlad16 lb5 lb6 vss sky130_fd_pr__res_high_po w=1.41 l=3.13
-xlad17 lb6 lb7 vss sky130_fd_pr__res_high_po w=1.41 l=3.13
-xlad18 lb7 lfoot vss sky130_fd_pr__res_high_po w=1.41 l=3.13
-xlad_foot lfoot stby_b vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* window ladder, 18 equal units of 250 ohm (8:1:1:8), taps follow vdd
+* 4.5 kohm in all, so a tap moves the 45 pF of vc1 by 100 mV and settles to 5 mV within 0.2 us
+xlad1 vdd lt1 vss sky130_fd_pr__res_high_po w=1.41 l=3.13 m=4 mult=4
+xlad2 lt1 lt2 vss sky130_fd_pr__res_high_po w=1.41 l=3.13 m=4 mult=4
+xlad3 lt2 lt3 vss sky130_fd_pr__res_high_po w=1.41 l=3.13 m=4 mult=4
+xlad4 lt3 lt4 vss sky130_fd_pr__res_high_po w=1.41 l=3.13 m=4 mult=4
+xlad5 lt4 lt5 vss sky130_fd_pr__res_high_po w=1.41 l=3.13 m=4 mult=4
+xlad6 lt5 lt6 vss sky130_fd_pr__res_high_po w=1.41 l=3.13 m=4 mult=4
+xlad7 lt6 lt7 vss sky130_fd_pr__res_high_po w=1.41 l=3.13 m=4 mult=4
+xlad8 lt7 vhi vss sky130_fd_pr__res_high_po w=1.41 l=3.13 m=4 mult=4
+xlad9 vhi vmid vss sky130_fd_pr__res_high_po w=1.41 l=3.13 m=4 mult=4
+xlad10 vmid vlo vss sky130_fd_pr__res_high_po w=1.41 l=3.13 m=4 mult=4
+xlad11 vlo lb1 vss sky130_fd_pr__res_high_po w=1.41 l=3.13 m=4 mult=4
+xlad12 lb1 lb2 vss sky130_fd_pr__res_high_po w=1.41 l=3.13 m=4 mult=4
+xlad13 lb2 lb3 vss sky130_fd_pr__res_high_po w=1.41 l=3.13 m=4 mult=4
+xlad14 lb3 lb4 vss sky130_fd_pr__res_high_po w=1.41 l=3.13 m=4 mult=4
+xlad15 lb4 lb5 vss sky130_fd_pr__res_high_po w=1.41 l=3.13 m=4 mult=4
+xlad16 lb5 lb6 vss sky130_fd_pr__res_high_po w=1.41 l=3.13 m=4 mult=4
+xlad17 lb6 lb7 vss sky130_fd_pr__res_high_po w=1.41 l=3.13 m=4 mult=4
+xlad18 lb7 lfoot vss sky130_fd_pr__res_high_po w=1.41 l=3.13 m=4 mult=4
+xlad_foot lfoot stby_b vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4 mult=4
 xctap_hi vhi vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xctap_mid vmid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xctap_lo vlo vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -168,14 +169,22 @@ xilo sel_lo_b sel_lo vdd vss bias_inv
 ximid sel_mid_b sel_mid vdd vss bias_inv
 xihi sel_hi_b sel_hi vdd vss bias_inv
 
-* preset switches
+* preset switches, vctrl and vc1 side by side
+* vc1 is preset directly, because through the 25 kohm filter resistor it took 3 to 5 us
 xpre_lo_n vctrl sel_lo vlo vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpre_lo_p vctrl sel_lo_b vlo vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpre_mid_n vctrl sel_mid vmid vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpre_mid_p vctrl sel_mid_b vmid vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpre_hi_n vctrl sel_hi vhi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpre_hi_p vctrl sel_hi_b vhi vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpre1_lo_n vc1 sel_lo vlo vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpre1_lo_p vc1 sel_lo_b vlo vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpre1_mid_n vc1 sel_mid vmid vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpre1_mid_p vc1 sel_mid_b vmid vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpre1_hi_n vc1 sel_hi vhi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpre1_hi_p vc1 sel_hi_b vhi vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 cwire_vctrl vctrl vss 10f
+cwire_vc1 vc1 vss 10f
 .ends bias
 
 * inverter

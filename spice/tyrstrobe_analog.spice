@@ -11,7 +11,7 @@ xrefinv ref vss vss vdd vdd refb sky130_fd_sc_hd__inv_2
 * detector, pump and filter
 xpfd ref fb up upb dn dnb vdd vss pfd
 xcp up upb dn dnb ipump pump_en vctrl vdd vss cp
-xlpf vctrl vss lpf
+xlpf vctrl vc1 vss lpf
 
 * oscillator
 xring vctrl vmid iring itrim band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd vss ring

@@ -59,7 +59,7 @@ xbuf_pump_en s_high 0 0 vdd vdd pump_en sky130_fd_sc_hd__buf_2
 
 * bias
 xbias high low low high low low low low low low low low low
-+ vctrl ipump iring itrim vhi vmid vlo vdd 0 bias
++ vctrl vc1 ipump iring itrim vhi vmid vlo vdd 0 bias
 * The ring is behavioural here, so its two current inputs are stood in for by the
 * diodes it holds them with.
 xiring_load iring iring vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -67,8 +67,8 @@ xitrim_load itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 
 
 * charge pump and loop filter
 xcp up upb dn dnb ipump pump_en vctrl vdd 0 cp
-xlpf vctrl 0 lpf
-.ic v(vctrl)={vstart} v(xlpf.vc1)={vstart}
+xlpf vctrl vc1 0 lpf
+.ic v(vctrl)={vstart} v(vc1)={vstart}
 
 * wire loads, as in the analog top
 cwire_ref ref 0 12f
@@ -128,7 +128,7 @@ tran 25p $tstop 0 25p
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata detector.txt v(ref_probe) v(fb_probe) v(vctrl) v(xlpf.vc1)
+wrdata detector.txt v(ref_probe) v(fb_probe) v(vctrl) v(vc1)
 wrdata pump.txt v(up) v(upb) v(dn) v(dnb)
 .endc
 

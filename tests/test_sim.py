@@ -1,6 +1,6 @@
 import pytest
 
-from model.bench import BenchError, Setting, echoed
+from model.sim import BenchError, Setting, echoed
 
 
 def test_echoed_reads_each_tagged_value():

@@ -1,0 +1,116 @@
+"""Oscillator bench (python3 -m model.vco): tuning curves, band overlap, trim step and filter, drift."""
+
+import sys
+
+import numpy as np
+
+from . import measure
+from .sim import (BANDS, EDGE_VCTRL, F_REF, BenchError, Setting, logic_sources, main, trim_currents, tuning_runs,
+                  window_levels)
+
+TRIM_FILTER = """
+* trim filter step: the bias alone, its pins held by diodes as in the ring and pump
+vdd vdd 0 {vdd}
+vdd_bench vdd_bench 0 {vdd}
+vctl vctrl 0 dc 0.9
+xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
++ vctrl vctrl ipump iring itrim_bias vhi vmid vlo vdd 0 bias
+vmeter_itrim itrim itrim_bias 0
+xpump_load ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xring_load iring iring vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtrim_load itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+"""
+
+
+def trim_time_constant(run):
+    """Time constant of the filtered trim current after a code step from 16 to 32 with trim_load low."""
+    deck = run.preamble("trim filter time constant")
+    deck += TRIM_FILTER.format(vdd=run.vdd)
+    setting = Setting(n=16, trim=16)
+    deck += logic_sources(setting, run.vdd, skip=("bypass", "pump_en", "trim5", "trim4"))
+    step = run.vdd
+    deck += f"v_trim5 s_trim5 0 pwl(0 0 1u 0 1.001u {step})\nxbuf_trim5 s_trim5 0 0 vdd_bench vdd_bench trim5 sky130_fd_sc_hd__buf_2\n"
+    deck += f"v_trim4 s_trim4 0 pwl(0 {step} 1u {step} 1.001u 0)\nxbuf_trim4 s_trim4 0 0 vdd_bench vdd_bench trim4 sky130_fd_sc_hd__buf_2\n"
+    deck += "\n".join([".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "tran 20n 81u 0 50n",
+                       "wrdata tau.txt i(vmeter_itrim)", "quit", ".endc", ".end", ""])
+    run.ngspice("tau", deck)
+    t, i = measure.read_wrdata(run.folder / "tau.txt", ["i(vmeter_itrim)"])["i(vmeter_itrim)"]
+    before = float(np.interp(0.99e-6, t, i))
+    after = float(i[-1])
+    if abs(after - before) < 1e-9:
+        raise BenchError("the trim code step did not move the trim current")
+    target = before + (1 - np.exp(-1)) * (after - before)
+    rising = after > before
+    cross = measure.crossings(t, i, target, "rise" if rising else "fall")
+    cross = cross[cross > 1e-6]
+    if not len(cross):
+        raise BenchError("the trim current never reached 63 % of its step")
+    return (cross[0] - 1e-6) * 1e6
+
+
+def vco_bench(run):
+    # The loop bench at the same corner is the longest run; the oscillator bench yields the cores to it.
+    run.niceness = 10
+    edges = [(band, vctrl) for band in BANDS for vctrl in EDGE_VCTRL]
+    low, high, top = tuning_runs(run, [("n8_low", 8, edges[:16], (0, 32, 63)), ("n8_high", 8, edges[16:], ()),
+                                      ("n16", 16, edges, (0, 32, 63))])
+    table = {(8, band, vctrl): f for (band, vctrl), f in (low[0] | high[0]).items()}
+    table |= {(16, band, vctrl): f for (band, vctrl), f in top[0].items()}
+    f_low = table[(8, 15, 0.5)]
+    f_high = table[(16, 0, 1.3)]
+    overlaps = []
+    for n in (8, 16):
+        for band in range(15):
+            fast_lo, fast_hi = table[(n, band, 0.5)], table[(n, band, 1.3)]
+            slow_lo, slow_hi = table[(n, band + 1, 0.5)], table[(n, band + 1, 1.3)]
+            narrower = min(fast_hi - fast_lo, slow_hi - slow_lo)
+            if narrower <= 0:
+                raise BenchError(f"band {band} or {band + 1} at N = {n} does not rise with vctrl")
+            overlaps.append(100 * (slow_hi - fast_lo) / narrower)
+
+    # one trim step in frequency: DAC current steps from operating points, times the ring's gain in Hz/A
+    lsb = []
+    for n, ends in ((8, low[1]), (16, top[1])):
+        currents = trim_currents(run, n)
+        gain = (ends[63] - ends[0]) / (currents[63] - currents[0])
+        steps = np.abs(np.diff(currents)) * abs(gain) / ends[32]
+        lsb.append(100 * float(steps.max()))
+    levels = window_levels(run)
+    tau = trim_time_constant(run)
+
+    plot_tuning(run, table, levels)
+    print(f"vmid_v = {levels['vmid']:.4f}")
+    print(f"f_low_mhz = {f_low / 1e6:.2f}")
+    print(f"f_high_mhz = {f_high / 1e6:.2f}")
+    print(f"band_overlap_pct = {min(overlaps):.2f}")
+    print(f"trim_lsb_pct = {max(lsb):.4f}")
+    print(f"trim_tau_us = {tau:.3f}")
+    for n in (8, 16):
+        kvco = (table[(n, 8, 1.3)] - table[(n, 8, 0.5)]) / 0.8
+        print(f"kvco{n}_mhz_per_v = {kvco / 1e6:.1f}")
+
+
+def plot_tuning(run, table, levels):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 2, figsize=(9, 4), sharey=True)
+    for axis, n in zip(axes, (8, 16)):
+        for band in BANDS:
+            volts = list(EDGE_VCTRL)
+            axis.plot(volts, [table[(n, band, v)] / 1e6 for v in volts], marker=".", lw=1)
+        axis.axhline(n * F_REF / 1e6, color="k", lw=0.6, ls="--")
+        axis.axvspan(levels["vlo"], levels["vhi"], color="0.9")
+        axis.set_title(f"N = {n}, bands 0 to 15, trim 32")
+        axis.set_xlabel("vctrl (V)")
+    axes[0].set_ylabel("frequency (MHz)")
+    figure.suptitle(f"tyrstrobe tuning curves, schematic, {run.corner} corner")
+    figure.tight_layout()
+    figure.savefig(run.folder / "tuning.png", dpi=80)
+    plt.close(figure)
+
+
+
+if __name__ == "__main__":
+    sys.exit(main(vco_bench))

@@ -5,7 +5,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all venv test signoff pending plots clean
 
-all: venv model-osdi cosim
+all: venv model-osdi ctrl-cosim
 
 include mk/*.mk
 
@@ -16,7 +16,7 @@ $(VENV)/stamp: requirements.txt
 
 venv: $(VENV)/stamp
 
-test: all tracker-test cosim-smoke
+test: all tracker-test ctrl-cosim-smoke
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -1,4 +1,4 @@
-// Self-checking testbench of the tracker and of loop_logic's release timing.
+// Self-checking testbench of the tracker.
 `timescale 1ns / 1ps
 
 module tracker_tb;
@@ -100,45 +100,6 @@ module tracker_tb;
       gaps.push_back(move_cycle[i] - (i == 0 ? start : move_cycle[i - 1]));
   endtask
 
-  // loop_logic under test
-  logic       loop_rst_n;
-  logic       loop_hi;
-  logic       loop_lo;
-  logic [7:0] loop_out;
-  wire  [5:0] loop_trim = loop_out[7:2];
-  wire        pump_en = loop_out[1];
-  wire        trim_load = loop_out[0];
-
-  loop_logic loop (
-    .in  ({ref_clk, loop_rst_n, loop_hi, loop_lo}),
-    .out (loop_out)
-  );
-
-  realtime pump_rise = -1.0;
-  realtime load_fall = -1.0;
-  realtime loop_move = -1.0;
-  always @(posedge pump_en) pump_rise = $realtime;
-  always @(negedge trim_load) load_fall = $realtime;
-  always @(loop_trim) if (loop_rst_n === 1'b1 && loop_trim == 6'd33 && loop_move < 0.0) loop_move = $realtime;
-
-  // Release rst_n at a given time and check the edge that starts the pump
-  task automatic release_check(input realtime release_at, input realtime expected, input string name);
-    bit held = 1'b1;
-    pump_rise = -1.0;
-    load_fall = -1.0;
-    #(release_at - $realtime);
-    loop_rst_n = 1'b1;
-    while ($realtime < expected - 0.5) begin
-      #0.5;
-      if (loop_out !== {6'd32, 2'b01})
-        held = 1'b0;
-    end
-    #1;
-    check(held, {name, ": outputs held until the release edge"});
-    check(pump_rise == expected, $sformatf("%s: pump_en rose at %0.3f ns, expected %0.3f ns", name, pump_rise, expected));
-    check(load_fall == pump_rise, {name, ": trim_load fell with pump_en"});
-  endtask
-
   int held_count;
   bit ok;
 
@@ -148,12 +109,8 @@ module tracker_tb;
     enable = 1'bx;
     cmp_hi = 1'bx;
     cmp_lo = 1'bx;
-    loop_rst_n = 1'b0;
-    loop_hi = 1'bx;
-    loop_lo = 1'bx;
     run(4);
     check(trim === 6'd32, "tracker reset code is 32 with unknown inputs");
-    check(loop_out === {6'd32, 2'b01}, "loop_logic reset outputs known with unknown inputs");
 
     // Window: neither flag, then both
     reset_tracker();
@@ -201,50 +158,10 @@ module tracker_tb;
     check(short_gaps == 0, $sformatf("no two moves within 1024 cycles (%0d seen)", short_gaps));
     check(unknowns == 0, $sformatf("trim never unknown out of reset (%0d cycles)", unknowns));
 
-    // loop_logic release, mid-cycle and just after a rising edge
-    loop_hi = 1'b1;
-    loop_lo = 1'b0;
-    @(negedge ref_clk);
-    loop_rst_n = 1'b0;
-    release_check($realtime + 95.0, $realtime + 140.0, "release mid-cycle");
-    check(loop_move < 0.0 && loop_trim == 6'd32, "loop trim at 32 right after release");
-    loop_move = -1.0;
-    #(16 * DECISION * 20.0);
-    check(loop_move == pump_rise + 10.0 + (16 * DECISION - 1) * 20.0,
-          $sformatf("loop trim moved to 33 at %0.3f ns after pump_en rose at %0.3f ns", loop_move, pump_rise));
-
-    @(posedge ref_clk);
-    #1 loop_rst_n = 1'b0;
-    #1 check(loop_out === {6'd32, 2'b01}, "loop_logic reset asserts without a clock edge");
-    @(posedge ref_clk);
-    release_check($realtime + 1.0, $realtime + 50.0, "release after a rising edge");
-
     // The summary goes out from the final block, after the simulator's own fatal message
     if (failed != 0)
       $fatal(0, "tracker testbench failed");
     $finish(0);
-  end
-
-  // Release timing shared with the cosim smoke deck: ref rises at 0 mod 20 ns, rst_n rises at 105 ns
-  logic smoke_rst_n = 1'b0;
-  logic [7:0] smoke_out;
-  realtime smoke_pump = -1.0;
-  realtime smoke_move = -1.0;
-
-  loop_logic smoke (
-    .in  ({ref_clk, smoke_rst_n, 2'b10}),
-    .out (smoke_out)
-  );
-
-  initial #105 smoke_rst_n = 1'b1;
-  always @(posedge smoke_out[1]) smoke_pump = $realtime;
-  always @(smoke_out[7:2]) if (smoke_out[7:2] == 6'd33 && smoke_move < 0.0) smoke_move = $realtime;
-
-  initial begin
-    #11000;
-    $display("smoke_pump_en_rise_ns = %0.3f", smoke_pump);
-    $display("smoke_trim_move_ns = %0.3f", smoke_move);
-    check(smoke_pump == 150.0 && smoke_move == 10380.0, "cosim smoke stimulus: pump_en at 150 ns, code 33 at 10380 ns");
   end
 
   final $display("%0d passed, %0d failed", passed, failed);

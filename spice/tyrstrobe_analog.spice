@@ -36,7 +36,7 @@ xwincmp vctrl vhi vlo refb cmp_hi cmp_lo vdd vss wincmp
 
 * bias, trim DAC and window levels
 xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
-+ vctrl ipump iring itrim vhi vmid vlo vdd vss bias
++ vctrl vc1 ipump iring itrim vhi vmid vlo vdd vss bias
 
 * clocks to the logic
 xrefout refb vss vss vdd vdd ref_clk sky130_fd_sc_hd__inv_2

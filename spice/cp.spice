@@ -35,11 +35,15 @@ xmp_cbn   vcasn ipump vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6
 xmn_cbn   vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=1 ad=0.377 as=0.377 pd=1.88 ps=1.88 $ weak diode, puts the nfet mirrors at about 0.2 V Vds
 
 * pump_en low cuts both output cascodes
-xmp_eninv en_b pump_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ drives two small static gates
-xmn_eninv en_b pump_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.08 ps=1.08 $ drives two small static gates
+* vcasn sits near 0.93 V at ss, -40 C and 1.71 V, which leaves an nfet alone little gate drive, so
+* each cascode gate is passed by a transmission gate.
+xmp_eninv en_b pump_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ drives three small static gates
+xmn_eninv en_b pump_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.08 ps=1.08 $ drives three small static gates
 xmn_passp vcasp_sw pump_en vcasp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ static node, minimum size
+xmp_passp vcasp_sw en_b vcasp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ static node, minimum size
 xmp_offp  vcasp_sw pump_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ static node, minimum size
 xmn_passn vcasn_sw pump_en vcasn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ static node, minimum size
+xmp_passn vcasn_sw en_b vcasn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ static node, minimum size
 xmn_offn  vcasn_sw en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ static node, minimum size
 
 * dummy driver, nfet and pfet 5T OTAs in parallel for a 0.5 to 1.3 V input range

@@ -1,0 +1,239 @@
+"""Start-up bench (python3 -m model.startup): the oscillator and dividers from rest, by supply ramp and by standby."""
+
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from . import measure
+from .sim import LOGIC_INPUTS, BenchError, Setting, clock_loads, main
+
+MODES = ("ramp", "standby")
+RATIOS = (8, 16)
+END_BANDS = (0, 15)
+RUNS = [(mode, n, band) for mode in MODES for n in RATIOS for band in END_BANDS]
+
+# A 1 us linear ramp from 0 V, a usual rise time for an SoC core supply. Standby falls 10 ns after
+# an operating point taken with standby high.
+RAMP = 1e-6
+RELEASE = 10e-9
+# Each run lasts at least 1080 ns after its reference point, so a start at the 1000 ns limit still has
+# 80 ns of steady cycles and two fb periods after it. The margin covers the buffer delay of standby.
+AFTER = 1080e-9
+MARGIN = 5e-9
+# 50 ps is 19 points a cycle of the fastest band; edges are interpolated, and a start is judged to a few ns
+STEP = 50e-12
+TOLERANCE = 0.01
+FULL_SWING = 0.9
+MIN_SWING = 0.5
+TAIL_CYCLES = 16
+FB_PERIODS = 2
+
+STARTUP = """
+* supplies: the logic buffers and the clock loads rise with the IP's own supply
+vdd vdd 0 {supply}
+vdd_bench vdd_bench 0 {supply}
+
+* vctrl is the loop filter's node, which ctrl holds at vmid through reset; the bench holds it there through
+* 1 kohm, about the preset switch, at half the supply as the ladder's vmid
+vctl vctrl_src 0 {vmid}
+rctl vctrl_src vctrl 1k
+
+* bias, ring, phase buffers, divider tap and dummy as in the top
+xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
++ vctrl vctrl ipump iring itrim vhi vmid vlo vdd 0 bias
+xpump_load ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xring vctrl vmid iring itrim band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 ring
+xq0 p0 n0 0 0 standby clk0 vdd 0 qbuf
+xq90 p2 n2 0 0 standby clk90 vdd 0 qbuf
+xq180 n0 p0 0 0 standby clk180 vdd 0 qbuf
+xq270 n2 p2 0 0 standby clk270 vdd 0 qbuf
+xqfb p1 n1 0 0 standby ring_clk vdd 0 qbuf
+xqdummy p3 n3 0 0 standby dummy_clk vdd 0 qbuf
+
+* feedback dividers
+xdiv2 ring_clk half halfb vdd 0 div2
+xdivn half n_sel2 n_sel1 n_sel0 fb vdd 0 divn
+
+* wire loads as in the top; fb also drives the detector's input inverter (estimated) and the logic's clock inverter
+cwire_ring_clk ring_clk 0 8f
+cwire_half half 0 6f
+cwire_dummy dummy_clk 0 4f
+cwire_fb fb 0 12f
+cdetector_fb fb 0 4f
+xfbout fb 0 0 vdd vdd fb_clkb sky130_fd_sc_hd__inv_2
+"""
+
+
+def logic_ties(setting, standby_source=None):
+    """Static logic levels, each a kit buffer with its input tied to a rail, so they follow the supply."""
+    levels = setting.bits()
+    lines = ["* logic levels through kit buffers"]
+    for name in LOGIC_INPUTS:
+        if name in ("bypass", "pump_en"):
+            continue
+        if name == "standby" and standby_source:
+            lines.append(f"v_standby s_standby 0 {standby_source}")
+            tie = "s_standby"
+        else:
+            tie = "vdd_bench" if levels[name] else "0"
+        lines.append(f"xbuf_{name} {tie} 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__buf_2")
+    return "\n".join(lines) + "\n"
+
+
+def startup_deck(run, mode, n, band):
+    """One run from rest: no .ic, the transient starts from an operating point with the supply at 0 V or standby high."""
+    vdd = run.vdd
+    setting = Setting(n=n, band=band, trim=32, trim_load=1)
+    if mode == "ramp":
+        supply = f"pwl(0 0 {RAMP:.3e} {vdd})"
+        vmid = f"pwl(0 0 {RAMP:.3e} {vdd / 2})"
+        standby = None
+        stop = 0.9 * RAMP + AFTER + MARGIN
+    elif mode == "standby":
+        supply = f"dc {vdd}"
+        vmid = f"dc {vdd / 2}"
+        standby = f"pwl(0 {vdd} {RELEASE:.3e} {vdd} {RELEASE + 50e-12:.4e} 0)"
+        stop = RELEASE + AFTER + MARGIN
+    else:
+        raise BenchError(f"unknown start-up mode {mode}")
+
+    deck = run.preamble(f"start-up by {mode}, N = {n}, band {band}")
+    deck += STARTUP.format(supply=supply, vmid=vmid)
+    deck += logic_ties(setting, standby)
+    deck += clock_loads(["clk0", "clk90", "clk180", "clk270"])
+    probes = "v(vdd) v(standby) v(p0) v(n0) v(fb)"
+    deck += "\n".join([".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", f"save {probes}",
+                       f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}", f"wrdata {mode}_n{n}_b{band}.txt {probes}",
+                       "rusage time", "quit", ".endc", ".end", ""])
+    return deck, stop
+
+
+def ring_cycles(t, p, n):
+    """Rising crossings of p - n through 0 V and the peak-to-peak of p - n from each crossing to the next."""
+    t = np.asarray(t, dtype=float)
+    diff = np.asarray(p, dtype=float) - np.asarray(n, dtype=float)
+    edges = measure.crossings(t, diff, 0.0, "rise")
+    swings = []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = diff[np.searchsorted(t, begin):np.searchsorted(t, end) + 1]
+        swings.append(float(np.ptp(inside)))
+    return edges, np.array(swings)
+
+
+def steady_start(edges, swings, tolerance=TOLERANCE, full=FULL_SWING, tail=TAIL_CYCLES, min_swing=MIN_SWING):
+    """The ring's steady start and its final period, or None where it has not started by the end of the run.
+
+    The final period and swing are the medians of the last `tail` cycles, and the final swing must reach
+    min_swing. The start is the crossing from which every cycle's period is within tolerance of the final
+    period and every cycle's swing at least `full` of the final swing.
+    """
+    edges = np.asarray(edges, dtype=float)
+    swings = np.asarray(swings, dtype=float)
+    if edges.ndim != 1 or swings.ndim != 1 or swings.size != max(edges.size - 1, 0):
+        raise ValueError(f"{edges.size} edges need {max(edges.size - 1, 0)} swings, not {swings.size}")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(swings))):
+        raise ValueError("edges or swings hold NaN or infinite values")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges are not strictly increasing")
+    if swings.size < tail:
+        return None
+    periods = np.diff(edges)
+    period = float(np.median(periods[-tail:]))
+    swing = float(np.median(swings[-tail:]))
+    if swing < min_swing:
+        return None
+    steady = (np.abs(periods / period - 1) <= tolerance) & (swings >= full * swing)
+    if not steady[-1]:
+        return None
+    unsteady = np.flatnonzero(~steady)
+    first = unsteady[-1] + 1 if unsteady.size else 0
+    return float(edges[first]), period
+
+
+def counting_start(fb_edges, period, tolerance=TOLERANCE, periods=FB_PERIODS):
+    """The fb edge from which every fb period is within tolerance of period, or None unless `periods` follow it."""
+    fb = np.asarray(fb_edges, dtype=float)
+    if fb.ndim != 1 or not np.all(np.isfinite(fb)):
+        raise ValueError("fb edges must be finite numbers")
+    if np.any(np.diff(fb) <= 0):
+        raise ValueError("fb edges are not strictly increasing")
+    if not period > 0:
+        raise ValueError(f"the fb period must be positive, not {period}")
+    steady = np.abs(np.diff(fb) / period - 1) <= tolerance
+    if steady.size < periods or not np.all(steady[-periods:]):
+        return None
+    unsteady = np.flatnonzero(~steady)
+    first = unsteady[-1] + 1 if unsteady.size else 0
+    if steady.size - first < periods:
+        return None
+    return float(fb[first])
+
+
+def start_time(t, p, n, fb_edges, ratio, reference):
+    """Time from the reference point to a steady differential oscillation with fb counting at 1/ratio of it.
+
+    Returns (seconds, ring period), or (None, None) where the run ended first. A start before the
+    reference counts as 0.
+    """
+    edges, swings = ring_cycles(t, p, n)
+    ring = steady_start(edges, swings)
+    if ring is None:
+        return None, None
+    ring_start, period = ring
+    fb_start = counting_start(fb_edges, ratio * period)
+    if fb_start is None:
+        return None, period
+    return max(0.0, max(ring_start, fb_start) - reference), period
+
+
+def startup_run(run, mode, n, band):
+    name = f"{mode}_n{n}_b{band}"
+    deck, stop = startup_deck(run, mode, n, band)
+    log = run.ngspice(name, deck)
+    analysis = re.findall(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)
+    if len(analysis) != 1:
+        raise BenchError(f"{name} printed {len(analysis)} analysis times, one expected")
+
+    names = ["v(vdd)", "v(standby)", "v(p0)", "v(n0)", "v(fb)"]
+    data = measure.read_wrdata(run.folder / f"{name}.txt", names)
+    t = data["v(vdd)"][0]
+    if mode == "ramp":
+        marks = measure.crossings(t, data["v(vdd)"][1], 0.9 * run.vdd, "rise")
+        what = "the supply never reached 90 %"
+    else:
+        marks = measure.crossings(t, data["v(standby)"][1], run.vdd / 2, "fall")
+        what = "standby never fell"
+    if not len(marks):
+        raise BenchError(f"{name}: {what}")
+    reference = float(marks[0])
+    if t[-1] - reference < AFTER - 1e-12:
+        raise BenchError(f"{name} ends {(t[-1] - reference) * 1e9:.1f} ns after its reference point")
+
+    fb_edges = measure.crossings(t, data["v(fb)"][1], run.vdd / 2, "rise")
+    start, period = start_time(t, data["v(p0)"][1], data["v(n0)"][1], fb_edges, n, reference)
+    if start is None:
+        print(f"{name}: no steady oscillation with fb counting by the end of the run", file=sys.stderr)
+        start = t[-1] - reference
+    return name, start, period, float(analysis[0])
+
+
+def startup_bench(run, workers=len(RUNS)):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(lambda job: startup_run(run, *job), RUNS))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+    print(f"start_ns = {max(start for _, start, _, _ in results) * 1e9:.1f}")
+    for name, start, period, analysis in results:
+        print(f"start_ns_{name} = {start * 1e9:.1f}")
+        if period:
+            print(f"ring_mhz_{name} = {1e-6 / period:.2f}")
+        print(f"analysis_s_{name} = {analysis:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main(startup_bench))

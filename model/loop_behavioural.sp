@@ -10,35 +10,61 @@ tyrstrobe behavioural loop at N = 16
 .param n = 16
 .param f0 = 800meg
 .param kvco = 150meg
+.param kvco2 = 0
 .param vmid = 0.9
-.param icp = {n * 3.6u}
+.param vhi = 1.0
+.param vlo = 0.8
+.param iup = {n * 3.6u}
+.param idn = {n * 3.6u}
+.param kpd = 1
 .param treset = 140p
+.param trim_lsb = 0.0008
+.param trim_tau = 10u
+.param rtrim = 1meg
+.param rload = 1k
+.param rpreset = 1k
 
 * start
 .param fstep = 0
 .param step0 = 100p
-.param vlock = {vmid + (n * fref - f0) / kvco}
+.param dlock = {n * fref - f0}
+.param vlock = {vmid + 2 * dlock / (kvco + sqrt(kvco * kvco + 4 * kvco2 * dlock))}
 .param vstart = {vlock - 1m}
-.param fstart = {f0 * (1 + fstep) + kvco * (vstart - vmid)}
+.param fstart = {(f0 + kvco * (vstart - vmid) + kvco2 * (vstart - vmid) * (vstart - vmid)) * (1 + fstep)}
 .param tdigital = 1p
 .param tfb1 = {0.25 / fstart + 2 * tdigital}
 .param tref1 = {tfb1 - step0}
 
 * supply and reference
 vdd vdd 0 {vdd}
+vunity unity 0 1
 * The reference is a second copy of the oscillator model at a fixed
 * frequency. A pulse source with short edges loses its end-of-edge time
 * point now and then, which moved the detector's reference edge by 2.4 ps.
-nrefosc 0 ref refb vdd 0 reference_clock
+nrefosc 0 unity ref refb vdd 0 reference_clock
 .model reference_clock ring f0={fref} kvco=0 vmid=0 phase0={1 - fref * (tref1 - tdigital)}
 aref [ref] [ref_d] adc
 .model adc adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay={tdigital} fall_delay={tdigital}
 
+* logic: fixed settings
+vband band 0 0
+vtrim trim_code 0 32
+vload trim_load 0 0
+vpump pump_en 0 1
+vpreset1 preset1 0 0
+vpreset0 preset0 0 0
+* end of logic
+
 * oscillator
+* The tuning curve is the lock band's. The band table, the filtered trim
+* code and a drift scale it, one volt on scale for none.
+bband band_factor 0 v = pwl(v(band), 0, 1, 15, 1)
+vdrift drift 0 0
+bscale scale 0 v = v(band_factor) * (1 + trim_lsb * (v(vtf) - 32)) * (1 + fstep) * (1 + v(drift))
 * The phase starts at 0.75 cycle, so out starts low and the first rising
 * edge comes a quarter cycle in.
-nring vctrl out outb vdd 0 oscillator
-.model oscillator ring f0={f0 * (1 + fstep)} kvco={kvco} vmid={vmid} phase0=0.75
+nring vctrl scale out outb vdd 0 oscillator
+.model oscillator ring f0={f0} kvco={kvco} kvco2={kvco2} vmid={vmid} phase0=0.75
 
 * divider
 aring [out] [ring_d] adc
@@ -61,12 +87,32 @@ apump [up_d dn_d] [up dn] pump_switch
 * so a long ramp loses pump charge to interpolation. 1 ps keeps the loss
 * under 0.1 ps of phase a cycle (10 ps ramps lost up to 0.5 ps).
 .model pump_switch dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
-bpump 0 vctrl i = {icp} * (v(up) - v(dn))
+bpump 0 vctrl i = kpd * v(pump_en) * (iup * v(up) - idn * v(dn))
 
 * loop filter
 .include ../spice/lpf.spice
 xlpf vctrl vc1 0 lpf
-.ic v(vctrl)={vstart} v(vc1)={vstart}
+.ic v(vctrl)={vstart} v(vc1)={vstart} v(vtf)=32
+
+* preset to vlo (01), vmid (10) or vhi (11) through the tap and its switch
+bpreset_on preset_on 0 v = v(preset1) + v(preset0) - v(preset1) * v(preset0)
+bpreset_level preset_level 0 v = (1 - v(preset1)) * v(preset0) * vlo + v(preset1) * (1 - v(preset0)) * vmid + v(preset1) * v(preset0) * vhi
+bpreset 0 vctrl i = (v(preset_level) - v(vctrl)) * v(preset_on) / rpreset
+bpreset1 0 vc1 i = (v(preset_level) - v(vc1)) * v(preset_on) / rpreset
+
+* trim DAC and filter, in codes, its resistor bypassed while trim_load is high
+btrim 0 vtf i = (v(trim_code) - v(vtf)) * (1 / rtrim + v(trim_load) / rload)
+ctrim vtf 0 {trim_tau / rtrim}
+
+* window comparator, sampled at the falling reference edge
+bwin_hi win_hi 0 v = 0.5 * (1 + tanh((v(vctrl) - vhi) / 1m))
+bwin_lo win_lo 0 v = 0.5 * (1 + tanh((vlo - v(vctrl)) / 1m))
+awin [win_hi win_lo] [win_hi_d win_lo_d] window_adc
+.model window_adc adc_bridge in_low=0.5 in_high=0.5 rise_delay={tdigital} fall_delay={tdigital}
+arefb ref_d refb_d inverter
+.model inverter d_inverter rise_delay={tdigital} fall_delay={tdigital}
+acmp_hi win_hi_d refb_d null null cmp_hi_d cmp_hib_d flop
+acmp_lo win_lo_d refb_d null null cmp_lo_d cmp_lob_d flop
 
 * detector inputs for measurement
 aprobe [ref_d fb_d] [ref_probe fb_probe] probe

@@ -2,13 +2,14 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module ring(vctrl, out, outb, vdd, vss);
-    inout vctrl, out, outb, vdd, vss;
-    electrical vctrl, out, outb, vdd, vss;
+module ring(vctrl, scale, out, outb, vdd, vss);
+    inout vctrl, scale, out, outb, vdd, vss;
+    electrical vctrl, scale, out, outb, vdd, vss;
     electrical phase;
 
     parameter real f0 = 800e6 from (0:inf);
     parameter real kvco = 150e6;
+    parameter real kvco2 = 0;
     parameter real vmid = 0.9;
     parameter real phase0 = 0.75;
     parameter real fmin = 1e6 from (0:inf);
@@ -29,7 +30,8 @@ module ring(vctrl, out, outb, vdd, vss);
         I(vctrl, vss) <+ cin * ddt(V(vctrl, vss));
 
         // phase integrator
-        freq = max(f0 + kvco * (V(vctrl, vss) - vmid), fmin);
+        // scale carries the band, trim and drift as a factor on the tuning curve, one volt for none
+        freq = max(V(scale, vss) * (f0 + kvco * (V(vctrl, vss) - vmid) + kvco2 * pow(V(vctrl, vss) - vmid, 2)), fmin);
         I(phase) <+ cphase * ddt(V(phase)) - cphase * freq;
 
         // The integrator has no DC solution, so the operating point

@@ -1,0 +1,819 @@
+"""Model bench (python3 -m model.fit): blocks measured at the corner, the fitted behavioural loop and its figures."""
+
+import os
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy import optimize
+
+from . import measure
+from .sim import (BANDS, F_REF, LOGIC_INPUTS, SETTLE, T_REF, BenchError, Setting, echoed, logic_sources, main, tuning_run,
+                  window_levels)
+from .transfer import Loop
+from .vco import trim_time_constant
+
+RATIOS = (8, 10, 12, 14, 16)
+JOBS = int(os.environ.get("MODEL_JOBS", "8"))
+
+# bands measured at vmid: every bit alone and both ends
+BAND_CODES = (0, 1, 2, 4, 8, 15)
+BAND_MISFIT = 1.0
+SLOWEST_BAND = 0.7
+# tuning curve of the lock band
+CURVE_OFFSETS = (-0.2, 0.0, 0.2)
+NEAREST_BAND = 0.9
+EDGE_CYCLES = 3.5
+VCTRL_RANGE = (0.5, 1.3)
+TRIM_TOP = 63
+TRIM_VCTRL = 0.9
+
+# detector and pump gain at both ends of N: fb offsets a cycle, two settling cycles first
+GAIN_RATIOS = (8, 16)
+OFFSETS = (0, 0, -40e-12, 40e-12, -1e-9, 1e-9)
+NEAR_ZERO = 50e-12
+FIRST_EDGE = 5e-9
+# The pulse widths need a fine step: at 20 ps the gain read 1.17 in one run and 1.52 in another.
+GAIN_STEP = 5e-12
+
+# runs of the fitted deck
+STEP_RUN = 2e-6
+SETTLE_TOLERANCE = 20e-12
+COLD_RUN = 30e-6
+SETTLED_TAIL = 5e-6
+FIRST_REF = 10e-9
+# reset ends on a falling reference edge, and DIVIDE is written after ctrl's two-flop reset synchroniser
+RESET_RELEASE = 80e-9
+WRITE_AFTER = 4
+TRACK_START = 20e-6
+TRACK_CODES = 5
+CODE_INTERVAL = 22e-6
+TRACK_MARGIN = 3e-3
+MAX_STEP = 25e-12
+# the oscillator lands a time point on every edge, so the long runs take larger steps in between
+CTRL_STEP = 500e-12
+
+
+@dataclass
+class Ratio:
+    """What the blocks give at one N."""
+    n: int
+    bands: dict = field(default_factory=dict)   # band -> Hz at vmid
+    band: int = 0
+    curve: dict = field(default_factory=dict)   # vctrl -> Hz in the lock band
+    f0: float = 0.0
+    kvco: float = 0.0
+    kvco2: float = 0.0
+    band_misfit_pct: float = 0.0
+    vlock: float = 0.0
+    kvco_local: float = 0.0
+    trim_lsb: float = 0.0
+    iup: float = 0.0
+    idn: float = 0.0
+    kpd: float = 0.0
+    kpd_large: float = 0.0
+    treset: float = 0.0
+
+    @property
+    def target(self):
+        return self.n * F_REF
+
+    @property
+    def icp(self):
+        return 0.5 * (self.iup + self.idn)
+
+    def frequency(self, vctrl, vmid):
+        x = np.asarray(vctrl) - vmid
+        return self.f0 + self.kvco * x + self.kvco2 * x * x
+
+
+@dataclass
+class Corner:
+    """What the blocks give at the corner, for every N."""
+    vmid: float
+    vhi: float
+    vlo: float
+    r: float = 0.0
+    c1: float = 0.0
+    c2: float = 0.0
+    trim_tau: float = 0.0
+    ratios: dict = field(default_factory=dict)
+
+    def loop(self, n):
+        ratio = self.ratios[n]
+        return Loop(n=n, icp=ratio.icp, kpd=ratio.kpd, r=self.r, c1=self.c1, c2=self.c2, kvco=ratio.kvco_local)
+
+
+# tuning curve fit
+
+def fit_curve(volts, freqs, vmid):
+    """Quadratic f(vctrl) about vmid: (f0, kvco, kvco2, largest misfit in % of f)."""
+    volts = measure._series("vctrl", volts, 3)
+    freqs = measure._series("frequencies", freqs, 3)
+    if volts.size != freqs.size:
+        raise ValueError(f"{volts.size} control voltages for {freqs.size} frequencies")
+    if np.any(freqs <= 0):
+        raise ValueError("a frequency is not positive")
+    kvco2, kvco, f0 = np.polyfit(volts - vmid, freqs, 2)
+    misfit = np.max(np.abs(np.polyval([kvco2, kvco, f0], volts - vmid) - freqs) / freqs) * 100
+    return float(f0), float(kvco), float(kvco2), float(misfit)
+
+
+def lock_voltage(f0, kvco, kvco2, vmid, target, span=VCTRL_RANGE):
+    """The control voltage in span at which the curve reaches target, and the local gain there."""
+    roots = np.roots([kvco2, kvco, f0 - target]) if kvco2 else np.array([(target - f0) / kvco])
+    found = [vmid + float(x.real) for x in np.atleast_1d(roots) if abs(x.imag) < 1e-9 and span[0] <= vmid + x.real <= span[1]]
+    if not found:
+        raise BenchError(f"the lock band does not reach {target / 1e6:.1f} MHz between {span[0]} and {span[1]} V")
+    vlock = min(found, key=lambda v: abs(v - vmid))
+    gain = kvco + 2 * kvco2 * (vlock - vmid)
+    if gain <= 0:
+        raise BenchError(f"the tuning curve falls at its lock point ({gain / 1e6:.1f} MHz/V)")
+    return vlock, gain
+
+
+# block decks
+
+def dwell(slowest):
+    """Segment length that settles and then holds EDGE_CYCLES of the slowest frequency in it, to 0.1 ns."""
+    return SETTLE + np.ceil(EDGE_CYCLES / slowest * 1e10) / 1e10
+
+
+def band_table(run, n, vmid):
+    """The bands of BAND_CODES at vmid and mid trim, and the top trim code in band 8 at TRIM_VCTRL."""
+    found, trims = tuning_run(run, f"bands{n}", n, [(band, vmid) for band in BAND_CODES], trims=(TRIM_TOP,),
+                              dwell=dwell(SLOWEST_BAND * n * F_REF))
+    return {band: f for (band, _), f in found.items()}, trims[TRIM_TOP]
+
+
+def band_table_from_bits(freqs):
+    """Every band's frequency from a few, with the period linear in the band bits.
+
+    The bank switches one capacitor a bit, so the period is a base plus one term for each bit that is set.
+    Returns ({band: Hz}, largest misfit of the measured bands in %).
+    """
+    bands = sorted(freqs)
+    periods = measure._series("band frequencies", [freqs[band] for band in bands], 6)
+    if np.any(periods <= 0):
+        raise ValueError("a band frequency is not positive")
+    periods = 1 / periods
+    bits = np.array([[1.0] + [float((band >> k) & 1) for k in range(4)] for band in bands])
+    if np.linalg.matrix_rank(bits) < 5:
+        raise ValueError("the measured bands do not set every band bit on its own")
+    solution, _, _, _ = np.linalg.lstsq(bits, periods, rcond=None)
+    misfit = float(np.max(np.abs(bits @ solution / periods - 1))) * 100
+    table = {band: 1 / float(np.dot([1.0] + [(band >> k) & 1 for k in range(4)], solution)) for band in BANDS}
+    return table, misfit
+
+
+def tuning_curve(run, n, band, vmid):
+    volts = [round(vmid + offset, 4) for offset in CURVE_OFFSETS]
+    found, _ = tuning_run(run, f"curve{n}", n, [(band, v) for v in volts], dwell=dwell(NEAREST_BAND * n * F_REF))
+    return {v: found[(band, v)] for v in volts}
+
+
+BIAS_AND_PUMP = """
+vdd vdd 0 {vdd}
+vdd_bench vdd_bench 0 {vdd}
+vctl vctrl 0 dc {vctrl:.5f}
+xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
++ vctrl vctrl ipump iring itrim vhi vmid vlo vdd 0 bias
+xring_load iring iring vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtrim_load itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcp up upb dn dnb ipump pump_en vctrl vdd 0 cp
+cwire_ipump ipump 0 25f
+"""
+
+BIAS_INPUTS = [name for name in LOGIC_INPUTS if not name.startswith("band") and name != "bypass"]
+
+
+def static_inputs(levels, vdd):
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"v_{name} s_{name} 0 dc {vdd * level:.4f}")
+        lines.append(f"xbuf_{name} s_{name} 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__buf_2")
+    return "\n".join(lines) + "\n"
+
+
+def pump_currents(run, n, vctrl, name=None):
+    """Up and down currents into vctrl held at the lock voltage, from operating points at N."""
+    deck = run.preamble(f"pump currents at N = {n}") + BIAS_AND_PUMP.format(vdd=run.vdd, vctrl=vctrl)
+    deck += logic_sources(Setting(n=n, pump_en=1), run.vdd, names=BIAS_INPUTS)
+    deck += static_inputs({"up": 0, "upb": 1, "dn": 0, "dnb": 1}, run.vdd)
+    states = {"off": (0, 0), "up": (1, 0), "dn": (0, 1)}
+    control = [".control"]
+    for state, (up, dn) in states.items():
+        control += [f"alter v_up dc = {run.vdd * up:.4f}", f"alter v_upb dc = {run.vdd * (1 - up):.4f}",
+                    f"alter v_dn dc = {run.vdd * dn:.4f}", f"alter v_dnb dc = {run.vdd * (1 - dn):.4f}",
+                    "op", f"echo pump {state} $&i(vctl)", "destroy all"]
+    control += ["quit", ".endc", ".end", ""]
+    found = echoed(run.ngspice(name or f"pump{n}", deck + "\n".join(control)), "pump", list(states))
+    up = found["up"] - found["off"]
+    down = found["off"] - found["dn"]
+    if up <= 0 or down <= 0:
+        raise BenchError(f"the pump at N = {n} gives {up * 1e6:.2f} uA up and {down * 1e6:.2f} uA down")
+    return up, down
+
+
+def edge_pwl(times, vdd, width=T_REF / 2, edge=100e-12):
+    """Rising edges at the given times, each held high for width."""
+    points = [(0.0, 0.0)]
+    for t in times:
+        points += [(t - edge / 2, 0.0), (t + edge / 2, vdd), (t + width - edge / 2, vdd), (t + width + edge / 2, 0.0)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
+
+
+def detector_gain(run, n, vctrl):
+    """Detector and pump gain near zero phase and at 1 ns, and the up pulse width at zero offset, at N.
+
+    The gain is the charge a cycle into vctrl against the fb offset, from the detector and pump with the
+    bias, over the mean of the up and down currents at the same vctrl.
+    """
+    i_up, i_down = pump_currents(run, n, vctrl, name=f"gain_pump{n}")
+    ref_times = [FIRST_EDGE + k * T_REF for k in range(len(OFFSETS))]
+    fb_times = [t + offset for t, offset in zip(ref_times, OFFSETS)]
+    deck = run.preamble(f"detector and pump gain at N = {n}") + BIAS_AND_PUMP.format(vdd=run.vdd, vctrl=vctrl)
+    deck = deck.replace("xcp up upb", "xpfd ref fb up upb dn dnb vdd 0 pfd\nxcp up upb")
+    deck += logic_sources(Setting(n=n, pump_en=1), run.vdd, names=BIAS_INPUTS)
+    deck += f"v_ref s_ref 0 {edge_pwl(ref_times, run.vdd)}\nxbuf_ref s_ref 0 0 vdd_bench vdd_bench ref sky130_fd_sc_hd__buf_4\n"
+    deck += f"v_fb s_fb 0 {edge_pwl(fb_times, run.vdd)}\nxbuf_fb s_fb 0 0 vdd_bench vdd_bench fb sky130_fd_sc_hd__buf_4\n"
+    deck += "cwire_ref ref 0 12f\ncwire_fb fb 0 12f\n"
+    stop = ref_times[-1] + T_REF
+    name = f"kpd{n}"
+    deck += "\n".join([".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
+                       f"tran 1p {stop:.6e} 0 {GAIN_STEP:.3e}", f"wrdata {name}.txt i(vctl) v(up)", "quit", ".endc", ".end", ""])
+    run.ngspice(name, deck)
+    waves = measure.read_wrdata(run.folder / f"{name}.txt", ["i(vctl)", "v(up)"])
+    t, current = waves["i(vctl)"]
+    charges = cycle_charges(t, current, ref_times)
+    t, up = waves["v(up)"]
+    rises = measure.crossings(t, up, run.vdd / 2, "rise")
+    falls = measure.crossings(t, up, run.vdd / 2, "fall")
+    zero = ref_times[1]
+    rise = rises[(rises > zero - 1e-9) & (rises < zero + 2e-9)]
+    fall = falls[falls > rise[0]] if len(rise) else falls[:0]
+    if not len(rise) or not len(fall):
+        raise BenchError(f"no up pulse at zero offset at N = {n}")
+    try:
+        near, large = gain_from_charges(OFFSETS, charges, 0.5 * (i_up + i_down))
+    except ValueError as error:
+        raise BenchError(f"detector and pump at N = {n}: {error}") from None
+    return near, large, float(fall[0] - rise[0])
+
+
+def cycle_charges(t, current, ref_times):
+    """Charge into the held vctrl in each reference cycle, from a quarter cycle before its edge."""
+    t = measure._increasing("t", t, 2)
+    current = measure._series("current", current, 2)
+    charges = []
+    for edge in ref_times:
+        begin, end = edge - T_REF / 4, edge + 3 * T_REF / 4
+        if begin < t[0] or end > t[-1]:
+            raise BenchError(f"the pump current does not cover the cycle at {edge:.3e} s")
+        inside = (t > begin) & (t < end)
+        times = np.concatenate([[begin], t[inside], [end]])
+        values = np.concatenate([[np.interp(begin, t, current)], current[inside], [np.interp(end, t, current)]])
+        charges.append(float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))))
+    return charges
+
+
+def gain_from_charges(offsets, charges, icp, near=NEAR_ZERO):
+    """Detector and pump gain near zero phase and at the largest offsets, as charge over icp times offset."""
+    offsets = measure._series("offsets", offsets, 3)
+    charges = measure._series("charges", charges, 3)
+    if offsets.size != charges.size:
+        raise ValueError(f"{offsets.size} offsets for {charges.size} charges")
+    icp = measure._number("icp", icp)
+    if icp <= 0:
+        raise ValueError("icp must be positive")
+    small = np.abs(offsets) <= near
+    if np.unique(offsets[small]).size < 3:
+        raise ValueError(f"fewer than three distinct offsets within {near * 1e12:.0f} ps")
+    slope = np.polyfit(offsets[small], charges[small], 1)[0]
+    large = np.abs(offsets) == np.max(np.abs(offsets))
+    if np.unique(offsets[large]).size != 2:
+        raise ValueError("the largest offset needs both signs")
+    top, bottom = np.argmax(np.where(large, offsets, -np.inf)), np.argmin(np.where(large, offsets, np.inf))
+    slope_large = (charges[top] - charges[bottom]) / (offsets[top] - offsets[bottom])
+    if slope <= 0 or slope_large <= 0:
+        raise ValueError("charge does not rise with the fb delay: an edge or the pump's sign is swapped")
+    return slope / icp, slope_large / icp
+
+
+LPF_AC = """
+vbias vbias 0 0.9
+rbias vbias vctrl 1e12
+iac 0 vctrl dc 0 ac 1
+xlpf vctrl vc1 0 lpf
+.control
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+ac dec 10 1k 10g
+let zr = real(v(vctrl))
+let zi = imag(v(vctrl))
+wrdata lpf.txt zr zi
+quit
+.endc
+.end
+"""
+
+
+def filter_values(run):
+    """R, C1 and C2 of the lpf cell from its impedance at the pump's node."""
+    run.ngspice("lpf", run.preamble("loop filter impedance") + LPF_AC)
+    freqs, impedance = read_impedance(run.folder / "lpf.txt")
+    return fit_filter(freqs, impedance)
+
+
+def read_impedance(path):
+    lines = path.read_text().split("\n") if path.is_file() else []
+    if not lines or lines[0].split() != ["frequency", "zr", "zi"]:
+        raise BenchError(f"{path} has no impedance table")
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise BenchError(f"{path} holds a non-numeric line") from None
+    if data.ndim != 2 or data.shape[1] != 3 or data.shape[0] < 10:
+        raise BenchError(f"{path} is not a table of frequency, real and imaginary impedance")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def filter_impedance(freqs, r, c1, c2):
+    s = 2j * np.pi * np.asarray(freqs)
+    return 1 / (s * c2 + s * c1 / (1 + s * r * c1))
+
+
+def fit_filter(freqs, impedance, guess=(25e3, 45e-12, 0.4e-12)):
+    """R, C1 and C2 that fit the impedance, and the largest misfit in percent."""
+    freqs = measure._series("frequencies", freqs, 10)
+    impedance = np.asarray(impedance, dtype=complex)
+    if impedance.shape != freqs.shape or not np.all(np.isfinite(impedance)):
+        raise ValueError("the impedance must be finite and match the frequencies")
+
+    def misfit(logs):
+        model = filter_impedance(freqs, *np.exp(logs))
+        error = (model - impedance) / np.abs(impedance)
+        return np.concatenate([error.real, error.imag])
+
+    found = optimize.least_squares(misfit, np.log(guess), x_scale=1.0, xtol=1e-12, ftol=1e-12)
+    r, c1, c2 = np.exp(found.x)
+    worst = float(np.max(np.abs(filter_impedance(freqs, r, c1, c2) - impedance) / np.abs(impedance))) * 100
+    return float(r), float(c1), float(c2), worst
+
+
+# blocks at the corner
+
+def shared_blocks(run, corner):
+    """The corner's filter and trim filter, and the detector and pump gain at each N with vctrl at vmid."""
+    corner.r, corner.c1, corner.c2, misfit = filter_values(run)
+    if misfit > 2:
+        raise BenchError(f"R, C1 and C2 fit the lpf cell's impedance only within {misfit:.1f} %")
+    corner.trim_tau = trim_time_constant(run) * 1e-6
+
+
+def ratio_blocks(run, corner, n, gains):
+    """The ring's bands, the lock band's tuning curve and trim step, the pump and the detector gain at N.
+
+    gains maps the ratios of GAIN_RATIOS to their detector_gain runs, started elsewhere.
+    """
+    freqs, top = band_table(run, n, corner.vmid)
+    try:
+        bands, misfit = band_table_from_bits(freqs)
+    except ValueError as error:
+        raise BenchError(f"band table at N = {n}: {error}") from None
+    if misfit > BAND_MISFIT:
+        raise BenchError(f"the band periods at N = {n} miss a sum of bit terms by up to {misfit:.2f} %")
+    ratio = Ratio(n=n, bands=bands, band_misfit_pct=misfit)
+    ratio.band = min(ratio.bands, key=lambda b: abs(ratio.bands[b] - ratio.target))
+
+    ratio.curve = tuning_curve(run, n, ratio.band, corner.vmid)
+    ratio.f0, ratio.kvco, ratio.kvco2, _ = fit_curve(list(ratio.curve), list(ratio.curve.values()), corner.vmid)
+    ratio.vlock, ratio.kvco_local = lock_voltage(ratio.f0, ratio.kvco, ratio.kvco2, corner.vmid, ratio.target)
+    # the top code ran in band 8 at TRIM_VCTRL, the table at vmid, both at mid code
+    band8 = freqs[8] * (1 + (ratio.kvco + ratio.kvco2 * (TRIM_VCTRL - corner.vmid)) / ratio.f0 * (TRIM_VCTRL - corner.vmid))
+    ratio.trim_lsb = (top / band8 - 1) / (TRIM_TOP - 32)
+    if ratio.trim_lsb <= 0:
+        raise BenchError(f"the trim DAC lowers the frequency at N = {n}")
+
+    ratio.iup, ratio.idn = pump_currents(run, n, ratio.vlock)
+    ends = {k: gains[k].result() for k in GAIN_RATIOS}
+    ratio.kpd, ratio.kpd_large, ratio.treset = (float(np.interp(n, GAIN_RATIOS, [ends[k][j] for k in GAIN_RATIOS]))
+                                                for j in range(3))
+    return ratio
+
+
+def window(run):
+    levels = window_levels(run)
+    corner = Corner(vmid=levels["vmid"], vhi=levels["vhi"], vlo=levels["vlo"])
+    if not 0.7 < corner.vmid < 1.1:
+        raise BenchError(f"vmid is {corner.vmid:.3f} V")
+    return corner
+
+
+def measure_blocks(run):
+    """Every block at the corner, one N at a time in each thread."""
+    corner = window(run)
+    with ThreadPoolExecutor(max(1, JOBS)) as pool:
+        shared = pool.submit(shared_blocks, run, corner)
+        gains = {n: pool.submit(detector_gain, run, n, corner.vmid) for n in GAIN_RATIOS}
+        ratios = {n: pool.submit(ratio_blocks, run, corner, n, gains) for n in RATIOS}
+        shared.result()
+        corner.ratios = {n: ratios[n].result() for n in RATIOS}
+    return corner
+
+
+# the fitted deck
+
+def behavioural_deck(run, corner, n, title, tstop, logic=None, drift=None, initial=None, band_table=True, step=MAX_STEP):
+    """The behavioural loop with this corner's parameters at N.
+
+    logic replaces the fixed settings (band in the lock band, mid trim code, pump on, no preset).
+    initial maps nodes to starting voltages in place of the phase-step start.
+    """
+    ratio = corner.ratios[n]
+    text = (run.root / "model" / "loop_behavioural.sp").read_text()
+    factors = [ratio.bands[band] / ratio.bands[ratio.band] for band in BANDS] if band_table else [1.0] * len(BANDS)
+    table = ", ".join(f"{band}, {factor:.6f}" for band, factor in zip(BANDS, factors))
+    params = {"vdd": run.vdd, "n": n, "f0": ratio.f0, "kvco": ratio.kvco, "kvco2": ratio.kvco2, "vmid": corner.vmid,
+              "vhi": corner.vhi, "vlo": corner.vlo, "iup": ratio.iup, "idn": ratio.idn, "kpd": ratio.kpd,
+              "treset": ratio.treset, "trim_lsb": ratio.trim_lsb, "trim_tau": corner.trim_tau}
+    replacements = [(r"^\.lib .*$", ""), (r"^\.option scale=1u$", ""), (r"^\.include \.\./spice/lpf\.spice$", ""),
+                    (r"^pre_osdi ring\.osdi$", f"pre_osdi {run.root / 'build' / 'model' / 'ring.osdi'}"),
+                    (r"^bband band_factor 0 .*$", f"bband band_factor 0 v = pwl(v(band), {table})"),
+                    (r"^tran 25p \$tstop 0 25p$", f"tran {step:.3e} {tstop:.6e} 0 {step:.3e}")]
+    replacements += [(rf"^\.param {name} = .*$", f".param {name} = {value:.8g}") for name, value in params.items()]
+    replacements.append((r"^vband band 0 .*$", f"vband band 0 {ratio.band}"))
+    if drift is not None:
+        replacements.append((r"^vdrift drift 0 .*$", f"vdrift drift 0 {drift}"))
+    for pattern, new in replacements:
+        text, count = re.subn(pattern, new, text, flags=re.M)
+        if count != 1:
+            raise BenchError(f"the behavioural deck has {count} lines for {pattern}, one expected")
+    if logic is not None:
+        text, count = re.subn(r"^\* logic: fixed settings\n.*?^\* end of logic\n", logic.replace("\\", "\\\\"), text, flags=re.M | re.S)
+        if count != 1:
+            raise BenchError("the behavioural deck has no fixed logic section")
+    if initial is not None:
+        start = " ".join(f"v({node})={value:.6g}" for node, value in initial.items())
+        text, count = re.subn(r"^\.ic v\(vctrl\)=.*$", f".ic {start}", text, flags=re.M)
+        if count != 1:
+            raise BenchError("the behavioural deck has no .ic line for vctrl")
+    lines = text.split("\n")
+    return run.preamble(title) + "\n".join(lines[1:])
+
+
+def osdi_ready(run):
+    osdi = run.root / "build" / "model" / "ring.osdi"
+    source = run.root / "model" / "ring.va"
+    if not osdi.is_file() or osdi.stat().st_mtime < source.stat().st_mtime:
+        raise BenchError(f"{osdi} is missing or older than {source}: run make model-osdi first")
+
+
+def phase_step(run, corner, n, step=MAX_STEP):
+    """The fixed deck from 1 mV below lock with a 100 ps phase error: the deck's error against the transfer function's."""
+    name = f"step{n}"
+    deck = behavioural_deck(run, corner, n, f"phase step at N = {n}", STEP_RUN, band_table=False, step=step)
+    # from the lock voltage itself, so that the phase step is the only disturbance
+    deck, count = re.subn(r"^\.param vstart = .*$", ".param vstart = {vlock}", deck, flags=re.M)
+    if count != 1:
+        raise BenchError("the behavioural deck has no vstart")
+    run.ngspice(name, deck.replace("detector.txt", f"{name}.txt"))
+    waves = measure.read_wrdata(run.folder / f"{name}.txt", ["v(ref_probe)", "v(fb_probe)", "v(vctrl)", "v(vc1)"])
+    t, ref = waves["v(ref_probe)"]
+    _, fb = waves["v(fb_probe)"]
+    if t[-1] < STEP_RUN * (1 - 1e-6):
+        raise BenchError(f"{name} stopped at {t[-1]:.3e} s")
+    times, errors = measure.phase_errors(measure.crossings(t, ref, run.vdd / 2, "rise"), measure.crossings(t, fb, run.vdd / 2, "rise"))
+    return step_agreement(corner.loop(n), times, errors)
+
+
+def step_agreement(loop, times, errors):
+    """Largest difference between the phase errors and the transfer function's step response, in % of the first error.
+
+    The detector delivers each cycle's charge at the cycle's start, where the continuous model spreads it over
+    the whole cycle, so the error at each later reference edge is compared with the response half a cycle on.
+    """
+    times = measure._increasing("times", times, 10)
+    errors = measure._series("phase errors", errors, 10)
+    if times.size != errors.size:
+        raise ValueError("times and phase errors differ in length")
+    step = errors[0]
+    if abs(step) < 1e-12:
+        raise ValueError("the run starts with no phase error")
+    half = 0.5 * float(np.median(np.diff(times)))
+    expected = step * loop.error_step(times[1:] - times[0] + half)
+    return float(np.max(np.abs(errors[1:] - expected)) / abs(step) * 100)
+
+
+# cold start and tracking with the control logic
+
+CTRL_LOGIC = """* logic: the control logic in d_cosim
+* reset is asserted by an edge at 10 ps, because d_cosim acts only on events
+v_rst rst_a 0 pwl(0 1 10p 1 60p 0 {release:.6e} 0 {release_end:.6e} 1)
+{register}
+a_in [rst_a reg_en_a reg_we_a reg_a3 reg_a2 reg_a1 reg_a0 reg_w7 reg_w6 reg_w5 reg_w4 reg_w3 reg_w2 reg_w1 reg_w0]
++ [rst_d reg_en_d reg_we_d reg_a3_d reg_a2_d reg_a1_d reg_a0_d
++ reg_w7_d reg_w6_d reg_w5_d reg_w4_d reg_w3_d reg_w2_d reg_w1_d reg_w0_d] ctrl_in
+.model ctrl_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
+actrl [ref_d fb_d rst_d cmp_hi_d cmp_lo_d reg_en_d reg_we_d reg_a3_d reg_a2_d reg_a1_d reg_a0_d
++ reg_w7_d reg_w6_d reg_w5_d reg_w4_d reg_w3_d reg_w2_d reg_w1_d reg_w0_d]
++ [b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 ld s2 s1 s0 pe p1 p0 byp stb lk er] ctrl_model
+.model ctrl_model d_cosim simulation="{library}" delay=1p
+aout [b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 ld s2 s1 s0 pe p1 p0 byp stb lk er]
++ [b3_a b2_a b1_a b0_a t5_a t4_a t3_a t2_a t1_a t0_a trim_load s2_a s1_a s0_a pump_en preset1 preset0 bypass_flag standby_flag
++ lock_flag error_flag] ctrl_out
+.model ctrl_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1p t_fall=1p
+bband_code band 0 v = 8 * v(b3_a) + 4 * v(b2_a) + 2 * v(b1_a) + v(b0_a)
+btrim_code trim_code 0 v = 32 * v(t5_a) + 16 * v(t4_a) + 8 * v(t3_a) + 4 * v(t2_a) + 2 * v(t1_a) + v(t0_a)
+bnsel_code nsel 0 v = 4 * v(s2_a) + 2 * v(s1_a) + v(s0_a)
+* end of logic
+"""
+
+
+def ctrl_logic(n, library, first_ref=FIRST_REF, release=RESET_RELEASE):
+    """The logic section with reset released mid-cycle and, for N other than 16, DIVIDE written on the next rising edge."""
+    fall = first_ref + T_REF / 2
+    write = (fall + np.ceil((release - fall) / T_REF + WRITE_AFTER) * T_REF) if n != 16 else None
+    names = ["reg_en_a", "reg_we_a"] + [f"reg_a{k}" for k in (3, 2, 1, 0)] + [f"reg_w{k}" for k in range(7, -1, -1)]
+    levels = {"reg_en_a": 1, "reg_we_a": 1} | {f"reg_a{k}": 0 for k in range(4)} | {f"reg_w{k}": (n >> k) & 1 for k in range(8)}
+    register = []
+    for name in names:
+        if write is None or not levels[name]:
+            register.append(f"v_{name} {name} 0 0")
+        else:
+            register.append(f"v_{name} {name} 0 pwl(0 0 {write:.6e} 0 {write + 50e-12:.6e} 1 {write + T_REF:.6e} 1 {write + T_REF + 50e-12:.6e} 0)")
+    return CTRL_LOGIC.format(release=release, release_end=release + 50e-12, register="\n".join(register), library=library)
+
+
+def ctrl_deck(run, corner, n, library, title, tstop, drift=None):
+    deck = behavioural_deck(run, corner, n, title, tstop, logic=ctrl_logic(n, library), drift=drift,
+                            initial={"vctrl": 0.0, "vc1": 0.0, "vtf": 0.0}, step=CTRL_STEP)
+    phase0 = 1 - F_REF * (FIRST_REF - 1e-12)
+    deck, count = re.subn(r"phase0=\{1 - fref \* \(tref1 - tdigital\)\}", f"phase0={phase0:.9f}", deck)
+    if count != 1:
+        raise BenchError("the behavioural deck's reference has no phase0 to set")
+    return deck
+
+
+CHECKS = """meas tran lock_end find v(lock_flag) at={end:.6e}
+meas tran error_max max v(error_flag) from=0 to={stop:.6e}
+meas tran nsel_end find v(nsel) at={end:.6e}
+meas tran bypass_max max v(bypass_flag) from={after:.6e} to={stop:.6e}
+meas tran standby_max max v(standby_flag) from={after:.6e} to={stop:.6e}
+meas tran trim_end find v(trim_code) at={end:.6e}
+meas tran band_end find v(band) at={end:.6e}
+"""
+CHECKED = ["lock_end", "error_max", "nsel_end", "bypass_max", "standby_max", "trim_end", "band_end"]
+
+
+def run_ctrl(run, name, deck, stop, extra=(), extra_names=()):
+    """Run a deck with the control logic and read its detector edges and the checked logic levels."""
+    checks = CHECKS.format(end=stop - 1e-9, stop=stop, after=RESET_RELEASE + 10e-9) + "".join(line + "\n" for line in extra)
+    names = CHECKED + list(extra_names)
+    checks += "".join(f"echo check {key} $&{key}\n" for key in names)
+    deck = deck.replace("wrdata detector.txt v(ref_probe) v(fb_probe) v(vctrl) v(vc1)",
+                        f"wrdata {name}.txt v(ref_probe) v(fb_probe)\n" + checks)
+    log = run.ngspice(name, deck)
+    found = echoed(log, "check", names)
+    waves = measure.read_wrdata(run.folder / f"{name}.txt", ["v(ref_probe)", "v(fb_probe)"])
+    # these waveforms run to a hundred megabytes, and the edges are all the bench keeps of them
+    (run.folder / f"{name}.txt").unlink()
+    t, ref = waves["v(ref_probe)"]
+    _, fb = waves["v(fb_probe)"]
+    if t[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{name} stopped at {t[-1]:.3e} s")
+    return found, measure.crossings(t, ref, run.vdd / 2, "rise"), measure.crossings(t, fb, run.vdd / 2, "rise")
+
+
+def check_logic(found, n, name):
+    if found["error_max"] > 0.5:
+        raise BenchError(f"{name}: the control logic raised error")
+    if found["lock_end"] < 0.5:
+        raise BenchError(f"{name}: the control logic has not declared lock at the end of the run")
+    if round(found["nsel_end"]) != (n - 8) // 2:
+        raise BenchError(f"{name}: n_sel is {found['nsel_end']:.2f} at the end, {(n - 8) // 2} expected")
+    if found["bypass_max"] > 0.5 or found["standby_max"] > 0.5:
+        raise BenchError(f"{name}: bypass or standby was set after reset")
+
+
+def cycle_errors(ref_edges, fb_edges):
+    """Phase error at each reference edge, NaN in a cycle without exactly one fb edge near it."""
+    ref = measure._increasing("reference edges", ref_edges, 2)
+    fb = measure._increasing("fb edges", fb_edges, 1)
+    errors = np.full(ref.size, np.nan)
+    bounds = np.concatenate([[ref[0] - T_REF / 2], 0.5 * (ref[1:] + ref[:-1]), [ref[-1] + T_REF / 2]])
+    counts = np.searchsorted(fb, bounds[1:]) - np.searchsorted(fb, bounds[:-1])
+    for k in np.flatnonzero(counts == 1):
+        errors[k] = fb[np.searchsorted(fb, bounds[k])] - ref[k]
+    return ref, errors
+
+
+def settling_time(ref_edges, fb_edges, tolerance, tail):
+    """Time of the first reference edge after which every phase error stays within tolerance of the final phase.
+
+    The final phase is the mean of the errors over the last `tail` seconds, each of which must already be
+    within tolerance of it, with a trend over the tail under a quarter of the tolerance. Returns (time, final phase).
+    """
+    ref, errors = cycle_errors(ref_edges, fb_edges)
+    last = ref >= ref[-1] - tail
+    if np.count_nonzero(last) < 10 or np.any(np.isnan(errors[last])):
+        raise ValueError("the run ends without a locked tail to take the final phase from")
+    final = float(np.mean(errors[last]))
+    drift = np.polyfit(ref[last] - ref[-1], errors[last], 1)[0] * tail
+    if abs(drift) > tolerance / 4:
+        raise ValueError(f"the phase is still moving in the run's last part ({drift * 1e12:.1f} ps over its tail)")
+    outside = np.isnan(errors) | (np.abs(errors - final) > tolerance)
+    if np.any(outside[last]):
+        raise ValueError("the phase is still moving in the run's last part")
+    bad = np.flatnonzero(outside)
+    settled = ref[bad[-1] + 1] if bad.size else ref[0]
+    return float(settled), final
+
+
+def cold_start(run, corner, n, library):
+    name = f"cold{n}"
+    deck = ctrl_deck(run, corner, n, library, f"cold start at N = {n}", COLD_RUN)
+    found, ref, fb = run_ctrl(run, name, deck, COLD_RUN)
+    check_logic(found, n, name)
+    try:
+        settled, final = settling_time(ref, fb, SETTLE_TOLERANCE, SETTLED_TAIL)
+    except ValueError as error:
+        raise BenchError(f"{name}: {error}") from None
+    return settled - RESET_RELEASE, final, found
+
+
+def tracking_drift(ratio, corner, band=None):
+    """A drift that puts the lock point just inside the window edge, then ramps the ring out of it.
+
+    band is the band that ctrl's search keeps, which may be a neighbour of the fit's nearest band.
+    Returns the drift source text and the run's stop time.
+    """
+    factor = ratio.bands[band] / ratio.bands[ratio.band] if band is not None else 1.0
+    vlock, _ = lock_voltage(factor * ratio.f0, factor * ratio.kvco, factor * ratio.kvco2, corner.vmid, ratio.target)
+    upper = vlock >= corner.vmid
+    aim = corner.vhi - TRACK_MARGIN if upper else corner.vlo + TRACK_MARGIN
+    offset = float(ratio.frequency(vlock, corner.vmid) / ratio.frequency(aim, corner.vmid)) - 1
+    # the ring slows to push vctrl up and out of the window, and speeds up to push it down
+    rate = (-1 if upper else 1) * ratio.trim_lsb / CODE_INTERVAL
+    stop = TRACK_START + (TRACK_CODES + 1.5) * CODE_INTERVAL
+    source = f"pwl(0 {offset:.6e} {TRACK_START:.6e} {offset:.6e} {stop:.6e} {offset + rate * (stop - TRACK_START):.6e})"
+    return source, stop
+
+
+def tracking(run, corner, n, library, cold=None):
+    """The largest phase excursion while the ring drifts by TRACK_CODES trim codes and the tracker follows.
+
+    cold is the cold-start run at N, whose kept band sets where the drift starts.
+    """
+    name = f"track{n}"
+    ratio = corner.ratios[n]
+    band = round(cold.result()[2]["band_end"]) if cold is not None else None
+    drift, stop = tracking_drift(ratio, corner, band)
+    deck = ctrl_deck(run, corner, n, library, f"tracking at N = {n}", stop, drift=f"{drift}")
+    extra = [f"meas tran trim_start find v(trim_code) at={TRACK_START:.6e}",
+             f"meas tran lock_min min v(lock_flag) from={TRACK_START:.6e} to={stop:.6e}"]
+    found, ref, fb = run_ctrl(run, name, deck, stop, extra, ["trim_start", "lock_min"])
+    check_logic(found, n, name)
+    if found["lock_min"] < 0.5:
+        raise BenchError(f"{name}: lock dropped while the ring drifted")
+    moved = abs(found["trim_end"] - found["trim_start"])
+    if moved < TRACK_CODES - 0.5:
+        raise BenchError(f"{name}: the trim followed the drift by {moved:.0f} codes, {TRACK_CODES} needed")
+    times, errors = cycle_errors(ref, fb)
+    before = (times > TRACK_START - 5e-6) & (times <= TRACK_START)
+    after = times > TRACK_START
+    if np.any(np.isnan(errors[before | after])) or np.count_nonzero(before) < 100:
+        raise BenchError(f"{name}: the loop is not locked from {TRACK_START - 5e-6:.1e} s on")
+    baseline = float(np.mean(errors[before]))
+    return float(np.max(np.abs(errors[after] - baseline))), moved
+
+
+# the bench
+
+def ctrl_library(run):
+    library = run.root / "build" / "cosim" / "ctrl_cosim.so"
+    if not library.is_file():
+        raise BenchError(f"{library} is missing: run make ctrl-cosim first")
+    return library
+
+
+def jitter(run, corner, n=16):
+    """Integrated jitter through the fitted loop at N, an estimate from simulated sensitivities and device noise."""
+    from . import noise
+
+    ratio = corner.ratios[n]
+    ring = noise.ring_phase_noise(run, Setting(n=n, band=ratio.band), ratio.vlock)
+    sources, _ = noise.source_spectra(run, ring, ratio.treset)
+    return ring, noise.jitter_budget(corner.loop(n), ring, sources.values(), run.folder, run.corner)
+
+
+def model_bench(run, library=None):
+    osdi_ready(run)
+    library = library or ctrl_library(run)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    corner = window(run)
+
+    # Each run of the fitted deck starts as soon as its own N is fitted. Every task waits only on tasks
+    # handed to the pool before it, so the pool never deadlocks.
+    with ThreadPoolExecutor(max(1, JOBS)) as pool:
+        shared = pool.submit(shared_blocks, run, corner)
+        gains = {n: pool.submit(detector_gain, run, n, corner.vmid) for n in GAIN_RATIOS}
+        ratios = {n: pool.submit(ratio_blocks, run, corner, n, gains) for n in RATIOS}
+
+        def fitted(n, task, *args):
+            shared.result()
+            corner.ratios[n] = ratios[n].result()
+            return task(run, corner, n, *args)
+
+        colds = {16: pool.submit(fitted, 16, cold_start, library)}
+        track = pool.submit(fitted, 16, tracking, library, colds[16])
+        noise = pool.submit(fitted, 16, jitter)
+        colds |= {n: pool.submit(fitted, n, cold_start, library) for n in (14, 12, 10, 8)}
+        steps = {n: pool.submit(fitted, n, phase_step) for n in RATIOS}
+        failures = []
+
+        def outcome(task):
+            try:
+                return task.result()
+            except (BenchError, ValueError) as error:
+                failures.append(error)
+                return None
+
+        tracked = outcome(track)
+        noisy = outcome(noise)
+        colds = {n: outcome(colds[n]) for n in RATIOS}
+        agreement = {n: outcome(steps[n]) for n in RATIOS}
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+    # every figure that was measured is printed before a failure ends the bench
+    loops = {n: corner.loop(n) for n in corner.ratios}
+    bandwidths = {n: loop.bandwidth() for n, loop in loops.items()}
+    peaking = {n: loop.peaking_db() for n, loop in loops.items()}
+    print_blocks(corner)
+    for n in RATIOS:
+        if n in bandwidths:
+            print(f"bw{n}_mhz = {bandwidths[n] / 1e6:.3f}")
+            print(f"peaking{n}_db = {peaking[n]:.3f}")
+        if colds[n]:
+            print(f"cold_start{n}_us = {colds[n][0] * 1e6:.3f}")
+            print(f"final_phase{n}_ps = {colds[n][1] * 1e12:.2f}")
+            print(f"cold_band{n} = {colds[n][2]['band_end']:.0f}")
+        if agreement[n] is not None:
+            print(f"model_tf_error{n}_pct = {agreement[n]:.2f}")
+    if len(bandwidths) == len(RATIOS):
+        print(f"bw_min_mhz = {min(bandwidths.values()) / 1e6:.3f}")
+        print(f"bw_max_mhz = {max(bandwidths.values()) / 1e6:.3f}")
+        print(f"peaking_db = {max(peaking.values()):.3f}")
+    if all(colds.values()):
+        print(f"cold_start_us = {max(cold[0] for cold in colds.values()) * 1e6:.3f}")
+    if tracked:
+        print(f"track_codes = {tracked[1]:.0f}")
+        print(f"track_step_ps = {tracked[0] * 1e12:.2f}")
+    if all(value is not None for value in agreement.values()):
+        print(f"model_tf_error_pct = {max(agreement.values()):.2f}")
+    if noisy:
+        ring, budget = noisy
+        print(f"ring_l1mhz_dbc = {ring.l1mhz_dbc:.2f}")
+        print(f"# jitter: {noise_note()}")
+        for name, share in budget.shares:
+            print(f"jitter_{name}_ps = {share:.3f}")
+        print(f"jitter_rms_ps = {budget.total_ps:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+    if failures:
+        raise BenchError("; ".join(str(error) for error in failures))
+
+
+def noise_note():
+    from . import noise
+    return noise.ESTIMATE_NOTE
+
+
+def print_blocks(corner):
+    if not corner.r:
+        return
+    print(f"vmid_v = {corner.vmid:.4f}")
+    print(f"vhi_v = {corner.vhi:.4f}")
+    print(f"vlo_v = {corner.vlo:.4f}")
+    print(f"r_kohm = {corner.r / 1e3:.3f}")
+    print(f"c1_pf = {corner.c1 * 1e12:.3f}")
+    print(f"c2_pf = {corner.c2 * 1e12:.4f}")
+    print(f"trim_tau_us = {corner.trim_tau * 1e6:.3f}")
+    for n, ratio in corner.ratios.items():
+        print(f"band{n} = {ratio.band}")
+        print(f"vlock{n}_v = {ratio.vlock:.4f}")
+        print(f"kvco{n}_mhz_per_v = {ratio.kvco_local / 1e6:.2f}")
+        print(f"band_misfit{n}_pct = {ratio.band_misfit_pct:.3f}")
+        print(f"trim_lsb{n}_pct = {ratio.trim_lsb * 100:.4f}")
+        print(f"iup{n}_ua = {ratio.iup * 1e6:.3f}")
+        print(f"idn{n}_ua = {ratio.idn * 1e6:.3f}")
+        print(f"kpd{n} = {ratio.kpd:.3f}")
+        print(f"kpd_large{n} = {ratio.kpd_large:.3f}")
+        print(f"treset{n}_ps = {ratio.treset * 1e12:.1f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main(model_bench))

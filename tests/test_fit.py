@@ -1,0 +1,219 @@
+import numpy as np
+import pytest
+
+from model import fit
+from model.sim import BenchError, T_REF
+from model.transfer import Loop
+
+VMID = 0.9
+
+
+def test_curve_fit_recovers_a_quadratic():
+    volts = VMID + np.array(fit.CURVE_OFFSETS)
+    freqs = 790e6 + 140e6 * (volts - VMID) - 60e6 * (volts - VMID) ** 2
+    f0, kvco, kvco2, misfit = fit.fit_curve(volts, freqs, VMID)
+    assert (f0, kvco, kvco2) == pytest.approx((790e6, 140e6, -60e6), rel=1e-6)
+    assert misfit < 1e-6
+
+
+def test_curve_fit_sees_a_factor_of_two_in_gain():
+    volts = VMID + np.array(fit.CURVE_OFFSETS)
+    _, low, _, _ = fit.fit_curve(volts, 800e6 + 75e6 * (volts - VMID), VMID)
+    _, high, _, _ = fit.fit_curve(volts, 800e6 + 150e6 * (volts - VMID), VMID)
+    assert high / low == pytest.approx(2, rel=1e-6)
+
+
+def test_curve_fit_reports_its_misfit():
+    volts = VMID + np.array([-0.4, -0.2, 0, 0.2, 0.4])
+    freqs = 800e6 + 150e6 * (volts - VMID)
+    freqs[1] *= 1.01
+    assert fit.fit_curve(volts, freqs, VMID)[3] > 0.3
+
+
+@pytest.mark.parametrize("volts, freqs", [([0.5, 0.9], [7e8, 8e8]), ([0.5, 0.9, 1.3], [7e8, "x", 9e8]),
+                                          ([0.5, 0.9, 1.3], [7e8, np.nan, 9e8]), ([0.5, 0.9, 1.3], [7e8, 8e8])])
+def test_curve_fit_refuses_missing_or_garbled_data(volts, freqs):
+    with pytest.raises(ValueError):
+        fit.fit_curve(volts, freqs, VMID)
+
+
+def test_lock_voltage_and_local_gain():
+    vlock, gain = fit.lock_voltage(780e6, 150e6, 50e6, VMID, 800e6)
+    x = vlock - VMID
+    assert 780e6 + 150e6 * x + 50e6 * x * x == pytest.approx(800e6, rel=1e-9)
+    assert gain == pytest.approx(150e6 + 100e6 * x, rel=1e-9)
+
+
+def test_lock_voltage_outside_the_range_fails():
+    with pytest.raises(BenchError):
+        fit.lock_voltage(600e6, 150e6, 0, VMID, 800e6)
+
+
+def test_band_table_from_bits():
+    codes = list(fit.BAND_CODES)
+    period = {b: 1 / 1.2e9 + sum(((b >> k) & 1) * step for k, step in enumerate((20e-12, 41e-12, 79e-12, 160e-12))) for b in range(16)}
+    table, misfit = fit.band_table_from_bits({b: 1 / period[b] for b in codes})
+    assert misfit < 1e-9
+    assert [table[b] for b in range(16)] == pytest.approx([1 / period[b] for b in range(16)], rel=1e-9)
+
+
+def test_band_table_from_bits_reports_its_misfit():
+    freqs = {b: 1.2e9 / (1 + 0.05 * b) for b in fit.BAND_CODES}
+    freqs[15] *= 1.02
+    assert fit.band_table_from_bits(freqs)[1] > 0.5
+
+
+def test_band_table_needs_every_bit():
+    with pytest.raises(ValueError):
+        fit.band_table_from_bits({0: 1e9, 1: 0.98e9, 2: 0.96e9, 4: 0.93e9, 15: 0.7e9})
+    with pytest.raises(ValueError, match="every band bit"):
+        fit.band_table_from_bits({0: 1e9, 1: 0.98e9, 2: 0.96e9, 3: 0.95e9, 4: 0.93e9, 7: 0.9e9})
+
+
+def test_detector_gain_from_charges():
+    offsets = np.array(fit.OFFSETS)
+    icp = 57.6e-6
+    charges = 1.6 * icp * offsets + 3e-15
+    charges[np.abs(offsets) > fit.NEAR_ZERO] = 1.0 * icp * offsets[np.abs(offsets) > fit.NEAR_ZERO] + 3e-15
+    near, large = fit.gain_from_charges(offsets, charges, icp)
+    assert near == pytest.approx(1.6, rel=1e-6)
+    assert large == pytest.approx(1.0, rel=1e-6)
+    # a factor of two in the pump current shows
+    assert fit.gain_from_charges(offsets, charges, 2 * icp)[0] == pytest.approx(0.8, rel=1e-6)
+
+
+def test_detector_gain_with_a_swapped_edge_fails():
+    offsets = np.array(fit.OFFSETS)
+    with pytest.raises(ValueError, match="swapped"):
+        fit.gain_from_charges(offsets, -57.6e-6 * offsets, 57.6e-6)
+
+
+def test_detector_gain_needs_both_signs_and_enough_offsets():
+    with pytest.raises(ValueError):
+        fit.gain_from_charges([0, 10e-12, 1e-9], [0, 1e-16, 1e-14], 57.6e-6)
+    with pytest.raises(ValueError):
+        fit.gain_from_charges([-30e-12, 0, 30e-12, 1e-9], [-1e-15, 0, 1e-15, 3e-14], 57.6e-6)
+
+
+def test_cycle_charges_of_known_pulses():
+    edges = [5e-9 + k * T_REF for k in range(3)]
+    t = np.linspace(0, 70e-9, 70001)
+    current = np.zeros_like(t)
+    for edge, width, sign in zip(edges, (200e-12, 300e-12, 500e-12), (1, -1, 1)):
+        current[(t >= edge + 100e-12) & (t < edge + 100e-12 + width)] = sign * 50e-6
+    charges = fit.cycle_charges(t, current, edges)
+    assert charges == pytest.approx([1e-14, -1.5e-14, 2.5e-14], rel=2e-3)
+
+
+def test_filter_fit_recovers_r_c1_c2():
+    freqs = np.logspace(3, 10, 71)
+    impedance = fit.filter_impedance(freqs, 28e3, 41e-12, 0.45e-12)
+    r, c1, c2, misfit = fit.fit_filter(freqs, impedance)
+    assert (r, c1, c2) == pytest.approx((28e3, 41e-12, 0.45e-12), rel=1e-4)
+    assert misfit < 0.01
+    r2, _, _, _ = fit.fit_filter(freqs, fit.filter_impedance(freqs, 56e3, 41e-12, 0.45e-12))
+    assert r2 / r == pytest.approx(2, rel=1e-4)
+
+
+def test_impedance_table_must_be_complete(tmp_path):
+    path = tmp_path / "lpf.txt"
+    path.write_text("frequency zr zi\n1e3 1 2\n")
+    with pytest.raises(BenchError):
+        fit.read_impedance(path)
+    path.write_text("frequency zr\n" + "".join(f"{10 ** k} 1\n" for k in range(12)))
+    with pytest.raises(BenchError):
+        fit.read_impedance(path)
+    with pytest.raises(BenchError):
+        fit.read_impedance(tmp_path / "missing.txt")
+
+
+def decaying(sign, final=4e-12, start=300e-12, tau=2e-6, cycles=1500):
+    ref = 1e-6 + np.arange(cycles) * T_REF
+    errors = final + sign * start * np.exp(-(ref - ref[0]) / tau)
+    return ref, ref + errors, ref[0] + tau * np.log(start / 20e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_time_of_a_decaying_error(sign):
+    ref, fb, expected = decaying(sign)
+    settled, final = fit.settling_time(ref, fb, 20e-12, 5e-6)
+    assert final == pytest.approx(4e-12, abs=0.1e-12)
+    # the figure falls on the first reference edge inside the band
+    assert expected <= settled < expected + T_REF
+
+
+def test_settling_time_counts_a_slipped_cycle_as_unsettled():
+    ref, fb, expected = decaying(1, start=10e-12)
+    late = ref[(ref > 5e-6)][0]
+    fb = np.delete(fb, np.flatnonzero(ref == late))
+    settled, _ = fit.settling_time(ref, fb, 20e-12, 5e-6)
+    assert settled == pytest.approx(late + T_REF)
+
+
+def test_settling_time_needs_a_settled_tail():
+    ref, fb, _ = decaying(1, tau=20e-6)
+    with pytest.raises(ValueError, match="still moving"):
+        fit.settling_time(ref, fb, 20e-12, 5e-6)
+
+
+def test_settling_time_refuses_garbled_edges():
+    ref, fb, _ = decaying(1)
+    with pytest.raises(ValueError):
+        fit.settling_time(ref[::-1], fb, 20e-12, 5e-6)
+    with pytest.raises(ValueError):
+        fit.settling_time(ref, [], 20e-12, 5e-6)
+
+
+def test_step_agreement_of_the_transfer_functions_own_response():
+    loop = Loop(n=16, icp=57.6e-6, kpd=1.0, r=25e3, c1=45e-12, c2=0.4e-12, kvco=150e6)
+    times = 1e-6 + np.arange(100) * T_REF
+    errors = 100e-12 * np.concatenate([[1], loop.error_step(times[1:] - times[0] + T_REF / 2)])
+    assert fit.step_agreement(loop, times, errors) < 0.01
+    slower = Loop(n=16, icp=28.8e-6, kpd=1.0, r=25e3, c1=45e-12, c2=0.4e-12, kvco=150e6)
+    assert fit.step_agreement(slower, times, errors) > 10
+
+
+def written(n):
+    return {line.split()[0] for line in fit.ctrl_logic(n, "ctrl.so").splitlines() if line.startswith("v_reg") and "pwl" in line}
+
+
+def test_register_write_only_for_a_new_ratio():
+    assert written(16) == set()
+    assert written(12) == {"v_reg_en_a", "v_reg_we_a", "v_reg_w3", "v_reg_w2"}
+
+
+def test_register_write_spans_one_rising_reference_edge():
+    line = next(line for line in fit.ctrl_logic(10, "ctrl.so").splitlines() if line.startswith("v_reg_en_a"))
+    times = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()[0::2]]
+    rise, fall = times[2], times[4]
+    edges = fit.FIRST_REF + T_REF * np.arange(20)
+    inside = edges[(edges > rise) & (edges < fall)]
+    # two rising edges release ctrl's reset synchroniser before the one that takes the write
+    assert inside.size == 1 and np.count_nonzero((edges > fit.RESET_RELEASE) & (edges < inside[0])) >= 2
+    assert not np.any(np.isclose(edges, fit.RESET_RELEASE, rtol=0, atol=1e-12))
+
+
+@pytest.mark.parametrize("vlock, sign", [(0.95, -1), (0.85, 1)])
+def test_tracking_drift_pushes_vctrl_out_of_the_nearer_window_edge(vlock, sign):
+    ratio = fit.Ratio(n=16, f0=800e6 + 150e6 * (0.9 - vlock), kvco=150e6, kvco2=0.0, vlock=vlock, trim_lsb=8e-4)
+    ratio.bands = {4: 850e6, 5: 800e6, 6: 750e6}
+    ratio.band = 5
+    corner = fit.Corner(vmid=0.9, vhi=1.0, vlo=0.8)
+    source, stop = fit.tracking_drift(ratio, corner)
+    values = [float(x) for x in source[4:-1].split()[1::2]]
+    aim = 1.0 - fit.TRACK_MARGIN if sign < 0 else 0.8 + fit.TRACK_MARGIN
+    # the drift's offset moves the lock point to the aim
+    assert ratio.frequency(aim, 0.9) * (1 + values[0]) == pytest.approx(800e6, rel=1e-9)
+    assert np.sign(values[-1] - values[0]) == sign
+    assert abs(values[-1] - values[0]) / 8e-4 > fit.TRACK_CODES
+
+
+def test_tracking_drift_follows_the_band_that_ctrl_keeps():
+    ratio = fit.Ratio(n=16, f0=800e6, kvco=150e6, kvco2=0.0, trim_lsb=8e-4)
+    ratio.bands = {4: 850e6, 5: 800e6, 6: 760e6}
+    ratio.band = 5
+    corner = fit.Corner(vmid=0.9, vhi=1.0, vlo=0.8)
+    source, _ = fit.tracking_drift(ratio, corner, band=6)
+    offset = float(source[4:-1].split()[1])
+    # in band 6 the ring locks above vmid, so the drift aims at vhi
+    assert 760 / 800 * ratio.frequency(1.0 - fit.TRACK_MARGIN, 0.9) * (1 + offset) == pytest.approx(800e6, rel=1e-7)

@@ -23,8 +23,7 @@ EDGE_VCTRL = (0.5, 1.3)
 SWEEP_STEP = 20e-12
 START = 20e-9
 SETTLE = 4e-9
-SEGMENT_N8 = 18e-9
-SEGMENT_N16 = 10e-9
+SEGMENT = 18e-9
 TRIM_FROM = 10e-9
 
 LOGIC_INPUTS = ["n_sel2", "n_sel1", "n_sel0", "band3", "band2", "band1", "band0",
@@ -198,7 +197,7 @@ def tuning_run(run, name, n, segments, trims=(), dwell=None):
     and 0.9 V, because the trim filter would take tens of us to follow a code step.
     Returns ({(band, vctrl): Hz}, {code: Hz}).
     """
-    dwell = dwell or (SEGMENT_N8 if n == 8 else SEGMENT_N16)
+    dwell = dwell or SEGMENT
     steps = [(8, 0.9)] + list(segments)
     starts = [0.0] + [START + k * dwell for k in range(len(segments))]
     stop = START + len(segments) * dwell

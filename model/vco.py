@@ -1,12 +1,17 @@
 """Oscillator bench (python3 -m model.vco): tuning curves, band overlap, trim step and filter, drift."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from . import measure
-from .sim import (BANDS, EDGE_VCTRL, F_REF, BenchError, Setting, logic_sources, main, trim_currents, tuning_runs,
-                  window_levels)
+from .sim import (BANDS, EDGE_VCTRL, F_REF, BenchError, Setting, logic_sources, main, oscillator_deck, segment_frequency,
+                  trim_currents, tuning_runs, window_levels)
+
+DRIFT_TEMPS = (-40, 27, 125)
+DRIFT_RUN = 40e-9
+DRIFT_MEASURED = 20e-9
 
 TRIM_FILTER = """
 * trim filter step: the bias alone, its pins held by diodes as in the ring and pump
@@ -48,12 +53,56 @@ def trim_time_constant(run):
     return (cross[0] - 1e-6) * 1e6
 
 
+def lock_band(table, n, vmid):
+    """Band whose frequency at vmid, interpolated between its edges, is nearest N x 50 MHz."""
+    low, high = EDGE_VCTRL
+    share = (vmid - low) / (high - low)
+    at_vmid = {band: table[(n, band, low)] + share * (table[(n, band, high)] - table[(n, band, low)]) for band in BANDS}
+    return min(BANDS, key=lambda band: abs(at_vmid[band] - n * F_REF))
+
+
+def drift_span_pct(frequencies):
+    """Span of the frequencies over the drift temperatures as a share of the 27 C one."""
+    missing = [temp for temp in DRIFT_TEMPS if temp not in frequencies]
+    if missing:
+        raise BenchError(f"no drift frequency at {missing} C")
+    values = np.array([frequencies[temp] for temp in DRIFT_TEMPS], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BenchError(f"drift frequencies {values} are not all positive")
+    return float(100 * (values.max() - values.min()) / frequencies[27])
+
+
+def worst_drift_pct(drift):
+    """Largest drift span over the N settings, drift being {N: {temperature: Hz}}."""
+    return max(drift_span_pct(frequencies) for frequencies in drift.values())
+
+
+def drift_frequencies(run, n, band):
+    """clk0 frequency at fixed band, trim 32 and vctrl = vmid, at each drift temperature in one deck."""
+    name = f"drift_n{n}"
+    deck = oscillator_deck(run, f"{name}: band {band} over temperature", Setting(n=n, band=band, trim=32))
+    tied = deck.replace("rctl vctrl_src vctrl 1k", "rctl vmid vctrl 1k")
+    if tied == deck:
+        raise BenchError("the oscillator deck has no vctrl resistor to tie to vmid")
+    control = [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames"]
+    for temp in DRIFT_TEMPS:
+        control += [f"option temp={temp}", f"tran 20p {DRIFT_RUN:.3e} 0 20p", f"wrdata {name}_{temp}.txt v(clk0)", "destroy all"]
+    control += ["quit", ".endc", ".end", ""]
+    run.ngspice(name, tied + "\n".join(control))
+    found = {}
+    for temp in DRIFT_TEMPS:
+        t, v = measure.read_wrdata(run.folder / f"{name}_{temp}.txt", ["v(clk0)"])["v(clk0)"]
+        found[temp] = segment_frequency(t, v, run.vdd, DRIFT_RUN - DRIFT_MEASURED, DRIFT_RUN, f"N = {n}, band {band}, {temp} C")
+    return found
+
+
 def vco_bench(run):
     # The loop bench at the same corner is the longest run; the oscillator bench yields the cores to it.
     run.niceness = 10
     edges = [(band, vctrl) for band in BANDS for vctrl in EDGE_VCTRL]
-    low, high, top = tuning_runs(run, [("n8_low", 8, edges[:16], (0, 32, 63)), ("n8_high", 8, edges[16:], ()),
-                                      ("n16", 16, edges, (0, 32, 63))])
+    low, high, low16, high16 = tuning_runs(run, [("n8_low", 8, edges[:16], (0, 32, 63)), ("n8_high", 8, edges[16:], ()),
+                                                 ("n16_low", 16, edges[:16], (0, 32, 63)), ("n16_high", 16, edges[16:], ())])
+    top = (low16[0] | high16[0], low16[1])
     table = {(8, band, vctrl): f for (band, vctrl), f in (low[0] | high[0]).items()}
     table |= {(16, band, vctrl): f for (band, vctrl), f in top[0].items()}
     f_low = table[(8, 15, 0.5)]
@@ -77,6 +126,9 @@ def vco_bench(run):
         lsb.append(100 * float(steps.max()))
     levels = window_levels(run)
     tau = trim_time_constant(run)
+    bands = {n: lock_band(table, n, levels["vmid"]) for n in (8, 16)}
+    with ThreadPoolExecutor(2) as pool:
+        drift = dict(zip((8, 16), pool.map(lambda n: drift_frequencies(run, n, bands[n]), (8, 16))))
 
     plot_tuning(run, table, levels)
     print(f"vmid_v = {levels['vmid']:.4f}")
@@ -88,6 +140,12 @@ def vco_bench(run):
     for n in (8, 16):
         kvco = (table[(n, 8, 1.3)] - table[(n, 8, 0.5)]) / 0.8
         print(f"kvco{n}_mhz_per_v = {kvco / 1e6:.1f}")
+    for n in (8, 16):
+        print(f"drift_band{n} = {bands[n]}")
+        for temp in DRIFT_TEMPS:
+            print(f"drift{n}_{'m' if temp < 0 else ''}{abs(temp)}c_mhz = {drift[n][temp] / 1e6:.2f}")
+        print(f"drift{n}_pct = {drift_span_pct(drift[n]):.2f}")
+    print(f"drift_pct = {worst_drift_pct(drift):.2f}")
 
 
 def plot_tuning(run, table, levels):

@@ -15,13 +15,13 @@ xitrim4 trim4 trim4_b vdd vss bias_inv
 xitrim5 trim5 trim5_b vdd vss bias_inv
 xiload trim_load load_b vdd vss bias_inv
 
-* beta multiplier, 2 uA at typical
-* K = 4; rs sets the current, long devices keep the supply dependence low
-xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-xmn2 vbp vbn nrs vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
+* beta multiplier, 2 uA at typical, rising with temperature
+* K = 4; rs sets the current, long devices keep the supply dependence and the flicker noise low
+xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+xmn2 vbp vbn nrs vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
 xrs nrs vss vss sky130_fd_pr__res_high_po w=0.35 l=27.8
-xmp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-xmp2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xmp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+xmp2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 cwire_vbp vbp vss 10f
 cwire_vbn vbn vss 5f
 cwire_nrs nrs vss 3f
@@ -34,7 +34,7 @@ xsu_pu1 su standby supu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.1
 xsu_pu2 supu1 standby supu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsu_pu3 supu2 standby supu3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsu_pu4 supu3 standby vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsu_pd su vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xsu_pd su vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xsu_inj vbp su sinj vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsu_blk sinj stby_b vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cwire_sinj sinj vss 1f
@@ -43,59 +43,182 @@ cwire_sinj sinj vss 1f
 xcsu su vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 cwire_su su vss 2f
 
-* N legs: 8 fixed units plus 2, 4 and 8 switched, 1 uA a unit
+* falling reference, I = vgs(xcm1)/R, 2 uA at typical
+* res_generic_nd for its +0.14 %/K, which steepens the fall of vgs/R
+* its junctions load it with about 0.5 pF, so R stays at 200 kohm to settle within the bias's 1 us
+xcm1 cb ca vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=16 mult=16
+xcm2 vcp cb ca vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+* short pfets here, because with vgs(xcm1) and xcm2 below them a longer vsg leaves no room at ss, 1.71 V and -40 C
+xcp1 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
+xcp2 cb vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
+xcr1 ca cr1 vss sky130_fd_pr__res_generic_nd w=0.5 l=215
+xcr2 cr1 cr2 vss sky130_fd_pr__res_generic_nd w=0.5 l=215
+xcr3 cr2 cr3 vss sky130_fd_pr__res_generic_nd w=0.5 l=215
+xcr4 cr3 vss vss sky130_fd_pr__res_generic_nd w=0.5 l=215
+cwire_vcp vcp vss 10f
+cwire_cb cb vss 5f
+* 0.8 pF on cb slows the loop's own feedback, without which it settled into a 1 us relaxation cycle after start-up
+xccomp cb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+cwire_ca ca vss 5f
+cwire_cr1 cr1 vss 5f
+cwire_cr2 cr2 vss 5f
+cwire_cr3 cr3 vss 5f
+
+* half a copy of xcm1 hands the falling current to long pfets, whose copies stay accurate up to 125 C
+xcq_snk vcq ca vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8
+xcq_dio vcq vcq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+cwire_vcq vcq vss 10f
+
+* start-up of the falling reference: cs is high while ca is low and lifts cb, which turns xcm2 on
+* the sense device is twice xcm1, so cs falls long before xcm1 reaches its current
+* pulling vcp down instead starved xcm2 and held a second state at ss and -40 C
+xcs_pu1 cs standby cspu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcs_pu2 cspu1 standby cspu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcs_pu3 cspu2 standby cspu3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcs_pu4 cspu3 standby vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcs_pd cs ca vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
+xcs_inj vdd cs csi vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcs_blk csi stby_b cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcs_kick cs vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+cwire_cs cs vss 2f
+cwire_csi csi vss 1f
+
+* cold booster: vbxc carries the falling current less the beta multiplier's, zero above about 10 C
+* the ring wants more current than a straight line at the cold end
+xbc_src vbxc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbc_snk vbxc ca vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=7 mult=7
+xbc_dio vbxc vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+cwire_vbxc vbxc vss 5f
+
+* pump legs: 8 fixed units plus 2, 4 and 8 switched, 1 uA of the beta multiplier a unit
 * each switch is scaled with its leg so that every unit sees the same drain voltage
-xleg_f lf vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
-xsw_f vbnn vss lf vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=8
-xleg_0 l0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-xsw_0 vbnn nsel0_b l0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=2
-xleg_1 l1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
-xsw_1 vbnn nsel1_b l1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=4
-xleg_2 l2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
-xsw_2 vbnn nsel2_b l2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=8
+xleg_f lf vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
+xsw_f vbnp vss lf vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=8 mult=8
+xleg_0 l0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+xsw_0 vbnp nsel0_b l0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=2 mult=2
+xleg_1 l1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+xsw_1 vbnp nsel1_b l1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=4 mult=4
+xleg_2 l2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
+xsw_2 vbnp nsel2_b l2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=8 mult=8
 cwire_lf lf vss 2f
 cwire_l0 l0 vss 2f
 cwire_l1 l1 vss 2f
 cwire_l2 l2 vss 2f
 
-* N-scaled reference, 0.1 x N uA a unit
-xmnn vbnn vbnn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
+* ring legs, the same N steps, mixed from the falling current (0.52 uA a device at typical), the beta
+* multiplier's (0.65 uA) and the cold booster's, so that the ring's frequency at fixed codes holds over temperature
+* N = 8 runs the ring nearer its threshold and wants the steeper mix, so the fixed legs carry no rising current
+* and one rising unit is taken out of them
+xrleg_fc rf vcq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
+xrleg_fx rf vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=21 mult=21
+xrsw_f vbnn vss rf vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=8 mult=8
+xrsnk_f vbnn vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98
+xrleg_0b r0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrleg_0c r0 vcq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
+xrleg_0x r0 vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+xrsw_0 vbnn nsel0_b r0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=2 mult=2
+xrleg_1b r1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3
+xrleg_1c r1 vcq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+xrleg_1x r1 vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 mult=5
+xrsw_1 vbnn nsel1_b r1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=4 mult=4
+xrleg_2b r2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6
+xrleg_2c r2 vcq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9 mult=9
+xrleg_2x r2 vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 mult=11
+xrsw_2 vbnn nsel2_b r2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=8 mult=8
+cwire_rf rf vss 2f
+cwire_r0 r0 vss 2f
+cwire_r1 r1 vss 2f
+cwire_r2 r2 vss 2f
+
+* N-scaled references, 0.1 x N uA a unit: vbnp for the pump, vbnn for the ring and the trim DAC
+xmnp vbnp vbnp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+xmnn vbnn vbnn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+cwire_vbnp vbnp vss 20f
 cwire_vbnn vbnn vss 20f
 
+* ring sink gate filtered at 9 kHz against the references' flicker noise (2.1 Mohm, 8.5 pf)
+* trim_load bypasses the resistor, so the bias still starts within 1 us
+xrg1 vbnn rg1 vss sky130_fd_pr__res_high_po w=0.35 l=204.7
+xrg2 rg1 rg2 vss sky130_fd_pr__res_high_po w=0.35 l=204.7
+xrg3 rg2 rg3 vss sky130_fd_pr__res_high_po w=0.35 l=204.7
+xrg4 rg3 rg4 vss sky130_fd_pr__res_high_po w=0.35 l=204.7
+xrg5 rg4 rg5 vss sky130_fd_pr__res_high_po w=0.35 l=204.7
+xrg6 rg5 rg6 vss sky130_fd_pr__res_high_po w=0.35 l=204.7
+xrg7 rg6 rg7 vss sky130_fd_pr__res_high_po w=0.35 l=204.7
+xrg8 rg7 rg8 vss sky130_fd_pr__res_high_po w=0.35 l=204.7
+xrg9 rg8 rg9 vss sky130_fd_pr__res_high_po w=0.35 l=204.7
+xrg10 rg9 vbnr vss sky130_fd_pr__res_high_po w=0.35 l=204.7
+xcg vss vbnr vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 mult=10
+xrbyp_n vbnn trim_load vbnr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrbyp_p vbnn load_b vbnr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwire_vbnr vbnr vss 10f
+
 * pump and ring sinks
-xout_pump ipump vbnn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=36
-xout_ring iring vbnn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=100
+* I_cp = 2.5 x N uA rather than 3.6, because the detector and pump's gain near zero phase is 1.4 to 1.9
+xout_pump ipump vbnp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25 mult=25
+xout_ring iring vbnr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=100 mult=100
 cwire_ipump ipump vss 10f
 cwire_iring iring vss 10f
 
 * trim DAC reference, 1.6 x N uA into 25 units
-xdac_ref vbpt vbnn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
-xdac_dio vbpt vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25
+xdac_ref vbpt vbnn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
+xdac_dio vbpt vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25 mult=25
 cwire_vbpt vbpt vss 10f
 
-* binary DAC legs, 64 x N nA a unit, summed in the diode at vtr
-xdac0 d0 vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-xdsw0 vtr trim0_b d0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
-xdac1 d1 vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xdsw1 vtr trim1_b d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2
-xdac2 d2 vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xdsw2 vtr trim2_b d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4
-xdac3 d3 vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
-xdsw3 vtr trim3_b d3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8
-xdac4 d4 vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
-xdsw4 vtr trim4_b d4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
-xdac5 d5 vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
-xdsw5 vtr trim5_b d5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=32
+* thermometer decode of trim5..trim3, on_b<k> low while the top three bits count k or more
+xdec_any43 trim4_b trim3_b vdd trim43_any vdd vss bias_nand3
+xdec_both43 trim4 trim3 vdd trim43_both_b vdd vss bias_nand3
+xdec_on1 trim5_b trim4_b trim3_b on1 vdd vss bias_nand3
+xdec_on1_b on1 on_b1 vdd vss bias_inv
+xdec_on2 trim5_b trim4_b vdd on2 vdd vss bias_nand3
+xdec_on2_b on2 on_b2 vdd vss bias_inv
+xdec_on3 trim5_b trim43_both_b vdd on3 vdd vss bias_nand3
+xdec_on3_b on3 on_b3 vdd vss bias_inv
+xdec_on5_b trim5 trim43_any vdd on_b5 vdd vss bias_nand3
+xdec_on6_b trim5 trim4 vdd on_b6 vdd vss bias_nand3
+xdec_on7_b trim5 trim4 trim3 on_b7 vdd vss bias_nand3
+
+* DAC units, 64 x N nA each, summed in the diode at vtr
+* binary for the low three bits and seven equal groups of 8 for the top three, so a carry changes at most 15 units
+* l = 6 for matching: at a fixed current the mismatch falls with length and hardly with width
+* each switch is scaled with its leg so that every unit sees the same drain voltage
+xdac0 d0 vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdsw0 vtr trim0_b d0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdac1 d1 vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+xdsw1 vtr trim1_b d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2 mult=2
+xdac2 d2 vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xdsw2 vtr trim2_b d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4 mult=4
+xdac_g1 dg1 vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xdsw_g1 vtr on_b1 dg1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8 mult=8
+xdac_g2 dg2 vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xdsw_g2 vtr on_b2 dg2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8 mult=8
+xdac_g3 dg3 vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xdsw_g3 vtr on_b3 dg3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8 mult=8
+xdac_g4 dg4 vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xdsw_g4 vtr trim5_b dg4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8 mult=8
+xdac_g5 dg5 vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xdsw_g5 vtr on_b5 dg5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8 mult=8
+xdac_g6 dg6 vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xdsw_g6 vtr on_b6 dg6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8 mult=8
+xdac_g7 dg7 vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xdsw_g7 vtr on_b7 dg7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8 mult=8
 cwire_d0 d0 vss 1f
 cwire_d1 d1 vss 1f
-cwire_d2 d2 vss 1f
-cwire_d3 d3 vss 2f
-cwire_d4 d4 vss 3f
-cwire_d5 d5 vss 5f
+cwire_d2 d2 vss 2f
+cwire_dg1 dg1 vss 3f
+cwire_dg2 dg2 vss 3f
+cwire_dg3 dg3 vss 3f
+cwire_dg4 dg4 vss 3f
+cwire_dg5 dg5 vss 3f
+cwire_dg6 dg6 vss 3f
+cwire_dg7 dg7 vss 3f
 
 * DAC sum diode, 8 x the output so that the filter cap loads fast with trim_load high
-xtdio vtr vtr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
+* self-cascoded like the output, so that both lower devices sit at the same drain voltage at every code
+xtdio vts vtr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
+xtdio_top vtr vtr vts vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32
 cwire_vtr vtr vss 15f
+cwire_vts vts vss 5f
 
 * trim filter on the output gate, tau = 10.5 us at typical
 * 10.5 rather than 10 so the fast corner (R and C low, -40 C) stays near 7.6 us
@@ -116,8 +239,11 @@ cwire_vtf vtf vss 10f
 xbyp_n vtr trim_load vtf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbyp_p vtr load_b vtf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* trim sink
-xout_trim itrim vtf vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+* trim sink, self-cascoded
+* a plain mirror's ratio moved by 11 % over the codes, because its drain sat up to 0.7 V above the diode's
+xout_trim tos vtf vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xout_trim_top itrim vtf tos vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+cwire_tos tos vss 2f
 cwire_itrim itrim vss 5f
 
 * standby: every mirror gate to its off rail
@@ -126,9 +252,16 @@ xoff_vbn vbn standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 * su waits high in standby, so the bias restarts at once when standby falls
 xoff_su su stby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xoff_vbnn vbnn standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoff_vbnp vbnp standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoff_vbnr vbnr standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoff_vcp vcp stby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xoff_vcq vcq stby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xoff_cb cb standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoff_cs cs stby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xoff_vbpt vbpt stby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xoff_vtr vtr standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoff_vtf vtf standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* vtf discharges through vtr, so in operation this switch has no voltage across it and leaks nothing into the filter
+xoff_vtf vtf standby vtr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * window ladder, 18 equal units of 250 ohm (8:1:1:8), taps follow vdd
 * 4.5 kohm in all, so a tap moves the 45 pF of vc1 by 100 mV and settles to 5 mV within 0.2 us

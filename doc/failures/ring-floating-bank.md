@@ -17,6 +17,14 @@ takes about 110 nA from the pump, which is about 40 ps of phase error at 57.6 uA
 acts after any band change in the product, and its size depends on leakage, so on temperature.
 
 ## Fix
-Not applied yet. The off plates need a weak DC bias that leaves them floating at 800 MHz, for example a long
-device to a mid-rail level that is turned off with the switch on, sized so that the added junction capacitance
-keeps the band overlap at the slow corner (20.8 % against 20 %). Until then the row is listed with its value.
+Each bank unit now has a keeper, an nfet of w = 0.42 um and l = 8 um from the bottom plate to vss, whose gate sits
+at the V2I sink's diode voltage (vsink), just above threshold. It holds the off plate near vss through 1.2 to 2.8
+Mohm (operating points at ss, 0.65 V gate), so the plate settles within tens of ns instead of microseconds, and it
+parallels the switch when the unit is on, so it draws nothing.
+
+A keeper gated by the ring supply (vring) was tried first. Its channel is strongly inverted, and its gate
+capacitance of about 28 fF at l = 8 um (54 fF at l = 15 um) lands on the plate and partly switches the off
+capacitor in. In a ring deck with ideal reference currents at the typical corner (N = 16, band 5, vmid) the ring
+fell from 810 MHz to 769 MHz with that keeper and to 786 MHz with the vsink-gated one. The band overlap and range
+are re-measured by the oscillator bench. The plate's settling and the static phase error have not been re-run
+with the keepers.

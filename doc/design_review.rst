@@ -28,26 +28,29 @@ signoff/pending.
      - serious
      - An 11-bit up/down counter stepped every 32 cycles whose top six bits drive the DAC, so a run of decisions
        moves the DAC at most once every 1024 cycles.
-     - Tracker testbench (Icarus, make test): met. Model run of a 10-step trim slew: not built yet.
+     - Tracker testbench (Icarus, make test) and logic bench (decimation): met. Row tracking_step (model
+       bench): see the sign-off results.
    * - DR-3
      - The trim filter started from 0 V, so 0.4 to 0.6 % of frequency was still to come at release and cold
        start took 14 to 19 us.
      - serious
      - trim_load bypasses the filter resistor through reset, the bias wait and every trim load.
-     - Bias testbench (trim_load settle time): met at block level (bypassed load of a new code within 0.10, 0.19 and 0.05 us at the typical, slow and fast corners). Row cold_start (model bench): not built yet.
+     - Bias testbench (trim_load settle time) and logic bench (trim_load through reset, the wait and every
+       load): met. Row cold_start (model bench, trim filter starting at 0 V): see the sign-off results.
    * - DR-4
      - Logic clocked by the reference alone sees no fb edge in lock (they align within 40 ps), and miscounts
        rings 3 % fast or slow in the search.
      - serious
      - Count fb on its own clock, gated by a window flag synchronised from ref, read back through a two-flop
        handshake.
-     - Logic bench cases and flow rows: not built yet.
+     - Logic bench cases with fb 3 % slow, 3 % fast and aligned within 40 ps of the reference: met. Flow
+       rows: not built yet.
    * - DR-5
      - A four-step binary search never measures code 0 and raises no error for a target above band 0.
      - serious
      - A fifth count of the code the search points to, the least error of the five kept, and an error flag
        when an end code is still off by more than half a band.
-     - Logic bench with targets outside the bank: not built yet.
+     - Logic bench with targets above band 0, below band 15 and exactly in both end bands: met.
    * - DR-6
      - Released half a band off at the slow corner, the loop reached 20 ps only after 15 to 16 us in all.
      - serious
@@ -98,28 +101,93 @@ signoff/pending.
        loop slips a reference cycle every 2 us.
      - serious
      - Keep a running fb-minus-reference count across windows and drop lock when it moves by two.
-     - Lock detection is not built yet; the rule is in the control logic's description and the case is listed.
+     - Logic bench, steady 1 % error: lock drops at the first slip and not before. Met.
    * - R2-2
      - Locked cold, a loop has about 6 % of range left for drift, and a beta-multiplier ring drifts by more than
        that from -40 to 125 C at fixed band and trim.
      - serious
      - Budget the drift at fixed band and trim over temperature and supply, and compensate the ring bias.
-     - Still open and listed. The bias testbench at the typical corner shows iring rising from 132 to 198 uA (+50 %) from -40 to 125 C at fixed N, and the ring's frequency follows its current. No drift budget or compensation exists yet.
+     - Fixed with R3-1: the ring's current now falls with temperature. Row drift (oscillator bench): 0.98 % at
+       the typical corner; slow and fast in the sign-off results.
    * - R2-3
      - In bypass fb stops, the fb count never returns, lock stays high, and the tracker drives the trim to its
        end.
      - serious
      - A reference-clocked time-out on each count that drops lock and raises error; bypass stops the pump and
        tracker and leaving it is a cold start.
-     - Control logic not built yet; the rule is in its description and the case is listed.
+     - Logic bench, fb stopped during the search, while locked and in bypass: error raised, no hang. Met.
    * - R2-4
      - The window flag launched on the reference edge meets fb flops whose edges coincide in lock, so every
        window may count 63 or 65 and lock is never declared.
      - serious
      - Launch the window flag on the falling reference edge and bound the crossing's delay.
-     - Control logic not built yet; the rule is in its description and the case is listed.
+     - Logic bench: the window flag is launched on the falling edge, and the cases with fb within 40 ps
+       lock. The bound on the crossing's delay waits for the flow and is listed.
    * - R2-5
      - Nothing can hold the four clocks low in standby, because qbuf has no standby input.
      - serious
      - A standby input on qbuf that forces its output low after the bypass mux and turns the converter off.
      - Fixed in qbuf: the qbuf testbench holds out under 0.2 mV in standby at the typical, slow and fast corners. The top-level standby sequence waits for the control logic and is listed.
+
+Review of the first closed loop
+-------------------------------
+
+The first whole transistor loop was reviewed by reading its netlists, benches, waveforms and results, with
+a few short simulations of its oscillator and hand calculations. The cases and the runs that cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R3-1
+     - At fixed band, trim and vctrl the typical ring ran at 531, 802 and 1096 MHz at -40, 27 and 125 C.
+     - serious
+     - A falling reference mixed with the beta multiplier, so the ring's current falls with temperature;
+       longer tail mirrors and a balanced V2I pair.
+     - Row drift (oscillator bench, schematic): R3_1_STATUS
+   * - R3-2
+     - The beta multiplier's flicker noise reached the tail unfiltered, about 66 to 72 ps rms.
+     - serious
+     - Ring sink gate filtered at 9 kHz, larger beta multiplier devices, tail mirrors 0.5 um and V2I mirror
+       0.3 um long.
+     - Noise budget by source (model bench, estimate): R3_2_STATUS
+   * - R3-3
+     - The binary trim DAC's 31 to 32 carry spread by 0.22 to 0.30 LSB with mismatch.
+     - serious
+     - 63 units with the top three bits thermometer-coded, units of w = 1, l = 6, mult on every device.
+     - Row trim_lsb_matched (trim bench, 30 samples): R3_3_STATUS
+   * - R3-4
+     - Floating bottom plates of the off band capacitors drifted the ring by 0.05 % through the lock run.
+     - serious
+     - A long nfet keeper from each bottom plate to vss, gated by the V2I sink's gate.
+     - Row static_phase_error (loop bench): R3_4_STATUS
+   * - R3-5
+     - vc1 took 3.0 to 5.3 us to follow the preset through the 25 kohm resistor.
+     - serious
+     - vc1 brought out of lpf and preset with vctrl, window ladder at 4.5 kohm.
+     - Row cold_start (model bench, presets on vctrl and vc1): R3_5_STATUS
+   * - R3-6
+     - The detector and pump's gain near zero phase was 1.5 to 1.7 times its gain at 1 ns.
+     - serious
+     - Cause found in the detector's output gates (doc/failures/pfd-gain-near-zero.md); a faster detector
+       spread the reset pulse beyond 120 to 160 ps, so the gain is carried: I_cp = 2.5 x N uA, and the model
+       takes K_pd and the local K_vco at each N's lock point.
+     - Rows bandwidth_low, bandwidth_high and peaking (model bench): R3_6_STATUS
+   * - R3-7
+     - No bench started the ring from rest.
+     - moderate
+     - Start-up bench from rest by a supply ramp and by releasing standby, N = 8 and 16, bands 0 and 15.
+     - Row startup (start-up bench): R3_7_STATUS
+   * - R3-8
+     - pump_en passed a cascode gate through an nfet alone; the trim filter's off switch leaked.
+     - moderate
+     - Transmission gates for the pump enable; the standby pull-down of the trim filter now goes to the DAC
+       node, 0.002 LSB at ff and 125 C.
+     - Pump bench at ss, -40 C, 1.71 V: mismatch 0.19 %, enable in 7.6 ns. Crossings target: see
+       doc/design.rst.
+

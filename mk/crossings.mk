@@ -8,3 +8,9 @@ CROSSING_BENCHES ?= vco startup loop
 crossings: all
 	signoff sim signoff/tyrstrobe.toml $(CROSSING_BENCHES) --corner slow --at temp=-40 --out $(BUILD)/crossings/slow_cold
 	signoff sim signoff/tyrstrobe.toml $(CROSSING_BENCHES) --corner fast --at temp=125 --out $(BUILD)/crossings/fast_hot
+
+# start-up from rest at the slow and fast corners, which CI leaves out for its CPU time
+.PHONY: startup-corners
+
+startup-corners: all
+	signoff sim signoff/tyrstrobe.toml startup --corner slow,fast --out $(BUILD)/startup_corners

@@ -14,8 +14,8 @@ tyrstrobe behavioural loop at N = 16
 .param vmid = 0.9
 .param vhi = 1.0
 .param vlo = 0.8
-.param iup = {n * 3.6u}
-.param idn = {n * 3.6u}
+.param iup = {n * 2.5u}
+.param idn = {n * 2.5u}
 .param kpd = 1
 .param treset = 140p
 .param trim_lsb = 0.0008

@@ -12,8 +12,8 @@ ref_in -> refbuf -> pfd -> cp -> lpf --vctrl--> ring (band[3:0], iring, itrim) -
                      ^                 |                      |
                      |              wincmp (hi, lo)           v
                      +---- divn <---- div2 <------------------+  (fb)
-   bias (beta multiplier, N scaling, trim DAC, RC filter, vhi/vmid/vlo) feeds cp, ring, wincmp
-   logic (SystemVerilog): tracker now; sequencer, band search, lock detect and registers to come
+   bias (temperature-flat ring current, N scaling, trim DAC, RC filter, vhi/vmid/vlo, presets) feeds cp, ring, wincmp, lpf
+   ctrl (SystemVerilog): sequencer, band search, tracker, lock and loss of lock, registers
 ```
 
 ## Results
@@ -54,9 +54,11 @@ Two commands do all the set-up on a fresh machine (Python packages go into build
 | command | what it does |
 |---|---|
 | `make signoff` | builds everything from source (OpenVAF oscillator model, Verilator library of the logic for d_cosim), then runs `signoff run signoff/tyrstrobe.toml` |
-| `make test` | builds, runs the logic testbench in Icarus, the d_cosim smoke deck and the pytest tests of the measurement code |
+| `make test` | builds, runs the tracker testbench in Icarus, the control logic's d_cosim smoke deck and the pytest tests of the benches' measurement code |
 
-`.ci/run` runs both and prints the open items in signoff/pending.
+`.ci/run` runs both and prints the open items in signoff/pending. `make crossings` runs the oscillator, start-up and
+loop benches at ss, -40 C, 1.71 V and ff, 125 C, 1.89 V, and `make startup-corners` the start-up bench at the
+slow and fast corners, outside CI.
 
 The project needs `signoff`, the sign-off tool installed on this machine. Only its last line counts: SIGNOFF PASS is
 signed off, while SIGNOFF OPEN means that every failing row is listed in signoff/pending with its reason. It also
@@ -70,7 +72,7 @@ $PDK_ROOT.
 | spice/ | one hand-written subcircuit per block, and the analog top tyrstrobe_analog.spice |
 | benches/ | block testbenches (plain ngspice decks) |
 | rtl/ | SystemVerilog logic |
-| model/ | behavioural model, the oscillator and loop benches, measurement code |
+| model/ | behavioural model, the command benches (vco, trim, startup, quad, model, loop, logic), the noise budget, measurement code |
 | signoff/ | sign-off configuration, the specification's limits and the list of open items |
 | doc/ | design notes, design review table and failure notes |
-| tests/ | pytest tests, the logic testbench and test inputs |
+| tests/ | pytest tests, the logic benches, planted faults and test inputs |

@@ -149,6 +149,17 @@ def clock_loads(names):
     return "\n".join(lines) + "\n"
 
 
+# the pump's diode, the ring and its six qbufs, wired as in the top
+RING_AND_BUFFERS = """xpump_load ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xring vctrl vmid iring itrim band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 ring
+xq0 p0 n0 0 0 standby clk0 vdd 0 qbuf
+xq90 p2 n2 0 0 standby clk90 vdd 0 qbuf
+xq180 n0 p0 0 0 standby clk180 vdd 0 qbuf
+xq270 n2 p2 0 0 standby clk270 vdd 0 qbuf
+xqfb p1 n1 0 0 standby ring_clk vdd 0 qbuf
+xqdummy p3 n3 0 0 standby dummy_clk vdd 0 qbuf
+"""
+
 OSCILLATOR = """
 * bias, ring and buffers, vctrl from the bench
 vdd vdd 0 {vdd}
@@ -158,15 +169,7 @@ rctl vctrl_src vctrl 1k
 xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
 + vctrl vctrl ipump iring itrim_bias vhi vmid vlo vdd 0 bias
 vmeter_itrim itrim itrim_bias 0
-xpump_load ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xring vctrl vmid iring itrim band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 ring
-xq0 p0 n0 0 0 standby clk0 vdd 0 qbuf
-xq90 p2 n2 0 0 standby clk90 vdd 0 qbuf
-xq180 n0 p0 0 0 standby clk180 vdd 0 qbuf
-xq270 n2 p2 0 0 standby clk270 vdd 0 qbuf
-xqfb p1 n1 0 0 standby ring_clk vdd 0 qbuf
-xqdummy p3 n3 0 0 standby dummy_clk vdd 0 qbuf
-* divider input and dummy, estimated
+{ring_and_buffers}* divider input and dummy, estimated
 cdiv_in ring_clk 0 12f
 cdummy dummy_clk 0 4f
 .ic v(p0)={vhigh} v(n0)={vlow}
@@ -175,7 +178,7 @@ cdummy dummy_clk 0 4f
 
 def oscillator_deck(run, title, setting, skip=()):
     text = run.preamble(title)
-    text += OSCILLATOR.format(vdd=run.vdd, vhigh=0.75 * run.vdd, vlow=0.35 * run.vdd)
+    text += OSCILLATOR.format(vdd=run.vdd, vhigh=0.75 * run.vdd, vlow=0.35 * run.vdd, ring_and_buffers=RING_AND_BUFFERS)
     text += logic_sources(setting, run.vdd, skip=skip + ("bypass", "pump_en"))
     text += clock_loads(["clk0", "clk90", "clk180", "clk270"])
     return text

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import measure
-from .sim import LOGIC_INPUTS, BenchError, Setting, clock_loads, main
+from .sim import LOGIC_INPUTS, RING_AND_BUFFERS, BenchError, Setting, clock_loads, main
 
 MODES = ("ramp", "standby")
 RATIOS = (8, 16)
@@ -44,15 +44,7 @@ rctl vctrl_src vctrl 1k
 * bias, ring, phase buffers, divider tap and dummy as in the top
 xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
 + vctrl vctrl ipump iring itrim vhi vmid vlo vdd 0 bias
-xpump_load ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xring vctrl vmid iring itrim band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 ring
-xq0 p0 n0 0 0 standby clk0 vdd 0 qbuf
-xq90 p2 n2 0 0 standby clk90 vdd 0 qbuf
-xq180 n0 p0 0 0 standby clk180 vdd 0 qbuf
-xq270 n2 p2 0 0 standby clk270 vdd 0 qbuf
-xqfb p1 n1 0 0 standby ring_clk vdd 0 qbuf
-xqdummy p3 n3 0 0 standby dummy_clk vdd 0 qbuf
-
+{ring_and_buffers}
 * feedback dividers
 xdiv2 ring_clk half halfb vdd 0 div2
 xdivn half n_sel2 n_sel1 n_sel0 fb vdd 0 divn
@@ -101,7 +93,7 @@ def startup_deck(run, mode, n, band):
         raise BenchError(f"unknown start-up mode {mode}")
 
     deck = run.preamble(f"start-up by {mode}, N = {n}, band {band}")
-    deck += STARTUP.format(supply=supply, vmid=vmid)
+    deck += STARTUP.format(supply=supply, vmid=vmid, ring_and_buffers=RING_AND_BUFFERS)
     deck += logic_ties(setting, standby)
     deck += clock_loads(["clk0", "clk90", "clk180", "clk270"])
     probes = "v(vdd) v(standby) v(p0) v(n0) v(fb)"

@@ -19,8 +19,9 @@ venv: $(VENV)/stamp
 test: all tracker-test ctrl-cosim-smoke
 	$(PYTHON) -m pytest -q tests
 
+# Twelve slots on eight cores: the three loop runs start at once, and the benches around them run niced.
 signoff: all
-	signoff run signoff/tyrstrobe.toml
+	signoff run -j 12 signoff/tyrstrobe.toml
 
 pending:
 	@cat signoff/pending

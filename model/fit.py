@@ -712,6 +712,8 @@ def jitter(run, corner, n=16):
 
 
 def model_bench(run, library=None):
+    # The transistor loop at the same corner is the longest run; this bench yields the cores to it.
+    run.niceness = 10
     osdi_ready(run)
     library = library or ctrl_library(run)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

@@ -213,6 +213,8 @@ def startup_run(run, mode, n, band):
 
 
 def startup_bench(run, workers=len(RUNS)):
+    # The transistor loop is the longest run of the sign-off; this bench yields the cores to it.
+    run.niceness = 10
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with ThreadPoolExecutor(workers) as pool:
         results = list(pool.map(lambda job: startup_run(run, *job), RUNS))

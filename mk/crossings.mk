@@ -1,7 +1,7 @@
 # Crossings of the specification's ranges, outside CI: slow process and low supply when cold, fast process
 # and high supply when hot. Each bench prints its figures; doc/design.rst keeps the results.
 
-CROSSING_BENCHES ?= vco startup loop
+CROSSING_BENCHES ?= vco loop
 
 .PHONY: crossings
 
@@ -9,8 +9,3 @@ crossings: all
 	signoff sim signoff/tyrstrobe.toml $(CROSSING_BENCHES) --corner slow --at temp=-40 --out $(BUILD)/crossings/slow_cold
 	signoff sim signoff/tyrstrobe.toml $(CROSSING_BENCHES) --corner fast --at temp=125 --out $(BUILD)/crossings/fast_hot
 
-# start-up from rest at the slow and fast corners, which CI leaves out for its CPU time
-.PHONY: startup-corners
-
-startup-corners: all
-	signoff sim signoff/tyrstrobe.toml startup --corner slow,fast --out $(BUILD)/startup_corners

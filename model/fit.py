@@ -17,7 +17,7 @@ from .transfer import Loop
 from .vco import trim_time_constant
 
 RATIOS = (8, 10, 12, 14, 16)
-JOBS = int(os.environ.get("MODEL_JOBS", "8"))
+JOBS = int(os.environ.get("MODEL_JOBS", "3"))
 
 # bands measured at vmid: every bit alone and both ends
 BAND_CODES = (0, 1, 2, 4, 8, 15)

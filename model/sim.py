@@ -211,7 +211,8 @@ def tuning_run(run, name, n, segments, trims=(), dwell=None):
         levels = [run.vdd * ((band >> (3 - k)) & 1) for band, _ in steps]
         deck += f"v_{bit} s_{bit} 0 {pwl(levels, starts, 50e-12)}\n"
         deck += f"xbuf_{bit} s_{bit} 0 0 vdd_bench vdd_bench {bit} sky130_fd_sc_hd__buf_2\n"
-    control = [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
+    # only clk0 is kept, so that a long staircase holds a few MB rather than most of a GB
+    control = [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save v(clk0)",
                f"tran {SWEEP_STEP:.3e} {stop:.6e} {START - SETTLE:.6e} {SWEEP_STEP:.3e}",
                f"wrdata {name}_stairs.txt v(clk0)", "destroy all"]
     for code in trims:

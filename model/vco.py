@@ -36,7 +36,7 @@ def trim_time_constant(run):
     step = run.vdd
     deck += f"v_trim5 s_trim5 0 pwl(0 0 1u 0 1.001u {step})\nxbuf_trim5 s_trim5 0 0 vdd_bench vdd_bench trim5 sky130_fd_sc_hd__buf_2\n"
     deck += f"v_trim4 s_trim4 0 pwl(0 {step} 1u {step} 1.001u 0)\nxbuf_trim4 s_trim4 0 0 vdd_bench vdd_bench trim4 sky130_fd_sc_hd__buf_2\n"
-    deck += "\n".join([".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "tran 20n 81u 0 50n",
+    deck += "\n".join([".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save i(vmeter_itrim)", "tran 20n 81u 0 50n",
                        "wrdata tau.txt i(vmeter_itrim)", "quit", ".endc", ".end", ""])
     run.ngspice("tau", deck)
     t, i = measure.read_wrdata(run.folder / "tau.txt", ["i(vmeter_itrim)"])["i(vmeter_itrim)"]
@@ -84,7 +84,7 @@ def drift_frequencies(run, n, band):
     tied = deck.replace("rctl vctrl_src vctrl 1k", "rctl vmid vctrl 1k")
     if tied == deck:
         raise BenchError("the oscillator deck has no vctrl resistor to tie to vmid")
-    control = [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames"]
+    control = [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save v(clk0)"]
     for temp in DRIFT_TEMPS:
         control += [f"option temp={temp}", f"tran 20p {DRIFT_RUN:.3e} 0 20p", f"wrdata {name}_{temp}.txt v(clk0)", "destroy all"]
     control += ["quit", ".endc", ".end", ""]

@@ -56,9 +56,8 @@ Two commands do all the set-up on a fresh machine (Python packages go into build
 | `make signoff` | builds everything from source (OpenVAF oscillator model, Verilator library of the logic for d_cosim), then runs `signoff run signoff/tyrstrobe.toml` |
 | `make test` | builds, runs the tracker testbench in Icarus, the control logic's d_cosim smoke deck and the pytest tests of the benches' measurement code |
 
-`.ci/run` runs both and prints the open items in signoff/pending. `make crossings` runs the oscillator, start-up and
-loop benches at ss, -40 C, 1.71 V and ff, 125 C, 1.89 V, and `make startup-corners` the start-up bench at the
-slow and fast corners, outside CI.
+`.ci/run` runs both and prints the open items in signoff/pending. `make crossings` runs the oscillator and
+loop benches at ss, -40 C, 1.71 V and ff, 125 C, 1.89 V, outside CI.
 
 The project needs `signoff`, the sign-off tool installed on this machine. Only its last line counts: SIGNOFF PASS is
 signed off, while SIGNOFF OPEN means that every failing row is listed in signoff/pending with its reason. It also

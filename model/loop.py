@@ -211,21 +211,31 @@ def first_pumped_edge(data, ref_edges, vdd, name):
 
 
 def nearest_error(fb_edges, ref_edge, expected):
-    """fb minus reference for the fb edge nearest to where the error was expected."""
-    fb = fb_edges[np.argmin(abs(fb_edges - ref_edge - expected))]
-    if abs(fb - ref_edge - expected) > T_REF / 2:
-        raise BenchError("no fb edge within half a reference cycle of the expected one")
+    """fb minus reference for the fb edge nearest to where the error was expected.
+
+    Before the pump runs fb may be slower than the reference, so the nearest edge may lie up to half of
+    fb's own period away.
+    """
+    nearest = int(np.argmin(abs(fb_edges - ref_edge - expected)))
+    fb = fb_edges[nearest]
+    spacing = np.diff(fb_edges[max(nearest - 1, 0):nearest + 2])
+    reach = max(T_REF, float(spacing.max()) if len(spacing) else 0.0) / 2
+    if abs(fb - ref_edge - expected) > reach:
+        raise BenchError("no fb edge within half a cycle of the expected one")
     return float(fb - ref_edge)
 
 
 def pre_run(run, name, band, v_start, v_trim, t_ref_delay, stop, expected):
-    """A run with the same start up to the first pumped edge: its index and the phase error there."""
+    """A run with the same start up to the first pumped edge: its index, the phase error there and fb's period."""
     deck = loop_deck(run, band, v_start, v_trim, t_ref_delay, stop)
     run.ngspice(name, deck.replace("loop.txt", f"{name}.txt"))
     data = read_loop(run, f"{name}.txt")
     ref_edges, fb_edges = detector_edges(data, run.vdd, f"{name}.txt")
     index, edge = first_pumped_edge(data, ref_edges, run.vdd, f"{name}.txt")
-    return index, nearest_error(fb_edges, edge, expected)
+    error = nearest_error(fb_edges, edge, expected)
+    later = fb_edges[fb_edges > edge + error]
+    period = float(later[0] - (edge + error)) if len(later) else T_REF
+    return index, error, period
 
 
 def loop_bench(run):
@@ -238,10 +248,13 @@ def loop_bench(run):
     # with the reference's delay as well. The two pre-runs give the error at two delays, and the run takes the
     # delay that the line through them puts at the initial error.
     first_delay = T_REF / 2 + 2e-9
-    index, first_error = pre_run(run, "prerun", band, v_start, v_trim, first_delay, first_delay + PUMP_EDGE_LIMIT * T_REF, 0.0)
+    index, first_error, period = pre_run(run, "prerun", band, v_start, v_trim, first_delay,
+                                         first_delay + PUMP_EDGE_LIMIT * T_REF, 0.0)
+    if first_delay + first_error - INITIAL_ERROR < 1e-9:
+        first_error += period
     second_delay = first_delay + first_error - INITIAL_ERROR
     stop = second_delay + (index + 0.5) * T_REF
-    index2, second_error = pre_run(run, "prerun2", band, v_start, v_trim, second_delay, stop, INITIAL_ERROR)
+    index2, second_error, _ = pre_run(run, "prerun2", band, v_start, v_trim, second_delay, stop, INITIAL_ERROR)
     if index2 != index:
         raise BenchError(f"the pump was released at reference edge {index} in one pre-run and {index2} in the other")
     slope = (second_error - first_error) / (second_delay - first_delay) if abs(second_delay - first_delay) > 1e-12 else -1.0

@@ -149,40 +149,51 @@ a few short simulations of its oscillator and hand calculations. The cases and t
      - serious
      - A falling reference mixed with the beta multiplier, so the ring's current falls with temperature;
        longer tail mirrors and a balanced V2I pair.
-     - Row drift (oscillator bench, schematic): R3_1_STATUS
+     - Row drift (oscillator bench, schematic): 0.98 % at the typical corner and 3.12 % at the slow
+       corner (N = 8), against 3 %. Not met at the slow corner, listed.
    * - R3-2
      - The beta multiplier's flicker noise reached the tail unfiltered, about 66 to 72 ps rms.
      - serious
      - Ring sink gate filtered at 9 kHz, larger beta multiplier devices, tail mirrors 0.5 um and V2I mirror
        0.3 um long.
-     - Noise budget by source (model bench, estimate): R3_2_STATUS
+     - Noise budget by source (model bench, estimate): by hand at the typical corner the model bench gave 7.6 ps rms with the bias
+       path at 7.5 ps, against its 3 ps share (an estimate); the model bench is not in the sign-off run yet.
+       Open.
    * - R3-3
      - The binary trim DAC's 31 to 32 carry spread by 0.22 to 0.30 LSB with mismatch.
      - serious
      - 63 units with the top three bits thermometer-coded, units of w = 1, l = 6, mult on every device.
-     - Row trim_lsb_matched (trim bench, 30 samples): R3_3_STATUS
+     - Row trim_lsb_matched (trim bench, 30 samples): the bench is built; on an earlier bias 18 of 19 samples held under 0.1 %
+       (worst 0.103 %). Not run on this bias and not in the sign-off run yet. Open.
    * - R3-4
      - Floating bottom plates of the off band capacitors drifted the ring by 0.05 % through the lock run.
      - serious
      - A long nfet keeper from each bottom plate to vss, gated by the V2I sink's gate.
-     - Row static_phase_error (loop bench): R3_4_STATUS
+     - Row static_phase_error (loop bench): the keepers are in the ring; the sign-off run of this design was
+       not read before the figures were written, see README and signoff/pending.
    * - R3-5
      - vc1 took 3.0 to 5.3 us to follow the preset through the 25 kohm resistor.
      - serious
      - vc1 brought out of lpf and preset with vctrl, window ladder at 4.5 kohm.
-     - Row cold_start (model bench, presets on vctrl and vc1): R3_5_STATUS
+     - Row cold_start (model bench, presets on vctrl and vc1): the bias testbench brings vc1 within 5 mV of vhi in 0.26 us at the typical
+       corner (3.0 to 5.3 us before), against 0.2 us in the budget. Cold start 11.6 us by hand at the typical
+       corner (model bench, not in the sign-off run yet).
    * - R3-6
      - The detector and pump's gain near zero phase was 1.5 to 1.7 times its gain at 1 ns.
      - serious
      - Cause found in the detector's output gates (doc/failures/pfd-gain-near-zero.md); a faster detector
        spread the reset pulse beyond 120 to 160 ps, so the gain is carried: I_cp = 2.5 x N uA, and the model
        takes K_pd and the local K_vco at each N's lock point.
-     - Rows bandwidth_low, bandwidth_high and peaking (model bench): R3_6_STATUS
+     - Rows bandwidth_low, bandwidth_high and peaking (model bench): K_pd is 1.57, 1.91 and 1.41 at the typical, slow and fast corners
+       (detector bench). By hand with the former I_cp the model bench gave 3.5 to 5.6 MHz at the typical
+       corner; I_cp = 2.5 x N uA has not been run through the model yet. Open.
    * - R3-7
      - No bench started the ring from rest.
      - moderate
      - Start-up bench from rest by a supply ramp and by releasing standby, N = 8 and 16, bands 0 and 15.
-     - Row startup (start-up bench): R3_7_STATUS
+     - Row startup (start-up bench): the bench is built; by hand at the typical corner on an earlier bias the
+       worst start was 539 ns, and the present bias takes 2.1 us to start at power-up (bias testbench). Not in
+       the sign-off run yet. Open.
    * - R3-8
      - pump_en passed a cascode gate through an nfet alone; the trim filter's off switch leaked.
      - moderate

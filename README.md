@@ -18,34 +18,37 @@ ref_in -> refbuf -> pfd -> cp -> lpf --vctrl--> ring (band[3:0], iring, itrim) -
 
 ## Results
 
-All figures below are on the schematic (junction areas and estimated wire loads), from one sign-off run of the
-project on this machine (`make signoff`, 8 cores, 30 minutes). The whole-loop figures come from the 1 us
-transistor run of the loop bench at N = 16. The settling residue comes from the behavioural model with the
-ring's measured gain.
+All figures are on the schematic (junction areas and estimated wire loads). The ring, bias, pump and trim DAC
+were redesigned for a temperature-flat ring current, a quiet bias, biased band plates and a matched DAC, and the
+sign-off run that judges this design ran after the figures below were taken, so the table names the run that
+made each figure. "by hand" means one bench run at that corner outside the sign-off run, on the circuit named.
+signoff/pending lists every open row with its reason.
 
-| Row | Limit | typical | slow | fast | Run |
-|---|---|---|---|---|---|
-| Lowest frequency (N = 8, band 15, vctrl 0.5 V) | at most 400 MHz | 271 MHz | 329 MHz | 242 MHz | vco bench |
-| Highest frequency (N = 16, band 0, vctrl 1.3 V) | at least 800 MHz | 1088 MHz | 1161 MHz | 1089 MHz | vco bench |
-| Band overlap, share of the narrower band | at least 20 % | 50.6 % | 20.8 % | 69.7 % | vco bench |
-| Trim step | at most 0.1 % | 0.073 % | 0.062 % | 0.078 % | vco bench |
-| Trim filter time constant | at least 2 us | 12.0 us | 15.6 us | 9.2 us | vco bench |
-| K_vco at N = 8 / N = 16 (band 8) | 150 MHz/V, plan | 143 / 103 MHz/V | 103 / 76 MHz/V | 208 / 145 MHz/V | vco bench |
-| Lock wander, last 10 cycles of 1 us | at most 10 ps | 6.1 ps | 0.30 ps | 0.69 ps | loop bench, whole transistor loop |
-| Static phase error, last 10 cycles | at most 40 ps | 41.1 ps (not met) | 18.8 ps | 18.4 ps | loop bench, whole transistor loop |
-| Reference spur at 800 MHz | at most -32 dBc | -53.5 dBc | -64.7 dBc | -57.8 dBc | loop bench, whole transistor loop |
-| Power at 800 MHz | at most 20 mW | 7.59 mW | | | loop bench, whole transistor loop |
-| Phase error at the first pumped cycle | 100 ps, plan | 102.3 ps | 104.4 ps | 115.3 ps | loop bench, whole transistor loop |
-| Band and lock voltage found | | 5, 0.885 V | 6, 0.736 V | 5, 0.868 V | loop bench, oscillator deck |
-| CPU of the 1 us transistor run | 25 min, plan | 17 min | 15 min | 21 min | loop bench |
-| Mean error of cycles 80 to 89 (settling residue) | 1 ps, budget | 1.2 ps | 1.4 ps | 0.8 ps | behavioural model with the measured K_vco |
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Lowest frequency (N = 8, band 15, vctrl 0.5 V) | at most 400 MHz | 245 MHz typical, 219 MHz slow | vco bench in the sign-off run of this design |
+| Highest frequency (N = 16, band 0, vctrl 1.3 V) | at least 800 MHz | 1062 MHz typical, 930 MHz slow | vco bench in the sign-off run of this design |
+| Band overlap, share of the narrower band | at least 20 % | 62.4 % typical, 56.8 % slow | vco bench in the sign-off run of this design |
+| Trim step | at most 0.1 % | 0.069 % typical, 0.058 % slow | vco bench in the sign-off run of this design |
+| Trim filter time constant | at least 2 us | 12.1 us typical, 15.8 us slow | vco bench in the sign-off run of this design |
+| Drift at fixed band, trim and vctrl, -40 to 125 C | at most 3 % | 0.98 % typical, 3.12 % slow (not met) | vco bench in the sign-off run of this design |
+| K_vco at N = 8 / N = 16 (band 8) | 150 MHz/V, plan | 140 / 137 typical, 115 / 109 slow (MHz/V) | vco bench in the sign-off run of this design |
+| Detector and pump gain near zero phase | 1, plan | 1.57 typical, 1.91 slow, 1.41 fast | pfd bench, each corner |
+| Pump up/down mismatch, 0.5 to 1.3 V | 4 %, plan | 0.17 %, 0.55 %, 0.22 % (typical, slow, fast) | cp bench, each corner |
+| Control logic bench and reset test | 0 failures, 0 unknowns | 0 of 292 checks failed, 0 unknown outputs | logic bench (Icarus) |
+| Bandwidth over N = 8 to 16 | 1.25 to 5 MHz | 3.5 to 5.6 MHz typical with the former I_cp = 3.6 x N uA | model bench by hand, this ring |
+| Jitter peaking | at most 1 dB | 0.35 dB typical | model bench by hand, this ring |
+| Cold start, slowest N | at most 15 us | 11.6 us typical | model bench by hand, ctrl in d_cosim |
+| Integrated jitter at 800 MHz (estimate) | at most 10 ps | 7.6 ps typical (bias 7.5 ps, ring 1.1 ps) | model bench by hand, noise budget |
+| Ring L(1 MHz) at 800 MHz (estimate) | -96 dBc/Hz, plan | -104.6 dBc/Hz typical | noise budget by hand |
+| Whole loop at 800 MHz | see signoff/pending | LOOP_SUMMARY | loop bench, whole transistor loop with ctrl |
 
-The static phase error at the typical corner is not met. The ring's switched-off band capacitors have floating
-bottom plates that settle over microseconds, so the ring speeds up by about 0.05 % during the run and the loop
-ends up tracking a slow vctrl ramp (doc/failures/ring-floating-bank.md). The rows of the model, quad, logic and
-flow benches are not built yet. signoff/pending lists every open item with its reason. The tuning curves and
-the lock transient at the typical corner are in doc/img/, copied from that run's bench folders (the vco and
-loop benches write them).
+The estimates of jitter and phase noise come from simulated sensitivities and device noise (.noise at frozen
+points of the ring's cycle, charge kicks for the impulse sensitivity), because ngspice has no periodic noise
+analysis. The model bench ran before the pump current was lowered to 2.5 x N uA for the detector's gain near
+zero phase, so its bandwidth figures are the former design's. The trim, quadrature, start-up and model
+benches are built but are not in the sign-off run yet, for CI's time (signoff/pending). The tuning curves and
+the lock transient in doc/img/ are from the previous ring.
 
 ## Use
 

@@ -149,8 +149,8 @@ a few short simulations of its oscillator and hand calculations. The cases and t
      - serious
      - A falling reference mixed with the beta multiplier, so the ring's current falls with temperature;
        longer tail mirrors and a balanced V2I pair.
-     - Row drift (oscillator bench, schematic): 0.98 % at the typical corner and 3.12 % at the slow
-       corner (N = 8), against 3 %. Not met at the slow corner, listed.
+     - Row drift (oscillator bench, schematic): 0.98 % at the typical corner, 3.12 % at the slow and
+       3.12 % at the fast corner (N = 8), against 3 %. Not met at slow and fast, listed.
    * - R3-2
      - The beta multiplier's flicker noise reached the tail unfiltered, about 66 to 72 ps rms.
      - serious

@@ -26,13 +26,13 @@ signoff/pending lists every open row with its reason.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Lowest frequency (N = 8, band 15, vctrl 0.5 V) | at most 400 MHz | 245 MHz typical, 219 MHz slow | vco bench in the sign-off run of this design |
-| Highest frequency (N = 16, band 0, vctrl 1.3 V) | at least 800 MHz | 1062 MHz typical, 930 MHz slow | vco bench in the sign-off run of this design |
-| Band overlap, share of the narrower band | at least 20 % | 62.4 % typical, 56.8 % slow | vco bench in the sign-off run of this design |
-| Trim step | at most 0.1 % | 0.069 % typical, 0.058 % slow | vco bench in the sign-off run of this design |
-| Trim filter time constant | at least 2 us | 12.1 us typical, 15.8 us slow | vco bench in the sign-off run of this design |
-| Drift at fixed band, trim and vctrl, -40 to 125 C | at most 3 % | 0.98 % typical, 3.12 % slow (not met) | vco bench in the sign-off run of this design |
-| K_vco at N = 8 / N = 16 (band 8) | 150 MHz/V, plan | 140 / 137 typical, 115 / 109 slow (MHz/V) | vco bench in the sign-off run of this design |
+| Lowest frequency (N = 8, band 15, vctrl 0.5 V) | at most 400 MHz | 245 / 219 / 287 MHz (typical, slow, fast) | vco bench in the sign-off run of this design |
+| Highest frequency (N = 16, band 0, vctrl 1.3 V) | at least 800 MHz | 1062 / 930 / 1232 MHz | vco bench in the sign-off run of this design |
+| Band overlap, share of the narrower band | at least 20 % | 62.4 / 56.8 / 67.6 % | vco bench in the sign-off run of this design |
+| Trim step | at most 0.1 % | 0.069 / 0.058 / 0.074 % | vco bench in the sign-off run of this design |
+| Trim filter time constant | at least 2 us | 12.1 / 15.8 / 9.2 us | vco bench in the sign-off run of this design |
+| Drift at fixed band, trim and vctrl, -40 to 125 C | at most 3 % | 0.98 % typical, 3.12 % slow, 3.12 % fast (not met) | vco bench in the sign-off run of this design |
+| K_vco at N = 8 / N = 16 (band 8) | 150 MHz/V, plan | 140 / 137, 115 / 109, 178 / 178 MHz/V (typical, slow, fast) | vco bench in the sign-off run of this design |
 | Detector and pump gain near zero phase | 1, plan | 1.57 typical, 1.91 slow, 1.41 fast | pfd bench, each corner |
 | Pump up/down mismatch, 0.5 to 1.3 V | 4 %, plan | 0.17 %, 0.55 %, 0.22 % (typical, slow, fast) | cp bench, each corner |
 | Control logic bench and reset test | 0 failures, 0 unknowns | 0 of 292 checks failed, 0 unknown outputs | logic bench (Icarus) |

@@ -41,7 +41,7 @@ signoff/pending lists every open row with its reason.
 | Cold start, slowest N | at most 15 us | 11.6 us typical | model bench by hand, ctrl in d_cosim |
 | Integrated jitter at 800 MHz (estimate) | at most 10 ps | 7.6 ps typical (bias 7.5 ps, ring 1.1 ps) | model bench by hand, noise budget |
 | Ring L(1 MHz) at 800 MHz (estimate) | -96 dBc/Hz, plan | -104.6 dBc/Hz typical | noise budget by hand |
-| Whole loop at 800 MHz | see signoff/pending | LOOP_SUMMARY | loop bench, whole transistor loop with ctrl |
+| Whole loop at 800 MHz, previous ring | lock 10 ps, static 40 ps, spur -32 dBc, power 20 mW | wander 5.7 ps, static 41.6 ps, spur -53.9 dBc, power 8.1 mW (typical) | loop bench by hand with ctrl in d_cosim, previous ring and bias |
 
 The estimates of jitter and phase noise come from simulated sensitivities and device noise (.noise at frozen
 points of the ring's cycle, charge kicks for the impulse sensitivity), because ngspice has no periodic noise

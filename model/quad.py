@@ -25,20 +25,6 @@ RUN_CYCLES = MIN_CYCLES + 2
 FREQUENCY_TOLERANCE = 0.005
 
 
-def _edges(name, values):
-    try:
-        edges = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} edges are not numeric") from None
-    if edges.ndim != 1:
-        raise ValueError(f"{name} edges must be one-dimensional")
-    if not np.all(np.isfinite(edges)):
-        raise ValueError(f"{name} edges hold NaN or infinite values")
-    if np.any(np.diff(edges) <= 0):
-        raise ValueError(f"{name} edges are not strictly increasing")
-    return edges
-
-
 def quadrature_deviations(rises):
     """Deviation of each rising-edge spacing from a quarter of its cycle, one row per clk0 cycle.
 
@@ -48,7 +34,7 @@ def quadrature_deviations(rises):
     """
     if len(rises) != 4:
         raise ValueError(f"{len(rises)} phases given, four needed")
-    edges = [_edges(name, values) for name, values in zip(PHASES, rises)]
+    edges = [measure._increasing(f"{name} edges", values) for name, values in zip(PHASES, rises)]
     starts = edges[0]
     if starts.size < 2:
         raise ValueError(f"clk0 rises {starts.size} times, at least twice needed for one cycle")
@@ -67,8 +53,8 @@ def quadrature_deviations(rises):
 
 def duty_cycles(rises, falls):
     """High time of each cycle of one clock as a share of that cycle, from rise to next rise."""
-    rises = _edges("rising", rises)
-    falls = _edges("falling", falls)
+    rises = measure._increasing("rising edges", rises)
+    falls = measure._increasing("falling edges", falls)
     if rises.size < 2:
         raise ValueError(f"{rises.size} rising edges, at least two needed for one cycle")
     duties = []

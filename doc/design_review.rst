@@ -107,8 +107,8 @@ signoff/pending.
        that from -40 to 125 C at fixed band and trim.
      - serious
      - Budget the drift at fixed band and trim over temperature and supply, and compensate the ring bias.
-     - Fixed with R3-1: the ring's current now falls with temperature. Row drift (oscillator bench): 0.98 % at
-       the typical corner; slow and fast in the sign-off results.
+     - Fixed with R3-1: the ring's current now falls with temperature. Row drift (oscillator bench by hand):
+       1.01 % at the typical corner, 3.16 % at slow and 3.54 % at fast.
    * - R2-3
      - In bypass fb stops, the fb count never returns, lock stays high, and the tracker drives the trim to its
        end.
@@ -149,8 +149,8 @@ a few short simulations of its oscillator and hand calculations. The cases and t
      - serious
      - A falling reference mixed with the beta multiplier, so the ring's current falls with temperature;
        longer tail mirrors and a balanced V2I pair.
-     - Row drift (oscillator bench, schematic): 0.98 % at the typical corner, 3.12 % at the slow and
-       3.12 % at the fast corner (N = 8), against 3 %. Not met at slow and fast, listed.
+     - Row drift (oscillator bench by hand, schematic, pfet plate keepers): 1.01 % at the typical corner,
+       3.16 % at the slow and 3.54 % at the fast corner (N = 8), against 3 %. Not met at slow and fast, listed.
    * - R3-2
      - The beta multiplier's flicker noise reached the tail unfiltered, about 66 to 72 ps rms.
      - serious
@@ -168,9 +168,11 @@ a few short simulations of its oscillator and hand calculations. The cases and t
    * - R3-4
      - Floating bottom plates of the off band capacitors drifted the ring by 0.05 % through the lock run.
      - serious
-     - A long nfet keeper from each bottom plate to vss, gated by the V2I sink's gate.
-     - Row static_phase_error (loop bench): the keepers are in the ring; the sign-off run of this design was
-       not read before the figures were written, see README and signoff/pending.
+     - A pfet from each bottom plate to vdd, gated by the unit's own band bit, so an off plate sits at vdd and
+       never clips on the switch's junction. A long nfet keeper to vss, tried first, let the ring drift for about
+       a microsecond after a band change (doc/failures/ring-plate-keeper-slow.md).
+     - Row static_phase_error (loop bench, settling run at each corner in the sign-off run); the plate's
+       settling in an oscillator deck: within about 30 ns at typical and 45 ns at slow.
    * - R3-5
      - vc1 took 3.0 to 5.3 us to follow the preset through the 25 kohm resistor.
      - serious

@@ -20,6 +20,6 @@ loop-step2: model-osdi venv
 loop-step3: model-osdi venv
 	$(STEP_LOCK) --deck model/steps/step3_dividers.sp --run $(STEPS_DIR)/step3
 
-# the whole transistor loop, about 40 minutes at one corner
-loop-step4: model-osdi venv cosim
-	signoff sim signoff/tyrstrobe.toml loop --corner typical --out $(STEPS_DIR)/loop
+# the whole transistor loop for 1 us, about an hour of CPU at one corner
+loop-step4: model-osdi venv ctrl-cosim
+	signoff sim signoff/tyrstrobe.toml loop_whole --corner typical --out $(STEPS_DIR)/loop

@@ -1,8 +1,16 @@
-"""Whole transistor loop at N = 16 from a preset band, trim and control voltage, with a phase error."""
+"""The closed loop at N = 16 from a preset band, trim and control voltage, with a phase error.
+
+The whole transistor loop would take over an hour of CPU a corner to settle, so two runs stand in for it, as
+the specification allows: the settling run, with the ring and dividers behavioural and fitted to this corner's
+tuning runs and every other block on transistors, runs 1 us from the pump's release and gives the lock wander
+and the static phase error; ten reference cycles of the whole transistor loop from the same start show the
+right count and a correction of the right sign, and give the power and the reference spur.
+"""
 
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -13,6 +21,10 @@ from .sim import (BAND_BITS, F_REF, F_TARGET, N_LOOP, NSEL_BITS, T_REF, TRIM_BIT
 
 STEP = 25e-12
 RUN = 1e-6
+TRANSISTOR_CYCLES = 10
+TRANSISTOR_WINDOW = (0.5, 2.0)
+# the behavioural ring's input stands for the V2I pair's gate (nfet_03v3_nvt, w = 6, l = 0.5), an estimate
+RING_INPUT_CAP = 20e-15
 INITIAL_ERROR = 100e-12
 PUMP_EDGE_LIMIT = 10
 RESET_RELEASE = 5e-9
@@ -34,8 +46,11 @@ def lock_point(run):
     at_vmid = {band: f for found, _ in halves for (band, _), f in found.items()}
     band = min(at_vmid, key=lambda b: abs(at_vmid[b] - F_TARGET))
 
+    # These runs start in the lock band, so its off plates sit at their operating point from the start: after a
+    # band change the plates take tens of ns to settle, and a run started in band 8 read the lock band up to
+    # 1.7 % fast (doc/failures/ring-plate-keeper-slow.md).
     volts = [vmid - 0.2, vmid, vmid + 0.2]
-    found, _ = tuning_run(run, "bracket", N_LOOP, [(band, v) for v in volts], dwell=REFINE_DWELL)
+    found, _ = tuning_run(run, "bracket", N_LOOP, [(band, v) for v in volts], dwell=REFINE_DWELL, start=(band, volts[0]))
     freqs = np.array([found[(band, v)] for v in volts])
     order = np.argsort(freqs)
     if not freqs[order[0]] <= F_TARGET <= freqs[order[-1]]:
@@ -44,7 +59,7 @@ def lock_point(run):
     guess = float(np.interp(F_TARGET, freqs[order], np.array(volts)[order]))
     samples = list(zip(volts, freqs))
     for step in range(2):
-        found, _ = tuning_run(run, f"refine{step}", N_LOOP, [(band, guess)], dwell=REFINE_DWELL)
+        found, _ = tuning_run(run, f"refine{step}", N_LOOP, [(band, guess)], dwell=REFINE_DWELL, start=(band, guess))
         samples.append((guess, found[(band, guess)]))
         below = max((s for s in samples if s[1] <= F_TARGET), key=lambda s: s[1], default=None)
         above = min((s for s in samples if s[1] >= F_TARGET), key=lambda s: s[1], default=None)
@@ -52,7 +67,17 @@ def lock_point(run):
             break
         guess = below[0] + (F_TARGET - below[1]) * (above[0] - below[0]) / (above[1] - below[1])
     kvco = (freqs[2] - freqs[0]) / 0.4
-    return band, guess, vmid, kvco, levels["vtrim"]
+    return band, guess, vmid, kvco, levels["vtrim"], samples
+
+
+def fitted_ring(samples, v_lock):
+    """Gain and curvature of the lock band about the lock voltage, through 800 MHz there by construction."""
+    dv = np.array([v for v, _ in samples]) - v_lock
+    df = np.array([f for _, f in samples]) - F_TARGET
+    (gain, curvature), *_ = np.linalg.lstsq(np.column_stack([dv, dv * dv]), df, rcond=None)
+    if not gain > 0:
+        raise BenchError(f"the lock band's fitted gain is {gain / 1e6:.1f} MHz/V")
+    return float(gain), float(curvature)
 
 
 # ctrl's cosim vectors, most significant bit first
@@ -86,35 +111,103 @@ def register_sources(writes, t_ref_delay, vdd):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(run, band, v_start, v_trim, t_ref_delay, stop):
-    """The whole transistor loop with the control logic in d_cosim, its outputs through kit buffers."""
+TOP = """xtop ref_in n_sel2 n_sel1 n_sel0 band3 band2 band1 band0
++ trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset_off preset_off pump_en bypass
++ clk0 clk90 clk180 clk270 ref_clk fb_clk cmp_hi cmp_lo vdd 0 tyrstrobe_analog
+"""
+
+# The settling run: the analog top without ring, qbufs and dividers, wired as in spice/tyrstrobe_analog.spice,
+# with a phase-integrating ring and a digital divider in their place.
+SETTLING_CORE = """xrefbuf ref_in ref vdd 0 refbuf
+xrefinv ref 0 0 vdd vdd refb sky130_fd_sc_hd__inv_2
+xpfd ref fb up upb dn dnb vdd 0 pfd
+xcp up upb dn dnb ipump pump_en vctrl vdd 0 cp
+xlpf vctrl vc1 0 lpf
+xwincmp vctrl vhi vlo refb cmp_hi cmp_lo vdd 0 wincmp
+xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset_off preset_off
++ vctrl vc1 ipump iring itrim vhi vmid vlo vdd 0 bias
+* the ring's diodes on the bias's ring and trim currents, as in the ring
+xdring iring iring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
+xdtrim itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+* ring at the lock band and mid trim code, fitted to this corner's tuning runs, and the divide-by-16
+vunity unity 0 1
+nring vctrl unity ring_out ring_outb vdd 0 fitted_ring
+.model fitted_ring ring f0={f_target:.6e} kvco={gain:.6e} kvco2={curvature:.6e} vmid={v_lock:.6f} phase0=0.75 cin={cin:.3e}
+aring [ring_out] [ring_d] ring_edges
+.model ring_edges adc_bridge in_low={half:.4f} in_high={half:.4f} rise_delay=1p fall_delay=1p
+adiv ring_d fb_d divider
+.model divider d_fdiv div_factor={n} high_cycles={high} rise_delay=1p fall_delay=1p
+afb [fb_d] [fb_term] fb_level
+.model fb_level dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+* fb through a copy of divn's output driver, whose edge sets where the detector's input stage switches
+xfbp1 fb_outn fb_term vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xfbn1 fb_outn fb_term 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+xfbp2 fb fb_outn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfbn2 fb fb_outn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrefout refb 0 0 vdd vdd ref_clk sky130_fd_sc_hd__inv_2
+xfbout fb 0 0 vdd vdd fb_clkb sky130_fd_sc_hd__inv_2
+xfbout2 fb_clkb 0 0 vdd vdd fb_clk sky130_fd_sc_hd__inv_2
+* wire loads of the top
+cwire_ref ref 0 12f
+cwire_refb refb 0 20f
+cwire_fb fb 0 12f
+cwire_vctrl vctrl 0 30f
+cwire_ipump ipump 0 25f
+cwire_iring iring 0 25f
+cwire_itrim itrim 0 25f
+cwire_vhi vhi 0 15f
+cwire_vlo vlo 0 15f
+cwire_vmid vmid 0 15f
+cwire_up up 0 4f
+cwire_upb upb 0 4f
+cwire_dn dn 0 4f
+cwire_dnb dnb 0 4f
+cwire_cmp_hi cmp_hi 0 6f
+cwire_cmp_lo cmp_lo 0 6f
+"""
+
+
+def loop_deck(run, band, v_start, v_trim, t_ref_delay, stop, ring=None):
+    """The loop with the control logic in d_cosim, its outputs through kit buffers.
+
+    ring is None for the whole transistor loop, or (gain, curvature, v_lock) of the lock band for the
+    settling run, whose ring and dividers are behavioural.
+    """
     vdd = run.vdd
     so = run.root / "build" / "cosim" / "ctrl_cosim.so"
     if not so.is_file():
         raise BenchError(f"{so} is missing: run make ctrl-cosim first")
-    top = run.root / "spice" / "tyrstrobe_analog.spice"
+    osdi = run.root / "build" / "model" / "ring.osdi"
+    if ring is not None and not osdi.is_file():
+        raise BenchError(f"{osdi} is missing: run make model-osdi first")
     # the operating point sees the reset values of ctrl's outputs (N = 16, band 8, trim 32, filter bypassed)
     reset_bits = Setting(n=N_LOOP, band=8, trim=32, trim_load=1).bits()
     release = t_ref_delay + RESET_RELEASE
-    deck = run.preamble("whole transistor loop, N = 16")
-    deck += f'.include "{top}"\n'
+    at = "xtop." if ring is None else ""
+    if ring is None:
+        deck = run.preamble("whole transistor loop, N = 16")
+        deck += f'.include "{run.root / "spice" / "tyrstrobe_analog.spice"}"\n'
+    else:
+        deck = run.preamble("settling run: behavioural ring and dividers, every other block on transistors, N = 16")
     deck += f"""
 vdd vdd 0 {vdd}
 vdd_bench vdd_bench 0 {vdd}
 * reference through 50 ohm with 100 ps edges
 vref ref_src 0 pulse(0 {vdd} {t_ref_delay:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})
 rref ref_src ref_in 50
-xtop ref_in n_sel2 n_sel1 n_sel0 band3 band2 band1 band0
-+ trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset_off preset_off pump_en bypass
-+ clk0 clk90 clk180 clk270 ref_clk fb_clk cmp_hi cmp_lo vdd 0 tyrstrobe_analog
-cfb_logic fb_clk 0 3f
+"""
+    if ring is None:
+        deck += TOP + clock_loads(CLOCKS)
+    else:
+        gain, curvature, v_lock = ring
+        deck += SETTLING_CORE.format(f_target=F_TARGET, gain=gain, curvature=curvature, v_lock=v_lock, cin=RING_INPUT_CAP,
+                                     half=vdd / 2, n=N_LOOP, high=N_LOOP // 2, vdd=vdd)
+    deck += f"""cfb_logic fb_clk 0 3f
 * The run starts from C1 and C2 preset by .ic, so ctrl's preset outputs are left open and the preset
 * switches held off; in forced mode ctrl never presets.
 v_preset_off s_preset_off 0 dc 0
 xbuf_preset_off s_preset_off 0 0 vdd_bench vdd_bench preset_off sky130_fd_sc_hd__buf_2
-"""
-    deck += clock_loads(CLOCKS)
-    deck += f"""
+
 * control logic in d_cosim
 * d_cosim acts only on events and its outputs are low at the operating point, so reset is asserted
 * by an edge at 10 ps; the release comes after the first reference edge.
@@ -132,43 +225,45 @@ v_rst rst 0 pwl(0 {vdd} 10p {vdd} 60p 0 {release:.6e} 0 {release + 50e-12:.6e} {
 .model logic_model d_cosim simulation="{so}" delay=1p
 """
     for name in CTRL_OUT:
-        if name in ("preset1", "preset0", "lock", "error"):
+        if name in ("preset1", "preset0", "lock", "error") or (ring is not None and name in ("bypass", *BAND_BITS)):
             deck += f"cload_{name} l_{name} 0 2f\n"
         else:
             deck += f"xbuf_{name} l_{name} 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__buf_2\n"
-    deck += f".ic v(xtop.vctrl)={v_start:.6f} v(xtop.vc1)={v_start:.6f} v(xtop.p0)={0.75 * vdd:.3f} v(xtop.n0)={0.35 * vdd:.3f}\n"
+    deck += f".ic v({at}vctrl)={v_start:.6f} v({at}vc1)={v_start:.6f}"
+    deck += f" v(xtop.p0)={0.75 * vdd:.3f} v(xtop.n0)={0.35 * vdd:.3f}\n" if ring is None else "\n"
     # Preset the trim filter to the mid code's level, measured on the oscillator bench, as the run starts at mid code.
-    deck += ".ic " + " ".join(f"v(xtop.xbias.{node})={v_trim:.6f}" for node in TRIM_FILTER_NODES) + "\n"
+    deck += ".ic " + " ".join(f"v({at}xbias.{node})={v_trim:.6f}" for node in TRIM_FILTER_NODES) + "\n"
     # Every logic pin must hold ctrl's reset value at the operating point too. From code 0 the DAC node swings
     # 30 mV in the first nanosecond, the bypassed filter follows, and the 0.5 mV left when trim_load falls drifts
     # the ring for microseconds (doc/failures/loop-trim-kick.md).
-    held = BAND_BITS + TRIM_BITS + NSEL_BITS + ["trim_load"]
+    held = (BAND_BITS if ring is None else []) + TRIM_BITS + NSEL_BITS + ["trim_load"]
     deck += ".ic " + " ".join(f"v({name})={vdd if reset_bits[name] else 0}" for name in held) + "\n"
+    vectors = " ".join(loop_vectors(ring is None).values())
     # XSPICE devices cut trtol to 1, which triples the number of steps; the 25 ps bound holds either way.
-    deck += "\n".join([".control", "set xtrtol=7", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
-                       "save v(xtop.ref) v(xtop.fb) v(clk0) v(xtop.vctrl) i(vdd) v(pump_en)",
-                       f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
-                       "wrdata loop.txt v(xtop.ref) v(xtop.fb) v(clk0) v(xtop.vctrl) i(vdd) v(pump_en)",
-                       "quit", ".endc", ".end", ""])
-    return deck
+    control = [".control"] + ([f"pre_osdi {osdi}"] if ring is not None else [])
+    control += ["set xtrtol=7", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", f"save {vectors}",
+                f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}", f"wrdata loop.txt {vectors}", "quit", ".endc", ".end", ""]
+    return deck + "\n".join(control)
 
 
-def model_residue(run, kvco, v_lock, vmid):
-    """The behavioural loop from the same start, its ring set to the measured gain and lock voltage.
+def model_residue(run, gain, curvature, v_lock, step):
+    """The behavioural loop from the same start, its ring the lock band fitted about the lock voltage.
 
     Only the oscillator is set from this corner's runs (the pump current and detector are nominal), so
     the figures are the model's and are printed as such. Returns the phase errors, one per reference cycle.
     """
     text = (run.root / "model" / "loop_behavioural.sp").read_text()
-    f0 = F_TARGET - kvco * (v_lock - vmid)
+    # the deck's ring runs at f0 at vmid, so vmid is the lock voltage; its presets stay off in this run
     replacements = [
         (r"^\.lib .*$", ""),
         (r"^\.option scale=1u$", ""),
         (r"^\.include \.\./spice/lpf\.spice$", ""),
         (r"^\.param vdd = .*$", f".param vdd = {run.vdd}"),
-        (r"^\.param f0 = .*$", f".param f0 = {f0:.6e}"),
-        (r"^\.param kvco = .*$", f".param kvco = {kvco:.6e}"),
-        (r"^\.param vmid = .*$", f".param vmid = {vmid:.6f}"),
+        (r"^\.param f0 = .*$", f".param f0 = {F_TARGET:.6e}"),
+        (r"^\.param kvco = .*$", f".param kvco = {gain:.6e}"),
+        (r"^\.param kvco2 = .*$", f".param kvco2 = {curvature:.6e}"),
+        (r"^\.param vmid = .*$", f".param vmid = {v_lock:.6f}"),
+        (r"^\.param step0 = .*$", f".param step0 = {step:.6e}"),
         (r"^pre_osdi ring\.osdi$", f"pre_osdi {run.root / 'build' / 'model' / 'ring.osdi'}"),
     ]
     for pattern, new in replacements:
@@ -181,17 +276,28 @@ def model_residue(run, kvco, v_lock, vmid):
     return detector_errors(run.folder, run.vdd, MODEL_RUN)[1]
 
 
-def read_loop(run, name):
-    names = ["v(xtop.ref)", "v(xtop.fb)", "v(clk0)", "v(xtop.vctrl)", "i(vdd)", "v(pump_en)"]
-    data = measure.read_wrdata(run.folder / name, names)
-    return {key: data[key] for key in names}
+def loop_vectors(transistor):
+    """The vectors that a loop run writes, by role, in their order: ref and fb at the detector, vctrl and
+    pump_en, and on transistors clk0 and the supply current."""
+    at = "xtop." if transistor else ""
+    roles = {"ref": f"v({at}ref)", "fb": f"v({at}fb)", "vctrl": f"v({at}vctrl)", "pump_en": "v(pump_en)"}
+    if transistor:
+        roles |= {"clk0": "v(clk0)", "supply": "i(vdd)"}
+    return roles
+
+
+def read_loop(run, name, transistor=True):
+    """Waveforms of a run by role."""
+    roles = loop_vectors(transistor)
+    data = measure.read_wrdata(run.folder / name, list(roles.values()))
+    return {role: data[vector] for role, vector in roles.items()}
 
 
 def detector_edges(data, vdd, name):
     half = vdd / 2
-    t, ref = data["v(xtop.ref)"]
+    t, ref = data["ref"]
     ref_edges = measure.crossings(t, ref, half, "rise")
-    t, fb = data["v(xtop.fb)"]
+    t, fb = data["fb"]
     fb_edges = measure.crossings(t, fb, half, "rise")
     if len(ref_edges) < 2 or len(fb_edges) < 3:
         raise BenchError(f"{name} gave {len(ref_edges)} reference and {len(fb_edges)} fb edges")
@@ -200,7 +306,7 @@ def detector_edges(data, vdd, name):
 
 def first_pumped_edge(data, ref_edges, vdd, name):
     """The first reference edge at the detector after ctrl releases the pump."""
-    t, pump = data["v(pump_en)"]
+    t, pump = data["pump_en"]
     rises = measure.crossings(t, pump, vdd / 2, "rise")
     if not len(rises):
         raise BenchError(f"ctrl never released the pump in {name}")
@@ -210,124 +316,223 @@ def first_pumped_edge(data, ref_edges, vdd, name):
     return int(np.argmax(ref_edges > rises[0])), float(later[0])
 
 
-def nearest_error(fb_edges, ref_edge, expected):
-    """fb minus reference for the fb edge nearest to where the error was expected.
+def free_running_error(fb_edges, release, ref_edge, expected):
+    """fb minus reference at ref_edge, for the fb edge nearest to where the error was expected, had the pump
+    stayed off.
 
-    Before the pump runs fb may be slower than the reference, so the nearest edge may lie up to half of
-    fb's own period away.
+    The fb edges after the pump's release already carry its correction (in a pre-run the detector may hold a
+    pulse of many ns when the pump opens), so the last two fb edges before the release are carried on at
+    their spacing. Returns the error and fb's period.
     """
-    nearest = int(np.argmin(abs(fb_edges - ref_edge - expected)))
-    fb = fb_edges[nearest]
-    spacing = np.diff(fb_edges[max(nearest - 1, 0):nearest + 2])
-    reach = max(T_REF, float(spacing.max()) if len(spacing) else 0.0) / 2
-    if abs(fb - ref_edge - expected) > reach:
+    before = fb_edges[fb_edges < release]
+    if len(before) < 2:
+        raise BenchError(f"{len(before)} fb edges before the pump's release, two needed")
+    period = float(before[-1] - before[-2])
+    if not 0.5 * T_REF < period < 2 * T_REF:
+        raise BenchError(f"fb ran at a period of {period * 1e9:.2f} ns before the pump's release")
+    steps = np.round((ref_edge + expected - before[-1]) / period)
+    fb = before[-1] + steps * period
+    if steps < 0 or abs(fb - ref_edge - expected) > period / 2:
         raise BenchError("no fb edge within half a cycle of the expected one")
-    return float(fb - ref_edge)
+    return float(fb - ref_edge), period
 
 
-def pre_run(run, name, band, v_start, v_trim, t_ref_delay, stop, expected):
-    """A run with the same start up to the first pumped edge: its index, the phase error there and fb's period."""
-    deck = loop_deck(run, band, v_start, v_trim, t_ref_delay, stop)
+def pre_run(run, name, band, v_start, v_trim, t_ref_delay, stop, expected, ring=None):
+    """A run with the same start up to the first pumped edge: its index, the free-running phase error there
+    and fb's period."""
+    deck = loop_deck(run, band, v_start, v_trim, t_ref_delay, stop, ring)
     run.ngspice(name, deck.replace("loop.txt", f"{name}.txt"))
-    data = read_loop(run, f"{name}.txt")
+    data = read_loop(run, f"{name}.txt", ring is None)
     ref_edges, fb_edges = detector_edges(data, run.vdd, f"{name}.txt")
     index, edge = first_pumped_edge(data, ref_edges, run.vdd, f"{name}.txt")
-    error = nearest_error(fb_edges, edge, expected)
-    later = fb_edges[fb_edges > edge + error]
-    period = float(later[0] - (edge + error)) if len(later) else T_REF
+    t, pump = data["pump_en"]
+    release = measure.crossings(t, pump, run.vdd / 2, "rise")[0]
+    error, period = free_running_error(fb_edges, release, edge, expected)
     return index, error, period
 
 
-def loop_bench(run):
-    band, v_lock, vmid, kvco, v_trim = lock_point(run)
-    v_start = v_lock - 1e-3
-    half = run.vdd / 2
+def secant(points):
+    """The reference delay that the line through the last two (delay, error) points puts at INITIAL_ERROR."""
+    (d1, e1), (d2, e2) = points[-2:]
+    slope = (e2 - e1) / (d2 - d1) if abs(d2 - d1) > 1e-12 else -1.0
+    # the ring runs in ctrl's reset band until the band write, so the error moves by about minus the ratio
+    # of that band's frequency to the lock band's, and by more while the switched plates settle
+    if not -2.5 < slope < -0.4:
+        raise BenchError(f"the phase error moved by {slope:.2f} s/s with the reference's delay, -0.4 to -2.5 expected")
+    return d2 + (INITIAL_ERROR - e2) / slope
 
-    # pre-runs: where the fb edge falls at the first pumped reference edge
-    # ctrl switches the band from its reset value to the forced one on a reference edge, so the fb edges move
-    # with the reference's delay as well. The two pre-runs give the error at two delays, and the run takes the
-    # delay that the line through them puts at the initial error.
+
+def placed_run(run, name, band, v_start, v_trim, after_release, ring=None, window=(0.75, 1.25)):
+    """Pre-runs place the reference so that the first pumped cycle starts INITIAL_ERROR late, then the run,
+    which must start within the window (shares of INITIAL_ERROR).
+
+    Returns the run's waveforms, the first pumped reference edge and the phase errors from it on.
+    """
+    # ctrl switches the band from its reset value to the forced one on a reference edge, so on transistors the
+    # fb edges move with the reference's delay as well, and not quite in proportion while the switched plates
+    # settle. Two pre-runs give the error at two delays, and the run takes the delay that the line through them
+    # puts at the initial error; a run that misses is itself a third point, and the run is made once more from
+    # the line through the last two. The behavioural ring keeps one band, so there the error moves by exactly
+    # minus the delay and one pre-run places it.
     first_delay = T_REF / 2 + 2e-9
-    index, first_error, period = pre_run(run, "prerun", band, v_start, v_trim, first_delay,
-                                         first_delay + PUMP_EDGE_LIMIT * T_REF, 0.0)
+    index, first_error, period = pre_run(run, f"{name}_prerun", band, v_start, v_trim, first_delay,
+                                         first_delay + PUMP_EDGE_LIMIT * T_REF, 0.0, ring)
     if first_delay + first_error - INITIAL_ERROR < 1e-9:
         first_error += period
     second_delay = first_delay + first_error - INITIAL_ERROR
-    stop = second_delay + (index + 0.5) * T_REF
-    index2, second_error, _ = pre_run(run, "prerun2", band, v_start, v_trim, second_delay, stop, INITIAL_ERROR)
-    if index2 != index:
-        raise BenchError(f"the pump was released at reference edge {index} in one pre-run and {index2} in the other")
-    slope = (second_error - first_error) / (second_delay - first_delay) if abs(second_delay - first_delay) > 1e-12 else -1.0
-    if not -1.5 < slope < -0.5:
-        raise BenchError(f"the phase error moved by {slope:.2f} s/s with the reference's delay, near -1 expected")
-    t_ref_delay = second_delay + (INITIAL_ERROR - second_error) / slope
-    first_pumped = index * T_REF
+    points = [(first_delay, first_error)]
+    if ring is None:
+        stop = second_delay + (index + 0.5) * T_REF
+        index2, second_error, _ = pre_run(run, f"{name}_prerun2", band, v_start, v_trim, second_delay, stop,
+                                          INITIAL_ERROR)
+        if index2 != index:
+            raise BenchError(f"the pump was released at reference edge {index} in one pre-run and {index2} in the other")
+        points.append((second_delay, second_error))
+        t_ref_delay = secant(points)
+    else:
+        t_ref_delay = second_delay
 
-    # the run itself
-    stop = t_ref_delay + first_pumped + RUN
-    deck = loop_deck(run, band, v_start, v_trim, t_ref_delay, stop)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run.ngspice("loop", deck)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    for attempt in range(2 if ring is None else 1):
+        stop = t_ref_delay + index * T_REF + after_release
+        deck = loop_deck(run, band, v_start, v_trim, t_ref_delay, stop, ring)
+        made = name if attempt == 0 else f"{name}_again"
+        run.ngspice(made, deck.replace("loop.txt", f"{made}.txt"))
+        data = read_loop(run, f"{made}.txt", ring is None)
+        ref_edges, fb_edges = detector_edges(data, run.vdd, f"{made}.txt")
+        index_run, pumped_edge = first_pumped_edge(data, ref_edges, run.vdd, f"{made}.txt")
+        if index_run != index:
+            raise BenchError(f"the pump was released at reference edge {index_run} in {name} and {index} in its pre-runs")
+        ref_edges = ref_edges[ref_edges >= pumped_edge - T_REF / 4]
+        ref_edges = ref_edges[ref_edges < fb_edges[-1] - T_REF / 2]
+        times, errors = measure.phase_errors(ref_edges, fb_edges)
+        if window[0] * INITIAL_ERROR < errors[0] < window[1] * INITIAL_ERROR:
+            return data, pumped_edge, times, errors
+        if ring is None and attempt == 0:
+            t, pump = data["pump_en"]
+            release = measure.crossings(t, pump, run.vdd / 2, "rise")[0]
+            points.append((t_ref_delay, free_running_error(fb_edges, release, pumped_edge, INITIAL_ERROR)[0]))
+            t_ref_delay = secant(points)
+    raise BenchError(f"the first pumped cycle of {name} starts {errors[0] * 1e12:.1f} ps off, not near "
+                     f"{INITIAL_ERROR * 1e12:.0f} ps: the fb edges moved between the pre-runs and the run")
 
-    data = read_loop(run, "loop.txt")
-    ref_edges, fb_edges = detector_edges(data, run.vdd, "loop.txt")
-    index_run, pumped_edge = first_pumped_edge(data, ref_edges, run.vdd, "loop.txt")
-    if index_run != index:
-        raise BenchError(f"the pump was released at reference edge {index_run} in the run and {index} in the pre-runs")
-    ref_edges = ref_edges[ref_edges >= pumped_edge - T_REF / 4]
-    ref_edges = ref_edges[ref_edges < fb_edges[-1] - T_REF / 2]
-    times, errors = measure.phase_errors(ref_edges, fb_edges)
-    if not 0.75 * INITIAL_ERROR < errors[0] < 1.25 * INITIAL_ERROR:
-        raise BenchError(f"the first pumped cycle starts {errors[0] * 1e12:.1f} ps off, not near {INITIAL_ERROR * 1e12:.0f} ps: "
-                         "the fb edges moved between the pre-runs and the run")
-    wander = measure.lock_wander(errors, 10)
-    static = measure.static_phase_error(errors, 10)
-    window = (times[-11], times[-1])
 
-    t_clk, clk = data["v(clk0)"]
+def transistor_checks(data, times, errors, vdd):
+    """Ring cycles in each fb cycle, and the sign of the correction, over the transistor run's pumped cycles."""
+    t, clk = data["clk0"]
+    clk_edges = measure.crossings(t, clk, vdd / 2, "rise")
+    t, fb = data["fb"]
+    fb_edges = measure.crossings(t, fb, vdd / 2, "rise")
+    fb_edges = fb_edges[(fb_edges >= times[0] - T_REF / 2) & (fb_edges <= times[-1] + T_REF / 2)]
+    counts = [int(np.count_nonzero((clk_edges >= a) & (clk_edges < b))) for a, b in zip(fb_edges[:-1], fb_edges[1:])]
+    if len(counts) < TRANSISTOR_CYCLES - 1 or set(counts) != {N_LOOP}:
+        raise BenchError(f"the transistor run counted {sorted(set(counts))} ring cycles in {len(counts)} fb cycles, "
+                         f"{N_LOOP} in each expected")
+    correction = errors[0] - errors[-1]
+    if not correction > 0:
+        raise BenchError(f"the transistor run moved the phase error from {errors[0] * 1e12:.1f} to "
+                         f"{errors[-1] * 1e12:.1f} ps: a correction of the wrong sign")
+    return len(counts), correction
+
+
+def loop_bench(run):
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    band, v_lock, vmid, kvco, v_trim, samples = lock_point(run)
+    gain, curvature = fitted_ring(samples, v_lock)
+    v_start = v_lock - 1e-3
+    half = run.vdd / 2
+
+    # the ten transistor cycles and the settling run from the same start, side by side
+    # On transistors the switched band plates settle by an amount that depends on the ring's phase at the band
+    # write, so the placement misses by up to 50 ps at the fast corner; the transistor run takes 50 to 200 ps,
+    # and the model starts from the error that the transistor run started with.
+    after = (TRANSISTOR_CYCLES + 0.75) * T_REF
+    with ThreadPoolExecutor(2) as pool:
+        whole = pool.submit(placed_run, run, "loop", band, v_start, v_trim, after, None, TRANSISTOR_WINDOW)
+        settling = pool.submit(placed_run, run, "settle", band, v_start, v_trim, RUN, (gain, curvature, v_lock))
+        data, pumped_edge, times, errors = whole.result()
+        s_data, s_pumped, s_times, s_errors = settling.result()
+
+    count, correction = transistor_checks(data, times, errors, run.vdd)
+    if len(s_errors) < 11:
+        raise BenchError(f"the settling run gave {len(s_errors)} pumped cycles")
+    wander = measure.lock_wander(s_errors, 10)
+    static = measure.static_phase_error(s_errors, 10)
+
+    window = (times[0], times[-1])
+    t_clk, clk = data["clk0"]
     clk_edges = measure.crossings(t_clk, clk, half, "rise")
     clk_edges = clk_edges[(clk_edges >= window[0]) & (clk_edges < window[1])]
     f_vco = (len(clk_edges) - 1) / (clk_edges[-1] - clk_edges[0])
     spur = measure.reference_spur_dbc(clk_edges, F_REF, f_vco)
-    t_i, current = data["i(vdd)"]
+    t_i, current = data["supply"]
     power = measure.mean_power(t_i, run.vdd, current, window[0], window[1], current="source")
 
-    modelled = model_residue(run, kvco, v_lock, vmid)
-    if len(modelled) < max(90, len(errors)):
-        raise BenchError(f"the behavioural run gave {len(modelled)} cycles, {max(90, len(errors))} needed")
+    modelled = model_residue(run, gain, curvature, v_lock, errors[0])
+    if len(modelled) < max(90, len(s_errors)):
+        raise BenchError(f"the behavioural run gave {len(modelled)} cycles, {max(90, len(s_errors))} needed")
     model_error = np.max(np.abs(errors - modelled[:len(errors)])) / errors[0]
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
 
-    plot_lock(run, times, errors, data["v(xtop.vctrl)"], pumped_edge)
+    plot_lock(run, s_times, s_errors, s_data["vctrl"], s_pumped, times, errors)
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {v_lock:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-    print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"ring_gain_mhz_per_v = {gain / 1e6:.1f}")
+    print(f"initial_error_ps = {s_errors[0] * 1e12:.2f}")
     print(f"lock_wander_ps = {wander * 1e12:.3f}")
     print(f"static_phase_error_ps = {static * 1e12:.3f}")
+    print(f"settling_cycles = {len(s_errors)}")
+    print(f"transistor_initial_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"transistor_correction_ps = {correction * 1e12:.2f}")
+    print(f"transistor_fb_cycles = {count}")
     print(f"ref_spur_dbc = {spur:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"vco_mhz = {f_vco / 1e6:.3f}")
-    print(f"cycles = {len(errors)}")
-    print(f"model_window_ps = {np.mean(modelled[len(errors) - 10:len(errors)]) * 1e12:.3f}")
+    print(f"model_window_ps = {np.mean(modelled[len(s_errors) - 10:len(s_errors)]) * 1e12:.3f}")
     print(f"model_residue_ps = {np.mean(modelled[80:90]) * 1e12:.3f}")
     print(f"model_error_pct = {100 * model_error:.2f}")
     print(f"cpu_s = {cpu:.1f}")
 
 
-def plot_lock(run, times, errors, vctrl, release):
+def whole_bench(run):
+    """The whole transistor loop for 1 us after the release, outside the sign-off run (about an hour of CPU)."""
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    band, v_lock, vmid, kvco, v_trim, samples = lock_point(run)
+    data, pumped_edge, times, errors = placed_run(run, "loop", band, v_lock - 1e-3, v_trim, RUN)
+    count, correction = transistor_checks(data, times, errors, run.vdd)
+    window = (times[-11], times[-1])
+    t_clk, clk = data["clk0"]
+    clk_edges = measure.crossings(t_clk, clk, run.vdd / 2, "rise")
+    clk_edges = clk_edges[(clk_edges >= window[0]) & (clk_edges < window[1])]
+    f_vco = (len(clk_edges) - 1) / (clk_edges[-1] - clk_edges[0])
+    t_i, current = data["supply"]
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+    print(f"lock_band = {band}")
+    print(f"lock_vctrl_v = {v_lock:.4f}")
+    print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"lock_wander_ps = {measure.lock_wander(errors, 10) * 1e12:.3f}")
+    print(f"static_phase_error_ps = {measure.static_phase_error(errors, 10) * 1e12:.3f}")
+    print(f"ref_spur_dbc = {measure.reference_spur_dbc(clk_edges, F_REF, f_vco):.2f}")
+    print(f"power_mw = {measure.mean_power(t_i, run.vdd, current, window[0], window[1], current='source') * 1e3:.3f}")
+    print(f"fb_cycles = {count}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+def plot_lock(run, times, errors, vctrl, release, t_whole, e_whole):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
-    upper.plot((times - release) * 1e9, errors * 1e12, marker=".", lw=1)
+    upper.plot((times - release) * 1e9, errors * 1e12, marker=".", lw=1, label="settling run (ring and dividers behavioural)")
+    upper.plot((t_whole - release) * 1e9, e_whole * 1e12, marker="x", lw=0, label="whole loop on transistors")
     upper.axhline(0, color="k", lw=0.5)
     upper.set_ylabel("phase error (ps)")
+    upper.legend(fontsize=7)
     t, v = vctrl
-    upper.set_title(f"tyrstrobe lock, whole loop on schematic transistors, N = 16, {run.corner} corner")
+    upper.set_title(f"tyrstrobe lock, N = 16, {run.corner} corner, schematic")
     lower.plot((t - release) * 1e9, v, lw=0.8)
-    lower.set_ylabel("vctrl (V)")
+    lower.set_ylabel("vctrl, settling run (V)")
     lower.set_xlabel("time from pump release (ns)")
     figure.tight_layout()
     figure.savefig(run.folder / "lock.png", dpi=80)
@@ -335,4 +540,4 @@ def plot_lock(run, times, errors, vctrl, release):
 
 
 if __name__ == "__main__":
-    sys.exit(main(loop_bench))
+    sys.exit(main(whole_bench if sys.argv[1:] == ["whole"] else loop_bench))

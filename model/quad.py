@@ -155,6 +155,8 @@ def quad_deck(run):
 
 
 def quad_bench(run):
+    # niced, so that the loop bench keeps its cores in the sign-off run
+    run.niceness = 10
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = run.ngspice("quad", quad_deck(run))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before

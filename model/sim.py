@@ -192,16 +192,17 @@ def pwl(levels, times, edge):
     return "pwl(" + " ".join(pairs) + ")"
 
 
-def tuning_run(run, name, n, segments, trims=(), dwell=None):
+def tuning_run(run, name, n, segments, trims=(), dwell=None, start=(8, 0.9)):
     """Frequencies of clk0 at one ratio N, trim at mid code.
 
-    One transient walks through the (band, vctrl) segments, starting from band 8 at vctrl 0.9 V, so the
-    ring starts once. Then a transient from the operating point for each trim code in trims, at band 8
-    and 0.9 V, because the trim filter would take tens of us to follow a code step.
-    Returns ({(band, vctrl): Hz}, {code: Hz}).
+    One transient walks through the (band, vctrl) segments, starting from the start band and vctrl (band 8
+    at 0.9 V unless given), so the ring starts once. A run whose segments keep the start's band measures
+    no band change, so no band plate settles in it. Then a transient from the operating point for each trim
+    code in trims, at the start band and vctrl, because the trim filter would take tens of us to follow a
+    code step. Returns ({(band, vctrl): Hz}, {code: Hz}).
     """
     dwell = dwell or SEGMENT
-    steps = [(8, 0.9)] + list(segments)
+    steps = [start] + list(segments)
     starts = [0.0] + [START + k * dwell for k in range(len(segments))]
     stop = START + len(segments) * dwell
 

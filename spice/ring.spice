@@ -40,14 +40,14 @@ cwire_src1 src1 vss 5f
 cwire_src2 src2 vss 5f
 
 * stages, stage 0 takes the crossed pair
-x0 n3 p3 p0 n0 band3 band2 band1 band0 vring vsink vss ring_stage
-x1 p0 n0 p1 n1 band3 band2 band1 band0 vring vsink vss ring_stage
-x2 p1 n1 p2 n2 band3 band2 band1 band0 vring vsink vss ring_stage
-x3 p2 n2 p3 n3 band3 band2 band1 band0 vring vsink vss ring_stage
+x0 n3 p3 p0 n0 band3 band2 band1 band0 vring vdd vss ring_stage
+x1 p0 n0 p1 n1 band3 band2 band1 band0 vring vdd vss ring_stage
+x2 p1 n1 p2 n2 band3 band2 band1 band0 vring vdd vss ring_stage
+x3 p2 n2 p3 n3 band3 band2 band1 band0 vring vdd vss ring_stage
 .ends ring
 
 * one delay cell: two starved inverters, a weak cross-coupled pair, a band bank on each output
-.subckt ring_stage ip in op on band3 band2 band1 band0 vring vsink vss
+.subckt ring_stage ip in op on band3 band2 band1 band0 vring vdd vss
 xpp op in vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 mult=11
 xnp op in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=11 mult=11
 xpn on ip vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 mult=11
@@ -59,15 +59,15 @@ xlnp op on vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xlpn on op vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xlnn on op vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 
-xbp op band3 band2 band1 band0 vsink vss ring_bank
-xbn on band3 band2 band1 band0 vsink vss ring_bank
+xbp op band3 band2 band1 band0 vdd vss ring_bank
+xbn on band3 band2 band1 band0 vdd vss ring_bank
 
 cwire_op op vss 6f
 cwire_on on vss 6f
 .ends ring_stage
 
 * binary MIM bank, each unit switched to vss by an nfet scaled with its capacitor
-.subckt ring_bank node band3 band2 band1 band0 vsink vss
+.subckt ring_bank node band3 band2 band1 band0 vdd vss
 xc0 node s0 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.35
 xc1 node s1 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=4.7
 xc2 node s2 sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
@@ -77,10 +77,13 @@ xs1 s1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xs2 s2 band2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 mult=1
 xs3 s3 band3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 
-* plate keepers: each off bottom plate goes to vss through a weak channel (1.2 to 2.8 Mohm at ss), so its level settles in tens of ns
-* the gate sits at the V2I sink's diode voltage, just above threshold, which keeps the channel's load on the plate small
-xk0 s0 vsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xk1 s1 vsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xk2 s2 vsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xk3 s3 vsink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* plate pull-ups: an off unit's bottom plate is held at vdd by a pfet that its own band bit turns off with the
+* switch on, so the switch's junction stays reverse biased through the swing and nothing rectifies
+* w=0.42 l=1: tens of kohm, many times the 88 fF unit's 2.3 kohm reactance at 800 MHz, so an off unit stays
+* off; its plate settles within about 40 ns of a band change. At l=0.15 it settled in 6 ns, but band 6 at
+* the typical corner fell from 801 to 760 MHz, as the stronger channel partly switched the off units in
+xk0 s0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk1 s1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk2 s2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xk3 s3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends ring_bank

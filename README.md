@@ -18,37 +18,46 @@ ref_in -> refbuf -> pfd -> cp -> lpf --vctrl--> ring (band[3:0], iring, itrim) -
 
 ## Results
 
-All figures are on the schematic (junction areas and estimated wire loads). The ring, bias, pump and trim DAC
-were redesigned for a temperature-flat ring current, a quiet bias, biased band plates and a matched DAC, and the
-sign-off run that judges this design ran after the figures below were taken, so the table names the run that
-made each figure. "by hand" means one bench run at that corner outside the sign-off run, on the circuit named.
-signoff/pending lists every open row with its reason.
+All figures are on the schematic (junction areas and estimated wire loads). The table names the run that made
+each figure: "by hand" means one bench run at that corner with `signoff sim`, outside the sign-off run, on this
+design (pfet keepers on the band plates, ring and bias as committed). signoff/pending lists every open row with
+its reason.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure (typical / slow / fast) | Run |
 |---|---|---|---|
-| Lowest frequency (N = 8, band 15, vctrl 0.5 V) | at most 400 MHz | 245 / 219 / 287 MHz (typical, slow, fast) | vco bench in the sign-off run of this design |
-| Highest frequency (N = 16, band 0, vctrl 1.3 V) | at least 800 MHz | 1062 / 930 / 1232 MHz | vco bench in the sign-off run of this design |
-| Band overlap, share of the narrower band | at least 20 % | 62.4 / 56.8 / 67.6 % | vco bench in the sign-off run of this design |
-| Trim step | at most 0.1 % | 0.069 / 0.058 / 0.074 % | vco bench in the sign-off run of this design |
-| Trim filter time constant | at least 2 us | 12.1 / 15.8 / 9.2 us | vco bench in the sign-off run of this design |
-| Drift at fixed band, trim and vctrl, -40 to 125 C | at most 3 % | 0.98 % typical, 3.12 % slow, 3.12 % fast (not met) | vco bench in the sign-off run of this design |
-| K_vco at N = 8 / N = 16 (band 8) | 150 MHz/V, plan | 140 / 137, 115 / 109, 178 / 178 MHz/V (typical, slow, fast) | vco bench in the sign-off run of this design |
-| Detector and pump gain near zero phase | 1, plan | 1.57 typical, 1.91 slow, 1.41 fast | pfd bench, each corner |
-| Pump up/down mismatch, 0.5 to 1.3 V | 4 %, plan | 0.17 %, 0.55 %, 0.22 % (typical, slow, fast) | cp bench, each corner |
+| Lowest frequency (N = 8, band 15, vctrl 0.5 V) | at most 400 MHz | 244.8 / 218.7 / 284.0 MHz | vco bench by hand |
+| Highest frequency (N = 16, band 0, vctrl 1.3 V) | at least 800 MHz | 1085.8 / 968.2 / 1250.3 MHz | vco bench by hand |
+| Band overlap, share of the narrower band | at least 20 % | 61.3 / 54.5 / 61.9 % | vco bench by hand |
+| Trim step | at most 0.1 % | 0.074 / 0.062 / 0.079 % | vco bench by hand |
+| Trim filter time constant | at least 2 us | 12.1 / 15.8 / 9.2 us | vco bench by hand |
+| Drift at fixed band, trim and vctrl, -40 to 125 C | at most 3 % | 1.01 / 3.16 / 3.54 % (not met at slow and fast) | vco bench by hand |
+| K_vco at N = 8 / N = 16 (band 8) | 150 MHz/V, plan | 142 / 139, 118 / 111, 178 / 182 MHz/V | vco bench by hand |
+| Lock wander, last 10 cycles | at most 10 ps | 0.13 / 0.24 / 0.09 ps | settling run of the loop bench (ring and dividers behavioural, every other block on transistors), by hand |
+| Static phase error, last 10 cycles | at most 40 ps | 13.3 / 17.8 / 7.1 ps | settling run of the loop bench, by hand |
+| Reference spur | at most -32 dBc | -54.5 / -51.7 / -49.3 dBc | transistor run of the loop bench (10 cycles on transistors), by hand |
+| Power at 800 MHz | at most 20 mW (typical) | 8.35 / 7.06 / 9.90 mW | transistor run of the loop bench, by hand |
+| Transistor run: first error, correction over 10 cycles | a correction of the right sign | 114.1 ps, -121.2 ps / 90.0 ps, -65.3 ps / 147.8 ps, -199.1 ps | transistor run of the loop bench, by hand; 16 ring cycles in every fb cycle |
+| Model agreement with the transistor run | at most 20 % | 43.5 / 7.9 / 61.5 % (not met at typical and fast) | the loop bench's behavioural run against its transistor run, by hand; the model's detector gain is the nominal 1 |
+| Quadrature, nominal devices | at most 12 ps | 1.31 / 2.51 / 0.13 ps | quad bench by hand |
+| Duty cycle, nominal devices | 48 to 52 %, stretch | 49.93 to 50.19 / 49.12 to 49.51 / 50.31 to 50.35 % | quad bench by hand |
+| Quadrature, 30 mismatch samples (typical) | at most 12 ps | 20 of 30 samples gave a figure, 2.5 to 22.3 ps, five over 12 ps (not met); in ten the search missed 800 MHz by more than 0.5 % | quad bench by hand |
+| Detector and pump gain near zero phase | 1, plan | 1.57 / 1.91 / 1.41 | pfd bench, each corner |
+| Pump up/down mismatch, 0.5 to 1.3 V | 4 %, plan | 0.17 / 0.55 / 0.22 % | cp bench, each corner |
 | Control logic bench and reset test | 0 failures, 0 unknowns | 0 of 292 checks failed, 0 unknown outputs | logic bench (Icarus) |
-| Bandwidth over N = 8 to 16 | 1.25 to 5 MHz | 3.5 to 5.6 MHz typical with the former I_cp = 3.6 x N uA | model bench by hand, this ring |
-| Jitter peaking | at most 1 dB | 0.35 dB typical | model bench by hand, this ring |
-| Cold start, slowest N | at most 15 us | 11.6 us typical | model bench by hand, ctrl in d_cosim |
-| Integrated jitter at 800 MHz (estimate) | at most 10 ps | 7.6 ps typical (bias 7.5 ps, ring 1.1 ps) | model bench by hand, noise budget |
-| Ring L(1 MHz) at 800 MHz (estimate) | -96 dBc/Hz, plan | -104.6 dBc/Hz typical | noise budget by hand |
-| Whole loop at 800 MHz, previous ring | lock 10 ps, static 40 ps, spur -32 dBc, power 20 mW | wander 5.7 ps, static 41.6 ps, spur -53.9 dBc, power 8.1 mW (typical) | loop bench by hand with ctrl in d_cosim, previous ring and bias |
+| Bandwidth over N = 8 to 16 | 1.25 to 5 MHz | 3.5 to 5.6 MHz at typical, with the former I_cp = 3.6 x N uA | model bench by hand, ring with nfet plate keepers |
+| Jitter peaking | at most 1 dB | 0.35 dB at typical | model bench by hand, ring with nfet plate keepers |
+| Cold start, slowest N | at most 15 us | 11.6 us at typical | model bench by hand, ring with nfet plate keepers, ctrl in d_cosim |
+| Integrated jitter at 800 MHz (estimate) | at most 10 ps | 7.6 ps at typical (bias 7.5 ps, ring 1.1 ps) | model bench by hand, noise budget, ring with nfet plate keepers |
+| Ring L(1 MHz) at 800 MHz (estimate) | -96 dBc/Hz, plan | -104.6 dBc/Hz at typical | noise budget by hand, ring with nfet plate keepers |
 
-The estimates of jitter and phase noise come from simulated sensitivities and device noise (.noise at frozen
-points of the ring's cycle, charge kicks for the impulse sensitivity), because ngspice has no periodic noise
-analysis. The model bench ran before the pump current was lowered to 2.5 x N uA for the detector's gain near
-zero phase, so its bandwidth figures are the former design's. The trim, quadrature, start-up and model
-benches are built but are not in the sign-off run yet, for CI's time (signoff/pending). The tuning curves and
-the lock transient in doc/img/ are from the previous ring.
+The loop figures come from the two runs that the specification allows where the whole transistor loop would take
+over 30 minutes a corner (doc/design.rst, Testbenches): the whole transistor loop for 1 us costs over an hour of
+CPU a corner here. The estimates of jitter and phase noise come from simulated sensitivities and device noise
+(.noise at frozen points of the ring's cycle, charge kicks for the impulse sensitivity), because ngspice has no
+periodic noise analysis. The model bench ran before the pump current was lowered to 2.5 x N uA for the
+detector's gain near zero phase and before the pfet plate keepers, so its figures are the former design's. The
+trim, start-up and model benches are built but are not in the sign-off run yet, for CI's time (signoff/pending).
+The tuning curves and the lock transient in doc/img/ are from an earlier ring.
 
 ## Use
 
@@ -60,7 +69,8 @@ Two commands do all the set-up on a fresh machine (Python packages go into build
 | `make test` | builds, runs the tracker testbench in Icarus, the control logic's d_cosim smoke deck and the pytest tests of the benches' measurement code |
 
 `.ci/run` runs both and prints the open items in signoff/pending. `make crossings` runs the oscillator and
-loop benches at ss, -40 C, 1.71 V and ff, 125 C, 1.89 V, outside CI.
+loop benches at ss, -40 C, 1.71 V and ff, 125 C, 1.89 V, outside CI. `signoff sim signoff/tyrstrobe.toml loop_whole
+--corner typical` runs the whole transistor loop for 1 us from the loop bench's start (about an hour of CPU), outside CI.
 
 The project needs `signoff`, the sign-off tool installed on this machine. Only its last line counts: SIGNOFF PASS is
 signed off, while SIGNOFF OPEN means that every failing row is listed in signoff/pending with its reason. It also

@@ -29,6 +29,7 @@ was not traced.
 
 ## Fix
 
-None yet. Until the ring settles within a few cycles of the kick, the figures of this bench describe the
-first 30 ns after it and not a settled ring. A bench-only alternative is a settle of at least 100 ns
-before the measured cycles, which at 12.5 ps steps costs 2 to 3 minutes of CPU more for each run.
+The keepers are now pfets from each bottom plate to vdd, gated by the unit's band bit, which hold an off plate
+at vdd so that the swing never clips on the switch's junction (doc/failures/ring-plate-keeper-slow.md). In a
+copy of the loop's pre-run deck the ring then held its frequency to within 0.02 % from 150 ns after the start.
+The quadrature bench has not been run again on that ring.

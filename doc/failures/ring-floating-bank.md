@@ -28,3 +28,6 @@ capacitor in. In a ring deck with ideal reference currents at the typical corner
 fell from 810 MHz to 769 MHz with that keeper and to 786 MHz with the vsink-gated one. The band overlap and range
 are re-measured by the oscillator bench. The plate's settling and the static phase error have not been re-run
 with the keepers.
+
+The nfet keepers were too slow on the largest unit and let the ring drift for about a microsecond after a band
+change; they were replaced by pfet pull-ups to vdd (doc/failures/ring-plate-keeper-slow.md).

@@ -362,9 +362,9 @@ def secant(points):
     return d2 + (INITIAL_ERROR - e2) / slope
 
 
-def placed_run(run, name, band, v_start, v_trim, after_release, ring=None, window=(0.75, 1.25)):
+def placed_run(run, name, band, v_start, v_trim, after_release, ring=None, window=(0.75, 1.25), either_sign=False):
     """Pre-runs place the reference so that the first pumped cycle starts INITIAL_ERROR late, then the run,
-    which must start within the window (shares of INITIAL_ERROR).
+    which must start within the window (shares of INITIAL_ERROR), early or late where either_sign.
 
     Returns the run's waveforms, the first pumped reference edge and the phase errors from it on.
     """
@@ -405,7 +405,8 @@ def placed_run(run, name, band, v_start, v_trim, after_release, ring=None, windo
         ref_edges = ref_edges[ref_edges >= pumped_edge - T_REF / 4]
         ref_edges = ref_edges[ref_edges < fb_edges[-1] - T_REF / 2]
         times, errors = measure.phase_errors(ref_edges, fb_edges)
-        if window[0] * INITIAL_ERROR < errors[0] < window[1] * INITIAL_ERROR:
+        start = abs(errors[0]) if either_sign else errors[0]
+        if window[0] * INITIAL_ERROR < start < window[1] * INITIAL_ERROR:
             return data, pumped_edge, times, errors
         if ring is None and attempt == 0:
             t, pump = data["pump_en"]
@@ -427,7 +428,8 @@ def transistor_checks(data, times, errors, vdd):
     if len(counts) < TRANSISTOR_CYCLES - 1 or set(counts) != {N_LOOP}:
         raise BenchError(f"the transistor run counted {sorted(set(counts))} ring cycles in {len(counts)} fb cycles, "
                          f"{N_LOOP} in each expected")
-    correction = errors[0] - errors[-1]
+    # towards zero, from either side
+    correction = (errors[0] - errors[-1]) * np.sign(errors[0])
     if not correction > 0:
         raise BenchError(f"the transistor run moved the phase error from {errors[0] * 1e12:.1f} to "
                          f"{errors[-1] * 1e12:.1f} ps: a correction of the wrong sign")
@@ -443,11 +445,11 @@ def loop_bench(run):
 
     # the ten transistor cycles and the settling run from the same start, side by side
     # On transistors the switched band plates settle by an amount that depends on the ring's phase at the band
-    # write, so the placement misses by up to 50 ps at the fast corner; the transistor run takes 50 to 200 ps,
-    # and the model starts from the error that the transistor run started with.
+    # write, so the placement missed by 200 ps at the fast corner; the transistor run takes 50 to 200 ps early
+    # or late, and the model starts from the error that the transistor run started with.
     after = (TRANSISTOR_CYCLES + 0.75) * T_REF
     with ThreadPoolExecutor(2) as pool:
-        whole = pool.submit(placed_run, run, "loop", band, v_start, v_trim, after, None, TRANSISTOR_WINDOW)
+        whole = pool.submit(placed_run, run, "loop", band, v_start, v_trim, after, None, TRANSISTOR_WINDOW, True)
         settling = pool.submit(placed_run, run, "settle", band, v_start, v_trim, RUN, (gain, curvature, v_lock))
         data, pumped_edge, times, errors = whole.result()
         s_data, s_pumped, s_times, s_errors = settling.result()
@@ -470,7 +472,7 @@ def loop_bench(run):
     modelled = model_residue(run, gain, curvature, v_lock, errors[0])
     if len(modelled) < max(90, len(s_errors)):
         raise BenchError(f"the behavioural run gave {len(modelled)} cycles, {max(90, len(s_errors))} needed")
-    model_error = np.max(np.abs(errors - modelled[:len(errors)])) / errors[0]
+    model_error = np.max(np.abs(errors - modelled[:len(errors)])) / abs(errors[0])
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
 
     plot_lock(run, s_times, s_errors, s_data["vctrl"], s_pumped, times, errors)

@@ -147,3 +147,12 @@ def test_secant_lands_on_the_initial_error():
 def test_secant_implausible_slope_fails(points):
     with pytest.raises(BenchError):
         loop.secant(points)
+
+
+def test_transistor_checks_early_start_corrects_upwards():
+    data = run_data(16)
+    times = 1e-9 + np.arange(11) * T_REF
+    count, correction = loop.transistor_checks(data, times, np.linspace(-100e-12, -30e-12, 11), VDD)
+    assert correction == pytest.approx(70e-12, abs=1e-15)
+    with pytest.raises(BenchError, match="wrong sign"):
+        loop.transistor_checks(data, times, np.linspace(-30e-12, -100e-12, 11), VDD)

@@ -19,28 +19,31 @@ ref_in -> refbuf -> pfd -> cp -> lpf --vctrl--> ring (band[3:0], iring, itrim) -
 ## Results
 
 All figures are on the schematic (junction areas and estimated wire loads). The table names the run that made
-each figure: "by hand" means one bench run at that corner with `signoff sim`, outside the sign-off run, on this
-design (pfet keepers on the band plates, ring and bias as committed). signoff/pending lists every open row with
-its reason.
+each figure. "Sign-off run" is a clean-clone run of .ci/run on commit fd3b1f9, this design (pfet keepers on the
+band plates) with the quadrature bench still in the sign-off run; the commit after it takes the quadrature
+bench out of the sign-off run for CI's time and lets the transistor run of the loop bench start early or late.
+"By hand" means one bench run at that corner with `signoff sim`, outside the sign-off run. signoff/pending
+lists every open row with its reason.
 
 | Row | Limit | Figure (typical / slow / fast) | Run |
 |---|---|---|---|
-| Lowest frequency (N = 8, band 15, vctrl 0.5 V) | at most 400 MHz | 244.8 / 218.7 / 284.0 MHz | vco bench by hand |
-| Highest frequency (N = 16, band 0, vctrl 1.3 V) | at least 800 MHz | 1085.8 / 968.2 / 1250.3 MHz | vco bench by hand |
-| Band overlap, share of the narrower band | at least 20 % | 61.3 / 54.5 / 61.9 % | vco bench by hand |
-| Trim step | at most 0.1 % | 0.074 / 0.062 / 0.079 % | vco bench by hand |
-| Trim filter time constant | at least 2 us | 12.1 / 15.8 / 9.2 us | vco bench by hand |
-| Drift at fixed band, trim and vctrl, -40 to 125 C | at most 3 % | 1.01 / 3.16 / 3.54 % (not met at slow and fast) | vco bench by hand |
-| K_vco at N = 8 / N = 16 (band 8) | 150 MHz/V, plan | 142 / 139, 118 / 111, 178 / 182 MHz/V | vco bench by hand |
-| Lock wander, last 10 cycles | at most 10 ps | 0.13 / 0.24 / 0.09 ps | settling run of the loop bench (ring and dividers behavioural, every other block on transistors), by hand |
-| Static phase error, last 10 cycles | at most 40 ps | 13.3 / 17.8 / 7.1 ps | settling run of the loop bench, by hand |
-| Reference spur | at most -32 dBc | -54.5 / -51.7 / -49.3 dBc | transistor run of the loop bench (10 cycles on transistors), by hand |
-| Power at 800 MHz | at most 20 mW (typical) | 8.35 / 7.06 / 9.90 mW | transistor run of the loop bench, by hand |
-| Transistor run: first error, correction over 10 cycles | a correction of the right sign | 114.1 ps, -121.2 ps / 90.0 ps, -65.3 ps / 147.8 ps, -199.1 ps | transistor run of the loop bench, by hand; 16 ring cycles in every fb cycle |
-| Model agreement with the transistor run | at most 20 % | 43.5 / 7.9 / 61.5 % (not met at typical and fast) | the loop bench's behavioural run against its transistor run, by hand; the model's detector gain is the nominal 1 |
-| Quadrature, nominal devices | at most 12 ps | 1.31 / 2.51 / 0.13 ps | quad bench by hand |
-| Duty cycle, nominal devices | 48 to 52 %, stretch | 49.93 to 50.19 / 49.12 to 49.51 / 50.31 to 50.35 % | quad bench by hand |
-| Quadrature, 30 mismatch samples (typical) | at most 12 ps | 20 of 30 samples gave a figure, 2.5 to 22.3 ps, five over 12 ps (not met); in ten the search missed 800 MHz by more than 0.5 % | quad bench by hand |
+| Lowest frequency (N = 8, band 15, vctrl 0.5 V) | at most 400 MHz | 244.8 / 218.7 / 284.0 MHz | vco bench, sign-off run |
+| Highest frequency (N = 16, band 0, vctrl 1.3 V) | at least 800 MHz | 1085.8 / 968.2 / 1250.3 MHz | vco bench, sign-off run |
+| Band overlap, share of the narrower band | at least 20 % | 61.3 / 54.5 / 61.9 % | vco bench, sign-off run |
+| Trim step | at most 0.1 % | 0.074 / 0.062 / 0.079 % | vco bench, sign-off run |
+| Trim filter time constant | at least 2 us | 12.1 / 15.8 / 9.2 us | vco bench, sign-off run |
+| Drift at fixed band, trim and vctrl, -40 to 125 C | at most 3 % | 1.01 / 3.16 / 3.54 % (not met at slow and fast) | vco bench, sign-off run |
+| K_vco at N = 8 / N = 16 (band 8) | 150 MHz/V, plan | 142 / 139, 118 / 111, 178 / 182 MHz/V | vco bench, sign-off run |
+| Lock wander, last 10 cycles | at most 10 ps | 0.14 / 0.24 / 0.09 ps | settling run of the loop bench (ring and dividers behavioural, every other block on transistors), sign-off run |
+| Static phase error, last 10 cycles | at most 40 ps | 13.2 / 17.8 / 6.7 ps | settling run of the loop bench, sign-off run |
+| Reference spur | at most -32 dBc | -54.5 / -51.7 / -48.8 dBc | transistor run of the loop bench (10 cycles on transistors), sign-off run |
+| Power at 800 MHz | at most 20 mW (typical) | 8.35 / 7.06 / 9.90 mW | transistor run of the loop bench, sign-off run |
+| Transistor run: first error, correction towards zero over 10 cycles | a correction of the right sign | 114.1, 121.2 / 90.0, 65.3 / 123.1, 108.1 ps | transistor run of the loop bench, sign-off run; 16 ring cycles in every fb cycle. By hand the same fast deck started at -103.4 ps and corrected 44.0 ps (doc/failures/loop-transistor-placement.md) |
+| Model agreement with the transistor run | at most 20 % | 43.5 / 7.9 / 15.2 % (not met at typical) | loop bench, sign-off run; the model's detector gain is the nominal 1 |
+| Quadrature, nominal devices | at most 12 ps | 1.31 / 2.51 / 0.13 ps | quad bench, sign-off run (now out of it) |
+| Duty cycle, nominal devices | 48 to 52 %, stretch | 49.93 to 50.19 / 49.12 to 49.51 / 50.31 to 50.35 % | quad bench, sign-off run |
+| Quadrature, 30 mismatch samples (typical) | at most 12 ps | 20 of 30 samples gave a figure, 2.5 to 22.3 ps, five over 12 ps (not met); in ten the search missed 800 MHz by more than 0.5 % | quad bench, sign-off run |
+| Loop bench CPU, both runs and their pre-runs | | 69.0 / 62.5 / 86.9 CPU minutes | sign-off run |
 | Detector and pump gain near zero phase | 1, plan | 1.57 / 1.91 / 1.41 | pfd bench, each corner |
 | Pump up/down mismatch, 0.5 to 1.3 V | 4 %, plan | 0.17 / 0.55 / 0.22 % | cp bench, each corner |
 | Control logic bench and reset test | 0 failures, 0 unknowns | 0 of 292 checks failed, 0 unknown outputs | logic bench (Icarus) |
@@ -56,7 +59,8 @@ CPU a corner here. The estimates of jitter and phase noise come from simulated s
 (.noise at frozen points of the ring's cycle, charge kicks for the impulse sensitivity), because ngspice has no
 periodic noise analysis. The model bench ran before the pump current was lowered to 2.5 x N uA for the
 detector's gain near zero phase and before the pfet plate keepers, so its figures are the former design's. The
-trim, start-up and model benches are built but are not in the sign-off run yet, for CI's time (signoff/pending).
+trim, start-up, quadrature and model benches are built but are not in the sign-off run yet, for CI's time
+(signoff/pending).
 The tuning curves and the lock transient in doc/img/ are from an earlier ring.
 
 ## Use

@@ -171,8 +171,9 @@ a few short simulations of its oscillator and hand calculations. The cases and t
      - A pfet from each bottom plate to vdd, gated by the unit's own band bit, so an off plate sits at vdd and
        never clips on the switch's junction. A long nfet keeper to vss, tried first, let the ring drift for about
        a microsecond after a band change (doc/failures/ring-plate-keeper-slow.md).
-     - Row static_phase_error (loop bench, settling run at each corner in the sign-off run); the plate's
-       settling in an oscillator deck: within about 30 ns at typical and 45 ns at slow.
+     - Row static_phase_error (loop bench, settling run): 13.2, 17.8 and 6.7 ps at typical, slow and fast in a
+       clean-clone run of .ci/run on the pfet keepers; the plate's settling in an oscillator deck: within about
+       30 ns at typical and 45 ns at slow. Closed.
    * - R3-5
      - vc1 took 3.0 to 5.3 us to follow the preset through the 25 kohm resistor.
      - serious

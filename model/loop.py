@@ -305,7 +305,8 @@ def detector_edges(data, vdd, name):
 
 
 def first_pumped_edge(data, ref_edges, vdd, name):
-    """The first reference edge at the detector after ctrl releases the pump."""
+    """The first reference edge at the detector after ctrl releases the pump: its index, its time and the
+    release's time."""
     t, pump = data["pump_en"]
     rises = measure.crossings(t, pump, vdd / 2, "rise")
     if not len(rises):
@@ -313,7 +314,7 @@ def first_pumped_edge(data, ref_edges, vdd, name):
     later = ref_edges[ref_edges > rises[0]]
     if not len(later):
         raise BenchError(f"{name} ends before the first pumped reference edge")
-    return int(np.argmax(ref_edges > rises[0])), float(later[0])
+    return int(np.argmax(ref_edges > rises[0])), float(later[0]), float(rises[0])
 
 
 def free_running_error(fb_edges, release, ref_edge, expected):
@@ -344,9 +345,7 @@ def pre_run(run, name, band, v_start, v_trim, t_ref_delay, stop, expected, ring=
     run.ngspice(name, deck.replace("loop.txt", f"{name}.txt"))
     data = read_loop(run, f"{name}.txt", ring is None)
     ref_edges, fb_edges = detector_edges(data, run.vdd, f"{name}.txt")
-    index, edge = first_pumped_edge(data, ref_edges, run.vdd, f"{name}.txt")
-    t, pump = data["pump_en"]
-    release = measure.crossings(t, pump, run.vdd / 2, "rise")[0]
+    index, edge, release = first_pumped_edge(data, ref_edges, run.vdd, f"{name}.txt")
     error, period = free_running_error(fb_edges, release, edge, expected)
     return index, error, period
 
@@ -399,7 +398,7 @@ def placed_run(run, name, band, v_start, v_trim, after_release, ring=None, windo
         run.ngspice(made, deck.replace("loop.txt", f"{made}.txt"))
         data = read_loop(run, f"{made}.txt", ring is None)
         ref_edges, fb_edges = detector_edges(data, run.vdd, f"{made}.txt")
-        index_run, pumped_edge = first_pumped_edge(data, ref_edges, run.vdd, f"{made}.txt")
+        index_run, pumped_edge, release = first_pumped_edge(data, ref_edges, run.vdd, f"{made}.txt")
         if index_run != index:
             raise BenchError(f"the pump was released at reference edge {index_run} in {name} and {index} in its pre-runs")
         ref_edges = ref_edges[ref_edges >= pumped_edge - T_REF / 4]
@@ -409,8 +408,6 @@ def placed_run(run, name, band, v_start, v_trim, after_release, ring=None, windo
         if window[0] * INITIAL_ERROR < start < window[1] * INITIAL_ERROR:
             return data, pumped_edge, times, errors
         if ring is None and attempt == 0:
-            t, pump = data["pump_en"]
-            release = measure.crossings(t, pump, run.vdd / 2, "rise")[0]
             points.append((t_ref_delay, free_running_error(fb_edges, release, pumped_edge, INITIAL_ERROR)[0]))
             t_ref_delay = secant(points)
     raise BenchError(f"the first pumped cycle of {name} starts {errors[0] * 1e12:.1f} ps off, not near "
@@ -436,12 +433,22 @@ def transistor_checks(data, times, errors, vdd):
     return len(counts), correction
 
 
+def clock_figures(data, vdd, window):
+    """clk0's frequency, its reference spur and the supply's mean power over a window of a transistor run."""
+    t_clk, clk = data["clk0"]
+    clk_edges = measure.crossings(t_clk, clk, vdd / 2, "rise")
+    clk_edges = clk_edges[(clk_edges >= window[0]) & (clk_edges < window[1])]
+    f_vco = (len(clk_edges) - 1) / (clk_edges[-1] - clk_edges[0])
+    t_i, current = data["supply"]
+    power = measure.mean_power(t_i, vdd, current, window[0], window[1], current="source")
+    return f_vco, measure.reference_spur_dbc(clk_edges, F_REF, f_vco), power
+
+
 def loop_bench(run):
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     band, v_lock, vmid, kvco, v_trim, samples = lock_point(run)
     gain, curvature = fitted_ring(samples, v_lock)
     v_start = v_lock - 1e-3
-    half = run.vdd / 2
 
     # the ten transistor cycles and the settling run from the same start, side by side
     # On transistors the switched band plates settle by an amount that depends on the ring's phase at the band
@@ -460,14 +467,7 @@ def loop_bench(run):
     wander = measure.lock_wander(s_errors, 10)
     static = measure.static_phase_error(s_errors, 10)
 
-    window = (times[0], times[-1])
-    t_clk, clk = data["clk0"]
-    clk_edges = measure.crossings(t_clk, clk, half, "rise")
-    clk_edges = clk_edges[(clk_edges >= window[0]) & (clk_edges < window[1])]
-    f_vco = (len(clk_edges) - 1) / (clk_edges[-1] - clk_edges[0])
-    spur = measure.reference_spur_dbc(clk_edges, F_REF, f_vco)
-    t_i, current = data["supply"]
-    power = measure.mean_power(t_i, run.vdd, current, window[0], window[1], current="source")
+    f_vco, spur, power = clock_figures(data, run.vdd, (times[0], times[-1]))
 
     modelled = model_residue(run, gain, curvature, v_lock, errors[0])
     if len(modelled) < max(90, len(s_errors)):
@@ -502,20 +502,15 @@ def whole_bench(run):
     band, v_lock, vmid, kvco, v_trim, samples = lock_point(run)
     data, pumped_edge, times, errors = placed_run(run, "loop", band, v_lock - 1e-3, v_trim, RUN)
     count, correction = transistor_checks(data, times, errors, run.vdd)
-    window = (times[-11], times[-1])
-    t_clk, clk = data["clk0"]
-    clk_edges = measure.crossings(t_clk, clk, run.vdd / 2, "rise")
-    clk_edges = clk_edges[(clk_edges >= window[0]) & (clk_edges < window[1])]
-    f_vco = (len(clk_edges) - 1) / (clk_edges[-1] - clk_edges[0])
-    t_i, current = data["supply"]
+    _, spur, power = clock_figures(data, run.vdd, (times[-11], times[-1]))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {v_lock:.4f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
     print(f"lock_wander_ps = {measure.lock_wander(errors, 10) * 1e12:.3f}")
     print(f"static_phase_error_ps = {measure.static_phase_error(errors, 10) * 1e12:.3f}")
-    print(f"ref_spur_dbc = {measure.reference_spur_dbc(clk_edges, F_REF, f_vco):.2f}")
-    print(f"power_mw = {measure.mean_power(t_i, run.vdd, current, window[0], window[1], current='source') * 1e3:.3f}")
+    print(f"ref_spur_dbc = {spur:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
     print(f"fb_cycles = {count}")
     print(f"cpu_s = {cpu:.1f}")
 

@@ -11,33 +11,30 @@ import numpy as np
 from scipy import optimize
 
 from . import measure
-from .sim import (BANDS, F_REF, LOGIC_INPUTS, SETTLE, T_REF, BenchError, Setting, echoed, logic_sources, main, tuning_run,
-                  window_levels)
+from .blocks import detector_gain, pump_currents, trim_time_constant
+from .sim import BANDS, F_REF, SETTLE, T_REF, BenchError, Setting, echoed, main, tuning_run, window_levels
 from .transfer import Loop
-from .vco import trim_time_constant
 
 RATIOS = (8, 10, 12, 14, 16)
 JOBS = int(os.environ.get("MODEL_JOBS", "3"))
 
-# bands measured at vmid: every bit alone and both ends
-BAND_CODES = (0, 1, 2, 4, 8, 15)
+# Bands measured at vmid: a walk from band 0 up in which every step only switches units in, because a unit
+# switched out takes 30 to 45 ns to settle its bottom plate, and band 8 from its own operating point, which
+# leaves the fit of bit terms a spare band.
+BAND_WALK = (0, 1, 3, 7, 15)
+BAND_ALONE = 8
 BAND_MISFIT = 1.0
 SLOWEST_BAND = 0.7
-# tuning curve of the lock band
-CURVE_OFFSETS = (-0.2, 0.0, 0.2)
+# Tuning curve of the lock band, each point from its own operating point. Through the bench's 1 kohm, vctrl
+# settles with a time constant of about 2.5 ns, so a segment after a 0.2 V step read up to 1 % off.
+CURVE_OFFSETS = (0.0, -0.2, 0.2)
 NEAREST_BAND = 0.9
 EDGE_CYCLES = 3.5
 VCTRL_RANGE = (0.5, 1.3)
 TRIM_TOP = 63
-TRIM_VCTRL = 0.9
 
-# detector and pump gain at both ends of N: fb offsets a cycle, two settling cycles first
+# detector and pump gain at both ends of N
 GAIN_RATIOS = (8, 16)
-OFFSETS = (0, 0, -40e-12, 40e-12, -1e-9, 1e-9)
-NEAR_ZERO = 50e-12
-FIRST_EDGE = 5e-9
-# The pulse widths need a fine step: at 20 ps the gain read 1.17 in one run and 1.52 in another.
-GAIN_STEP = 5e-12
 
 # runs of the fitted deck
 STEP_RUN = 2e-6
@@ -50,6 +47,9 @@ RESET_RELEASE = 80e-9
 WRITE_AFTER = 4
 TRACK_START = 20e-6
 TRACK_CODES = 5
+# The trim trails the drift (the margin into the window, 32 decisions a code, the trim filter), and in one run
+# it followed only 4 codes of 6.5, so the ring drifts three codes more than the trim must follow.
+TRACK_LAG = 3
 CODE_INTERVAL = 22e-6
 TRACK_MARGIN = 3e-3
 MAX_STEP = 25e-12
@@ -68,6 +68,7 @@ class Ratio:
     kvco: float = 0.0
     kvco2: float = 0.0
     band_misfit_pct: float = 0.0
+    lock_band_misfit_pct: float = 0.0
     vlock: float = 0.0
     kvco_local: float = 0.0
     trim_lsb: float = 0.0
@@ -143,10 +144,11 @@ def dwell(slowest):
 
 
 def band_table(run, n, vmid):
-    """The bands of BAND_CODES at vmid and mid trim, and the top trim code in band 8 at TRIM_VCTRL."""
-    found, trims = tuning_run(run, f"bands{n}", n, [(band, vmid) for band in BAND_CODES], trims=(TRIM_TOP,),
-                              dwell=dwell(SLOWEST_BAND * n * F_REF))
-    return {band: f for (band, _), f in found.items()}, trims[TRIM_TOP]
+    """The bands of BAND_WALK and BAND_ALONE at vmid and mid trim."""
+    length = dwell(SLOWEST_BAND * n * F_REF)
+    found, _ = tuning_run(run, f"bands{n}", n, [(band, vmid) for band in BAND_WALK], dwell=length, start=(BAND_WALK[0], vmid))
+    alone, _ = tuning_run(run, f"band{BAND_ALONE}_{n}", n, [(BAND_ALONE, vmid)], dwell=length, start=(BAND_ALONE, vmid))
+    return {band: f for (band, _), f in (found | alone).items()}
 
 
 def band_table_from_bits(freqs):
@@ -170,137 +172,23 @@ def band_table_from_bits(freqs):
 
 
 def tuning_curve(run, n, band, vmid):
+    """The lock band's frequency over vctrl at mid trim, and at the top trim code at vmid."""
     volts = [round(vmid + offset, 4) for offset in CURVE_OFFSETS]
-    found, _ = tuning_run(run, f"curve{n}", n, [(band, v) for v in volts], dwell=dwell(NEAREST_BAND * n * F_REF))
-    return {v: found[(band, v)] for v in volts}
+    curve, top = {}, None
+    for k, v in enumerate(volts):
+        found, trims = tuning_run(run, f"curve{n}_{k}", n, [(band, v)], trims=(TRIM_TOP,) if v == round(vmid, 4) else (),
+                                  dwell=dwell(NEAREST_BAND * n * F_REF), start=(band, v))
+        curve[v] = found[(band, v)]
+        top = trims.get(TRIM_TOP, top)
+    return curve, top
 
 
-BIAS_AND_PUMP = """
-vdd vdd 0 {vdd}
-vdd_bench vdd_bench 0 {vdd}
-vctl vctrl 0 dc {vctrl:.5f}
-xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
-+ vctrl vctrl ipump iring itrim vhi vmid vlo vdd 0 bias
-xring_load iring iring vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtrim_load itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcp up upb dn dnb ipump pump_en vctrl vdd 0 cp
-cwire_ipump ipump 0 25f
-"""
-
-BIAS_INPUTS = [name for name in LOGIC_INPUTS if not name.startswith("band") and name != "bypass"]
-
-
-def static_inputs(levels, vdd):
-    lines = []
-    for name, level in levels.items():
-        lines.append(f"v_{name} s_{name} 0 dc {vdd * level:.4f}")
-        lines.append(f"xbuf_{name} s_{name} 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__buf_2")
-    return "\n".join(lines) + "\n"
-
-
-def pump_currents(run, n, vctrl, name=None):
-    """Up and down currents into vctrl held at the lock voltage, from operating points at N."""
-    deck = run.preamble(f"pump currents at N = {n}") + BIAS_AND_PUMP.format(vdd=run.vdd, vctrl=vctrl)
-    deck += logic_sources(Setting(n=n, pump_en=1), run.vdd, names=BIAS_INPUTS)
-    deck += static_inputs({"up": 0, "upb": 1, "dn": 0, "dnb": 1}, run.vdd)
-    states = {"off": (0, 0), "up": (1, 0), "dn": (0, 1)}
-    control = [".control"]
-    for state, (up, dn) in states.items():
-        control += [f"alter v_up dc = {run.vdd * up:.4f}", f"alter v_upb dc = {run.vdd * (1 - up):.4f}",
-                    f"alter v_dn dc = {run.vdd * dn:.4f}", f"alter v_dnb dc = {run.vdd * (1 - dn):.4f}",
-                    "op", f"echo pump {state} $&i(vctl)", "destroy all"]
-    control += ["quit", ".endc", ".end", ""]
-    found = echoed(run.ngspice(name or f"pump{n}", deck + "\n".join(control)), "pump", list(states))
-    up = found["up"] - found["off"]
-    down = found["off"] - found["dn"]
-    if up <= 0 or down <= 0:
-        raise BenchError(f"the pump at N = {n} gives {up * 1e6:.2f} uA up and {down * 1e6:.2f} uA down")
-    return up, down
-
-
-def edge_pwl(times, vdd, width=T_REF / 2, edge=100e-12):
-    """Rising edges at the given times, each held high for width."""
-    points = [(0.0, 0.0)]
-    for t in times:
-        points += [(t - edge / 2, 0.0), (t + edge / 2, vdd), (t + width - edge / 2, vdd), (t + width + edge / 2, 0.0)]
-    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
-
-
-def detector_gain(run, n, vctrl):
-    """Detector and pump gain near zero phase and at 1 ns, and the up pulse width at zero offset, at N.
-
-    The gain is the charge a cycle into vctrl against the fb offset, from the detector and pump with the
-    bias, over the mean of the up and down currents at the same vctrl.
-    """
-    i_up, i_down = pump_currents(run, n, vctrl, name=f"gain_pump{n}")
-    ref_times = [FIRST_EDGE + k * T_REF for k in range(len(OFFSETS))]
-    fb_times = [t + offset for t, offset in zip(ref_times, OFFSETS)]
-    deck = run.preamble(f"detector and pump gain at N = {n}") + BIAS_AND_PUMP.format(vdd=run.vdd, vctrl=vctrl)
-    deck = deck.replace("xcp up upb", "xpfd ref fb up upb dn dnb vdd 0 pfd\nxcp up upb")
-    deck += logic_sources(Setting(n=n, pump_en=1), run.vdd, names=BIAS_INPUTS)
-    deck += f"v_ref s_ref 0 {edge_pwl(ref_times, run.vdd)}\nxbuf_ref s_ref 0 0 vdd_bench vdd_bench ref sky130_fd_sc_hd__buf_4\n"
-    deck += f"v_fb s_fb 0 {edge_pwl(fb_times, run.vdd)}\nxbuf_fb s_fb 0 0 vdd_bench vdd_bench fb sky130_fd_sc_hd__buf_4\n"
-    deck += "cwire_ref ref 0 12f\ncwire_fb fb 0 12f\n"
-    stop = ref_times[-1] + T_REF
-    name = f"kpd{n}"
-    deck += "\n".join([".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
-                       f"tran 1p {stop:.6e} 0 {GAIN_STEP:.3e}", f"wrdata {name}.txt i(vctl) v(up)", "quit", ".endc", ".end", ""])
-    run.ngspice(name, deck)
-    waves = measure.read_wrdata(run.folder / f"{name}.txt", ["i(vctl)", "v(up)"])
-    t, current = waves["i(vctl)"]
-    charges = cycle_charges(t, current, ref_times)
-    t, up = waves["v(up)"]
-    rises = measure.crossings(t, up, run.vdd / 2, "rise")
-    falls = measure.crossings(t, up, run.vdd / 2, "fall")
-    zero = ref_times[1]
-    rise = rises[(rises > zero - 1e-9) & (rises < zero + 2e-9)]
-    fall = falls[falls > rise[0]] if len(rise) else falls[:0]
-    if not len(rise) or not len(fall):
-        raise BenchError(f"no up pulse at zero offset at N = {n}")
-    try:
-        near, large = gain_from_charges(OFFSETS, charges, 0.5 * (i_up + i_down))
-    except ValueError as error:
-        raise BenchError(f"detector and pump at N = {n}: {error}") from None
-    return near, large, float(fall[0] - rise[0])
-
-
-def cycle_charges(t, current, ref_times):
-    """Charge into the held vctrl in each reference cycle, from a quarter cycle before its edge."""
-    t = measure._increasing("t", t, 2)
-    current = measure._series("current", current, 2)
-    charges = []
-    for edge in ref_times:
-        begin, end = edge - T_REF / 4, edge + 3 * T_REF / 4
-        if begin < t[0] or end > t[-1]:
-            raise BenchError(f"the pump current does not cover the cycle at {edge:.3e} s")
-        inside = (t > begin) & (t < end)
-        times = np.concatenate([[begin], t[inside], [end]])
-        values = np.concatenate([[np.interp(begin, t, current)], current[inside], [np.interp(end, t, current)]])
-        charges.append(float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))))
-    return charges
-
-
-def gain_from_charges(offsets, charges, icp, near=NEAR_ZERO):
-    """Detector and pump gain near zero phase and at the largest offsets, as charge over icp times offset."""
-    offsets = measure._series("offsets", offsets, 3)
-    charges = measure._series("charges", charges, 3)
-    if offsets.size != charges.size:
-        raise ValueError(f"{offsets.size} offsets for {charges.size} charges")
-    icp = measure._number("icp", icp)
-    if icp <= 0:
-        raise ValueError("icp must be positive")
-    small = np.abs(offsets) <= near
-    if np.unique(offsets[small]).size < 3:
-        raise ValueError(f"fewer than three distinct offsets within {near * 1e12:.0f} ps")
-    slope = np.polyfit(offsets[small], charges[small], 1)[0]
-    large = np.abs(offsets) == np.max(np.abs(offsets))
-    if np.unique(offsets[large]).size != 2:
-        raise ValueError("the largest offset needs both signs")
-    top, bottom = np.argmax(np.where(large, offsets, -np.inf)), np.argmin(np.where(large, offsets, np.inf))
-    slope_large = (charges[top] - charges[bottom]) / (offsets[top] - offsets[bottom])
-    if slope <= 0 or slope_large <= 0:
-        raise ValueError("charge does not rise with the fb delay: an edge or the pump's sign is swapped")
-    return slope / icp, slope_large / icp
+def band_check(table, band, measured):
+    """How far the band table misses a band measured on its own, in percent."""
+    measured = measure._number("measured frequency", measured)
+    if band not in table or measured <= 0:
+        raise ValueError(f"band {band} is not in the table or its frequency is not positive")
+    return abs(table[band] / measured - 1) * 100
 
 
 LPF_AC = """
@@ -380,9 +268,8 @@ def ratio_blocks(run, corner, n, gains):
 
     gains maps the ratios of GAIN_RATIOS to their detector_gain runs, started elsewhere.
     """
-    freqs, top = band_table(run, n, corner.vmid)
     try:
-        bands, misfit = band_table_from_bits(freqs)
+        bands, misfit = band_table_from_bits(band_table(run, n, corner.vmid))
     except ValueError as error:
         raise BenchError(f"band table at N = {n}: {error}") from None
     if misfit > BAND_MISFIT:
@@ -390,12 +277,15 @@ def ratio_blocks(run, corner, n, gains):
     ratio = Ratio(n=n, bands=bands, band_misfit_pct=misfit)
     ratio.band = min(ratio.bands, key=lambda b: abs(ratio.bands[b] - ratio.target))
 
-    ratio.curve = tuning_curve(run, n, ratio.band, corner.vmid)
+    # the lock band at vmid, measured on its own, checks the table again
+    ratio.curve, top = tuning_curve(run, n, ratio.band, corner.vmid)
+    at_vmid = ratio.curve[round(corner.vmid, 4)]
+    ratio.lock_band_misfit_pct = band_check(ratio.bands, ratio.band, at_vmid)
+    if ratio.lock_band_misfit_pct > BAND_MISFIT:
+        raise BenchError(f"the band table at N = {n} misses band {ratio.band} by {ratio.lock_band_misfit_pct:.2f} %")
     ratio.f0, ratio.kvco, ratio.kvco2, _ = fit_curve(list(ratio.curve), list(ratio.curve.values()), corner.vmid)
     ratio.vlock, ratio.kvco_local = lock_voltage(ratio.f0, ratio.kvco, ratio.kvco2, corner.vmid, ratio.target)
-    # the top code ran in band 8 at TRIM_VCTRL, the table at vmid, both at mid code
-    band8 = freqs[8] * (1 + (ratio.kvco + ratio.kvco2 * (TRIM_VCTRL - corner.vmid)) / ratio.f0 * (TRIM_VCTRL - corner.vmid))
-    ratio.trim_lsb = (top / band8 - 1) / (TRIM_TOP - 32)
+    ratio.trim_lsb = (top / at_vmid - 1) / (TRIM_TOP - 32)
     if ratio.trim_lsb <= 0:
         raise BenchError(f"the trim DAC lowers the frequency at N = {n}")
 
@@ -659,7 +549,7 @@ def tracking_drift(ratio, corner, band=None):
     offset = float(ratio.frequency(vlock, corner.vmid) / ratio.frequency(aim, corner.vmid)) - 1
     # the ring slows to push vctrl up and out of the window, and speeds up to push it down
     rate = (-1 if upper else 1) * ratio.trim_lsb / CODE_INTERVAL
-    stop = TRACK_START + (TRACK_CODES + 1.5) * CODE_INTERVAL
+    stop = TRACK_START + (TRACK_CODES + TRACK_LAG) * CODE_INTERVAL
     source = f"pwl(0 {offset:.6e} {TRACK_START:.6e} {offset:.6e} {stop:.6e} {offset + rate * (stop - TRACK_START):.6e})"
     return source, stop
 
@@ -731,11 +621,11 @@ def model_bench(run, library=None):
             corner.ratios[n] = ratios[n].result()
             return task(run, corner, n, *args)
 
-        colds = {16: pool.submit(fitted, 16, cold_start, library)}
-        track = pool.submit(fitted, 16, tracking, library, colds[16])
-        noise = pool.submit(fitted, 16, jitter)
-        colds |= {n: pool.submit(fitted, n, cold_start, library) for n in (14, 12, 10, 8)}
+        # the ratios are fitted in order, so N = 16's long runs come last and take a worker each
+        colds = {n: pool.submit(fitted, n, cold_start, library) for n in RATIOS}
         steps = {n: pool.submit(fitted, n, phase_step) for n in RATIOS}
+        noise = pool.submit(fitted, 16, jitter)
+        track = pool.submit(fitted, 16, tracking, library, colds[16])
         failures = []
 
         def outcome(task):
@@ -809,6 +699,7 @@ def print_blocks(corner):
         print(f"vlock{n}_v = {ratio.vlock:.4f}")
         print(f"kvco{n}_mhz_per_v = {ratio.kvco_local / 1e6:.2f}")
         print(f"band_misfit{n}_pct = {ratio.band_misfit_pct:.3f}")
+        print(f"lock_band_misfit{n}_pct = {ratio.lock_band_misfit_pct:.3f}")
         print(f"trim_lsb{n}_pct = {ratio.trim_lsb * 100:.4f}")
         print(f"iup{n}_ua = {ratio.iup * 1e6:.3f}")
         print(f"idn{n}_ua = {ratio.idn * 1e6:.3f}")

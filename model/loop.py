@@ -15,6 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import measure
+from .blocks import detector_charges, span_line
 from .lock import detector_errors
 from .sim import (BAND_BITS, F_REF, F_TARGET, N_LOOP, NSEL_BITS, T_REF, TRIM_BITS, BenchError, Setting, clock_loads, main, pwl,
                   tuning_run, tuning_runs, window_levels)
@@ -26,10 +27,14 @@ TRANSISTOR_WINDOW = (0.5, 2.0)
 # the behavioural ring's input stands for the V2I pair's gate (nfet_03v3_nvt, w = 6, l = 0.5), an estimate
 RING_INPUT_CAP = 20e-15
 INITIAL_ERROR = 100e-12
-PUMP_EDGE_LIMIT = 10
+# the runs start 1 mV below the lock voltage, as the behavioural deck does
+START_BELOW = 1e-3
+PUMP_EDGE_LIMIT = 14
 RESET_RELEASE = 5e-9
 REFINE_DWELL = 16e-9
 MODEL_RUN = 2e-6
+# detector and pump charge over the transistor run's span: two settling cycles, then fb 225 ps early to 225 ps late
+DETECTOR_OFFSETS = (0, 0) + tuple(k * 25e-12 for k in range(-9, 10))
 TRIM_FILTER_NODES = ["vtr", "vtf"] + [f"rf{k}" for k in range(1, 10)]
 CLOCKS = ["clk0", "clk90", "clk180", "clk270"]
 LOGIC_OUT = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "pump_en", "trim_load"]
@@ -86,13 +91,16 @@ CTRL_IN = ["ref_clk", "fb_clk", "rst", "cmp_hi", "cmp_lo", "reg_en", "reg_we", "
 CTRL_OUT = BAND_BITS + TRIM_BITS + ["trim_load"] + NSEL_BITS + ["pump_en", "preset1", "preset0", "bypass", "standby",
                                                                  "lock", "error"]
 # register writes on the reference edges after the reset synchroniser: CONTROL forces band and trim with the
-# search off, then BAND, then WAIT = 0 ends the bias wait (the bias is already at its operating point)
+# search off, then BAND, then WAIT, as the bias is already at its operating point
 CONTROL_FORCED = 0x1A
+# The wait holds the pump off for four cycles after the band write, so that the switched band plates settle
+# before the step: with no wait, fb's period still moved by 20 ps a cycle at the release.
+PLATE_WAIT = 4
 FIRST_WRITE_EDGE = 3
 
 
 def register_writes(band):
-    return [(0x1, CONTROL_FORCED), (0x2, band), (0x4, 0)]
+    return [(0x1, CONTROL_FORCED), (0x2, band), (0x4, PLATE_WAIT)]
 
 
 def register_sources(writes, t_ref_delay, vdd):
@@ -246,26 +254,25 @@ v_rst rst 0 pwl(0 {vdd} 10p {vdd} 60p 0 {release:.6e} 0 {release + 50e-12:.6e} {
     return deck + "\n".join(control)
 
 
-def model_residue(run, gain, curvature, v_lock, step):
-    """The behavioural loop from the same start, its ring the lock band fitted about the lock voltage.
+def model_residue(run, gain, curvature, v_lock, step, detector, f_start):
+    """The behavioural loop from the same start, its ring the lock band fitted about the lock voltage and its
+    detector and pump the line fitted to their measured charge over the step's span.
 
-    Only the oscillator is set from this corner's runs (the pump current and detector are nominal), so
-    the figures are the model's and are printed as such. Returns the phase errors, one per reference cycle.
+    The ring's frequency is scaled so that it starts at f_start, the transistor run's before the release, and
+    detector is (gain, phase of zero charge, pump current). Returns the phase errors, one per reference cycle.
     """
+    kpd, phase_zero, icp = detector
+    offset = -START_BELOW
+    scale = f_start / (F_TARGET + gain * offset + curvature * offset * offset)
     text = (run.root / "model" / "loop_behavioural.sp").read_text()
     # the deck's ring runs at f0 at vmid, so vmid is the lock voltage; its presets stay off in this run
-    replacements = [
-        (r"^\.lib .*$", ""),
-        (r"^\.option scale=1u$", ""),
-        (r"^\.include \.\./spice/lpf\.spice$", ""),
-        (r"^\.param vdd = .*$", f".param vdd = {run.vdd}"),
-        (r"^\.param f0 = .*$", f".param f0 = {F_TARGET:.6e}"),
-        (r"^\.param kvco = .*$", f".param kvco = {gain:.6e}"),
-        (r"^\.param kvco2 = .*$", f".param kvco2 = {curvature:.6e}"),
-        (r"^\.param vmid = .*$", f".param vmid = {v_lock:.6f}"),
-        (r"^\.param step0 = .*$", f".param step0 = {step:.6e}"),
-        (r"^pre_osdi ring\.osdi$", f"pre_osdi {run.root / 'build' / 'model' / 'ring.osdi'}"),
-    ]
+    params = {"vdd": f"{run.vdd}", "f0": f"{F_TARGET:.6e}", "kvco": f"{gain:.6e}", "kvco2": f"{curvature:.6e}",
+              "vmid": f"{v_lock:.6f}", "step0": f"{step:.6e}", "fstep": f"{scale - 1:.6e}", "kpd": f"{kpd:.6f}",
+              "iup": f"{icp:.6e}", "idn": f"{icp:.6e}", "tref_detector": f"{max(0.0, phase_zero):.6e}",
+              "tfb_detector": f"{max(0.0, -phase_zero):.6e}"}
+    replacements = [(r"^\.lib .*$", ""), (r"^\.option scale=1u$", ""), (r"^\.include \.\./spice/lpf\.spice$", ""),
+                    (r"^pre_osdi ring\.osdi$", f"pre_osdi {run.root / 'build' / 'model' / 'ring.osdi'}")]
+    replacements += [(rf"^\.param {name} = .*$", f".param {name} = {value}") for name, value in params.items()]
     for pattern, new in replacements:
         text, count = re.subn(pattern, new, text, flags=re.M)
         if count != 1:
@@ -448,18 +455,20 @@ def loop_bench(run):
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     band, v_lock, vmid, kvco, v_trim, samples = lock_point(run)
     gain, curvature = fitted_ring(samples, v_lock)
-    v_start = v_lock - 1e-3
+    v_start = v_lock - START_BELOW
 
     # the ten transistor cycles and the settling run from the same start, side by side
     # On transistors the switched band plates settle by an amount that depends on the ring's phase at the band
     # write, so the placement missed by 200 ps at the fast corner; the transistor run takes 50 to 200 ps early
     # or late, and the model starts from the error that the transistor run started with.
     after = (TRANSISTOR_CYCLES + 0.75) * T_REF
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(3) as pool:
         whole = pool.submit(placed_run, run, "loop", band, v_start, v_trim, after, None, TRANSISTOR_WINDOW, True)
         settling = pool.submit(placed_run, run, "settle", band, v_start, v_trim, RUN, (gain, curvature, v_lock))
+        detector = pool.submit(detector_charges, run, N_LOOP, v_lock, DETECTOR_OFFSETS, "pump_charge")
         data, pumped_edge, times, errors = whole.result()
         s_data, s_pumped, s_times, s_errors = settling.result()
+        charges, icp, _, _ = detector.result()
 
     count, correction = transistor_checks(data, times, errors, run.vdd)
     if len(s_errors) < 11:
@@ -469,7 +478,14 @@ def loop_bench(run):
 
     f_vco, spur, power = clock_figures(data, run.vdd, (times[0], times[-1]))
 
-    modelled = model_residue(run, gain, curvature, v_lock, errors[0])
+    try:
+        kpd, phase_zero = span_line(DETECTOR_OFFSETS, charges, icp, errors[0])
+    except ValueError as error:
+        raise BenchError(f"detector and pump charge: {error}") from None
+    ref_edges, fb_edges = detector_edges(data, run.vdd, "loop.txt")
+    _, _, release = first_pumped_edge(data, ref_edges, run.vdd, "loop.txt")
+    f_start = N_LOOP / free_running_error(fb_edges, release, pumped_edge, errors[0])[1]
+    modelled = model_residue(run, gain, curvature, v_lock, errors[0], (kpd, phase_zero, icp), f_start)
     if len(modelled) < max(90, len(s_errors)):
         raise BenchError(f"the behavioural run gave {len(modelled)} cycles, {max(90, len(s_errors))} needed")
     model_error = np.max(np.abs(errors - modelled[:len(errors)])) / abs(errors[0])
@@ -490,6 +506,10 @@ def loop_bench(run):
     print(f"ref_spur_dbc = {spur:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"vco_mhz = {f_vco / 1e6:.3f}")
+    print(f"transistor_start_mhz = {f_start / 1e6:.4f}")
+    print(f"pump_ua = {icp * 1e6:.3f}")
+    print(f"detector_span_gain = {kpd:.3f}")
+    print(f"detector_zero_ps = {phase_zero * 1e12:.2f}")
     print(f"model_window_ps = {np.mean(modelled[len(s_errors) - 10:len(s_errors)]) * 1e12:.3f}")
     print(f"model_residue_ps = {np.mean(modelled[80:90]) * 1e12:.3f}")
     print(f"model_error_pct = {100 * model_error:.2f}")
@@ -500,7 +520,7 @@ def whole_bench(run):
     """The whole transistor loop for 1 us after the release, outside the sign-off run (about an hour of CPU)."""
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     band, v_lock, vmid, kvco, v_trim, samples = lock_point(run)
-    data, pumped_edge, times, errors = placed_run(run, "loop", band, v_lock - 1e-3, v_trim, RUN)
+    data, pumped_edge, times, errors = placed_run(run, "loop", band, v_lock - START_BELOW, v_trim, RUN, None, TRANSISTOR_WINDOW, True)
     count, correction = transistor_checks(data, times, errors, run.vdd)
     _, spur, power = clock_figures(data, run.vdd, (times[-11], times[-1]))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start

@@ -18,6 +18,8 @@ tyrstrobe behavioural loop at N = 16
 .param idn = {n * 2.5u}
 .param kpd = 1
 .param treset = 140p
+.param tref_detector = 0
+.param tfb_detector = 0
 .param trim_lsb = 0.0008
 .param trim_tau = 10u
 .param rtrim = 1meg
@@ -72,11 +74,17 @@ adiv ring_d fb_d divider
 .model divider d_fdiv div_factor={n} high_cycles={n / 2} rise_delay={tdigital} fall_delay={tdigital}
 
 * detector
-* The reset AND carries the reset delay, so up and dn overlap by treset.
+* The reset AND carries the reset delay, so up and dn overlap by treset. A
+* delay on one input moves the phase of zero charge, as measured on the
+* transistor detector and pump.
 aone one logic_high
 .model logic_high d_pullup load=1f
-aup one ref_d null reset up_d upb_d flop
-adn one fb_d null reset dn_d dnb_d flop
+aref_detector ref_d ref_detector detector_ref_delay
+.model detector_ref_delay d_buffer rise_delay={tdigital + tref_detector} fall_delay={tdigital}
+afb_detector fb_d fb_detector detector_fb_delay
+.model detector_fb_delay d_buffer rise_delay={tdigital + tfb_detector} fall_delay={tdigital}
+aup one ref_detector null reset up_d upb_d flop
+adn one fb_detector null reset dn_d dnb_d flop
 .model flop d_dff clk_delay={tdigital} set_delay={tdigital} reset_delay={tdigital} rise_delay={tdigital} fall_delay={tdigital}
 areset [up_d dn_d] reset reset_gate
 .model reset_gate d_and rise_delay={treset - tdigital} fall_delay={tdigital}

@@ -1,5 +1,7 @@
 """Quadrature bench (python3 -m model.quad): the four clock phases at 800 MHz, spacing error and duty cycle."""
 
+import math
+import re
 import resource
 import sys
 
@@ -9,18 +11,37 @@ from . import measure
 from .sim import BAND_BITS, F_TARGET, N_LOOP, BenchError, Setting, echoed, main, oscillator_deck
 
 PHASES = ["clk0", "clk90", "clk180", "clk270"]
-MIN_CYCLES = 20
+MIN_CYCLES = 10
 
-# Search: a transient for each point, measured from the first clk0 edge after the ring has started.
-# The band ends need one period, the control voltages two.
-SEARCH_STEP = 20e-12
+# Band ends: a transient each at vmid, measured one period from the first clk0 edge after SEARCH_FROM.
+# The band pick only needs a few percent, so these take 40 ps steps.
+SEARCH_STEP = 40e-12
 SEARCH_FROM = 2.5e-9
 BAND_END_RUNS = (("fast", 0, 6e-9), ("slow", 15, 10e-9))
-PAIR_RUN = 7e-9
-PAIR_OFFSET = 0.2
-# Measured run: 100 steps a cycle keeps the edge times within 0.1 ps of a 5 ps run.
+
+# The ring starts from a small kick in its own mode around mid swing, so that every band plate starts near
+# its running level. The oscillator decks' kick (p0 at 0.75 vdd, n0 at 0.35 vdd, the rest at rails)
+# leaves the off plates up to 0.7 V from it, and the frequency then falls by 2 % over 15 ns.
+KICK_MID = 0.28
+KICK = 0.06
+
+# Search and measurement share one transient, paused at each check to move vctrl, so the band plates
+# settle once. A check measures the first clk0 period after its start, so it waits two periods at the
+# lowest frequency.
+FIRST_CHECK = 7e-9
+FIRST_LOW = 600e6
+SETTLE_ALTER = 2e-9
+NEAR_LOW = 700e6
+CORRECTIONS = 3
+SEARCH_TOLERANCE = 0.002
+SLOPE_GUESS = 150e6
+# a secant over a smaller step reads mostly the settling after the step
+SECANT_STEP = 0.05
+# The measured cycles start after the last vctrl step and after the start-up.
+SETTLE_MEASURE = 2.5e-9
+MEASURE_FROM = 7.5e-9
+# 100 steps a cycle keeps the edge times within 0.1 ps of a 5 ps run.
 STEP = 12.5e-12
-SETTLE = 5e-9
 RUN_CYCLES = MIN_CYCLES + 2
 FREQUENCY_TOLERANCE = 0.005
 
@@ -94,35 +115,61 @@ def band_levels(band, vdd):
     return {bit: vdd * ((band >> (3 - k)) & 1) for k, bit in enumerate(BAND_BITS)}
 
 
-def search_run(name, stop, periods, half):
-    """One search transient and its clk0 frequency, kept as the control variable f_NAME."""
-    return [f"tran {SEARCH_STEP:.3e} {stop:.3e} 0 {SEARCH_STEP:.3e}",
+def kick(vdd):
+    """Initial conditions of the eight ring nodes: stage k's differential at cos(k x 45 degrees) of the kick."""
+    levels = []
+    for stage in range(4):
+        half_swing = KICK * vdd * math.cos(math.radians(45 * stage)) / 2
+        levels += [f"v(p{stage})={KICK_MID * vdd + half_swing:.4f}", f"v(n{stage})={KICK_MID * vdd - half_swing:.4f}"]
+    return ".ic " + " ".join(levels)
+
+
+def band_end_run(name, stop, half):
+    """One band-end transient and its clk0 frequency, kept as the control variable f_NAME."""
+    return ["save v(clk0)",
+            f"tran {SEARCH_STEP:.3e} {stop:.3e} 0 {SEARCH_STEP:.3e}",
             f"meas tran {name}_a when v(clk0)={half:.4f} rise=1 td={SEARCH_FROM:.3e}",
-            f"meas tran {name}_b when v(clk0)={half:.4f} rise={periods + 1} td={SEARCH_FROM:.3e}",
-            f"let {name}_f = {periods}/({name}_b - {name}_a)",
+            f"meas tran {name}_b when v(clk0)={half:.4f} rise=2 td={SEARCH_FROM:.3e}",
+            f"let {name}_f = 1/({name}_b - {name}_a)",
             f"echo search f_{name} $&{name}_f",
             f'set f_{name} = "$&{name}_f"',
             "destroy all"]
 
 
+def run_length():
+    """Stop time of the search-and-measure transient if every correction is taken."""
+    check = FIRST_CHECK
+    for _ in range(CORRECTIONS):
+        check += SETTLE_ALTER + 2 / NEAR_LOW + 2 * STEP
+    return max(check + SETTLE_MEASURE, MEASURE_FROM) + RUN_CYCLES / F_TARGET + 4 * STEP
+
+
 def quad_deck(run):
-    """The oscillator at N = 16 with a search for 800 MHz and the measured run, all in one ngspice run.
+    """The oscillator at N = 16 with a search for 800 MHz and the measured cycles, all in one ngspice run.
 
     One run keeps one set of mismatch draws for the search and the measurement. The band nearest
     800 MHz at vmid comes from the two end bands, taking the period as linear in the band code (the
-    bank is binary); two control voltages in that band and one secant step then set vctrl.
+    bank is binary). One transient then starts at vmid in that band and is paused at each check, where
+    vctrl takes a Newton step until clk0 is within the search tolerance or the corrections run out. The
+    slope is SLOPE_GUESS until a step of more than SECANT_STEP gives a secant. The measured cycles follow
+    in the same transient.
     """
     vdd = run.vdd
     half = vdd / 2
     deck = oscillator_deck(run, "quad: four phases at 800 MHz", Setting(n=N_LOOP, band=0, trim=32))
-    control = [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
+    shared_kick = re.findall(r"^\.ic .*$", deck, re.M)
+    if len(shared_kick) != 1:
+        raise BenchError(f"the oscillator deck has {len(shared_kick)} .ic lines, one expected")
+    deck = deck.replace(shared_kick[0], kick(vdd))
+    # KLU: about 10 % less time a step than the default solver here, the same edges to six digits
+    control = [".control", "option klu", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "set noaskquit",
                "op", "let vmid = v(vmid)", "echo search vmid $&vmid", 'set vmid = "$&vmid"', "destroy all",
                "alter vctl dc = $vmid"]
 
     # band ends at vmid
     for name, band, stop in BAND_END_RUNS:
         control += [f"alter v_{bit} dc = {level:.4f}" for bit, level in band_levels(band, vdd).items()]
-        control += search_run(name, stop, 1, half)
+        control += band_end_run(name, stop, half)
 
     # nearest band, from a period that is linear in the band code
     control += [f"let pick = floor(15*(1/{F_TARGET:.6e} - 1/$f_fast)/(1/$f_slow - 1/$f_fast) + 0.5)",
@@ -135,22 +182,39 @@ def quad_deck(run):
         remainder += f" - {weight}*{bit}_code"
     control.append("destroy all")
 
-    # two control voltages, then one secant step
-    control += [f"let low = $vmid - {PAIR_OFFSET}", 'set low = "$&low"', f"let high = $vmid + {PAIR_OFFSET}",
-                'set high = "$&high"', "destroy all"]
-    control += ["alter vctl dc = $low"] + search_run("low", PAIR_RUN, 2, half)
-    control += ["alter vctl dc = $high"] + search_run("high", PAIR_RUN, 2, half)
-    control += [f"let guess = $low + ({F_TARGET:.6e} - $f_low)*($high - $low)/($f_high - $f_low)",
-                'set guess = "$&guess"', "destroy all", "alter vctl dc = $guess"]
-    control += search_run("guess", PAIR_RUN, 2, half)
-    control += [f"let vlock = $guess + ({F_TARGET:.6e} - $f_guess)*($high - $low)/($f_high - $f_low)",
-                "echo search vctrl $&vlock", 'set vlock = "$&vlock"', "destroy all", "alter vctl dc = $vlock"]
-
-    # measured run
-    stop = SETTLE + RUN_CYCLES / F_TARGET
+    # checks and secant steps on vctrl in one transient
     probes = " ".join(f"v({name})" for name in PHASES)
-    control += [f"save {probes}", f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}", f"wrdata quad.txt {probes}",
-                "quit", ".endc", ".end", ""]
+    control += ["let vnow = $vmid", "let vprev = 0", "let fprev = 0", f"let slope = {SLOPE_GUESS:.6e}",
+                "let count = 0", "let tlast = 0", f"let tfrom = {FIRST_CHECK - 2 / FIRST_LOW:.6e}",
+                f"save {probes}", f"stop when time > {FIRST_CHECK:.6e}",
+                f"tran {STEP:.3e} {run_length():.6e} 0 {STEP:.3e}",
+                f"repeat {CORRECTIONS + 1}",
+                f"meas tran check_a when v(clk0)={half:.4f} rise=1 td=$&tfrom",
+                f"meas tran check_b when v(clk0)={half:.4f} rise=2 td=$&tfrom",
+                "let fnow = 1/(check_b - check_a)",
+                "echo search f$&count $&fnow", "echo search v$&count $&vnow",
+                f"if abs(fnow/{F_TARGET:.6e} - 1) <= {SEARCH_TOLERANCE}", "break", "end",
+                f"if count = {CORRECTIONS}", "break", "end",
+                "if count > 0", f"if abs(vnow - vprev) > {SECANT_STEP}", "let secant = (fnow - fprev)/(vnow - vprev)",
+                f"if secant > {SLOPE_GUESS / 5:.6e}", "let slope = secant", "end", "end", "end",
+                "let vprev = vnow", "let fprev = fnow",
+                f"let vnow = vnow + ({F_TARGET:.6e} - fnow)/slope",
+                "alter vctl dc = $&vnow",
+                "let tlast = time[length(time) - 1]",
+                f"let tfrom = tlast + {SETTLE_ALTER:.6e}",
+                f"let tcheck = tfrom + {2 / NEAR_LOW:.6e}",
+                "let count = count + 1",
+                "delete all", "stop when time > $&tcheck", "resume",
+                "end"]
+
+    # measured cycles
+    control += ["echo search vctrl $&vnow", "echo search corrections $&count",
+                f"let twindow = tlast + {SETTLE_MEASURE:.6e}",
+                f"if twindow < {MEASURE_FROM:.6e}", f"let twindow = {MEASURE_FROM:.6e}", "end",
+                "echo search window $&twindow",
+                f"let tend = twindow + {RUN_CYCLES / F_TARGET:.6e}",
+                "delete all", "stop when time > $&tend", "resume",
+                f"wrdata quad.txt {probes}", "quit", ".endc", ".end", ""]
     return deck + "\n".join(control)
 
 
@@ -160,22 +224,25 @@ def quad_bench(run):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = run.ngspice("quad", quad_deck(run))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    search = echoed(log, "search", ["vmid", "f_fast", "f_slow", "band", "f_low", "f_high", "f_guess", "vctrl"])
+    search = echoed(log, "search", ["vmid", "f_fast", "f_slow", "band", "f0", "v0", "vctrl", "corrections", "window"])
+    checks = [(search[f"v{k}"], search[f"f{k}"]) for k in range(CORRECTIONS + 1) if f"f{k}" in search]
 
     if not search["f_fast"] > search["f_slow"]:
         raise BenchError(f"band 0 runs at {search['f_fast'] / 1e6:.1f} MHz, not faster than band 15 "
                          f"({search['f_slow'] / 1e6:.1f} MHz)")
-    if not search["f_high"] > search["f_low"]:
-        raise BenchError(f"band {search['band']:.0f} does not rise with vctrl ({search['f_low'] / 1e6:.1f} MHz "
-                         f"at vmid - {PAIR_OFFSET} V, {search['f_high'] / 1e6:.1f} MHz at vmid + {PAIR_OFFSET} V)")
+    # a step large against the settling drift must move clk0 the same way as vctrl
+    for (v_before, f_before), (v_after, f_after) in zip(checks[:-1], checks[1:]):
+        if abs(v_after - v_before) > SECANT_STEP and not (f_after - f_before) * (v_after - v_before) > 0:
+            raise BenchError(f"band {search['band']:.0f} does not rise with vctrl ({f_before / 1e6:.1f} MHz at "
+                             f"{v_before:.3f} V, {f_after / 1e6:.1f} MHz at {v_after:.3f} V)")
     if not 0.5 <= search["vctrl"] <= 1.3:
         raise BenchError(f"800 MHz needs vctrl = {search['vctrl']:.3f} V in band {search['band']:.0f}, "
                          f"outside 0.5 to 1.3 V")
 
     data = measure.read_wrdata(run.folder / "quad.txt", [f"v({name})" for name in PHASES])
-    figures = phase_figures(data, run.vdd, SETTLE)
+    figures = phase_figures(data, run.vdd, search["window"])
     if abs(figures["f_mhz"] * 1e6 / F_TARGET - 1) > FREQUENCY_TOLERANCE:
-        raise BenchError(f"the measured run ran at {figures['f_mhz']:.2f} MHz, more than "
+        raise BenchError(f"the measured cycles ran at {figures['f_mhz']:.2f} MHz, more than "
                          f"{100 * FREQUENCY_TOLERANCE:.1f} % from {F_TARGET / 1e6:.0f} MHz")
 
     print(f"quad_error_ps = {figures['quad_error_ps']:.3f}")
@@ -184,6 +251,7 @@ def quad_bench(run):
     print(f"f_mhz = {figures['f_mhz']:.3f}")
     print(f"band = {search['band']:.0f}")
     print(f"vctrl_v = {search['vctrl']:.4f}")
+    print(f"corrections = {search['corrections']:.0f}")
     print(f"cycles = {figures['cycles']}")
     print(f"cpu_s = {cpu:.1f}")
 

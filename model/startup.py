@@ -1,7 +1,9 @@
 """Start-up bench (python3 -m model.startup): the oscillator and dividers from rest, by supply ramp and by standby."""
 
+import os
 import re
 import resource
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -23,16 +25,24 @@ RELEASE = 10e-9
 # 80 ns of steady cycles and two fb periods after it. The margin covers the buffer delay of standby.
 AFTER = 1080e-9
 MARGIN = 5e-9
-# 50 ps is 19 points a cycle of the fastest band; edges are interpolated, and a start is judged to a few ns
-STEP = 50e-12
+# The truncation error sets the step while the ring runs (about 40 ps at band 0). The 500 ps bound lets the
+# quiet supply ramp and the wait for the bias go in long steps, and a 1 ns bound moved the first cycles by 6 ns.
+STEP = 500e-12
 TOLERANCE = 0.01
 FULL_SWING = 0.9
 MIN_SWING = 0.5
 TAIL_CYCLES = 16
 FB_PERIODS = 2
+# A run is judged every 50 ns after its reference point and stops once its start is followed by HOLD fb periods
+CHECK = 50e-9
+HOLD = 8
+PROBES = ("v(vdd)", "v(standby)", "v(p0)", "v(n0)", "v(fb)")
 
 STARTUP = """
-* supplies: the logic buffers and the clock loads rise with the IP's own supply
+* KLU: with the default sparse solver, factoring took a seventh of the run
+.option klu
+
+* supplies: the tie cells, the standby buffer and the clock loads rise with the IP's own supply
 vdd vdd 0 {supply}
 vdd_bench vdd_bench 0 {supply}
 
@@ -60,35 +70,44 @@ xfbout fb 0 0 vdd vdd fb_clkb sky130_fd_sc_hd__inv_2
 
 
 def logic_ties(setting, standby_source=None):
-    """Static logic levels, each a kit buffer with its input tied to a rail, so they follow the supply."""
+    """Static logic levels from kit tie cells on the bench supply, so that they follow it.
+
+    A standby that moves gets a kit buffer. A tie cell is two resistors, against six transistors for a buffer,
+    which are evaluated at every time point.
+    """
     levels = setting.bits()
-    lines = ["* logic levels through kit buffers"]
+    lines = ["* logic levels"]
     for name in LOGIC_INPUTS:
         if name in ("bypass", "pump_en"):
             continue
         if name == "standby" and standby_source:
             lines.append(f"v_standby s_standby 0 {standby_source}")
-            tie = "s_standby"
+            lines.append("xbuf_standby s_standby 0 0 vdd_bench vdd_bench standby sky130_fd_sc_hd__buf_2")
+        elif levels[name]:
+            lines.append(f"xtie_{name} 0 0 vdd_bench vdd_bench {name} {name}_low sky130_fd_sc_hd__conb_1")
         else:
-            tie = "vdd_bench" if levels[name] else "0"
-        lines.append(f"xbuf_{name} {tie} 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__buf_2")
+            lines.append(f"xtie_{name} 0 0 vdd_bench vdd_bench {name}_high {name} sky130_fd_sc_hd__conb_1")
     return "\n".join(lines) + "\n"
 
 
 def startup_deck(run, mode, n, band):
-    """One run from rest: no .ic, the transient starts from an operating point with the supply at 0 V or standby high."""
+    """One run from rest: no .ic, the transient starts from an operating point with the supply at 0 V or standby high.
+
+    Returns the deck, the run's full length and the nominal reference point. The deck only sets ngspice up,
+    because the session gives the transient piece by piece.
+    """
     vdd = run.vdd
     setting = Setting(n=n, band=band, trim=32, trim_load=1)
     if mode == "ramp":
         supply = f"pwl(0 0 {RAMP:.3e} {vdd})"
         vmid = f"pwl(0 0 {RAMP:.3e} {vdd / 2})"
         standby = None
-        stop = 0.9 * RAMP + AFTER + MARGIN
+        nominal = 0.9 * RAMP
     elif mode == "standby":
         supply = f"dc {vdd}"
         vmid = f"dc {vdd / 2}"
         standby = f"pwl(0 {vdd} {RELEASE:.3e} {vdd} {RELEASE + 50e-12:.4e} 0)"
-        stop = RELEASE + AFTER + MARGIN
+        nominal = RELEASE
     else:
         raise BenchError(f"unknown start-up mode {mode}")
 
@@ -96,11 +115,9 @@ def startup_deck(run, mode, n, band):
     deck += STARTUP.format(supply=supply, vmid=vmid, ring_and_buffers=RING_AND_BUFFERS)
     deck += logic_ties(setting, standby)
     deck += clock_loads(["clk0", "clk90", "clk180", "clk270"])
-    probes = "v(vdd) v(standby) v(p0) v(n0) v(fb)"
-    deck += "\n".join([".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", f"save {probes}",
-                       f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}", f"wrdata {mode}_n{n}_b{band}.txt {probes}",
-                       "rusage time", "quit", ".endc", ".end", ""])
-    return deck, stop
+    deck += "\n".join([".control", "set num_threads=1", "set noaskquit", "set numdgt=12", "set wr_singlescale",
+                       "set wr_vecnames", f"save {' '.join(PROBES)}", ".endc", ".end", ""])
+    return deck, nominal + AFTER + MARGIN, nominal
 
 
 def ring_cycles(t, p, n):
@@ -181,16 +198,83 @@ def start_time(t, p, n, fb_edges, ratio, reference):
     return max(0.0, max(ring_start, fb_start) - reference), period
 
 
-def startup_run(run, mode, n, band):
-    name = f"{mode}_n{n}_b{band}"
-    deck, stop = startup_deck(run, mode, n, band)
-    log = run.ngspice(name, deck)
-    analysis = re.findall(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)
-    if len(analysis) != 1:
-        raise BenchError(f"{name} printed {len(analysis)} analysis times, one expected")
+FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such command"
+                     r"|could not find a valid modelname|unable to open", re.I)
 
-    names = ["v(vdd)", "v(standby)", "v(p0)", "v(n0)", "v(fb)"]
-    data = measure.read_wrdata(run.folder / f"{name}.txt", names)
+
+class Session:
+    """One ngspice in pipe mode, so that a transient can stop, be judged and resume. Its transcript is the run's log."""
+
+    def __init__(self, run, name, deck):
+        self.log = run.folder / f"{name}.log"
+        self.name = name
+        self.transcript = []
+        self.marks = 0
+        (run.folder / f"{name}.sp").write_text(deck)
+        self.process = subprocess.Popen(["nice", "-n", str(run.niceness), "ngspice", "-p", f"{name}.sp"], cwd=run.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+    def send(self, *commands):
+        """Run commands and return what they printed. An error line or an ended ngspice fails the bench."""
+        self.marks += 1
+        mark = f"@@ {self.name} {self.marks}"
+        lines = []
+        ended = True
+        try:
+            self.process.stdin.write("\n".join(commands + (f"echo {mark}",)) + "\n")
+            self.process.stdin.flush()
+            for line in self.process.stdout:
+                if line.strip() == mark:
+                    ended = False
+                    break
+                lines.append(line)
+        except BrokenPipeError:
+            pass
+        self.transcript.extend(lines)
+        self.log.write_text("".join(self.transcript))
+        bad = [line.strip() for line in lines if FAILURE.search(line)]
+        if ended:
+            bad.append("ngspice ended before its commands did")
+        if bad:
+            self.close()
+            raise BenchError(f"ngspice failed on {self.name}.sp: {bad[0]} (see {self.log})")
+        return "".join(lines)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+        rest = self.process.stdout.read()
+        code = self.process.wait()
+        self.transcript.append(rest)
+        self.log.write_text("".join(self.transcript))
+        return code
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        code = self.close()
+        if code != 0 and error[0] is None:
+            raise BenchError(f"ngspice exited with code {code} on {self.name}.sp (see {self.log})")
+
+
+def held(fb_edges, start, periods=HOLD):
+    """True once `periods` whole fb periods follow the start."""
+    fb = np.asarray(fb_edges, dtype=float)
+    if fb.ndim != 1 or not np.all(np.isfinite(fb)):
+        raise ValueError("fb edges must be finite numbers")
+    if not np.isfinite(start):
+        raise ValueError(f"the start must be a finite time, not {start}")
+    return int(np.count_nonzero(fb >= start)) > periods
+
+
+def judge(run, name, mode, n):
+    """Reference point, start (None where the ring has not started) and ring period of the waveform written so far."""
+    data = measure.read_wrdata(run.folder / f"{name}.txt", PROBES)
     t = data["v(vdd)"][0]
     if mode == "ramp":
         marks = measure.crossings(t, data["v(vdd)"][1], 0.9 * run.vdd, "rise")
@@ -201,18 +285,49 @@ def startup_run(run, mode, n, band):
     if not len(marks):
         raise BenchError(f"{name}: {what}")
     reference = float(marks[0])
-    if t[-1] - reference < AFTER - 1e-12:
-        raise BenchError(f"{name} ends {(t[-1] - reference) * 1e9:.1f} ns after its reference point")
-
     fb_edges = measure.crossings(t, data["v(fb)"][1], run.vdd / 2, "rise")
     start, period = start_time(t, data["v(p0)"][1], data["v(n0)"][1], fb_edges, n, reference)
-    if start is None:
-        print(f"{name}: no steady oscillation with fb counting by the end of the run", file=sys.stderr)
-        start = t[-1] - reference
-    return name, start, period, float(analysis[0])
+    settled = start is not None and held(fb_edges, reference + start)
+    return float(t[-1]), reference, start, period, settled
 
 
-def startup_bench(run, workers=len(RUNS)):
+def startup_run(run, mode, n, band):
+    """One run, judged every CHECK of simulated time after the reference and stopped once its start has held."""
+    name = f"{mode}_n{n}_b{band}"
+    deck, stop, nominal = startup_deck(run, mode, n, band)
+    probes = " ".join(PROBES)
+    until = nominal + CHECK
+    with Session(run, name, deck) as spice:
+        first = True
+        while True:
+            last = until >= stop
+            commands = ["delete all"] + ([] if last else [f"stop when time > {until:.4e}"])
+            commands += [f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}" if first else "resume", f"wrdata {name}.txt {probes}"]
+            spice.send(*commands)
+            first = False
+            end, reference, start, period, settled = judge(run, name, mode, n)
+            if settled or last:
+                break
+            until += CHECK
+        log = spice.send("rusage all")
+    analysis = re.findall(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)
+    if len(analysis) != 1:
+        raise BenchError(f"{name} printed {len(analysis)} analysis times, one expected")
+
+    if not settled:
+        if end - reference < AFTER - 1e-12:
+            raise BenchError(f"{name} ends {(end - reference) * 1e9:.1f} ns after its reference point")
+        if start is None:
+            print(f"{name}: no steady oscillation with fb counting by the end of the run", file=sys.stderr)
+            start = end - reference
+    return name, start, period, end - reference, float(analysis[0])
+
+
+def startup_bench(run):
+    # Four runs at a time hold about 3 GB a corner; STARTUP_JOBS sets fewer while other work shares the machine.
+    workers = int(os.environ.get("STARTUP_JOBS", 4))
+    if workers < 1:
+        raise BenchError(f"STARTUP_JOBS must be at least 1, not {workers}")
     # The transistor loop is the longest run of the sign-off; this bench yields the cores to it.
     run.niceness = 10
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -220,11 +335,12 @@ def startup_bench(run, workers=len(RUNS)):
         results = list(pool.map(lambda job: startup_run(run, *job), RUNS))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-    print(f"start_ns = {max(start for _, start, _, _ in results) * 1e9:.1f}")
-    for name, start, period, analysis in results:
+    print(f"start_ns = {max(start for _, start, _, _, _ in results) * 1e9:.1f}")
+    for name, start, period, length, analysis in results:
         print(f"start_ns_{name} = {start * 1e9:.1f}")
         if period:
             print(f"ring_mhz_{name} = {1e-6 / period:.2f}")
+        print(f"length_ns_{name} = {length * 1e9:.1f}")
         print(f"analysis_s_{name} = {analysis:.1f}")
     print(f"cpu_s = {cpu:.1f}")
 

@@ -5,15 +5,20 @@ import sys
 import numpy as np
 
 from . import measure
-from .sim import (NSEL_BITS, SWEEP_STEP, BenchError, Setting, alter_setting, echoed, main, oscillator_deck,
-                  segment_frequency)
+from .sim import NSEL_BITS, TRIM_BITS, BenchError, Setting, alter_setting, echoed, main, oscillator_deck
 
 RATIOS = (8, 16)
 CODES = range(64)
 GAIN_CODES = (0, 32, 63)
 BAND = 8
-RUN_FOR = 16e-9
-MEASURE_FROM = 6e-9
+# gain runs at each ratio: time step, stop time, first rising edge measured and periods measured
+# The ring settles from above for about two periods; from the second edge on every code is measured over the same
+# periods, so the settling tail falls alike on every code.
+GAIN_RUNS = {8: (40e-12, 11e-9, 1, 2), 16: (25e-12, 9e-9, 2, 3)}
+GAIN_VECTORS = ["v(clk0)", "v(p0)", "v(n0)", "i(vmeter_itrim)"]
+UNLOADED = ("xq", "cdiv_in ", "cdummy ", ".ic ", "xload_", "cload_")
+HOLD_OHMS = 10
+MATCH_STEPS = 0.01
 
 
 def code_frequencies(currents, gain_currents, gain_frequencies):
@@ -70,64 +75,134 @@ def trim_figures(sweeps):
     return figures
 
 
+def sweep_codes():
+    """Code at each point of the current sweep: a Gray sequence, so that one trim bit changes a point."""
+    return np.array([index ^ (index >> 1) for index in CODES])
+
+
 def dac_currents(path):
-    """DAC current of every code from the deck's sweep of its code source."""
-    codes, currents = measure.read_wrdata(path, ["i(vmeter_itrim)"])["i(vmeter_itrim)"]
-    if not np.array_equal(codes, np.arange(len(CODES))):
-        raise BenchError(f"{path} does not hold the codes 0 to {len(CODES) - 1} in order")
-    return currents
+    """DAC current of every code, in code order, from the deck's sweep of its code source."""
+    indices, currents = measure.read_wrdata(path, ["i(vmeter_itrim)"])["i(vmeter_itrim)"]
+    if not np.array_equal(indices, np.arange(len(CODES))):
+        raise BenchError(f"{path} does not hold the sweep points 0 to {len(CODES) - 1} in order")
+    ordered = np.empty(len(CODES))
+    ordered[sweep_codes()] = currents
+    return ordered
 
 
 def code_inputs(deck, vdd):
-    """Trim bits decoded from one code source, so that a dc sweep walks the codes."""
+    """Trim bits decoded from one sweep source, so that a dc sweep walks the codes in Gray order."""
+    def binary(bit):
+        return f"(floor((v(code)+0.5)/{2 ** bit}) - 2*floor((v(code)+0.5)/{2 ** (bit + 1)}))"
+
     for bit in range(6):
         source = f"v_trim{bit} s_trim{bit} 0 dc 0.0000\n"
         if deck.count(source) != 1:
             raise BenchError(f"the deck has no single source for trim{bit} at code 0")
-        level = f"floor((v(code)+0.5)/{2 ** bit}) - 2*floor((v(code)+0.5)/{2 ** (bit + 1)})"
-        deck = deck.replace(source, f"b_trim{bit} s_trim{bit} 0 v = {vdd:.4f}*({level})\n")
+        deck = deck.replace(source, f"b_trim{bit} s_trim{bit} 0 v = {vdd:.4f}*abs({binary(bit)} - {binary(bit + 1)})\n")
     return deck + "vcode code 0 dc 0\n"
 
 
-def trim_bench(run):
-    # one deck, so the DAC currents and the ring's gain come from one draw of mismatch
-    deck = oscillator_deck(run, "trim DAC steps and ring gain", Setting(n=RATIOS[0], band=BAND, trim=0))
-    deck = code_inputs(deck, run.vdd)
-    control = [".control", "set numdgt=12", "set wr_singlescale"]
+def current_deck(deck, vdd):
+    """The oscillator deck without the buffers and loads, and with the ring held still.
 
-    # vctrl at vmid
+    The bias and the ring stay first in the deck, so they draw the same mismatch as in the gain deck.
+    """
+    lines = deck.splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith(UNLOADED)]
+    for prefix in UNLOADED:
+        if not any(line.startswith(prefix) for line in lines):
+            raise BenchError(f"the oscillator deck has no line starting {prefix!r} to leave out")
+    # held where the transient's .ic starts it; left free, its metastable dc point took gmin stepping at every code
+    hold = [f"vhold_p hold_p 0 dc {0.75 * vdd:.4f}", f"rhold_p hold_p p0 {HOLD_OHMS}",
+            f"vhold_n hold_n 0 dc {0.35 * vdd:.4f}", f"rhold_n hold_n n0 {HOLD_OHMS}"]
+    return "".join(kept) + "\n".join(["* ring held still"] + hold) + "\n"
+
+
+def unmatched_steps(currents, started):
+    """Largest gap, in mean code steps, between the sweep's currents and the gain runs' starting currents.
+
+    started maps each gain code to the DAC current at the start of its transient.
+    """
+    currents = np.asarray(currents, dtype=float)
+    if not started:
+        raise BenchError("no gain run reported its starting current")
+    step = (currents[-1] - currents[0]) / (len(currents) - 1)
+    if not np.isfinite(step) or step <= 0:
+        raise BenchError("the DAC current does not rise over the codes")
+    gaps = [abs(value - currents[code]) / step for code, value in started.items()]
+    if not np.all(np.isfinite(gaps)):
+        raise BenchError("a starting current is not a finite number")
+    return max(gaps)
+
+
+def current_sweeps(run):
+    """vmid and the DAC current of every code at each ratio, the filter in circuit."""
+    deck = oscillator_deck(run, "trim DAC currents", Setting(n=RATIOS[0], band=BAND, trim=0))
+    deck = current_deck(code_inputs(deck, run.vdd), run.vdd)
+    control = [".control", "set numdgt=12", "set wr_singlescale"]
     control += ["op", "let vmid_level = v(vmid)", "echo level vmid $&vmid_level", "alter vctl dc = vmid_level",
                 "destroy all"]
-
-    # DAC current of every code, filter in circuit
-    # a dc sweep starts each code from the last one's solution; separate operating points took 3 to 4 s each
     for n in RATIOS:
         control.append(alter_setting(Setting(n=n, band=BAND), run.vdd, NSEL_BITS).rstrip())
         control += [f"dc vcode 0 {len(CODES) - 1} 1", f"wrdata dac_n{n}.txt i(vmeter_itrim)", "destroy all"]
+    control += ["quit", ".endc", ".end", ""]
+    log = run.ngspice("trim_dac", deck + "\n".join(control))
+    vmid = echoed(log, "level", ["vmid"])["vmid"]
+    return vmid, {n: dac_currents(run.folder / f"dac_n{n}.txt") for n in RATIOS}
 
-    # ring frequency at the gain codes, filter bypassed
+
+def edge_frequency(t, v, level, first, periods, where):
+    """Mean frequency over the given periods, counted in rising crossings of level from the start of the run."""
+    edges = measure.crossings(t, v, level, "rise")
+    if edges.size < first + periods + 1:
+        raise BenchError(f"the ring gave {edges.size} rising edges at {where}, {first + periods + 1} needed")
+    return periods / float(edges[first + periods] - edges[first])
+
+
+def gain_runs(run, vmid):
+    """Ring frequency and starting DAC current at each gain code and ratio, the filter bypassed."""
+    deck = oscillator_deck(run, "trim ring gain", Setting(n=RATIOS[0], band=BAND, trim=0, trim_load=1))
+    source = "vctl vctrl_src 0 dc 0.9\n"
+    if deck.count(source) != 1:
+        raise BenchError("the oscillator deck has no single vctrl source")
+    deck = deck.replace(source, f"vctl vctrl_src 0 dc {vmid:.6f}\n")
+    control = [".control", "set numdgt=12", "set wr_singlescale", "save v(clk0) v(p0) v(n0) i(vmeter_itrim)"]
     for n in RATIOS:
+        step, stop = GAIN_RUNS[n][:2]
         for code in GAIN_CODES:
             setting = Setting(n=n, band=BAND, trim=code, trim_load=1)
-            control.append(alter_setting(setting, run.vdd, NSEL_BITS + ["trim_load"]).rstrip())
-            control.append(f"alter vcode dc = {code}")
-            control.append(f"tran {SWEEP_STEP:.3e} {RUN_FOR:.6e} {MEASURE_FROM:.6e} {SWEEP_STEP:.3e}")
-            control += [f"wrdata gain_n{n}_code{code}.txt v(clk0)", "destroy all"]
+            control.append(alter_setting(setting, run.vdd, NSEL_BITS + TRIM_BITS).rstrip())
+            control += [f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+                        f"wrdata gain_n{n}_code{code}.txt {' '.join(GAIN_VECTORS)}", "destroy all"]
     control += ["quit", ".endc", ".end", ""]
-    log = run.ngspice("trim", deck + "\n".join(control))
-
-    vmid = echoed(log, "level", ["vmid"])["vmid"]
-    sweeps = {}
+    run.ngspice("trim_gain", deck + "\n".join(control))
+    frequencies, starts = {}, {}
     for n in RATIOS:
-        currents = dac_currents(run.folder / f"dac_n{n}.txt")
-        frequencies = []
+        first, periods = GAIN_RUNS[n][2:]
+        found, starts[n] = [], {}
         for code in GAIN_CODES:
-            t, v = measure.read_wrdata(run.folder / f"gain_n{n}_code{code}.txt", ["v(clk0)"])["v(clk0)"]
-            frequencies.append(segment_frequency(t, v, run.vdd, MEASURE_FROM, RUN_FOR, f"N = {n}, trim {code}"))
-        sweeps[n] = (currents, currents[list(GAIN_CODES)], np.array(frequencies))
+            waves = measure.read_wrdata(run.folder / f"gain_n{n}_code{code}.txt", GAIN_VECTORS)
+            t, v = waves["v(p0)"][0], waves["v(p0)"][1] - waves["v(n0)"][1]
+            found.append(edge_frequency(t, v, 0.0, first, periods, f"N = {n}, trim {code}"))
+            starts[n][code] = waves["i(vmeter_itrim)"][1][0]
+        frequencies[n] = np.array(found)
+    return frequencies, starts
+
+
+def trim_bench(run):
+    # two decks: the dc sweeps leave the buffers and loads out, which changes no current and no draw
+    vmid, currents = current_sweeps(run)
+    frequencies, starts = gain_runs(run, vmid)
+
+    gap = max(unmatched_steps(currents[n], starts[n]) for n in RATIOS)
+    if gap > MATCH_STEPS:
+        raise BenchError(f"the gain runs' DAC currents sit {gap:.2e} steps from the sweep's: the decks drew different mismatch")
+    sweeps = {n: (currents[n], currents[n][list(GAIN_CODES)], frequencies[n]) for n in RATIOS}
 
     figures = trim_figures(sweeps)
     print(f"vmid_v = {vmid:.4f}")
+    print(f"trim_current_gap_steps = {gap:.3e}")
     for n in RATIOS:
         print(f"trim_lsb{n}_pct = {figures[f'trim_lsb{n}_pct']:.5f}")
         print(f"trim_mean{n}_pct = {figures[f'trim_mean{n}_pct']:.5f}")

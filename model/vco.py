@@ -6,51 +6,13 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import measure
-from .sim import (BANDS, EDGE_VCTRL, F_REF, BenchError, Setting, logic_sources, main, oscillator_deck, segment_frequency,
+from .blocks import trim_time_constant
+from .sim import (BANDS, EDGE_VCTRL, F_REF, BenchError, Setting, main, oscillator_deck, segment_frequency,
                   trim_currents, tuning_runs, window_levels)
 
 DRIFT_TEMPS = (-40, 27, 125)
 DRIFT_RUN = 40e-9
 DRIFT_MEASURED = 20e-9
-
-TRIM_FILTER = """
-* trim filter step: the bias alone, its pins held by diodes as in the ring and pump
-vdd vdd 0 {vdd}
-vdd_bench vdd_bench 0 {vdd}
-vctl vctrl 0 dc 0.9
-xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
-+ vctrl vctrl ipump iring itrim_bias vhi vmid vlo vdd 0 bias
-vmeter_itrim itrim itrim_bias 0
-xpump_load ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xring_load iring iring vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtrim_load itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-"""
-
-
-def trim_time_constant(run):
-    """Time constant of the filtered trim current after a code step from 16 to 32 with trim_load low."""
-    deck = run.preamble("trim filter time constant")
-    deck += TRIM_FILTER.format(vdd=run.vdd)
-    setting = Setting(n=16, trim=16)
-    deck += logic_sources(setting, run.vdd, skip=("bypass", "pump_en", "trim5", "trim4"))
-    step = run.vdd
-    deck += f"v_trim5 s_trim5 0 pwl(0 0 1u 0 1.001u {step})\nxbuf_trim5 s_trim5 0 0 vdd_bench vdd_bench trim5 sky130_fd_sc_hd__buf_2\n"
-    deck += f"v_trim4 s_trim4 0 pwl(0 {step} 1u {step} 1.001u 0)\nxbuf_trim4 s_trim4 0 0 vdd_bench vdd_bench trim4 sky130_fd_sc_hd__buf_2\n"
-    deck += "\n".join([".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save i(vmeter_itrim)", "tran 20n 81u 0 50n",
-                       "wrdata tau.txt i(vmeter_itrim)", "quit", ".endc", ".end", ""])
-    run.ngspice("tau", deck)
-    t, i = measure.read_wrdata(run.folder / "tau.txt", ["i(vmeter_itrim)"])["i(vmeter_itrim)"]
-    before = float(np.interp(0.99e-6, t, i))
-    after = float(i[-1])
-    if abs(after - before) < 1e-9:
-        raise BenchError("the trim code step did not move the trim current")
-    target = before + (1 - np.exp(-1)) * (after - before)
-    rising = after > before
-    cross = measure.crossings(t, i, target, "rise" if rising else "fall")
-    cross = cross[cross > 1e-6]
-    if not len(cross):
-        raise BenchError("the trim current never reached 63 % of its step")
-    return (cross[0] - 1e-6) * 1e6
 
 
 def lock_band(table, n, vmid):

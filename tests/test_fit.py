@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import fit
+from model import blocks, fit
 from model.sim import BenchError, T_REF
 from model.transfer import Loop
 
@@ -50,7 +50,7 @@ def test_lock_voltage_outside_the_range_fails():
 
 
 def test_band_table_from_bits():
-    codes = list(fit.BAND_CODES)
+    codes = list(fit.BAND_WALK) + [fit.BAND_ALONE]
     period = {b: 1 / 1.2e9 + sum(((b >> k) & 1) * step for k, step in enumerate((20e-12, 41e-12, 79e-12, 160e-12))) for b in range(16)}
     table, misfit = fit.band_table_from_bits({b: 1 / period[b] for b in codes})
     assert misfit < 1e-9
@@ -58,9 +58,29 @@ def test_band_table_from_bits():
 
 
 def test_band_table_from_bits_reports_its_misfit():
-    freqs = {b: 1.2e9 / (1 + 0.05 * b) for b in fit.BAND_CODES}
+    freqs = {b: 1.2e9 / (1 + 0.05 * b) for b in (0, 1, 2, 4, 8, 15)}
     freqs[15] *= 1.02
     assert fit.band_table_from_bits(freqs)[1] > 0.5
+
+
+def test_band_walk_only_switches_units_in():
+    codes = fit.BAND_WALK
+    assert all(earlier & ~later == 0 for earlier, later in zip(codes, codes[1:]))
+    fit.band_table_from_bits({b: 1e9 / (1 + 0.05 * b) for b in codes + (fit.BAND_ALONE,)})
+
+
+def test_band_check_of_a_band_measured_on_its_own():
+    table = {5: 802e6, 6: 760e6}
+    assert fit.band_check(table, 5, 800e6) == pytest.approx(0.25, rel=1e-9)
+    assert fit.band_check(table, 5, 401e6) == pytest.approx(100, rel=1e-9)
+    # a band measured slow misses by as much as one measured fast
+    assert fit.band_check({5: 800e6}, 5, 802e6) == pytest.approx(0.2494, rel=1e-3)
+
+
+@pytest.mark.parametrize("band, measured", [(7, 800e6), (5, "x"), (5, np.nan), (5, 0.0)])
+def test_band_check_refuses_a_missing_band_or_garbled_frequency(band, measured):
+    with pytest.raises(ValueError):
+        fit.band_check({5: 802e6, 6: 760e6}, band, measured)
 
 
 def test_band_table_needs_every_bit():
@@ -71,28 +91,28 @@ def test_band_table_needs_every_bit():
 
 
 def test_detector_gain_from_charges():
-    offsets = np.array(fit.OFFSETS)
+    offsets = np.array(blocks.OFFSETS)
     icp = 57.6e-6
     charges = 1.6 * icp * offsets + 3e-15
-    charges[np.abs(offsets) > fit.NEAR_ZERO] = 1.0 * icp * offsets[np.abs(offsets) > fit.NEAR_ZERO] + 3e-15
-    near, large = fit.gain_from_charges(offsets, charges, icp)
+    charges[np.abs(offsets) > blocks.NEAR_ZERO] = 1.0 * icp * offsets[np.abs(offsets) > blocks.NEAR_ZERO] + 3e-15
+    near, large = blocks.gain_from_charges(offsets, charges, icp)
     assert near == pytest.approx(1.6, rel=1e-6)
     assert large == pytest.approx(1.0, rel=1e-6)
     # a factor of two in the pump current shows
-    assert fit.gain_from_charges(offsets, charges, 2 * icp)[0] == pytest.approx(0.8, rel=1e-6)
+    assert blocks.gain_from_charges(offsets, charges, 2 * icp)[0] == pytest.approx(0.8, rel=1e-6)
 
 
 def test_detector_gain_with_a_swapped_edge_fails():
-    offsets = np.array(fit.OFFSETS)
+    offsets = np.array(blocks.OFFSETS)
     with pytest.raises(ValueError, match="swapped"):
-        fit.gain_from_charges(offsets, -57.6e-6 * offsets, 57.6e-6)
+        blocks.gain_from_charges(offsets, -57.6e-6 * offsets, 57.6e-6)
 
 
 def test_detector_gain_needs_both_signs_and_enough_offsets():
     with pytest.raises(ValueError):
-        fit.gain_from_charges([0, 10e-12, 1e-9], [0, 1e-16, 1e-14], 57.6e-6)
+        blocks.gain_from_charges([0, 10e-12, 1e-9], [0, 1e-16, 1e-14], 57.6e-6)
     with pytest.raises(ValueError):
-        fit.gain_from_charges([-30e-12, 0, 30e-12, 1e-9], [-1e-15, 0, 1e-15, 3e-14], 57.6e-6)
+        blocks.gain_from_charges([-30e-12, 0, 30e-12, 1e-9], [-1e-15, 0, 1e-15, 3e-14], 57.6e-6)
 
 
 def test_cycle_charges_of_known_pulses():
@@ -101,7 +121,7 @@ def test_cycle_charges_of_known_pulses():
     current = np.zeros_like(t)
     for edge, width, sign in zip(edges, (200e-12, 300e-12, 500e-12), (1, -1, 1)):
         current[(t >= edge + 100e-12) & (t < edge + 100e-12 + width)] = sign * 50e-6
-    charges = fit.cycle_charges(t, current, edges)
+    charges = blocks.cycle_charges(t, current, edges)
     assert charges == pytest.approx([1e-14, -1.5e-14, 2.5e-14], rel=2e-3)
 
 
@@ -205,7 +225,8 @@ def test_tracking_drift_pushes_vctrl_out_of_the_nearer_window_edge(vlock, sign):
     # the drift's offset moves the lock point to the aim
     assert ratio.frequency(aim, 0.9) * (1 + values[0]) == pytest.approx(800e6, rel=1e-9)
     assert np.sign(values[-1] - values[0]) == sign
-    assert abs(values[-1] - values[0]) / 8e-4 > fit.TRACK_CODES
+    assert abs(values[-1] - values[0]) / 8e-4 == pytest.approx(fit.TRACK_CODES + fit.TRACK_LAG, rel=1e-6)
+    assert stop == pytest.approx(fit.TRACK_START + (fit.TRACK_CODES + fit.TRACK_LAG) * fit.CODE_INTERVAL, rel=1e-9)
 
 
 def test_tracking_drift_follows_the_band_that_ctrl_keeps():
@@ -217,3 +238,4 @@ def test_tracking_drift_follows_the_band_that_ctrl_keeps():
     offset = float(source[4:-1].split()[1])
     # in band 6 the ring locks above vmid, so the drift aims at vhi
     assert 760 / 800 * ratio.frequency(1.0 - fit.TRACK_MARGIN, 0.9) * (1 + offset) == pytest.approx(800e6, rel=1e-7)
+

@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from model.quad import duty_cycles, phase_figures, quadrature_deviations
+import re
+
+from model.quad import KICK, KICK_MID, duty_cycles, kick, phase_figures, quadrature_deviations
 
 PERIOD = 1.25e-9
 
@@ -113,10 +115,18 @@ def test_phase_figures_from_waveforms():
     assert figures["cycles"] == 21
 
 
-def test_phase_figures_need_twenty_cycles():
+def test_phase_figures_need_ten_cycles():
     data = {}
     for k, name in enumerate(["clk0", "clk90", "clk180", "clk270"]):
-        rise = 0.2e-9 + k * PERIOD / 4 + PERIOD * np.arange(12)
-        data[f"v({name})"] = clock(rise, rise + 0.5 * PERIOD, 16e-9)
-    with pytest.raises(Exception, match="20 needed"):
+        rise = 0.2e-9 + k * PERIOD / 4 + PERIOD * np.arange(11)
+        data[f"v({name})"] = clock(rise, rise + 0.5 * PERIOD, 14e-9)
+    with pytest.raises(Exception, match="10 needed"):
         phase_figures(data, 1.8, 1e-9)
+
+
+def test_kick_is_the_ring_mode_around_mid_swing():
+    levels = {name: float(value) for name, value in re.findall(r"v\((\w+)\)=(\S+)", kick(1.8))}
+    assert len(levels) == 8
+    differential = [levels[f"p{stage}"] - levels[f"n{stage}"] for stage in range(4)]
+    assert differential == pytest.approx([KICK * 1.8, KICK * 1.8 * 0.7071, 0, -KICK * 1.8 * 0.7071], abs=2e-4)
+    assert [levels[f"p{stage}"] + levels[f"n{stage}"] for stage in range(4)] == pytest.approx([2 * KICK_MID * 1.8] * 4, abs=2e-4)

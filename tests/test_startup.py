@@ -1,7 +1,11 @@
+from pathlib import Path
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from model.startup import counting_start, ring_cycles, start_time, steady_start
+from model.sim import BenchError
+from model.startup import Session, counting_start, held, ring_cycles, start_time, steady_start
 
 STEP = 5e-12
 
@@ -113,3 +117,40 @@ def test_a_start_before_the_reference_counts_as_zero():
     fb = 20e-9 + 8e-9 * np.arange(7)
     start, _ = start_time(t, p, n, fb, 8, 30e-9)
     assert start == 0.0
+
+
+def test_held_counts_whole_fb_periods_after_the_start():
+    fb = 100e-9 + 16e-9 * np.arange(10)
+    assert held(fb, 100e-9, periods=9)
+    assert not held(fb, 100e-9 + 1e-12, periods=9)
+    assert held(fb, fb[1], periods=8)
+    assert not held(fb, fb[1], periods=9)
+
+
+def test_held_fails_on_garbled_input():
+    with pytest.raises(ValueError):
+        held([1e-9, float("nan")], 0.0)
+    with pytest.raises(ValueError):
+        held([1e-9, 2e-9], float("nan"))
+
+
+def pulse_rc(folder, name, stops):
+    deck = (Path(__file__).parent / "cases" / "pulse_rc.sp").read_text()
+    with Session(SimpleNamespace(folder=folder, niceness=0), name, deck) as spice:
+        for k, stop in enumerate(stops):
+            spice.send("delete all", f"stop when time > {stop}", "tran 10p 30n 0 10p" if k == 0 else "resume")
+        spice.send("delete all", "resume" if stops else "tran 10p 30n 0 10p", f"wrdata {name}.txt v(out)")
+    return np.loadtxt(folder / f"{name}.txt")
+
+
+def test_a_stopped_and_resumed_transient_is_the_whole_one(tmp_path):
+    whole = pulse_rc(tmp_path, "whole", [])
+    pieces = pulse_rc(tmp_path, "pieces", [7e-9, 19e-9])
+    assert whole.shape == pieces.shape and np.array_equal(whole, pieces)
+
+
+def test_an_ngspice_error_fails_the_session(tmp_path):
+    deck = (Path(__file__).parent / "cases" / "pulse_rc.sp").read_text()
+    with pytest.raises(BenchError, match="no such vector"):
+        with Session(SimpleNamespace(folder=tmp_path, niceness=0), "garbled", deck) as spice:
+            spice.send("tran 10p 30n 0 10p", "wrdata garbled.txt v(nowhere)")

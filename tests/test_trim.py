@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from model.sim import BenchError
-from model.trim import GAIN_CODES, code_frequencies, code_inputs, dac_currents, step_pct, trim_figures
+from model.trim import (GAIN_CODES, code_frequencies, code_inputs, current_deck, dac_currents, edge_frequency, step_pct,
+                        sweep_codes, trim_figures, unmatched_steps)
 
 UNIT = 100e-9
 F0 = 700e6
@@ -114,20 +115,26 @@ def test_no_ratio_fails():
         trim_figures({})
 
 
-def write_sweep(path, codes):
-    path.write_text("".join(f"{code:.8e} {code * 64e-9:.8e}\n" for code in codes))
+def write_sweep(path, indices):
+    codes = sweep_codes()
+    path.write_text("".join(f"{index:.8e} {codes[index] * 64e-9:.8e}\n" for index in indices))
     return path
 
 
-def test_dac_currents_read_every_code(tmp_path):
+def test_sweep_changes_one_bit_a_point_and_meets_every_code():
+    codes = sweep_codes()
+    assert sorted(codes) == list(range(64))
+    assert all(bin(int(a) ^ int(b)).count("1") == 1 for a, b in zip(codes[:-1], codes[1:]))
+
+
+def test_dac_currents_come_back_in_code_order(tmp_path):
     currents = dac_currents(write_sweep(tmp_path / "dac.txt", range(64)))
-    assert currents[63] == pytest.approx(63 * 64e-9)
-    assert currents[1] == pytest.approx(64e-9)
+    assert currents == pytest.approx(np.arange(64) * 64e-9, rel=1e-9, abs=1e-18)
 
 
-def test_dac_currents_fail_on_a_missing_code(tmp_path):
-    with pytest.raises(BenchError, match="codes 0 to 63"):
-        dac_currents(write_sweep(tmp_path / "dac.txt", [code for code in range(64) if code != 40]))
+def test_dac_currents_fail_on_a_missing_point(tmp_path):
+    with pytest.raises(BenchError, match="points 0 to 63"):
+        dac_currents(write_sweep(tmp_path / "dac.txt", [index for index in range(64) if index != 40]))
 
 
 def test_dac_currents_fail_on_a_garbled_line(tmp_path):
@@ -142,16 +149,87 @@ def test_dac_currents_fail_on_a_missing_file(tmp_path):
         dac_currents(tmp_path / "dac.txt")
 
 
-@pytest.mark.parametrize("code", [0, 5, 32, 43, 63])
-def test_code_inputs_decode_each_bit(code):
+@pytest.mark.parametrize("index", [0, 5, 31, 32, 43, 63])
+def test_code_inputs_decode_the_sweep_code(index):
     deck = "".join(f"v_trim{bit} s_trim{bit} 0 dc 0.0000\n" for bit in range(6))
     decoded = code_inputs(deck, 1.8)
+    code = sweep_codes()[index]
     for bit in range(6):
         line = next(line for line in decoded.splitlines() if line.startswith(f"b_trim{bit} "))
-        expression = line.split("v = ", 1)[1].replace("v(code)", str(float(code)))
-        assert eval(expression, {"floor": math.floor}) == pytest.approx(1.8 * ((code >> bit) & 1))
+        expression = line.split("v = ", 1)[1].replace("v(code)", str(float(index)))
+        assert eval(expression, {"floor": math.floor, "abs": abs}) == pytest.approx(1.8 * ((code >> bit) & 1))
 
 
 def test_code_inputs_fail_without_a_bit_source():
     with pytest.raises(BenchError, match="trim3"):
         code_inputs("".join(f"v_trim{bit} s_trim{bit} 0 dc 0.0000\n" for bit in range(6) if bit != 3), 1.8)
+
+
+OSCILLATOR = """xbias a b bias
+xring c d ring
+xq0 p0 n0 qbuf
+xqfb p1 n1 qbuf
+cdiv_in ring_clk 0 12f
+cdummy dummy_clk 0 4f
+.ic v(p0)=1.35 v(n0)=0.63
+xbuf_trim0 s_trim0 trim0 buf
+xload_clk0 clk0 clk0_far clkbuf
+cload_clk0 clk0_far 0 50f
+"""
+
+
+def test_current_deck_keeps_the_bias_and_ring_first_and_holds_the_ring():
+    lines = current_deck(OSCILLATOR, 1.8).splitlines()
+    assert lines[:3] == ["xbias a b bias", "xring c d ring", "xbuf_trim0 s_trim0 trim0 buf"]
+    assert not [line for line in lines if line.startswith(("xq", "cdiv", "cdummy", ".ic", "xload", "cload"))]
+    assert "vhold_p hold_p 0 dc 1.3500" in lines and "vhold_n hold_n 0 dc 0.6300" in lines
+    assert "rhold_p hold_p p0 10" in lines and "rhold_n hold_n n0 10" in lines
+
+
+def test_current_deck_fails_when_a_load_is_missing():
+    with pytest.raises(BenchError, match="xload_"):
+        current_deck(OSCILLATOR.replace("xload_clk0", "xother_clk0"), 1.8)
+
+
+def test_unmatched_steps_gives_the_largest_gap_in_steps():
+    currents = staircase()
+    started = {0: currents[0] + 0.002 * UNIT, 32: currents[32] - 0.005 * UNIT, 63: currents[63]}
+    assert unmatched_steps(currents, started) == pytest.approx(0.005, rel=1e-6)
+    assert unmatched_steps(currents, dict(reversed(list(started.items())))) == pytest.approx(0.005, rel=1e-6)
+
+
+def test_unmatched_steps_fails_without_starts_or_on_a_garbled_one():
+    currents = staircase()
+    with pytest.raises(BenchError, match="no gain run"):
+        unmatched_steps(currents, {})
+    with pytest.raises(BenchError, match="finite"):
+        unmatched_steps(currents, {32: np.nan})
+
+
+def test_unmatched_steps_fails_on_a_falling_current():
+    with pytest.raises(BenchError, match="rise"):
+        unmatched_steps(staircase()[::-1], {0: 0.0})
+
+
+def ring(frequency, stop, step=1e-12):
+    t = np.arange(0, stop, step)
+    return t, 0.9 + 0.9 * np.sin(2 * np.pi * frequency * (t - 0.1e-9))
+
+
+def test_edge_frequency_gives_the_known_frequency():
+    t, v = ring(400e6, 12e-9)
+    assert edge_frequency(t, v, 0.9, 1, 3, "here") == pytest.approx(400e6, rel=1e-5)
+
+
+def test_edge_frequency_counts_from_the_given_edge():
+    t = np.arange(0, 13e-9, 1e-12)
+    cycles = np.where(t < 4.5e-9, 500e6 * (t - 0.5e-9), 2 + 250e6 * (t - 4.5e-9))
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * cycles)
+    assert edge_frequency(t, v, 0.9, 0, 2, "here") == pytest.approx(500e6, rel=1e-4)
+    assert edge_frequency(t, v, 0.9, 2, 2, "here") == pytest.approx(250e6, rel=1e-4)
+
+
+def test_edge_frequency_fails_with_too_few_edges():
+    t, v = ring(400e6, 7e-9)
+    with pytest.raises(BenchError, match="4 needed"):
+        edge_frequency(t, v, 0.9, 1, 2, "N = 8, trim 0")

@@ -149,22 +149,26 @@ a few short simulations of its oscillator and hand calculations. The cases and t
      - serious
      - A falling reference mixed with the beta multiplier, so the ring's current falls with temperature;
        longer tail mirrors and a balanced V2I pair.
-     - Row drift (oscillator bench by hand, schematic, pfet plate keepers): 1.01 % at the typical corner,
-       3.16 % at the slow and 3.54 % at the fast corner (N = 8), against 3 %. Not met at slow and fast, listed.
+     - Row drift (oscillator bench, clean-clone sign-off run, schematic): 1.01 % at the typical corner,
+       3.16 % at the slow and 3.54 % at the fast corner (N = 8), against 3 %. Not met at slow and fast, listed
+       with its attempts. Traced to the ring legs switched off at N = 8, which leak through their 0.15 um
+       switches; a candidate bias with 0.5 um switches gave 2.46 % at worst on the drift runs alone and is not
+       in the design until the oscillator, trim and loop benches have run on it.
    * - R3-2
      - The beta multiplier's flicker noise reached the tail unfiltered, about 66 to 72 ps rms.
      - serious
      - Ring sink gate filtered at 9 kHz, larger beta multiplier devices, tail mirrors 0.5 um and V2I mirror
        0.3 um long.
-     - Noise budget by source (model bench, estimate): by hand at the typical corner the model bench gave 7.6 ps rms with the bias
-       path at 7.5 ps, against its 3 ps share (an estimate); the model bench is not in the sign-off run yet.
-       Open.
+     - Noise budget by source (model bench, estimate from simulated sensitivities and device noise): by hand on
+       the present design 15.0 ps rms at typical with the bias path at 14.9 ps, and 10.2 ps at slow, against
+       10 ps and a 3 ps bias share. The lock point at N = 16 sits above vhi, where K_vco is 102 MHz/V, so the
+       loop filters the tail's noise only up to 1.84 MHz. The model bench is not in the sign-off run. Open.
    * - R3-3
      - The binary trim DAC's 31 to 32 carry spread by 0.22 to 0.30 LSB with mismatch.
      - serious
      - 63 units with the top three bits thermometer-coded, units of w = 1, l = 6, mult on every device.
-     - Row trim_lsb_matched (trim bench, 30 samples): the bench is built; on an earlier bias 18 of 19 samples held under 0.1 %
-       (worst 0.103 %). Not run on this bias and not in the sign-off run yet. Open.
+     - Row trim_lsb_matched (trim bench, 30 samples, in the sign-off run): by hand every sample met, 0.0739 to
+       0.0926 %, the worst steps at N = 8; the fault that swaps legs 1 and 2 reads 0.23 to 0.25 %. Closed.
    * - R3-4
      - Floating bottom plates of the off band capacitors drifted the ring by 0.05 % through the lock run.
      - serious
@@ -179,8 +183,8 @@ a few short simulations of its oscillator and hand calculations. The cases and t
      - serious
      - vc1 brought out of lpf and preset with vctrl, window ladder at 4.5 kohm.
      - Row cold_start (model bench, presets on vctrl and vc1): the bias testbench brings vc1 within 5 mV of vhi in 0.26 us at the typical
-       corner (3.0 to 5.3 us before), against 0.2 us in the budget. Cold start 11.6 us by hand at the typical
-       corner (model bench, not in the sign-off run yet).
+       corner (3.0 to 5.3 us before), against 0.2 us in the budget. Cold start 11.7 us at typical and 12.5 us
+       at slow by hand on the present design (model bench, not in the sign-off run).
    * - R3-6
      - The detector and pump's gain near zero phase was 1.5 to 1.7 times its gain at 1 ns.
      - serious
@@ -188,15 +192,19 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        spread the reset pulse beyond 120 to 160 ps, so the gain is carried: I_cp = 2.5 x N uA, and the model
        takes K_pd and the local K_vco at each N's lock point.
      - Rows bandwidth_low, bandwidth_high and peaking (model bench): K_pd is 1.57, 1.91 and 1.41 at the typical, slow and fast corners
-       (detector bench). By hand with the former I_cp the model bench gave 3.5 to 5.6 MHz at the typical
-       corner; I_cp = 2.5 x N uA has not been run through the model yet. Open.
+       (detector bench). By hand on the present design 1.84 to 4.23 MHz at typical and 3.38 to 5.96 MHz at
+       slow, so bandwidth_high is not met at slow, where K_pd is 1.76 and K_vco at the lock point 193 MHz/V.
+       The charge over a 100 ps step is not a line through zero either, so the loop bench's model takes the
+       line fitted over the step's span (doc/failures/loop-model-detector.md). Open.
    * - R3-7
      - No bench started the ring from rest.
      - moderate
      - Start-up bench from rest by a supply ramp and by releasing standby, N = 8 and 16, bands 0 and 15.
-     - Row startup (start-up bench): the bench is built; by hand at the typical corner on an earlier bias the
-       worst start was 539 ns, and the present bias takes 2.1 us to start at power-up (bias testbench). Not in
-       the sign-off run yet. Open.
+     - Row startup (start-up bench, by hand on the present bias): no run reaches a steady oscillation with fb
+       counting within 1085 ns at any corner, because the bias's large mirror gates charge from 1 to 2 uA. A
+       candidate bias with a four times stronger reference and start-up followers started in 950 ns from the
+       ramp and 970 ns from standby (typical, N = 8, band 15, two of the 24 runs); not in the design yet. Not
+       in the sign-off run. Open.
    * - R3-8
      - pump_en passed a cascode gate through an nfet alone; the trim filter's off switch leaked.
      - moderate

@@ -19,11 +19,9 @@ ref_in -> refbuf -> pfd -> cp -> lpf --vctrl--> ring (band[3:0], iring, itrim) -
 ## Results
 
 All figures are on the schematic (junction areas and estimated wire loads). The table names the run that made
-each figure. "Sign-off run" is a clean-clone run of .ci/run on commit fd3b1f9, this design (pfet keepers on the
-band plates) with the quadrature bench still in the sign-off run; the commit after it takes the quadrature
-bench out of the sign-off run for CI's time and lets the transistor run of the loop bench start early or late.
-"By hand" means one bench run at that corner with `signoff sim`, outside the sign-off run. signoff/pending
-lists every open row with its reason.
+each figure. "Sign-off run" is a clean-clone run of .ci/run on commit 45ebd25 (oscillator, loop, trim and
+quadrature benches, both faults caught), which ended SIGNOFF OPEN in 95 minutes. "By hand" means one bench run at that corner with `signoff sim`, outside the sign-off run,
+on the same design. signoff/pending lists every open row with its reason.
 
 | Row | Limit | Figure (typical / slow / fast) | Run |
 |---|---|---|---|
@@ -31,37 +29,36 @@ lists every open row with its reason.
 | Highest frequency (N = 16, band 0, vctrl 1.3 V) | at least 800 MHz | 1085.8 / 968.2 / 1250.3 MHz | vco bench, sign-off run |
 | Band overlap, share of the narrower band | at least 20 % | 61.3 / 54.5 / 61.9 % | vco bench, sign-off run |
 | Trim step | at most 0.1 % | 0.074 / 0.062 / 0.079 % | vco bench, sign-off run |
+| Trim step, 30 mismatch samples (typical) | at most 0.1 % | every sample met, 0.0739 to 0.0926 % (worst at N = 8); with trim DAC legs 1 and 2 swapped (fault) the row fails | trim bench, sign-off run |
 | Trim filter time constant | at least 2 us | 12.1 / 15.8 / 9.2 us | vco bench, sign-off run |
 | Drift at fixed band, trim and vctrl, -40 to 125 C | at most 3 % | 1.01 / 3.16 / 3.54 % (not met at slow and fast) | vco bench, sign-off run |
 | K_vco at N = 8 / N = 16 (band 8) | 150 MHz/V, plan | 142 / 139, 118 / 111, 178 / 182 MHz/V | vco bench, sign-off run |
-| Lock wander, last 10 cycles | at most 10 ps | 0.14 / 0.24 / 0.09 ps | settling run of the loop bench (ring and dividers behavioural, every other block on transistors), sign-off run |
+| Lock wander, last 10 cycles | at most 10 ps | 0.15 / 0.24 / 0.08 ps | settling run of the loop bench (ring and dividers behavioural, every other block on transistors), sign-off run |
 | Static phase error, last 10 cycles | at most 40 ps | 13.2 / 17.8 / 6.7 ps | settling run of the loop bench, sign-off run |
-| Reference spur | at most -32 dBc | -54.5 / -51.7 / -48.8 dBc | transistor run of the loop bench (10 cycles on transistors), sign-off run |
+| Reference spur | at most -32 dBc | -54.6 / -52.4 / -47.7 dBc | transistor run of the loop bench (10 cycles on transistors), sign-off run |
 | Power at 800 MHz | at most 20 mW (typical) | 8.35 / 7.06 / 9.90 mW | transistor run of the loop bench, sign-off run |
-| Transistor run: first error, correction towards zero over 10 cycles | a correction of the right sign | 114.1, 121.2 / 90.0, 65.3 / 123.1, 108.1 ps | transistor run of the loop bench, sign-off run; 16 ring cycles in every fb cycle. By hand the same fast deck started at -103.4 ps and corrected 44.0 ps (doc/failures/loop-transistor-placement.md) |
-| Model agreement with the transistor run | at most 20 % | 43.5 / 7.9 / 15.2 % (not met at typical) | loop bench, sign-off run; the model's detector gain is the nominal 1 |
-| Quadrature, nominal devices | at most 12 ps | 1.31 / 2.51 / 0.13 ps | quad bench, sign-off run (now out of it) |
-| Duty cycle, nominal devices | 48 to 52 %, stretch | 49.93 to 50.19 / 49.12 to 49.51 / 50.31 to 50.35 % | quad bench, sign-off run |
-| Quadrature, 30 mismatch samples (typical) | at most 12 ps | 20 of 30 samples gave a figure, 2.5 to 22.3 ps, five over 12 ps (not met); in ten the search missed 800 MHz by more than 0.5 % | quad bench, sign-off run |
-| Loop bench CPU, both runs and their pre-runs | | 69.0 / 62.5 / 86.9 CPU minutes | sign-off run |
-| Detector and pump gain near zero phase | 1, plan | 1.57 / 1.91 / 1.41 | pfd bench, each corner |
-| Pump up/down mismatch, 0.5 to 1.3 V | 4 %, plan | 0.17 / 0.55 / 0.22 % | cp bench, each corner |
-| Control logic bench and reset test | 0 failures, 0 unknowns | 0 of 292 checks failed, 0 unknown outputs | logic bench (Icarus) |
-| Bandwidth over N = 8 to 16 | 1.25 to 5 MHz | 3.5 to 5.6 MHz at typical, with the former I_cp = 3.6 x N uA | model bench by hand, ring with nfet plate keepers |
-| Jitter peaking | at most 1 dB | 0.35 dB at typical | model bench by hand, ring with nfet plate keepers |
-| Cold start, slowest N | at most 15 us | 11.6 us at typical | model bench by hand, ring with nfet plate keepers, ctrl in d_cosim |
-| Integrated jitter at 800 MHz (estimate) | at most 10 ps | 7.6 ps at typical (bias 7.5 ps, ring 1.1 ps) | model bench by hand, noise budget, ring with nfet plate keepers |
-| Ring L(1 MHz) at 800 MHz (estimate) | -96 dBc/Hz, plan | -104.6 dBc/Hz at typical | noise budget by hand, ring with nfet plate keepers |
+| Transistor run: first error, correction towards zero over 10 cycles | a correction of the right sign | 109.1, 112.8 / 70.1, 42.1 / 130.2, 115.7 ps | transistor run of the loop bench, sign-off run; 16 ring cycles in every fb cycle |
+| Model agreement with the transistor run | at most 20 % | 20.8 / 11.3 / 19.8 % (not met at typical) | loop bench, sign-off run; the model's detector and pump are the line fitted to their measured charge over the step |
+| Detector and pump over the step's span: gain, phase of zero charge | | 1.37, -22.4 ps / 1.73, -21.2 ps / 1.21, -17.6 ps | loop bench's detector run, sign-off run |
+| Quadrature, nominal devices | at most 12 ps | 0.147 / 0.084 / 0.173 ps | quad bench, sign-off run |
+| Duty cycle, nominal devices | 48 to 52 %, stretch | 50.07 to 50.09 / 49.33 to 49.35 / 50.31 to 50.33 % | quad bench, sign-off run |
+| Quadrature, 30 mismatch samples (typical) | at most 12 ps | every sample measured, 0.99 to 21.87 ps, six over 12 ps (not met) | quad bench, sign-off run |
+| Control logic bench and reset test | 0 failures, 0 unknowns | 0 failures, 0 unknown outputs | logic bench (Icarus), sign-off run |
+| Bandwidth over N = 8 to 16 | 1.25 to 5 MHz | 1.84 to 4.23 / 3.38 to 5.96 MHz / not run (not met at slow) | model bench by hand |
+| Jitter peaking | at most 1 dB | 0.59 / 0.30 dB / not run | model bench by hand |
+| Cold start, slowest N | at most 15 us | 11.7 / 12.5 us / not run | model bench by hand, ctrl in d_cosim |
+| Phase excursion while tracking | at most 25 ps | 3.2 / 1.8 ps / not run | model bench by hand |
+| Integrated jitter at 800 MHz (estimate) | at most 10 ps | 15.0 / 10.2 ps / not run (not met; bias path 14.9 ps at typical) | model bench by hand, noise budget |
+| Start from rest (supply ramp, standby release) | at most 1000 ns | over 1085 ns at every corner (no run started within its length) | start-up bench by hand |
+| CPU of the loop bench, both runs, their pre-runs and the detector run | | 75.0 / 68.5 / 91.5 CPU minutes | sign-off run |
+| CPU of the model bench | | 60.0 / 47.3 CPU minutes / not run | model bench by hand |
 
 The loop figures come from the two runs that the specification allows where the whole transistor loop would take
 over 30 minutes a corner (doc/design.rst, Testbenches): the whole transistor loop for 1 us costs over an hour of
 CPU a corner here. The estimates of jitter and phase noise come from simulated sensitivities and device noise
 (.noise at frozen points of the ring's cycle, charge kicks for the impulse sensitivity), because ngspice has no
-periodic noise analysis. The model bench ran before the pump current was lowered to 2.5 x N uA for the
-detector's gain near zero phase and before the pfet plate keepers, so its figures are the former design's. The
-trim, start-up, quadrature and model benches are built but are not in the sign-off run yet, for CI's time
-(signoff/pending).
-The tuning curves and the lock transient in doc/img/ are from an earlier ring.
+periodic noise analysis. The model and start-up benches are built but are not in the sign-off run, for CI's time
+(signoff/pending). The tuning curves and the lock transient in doc/img/ (tuning_typical.png, lock_typical.png) are from the sign-off run, typical corner.
 
 ## Use
 

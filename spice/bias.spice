@@ -15,20 +15,22 @@ xitrim4 trim4 trim4_b vdd vss bias_inv
 xitrim5 trim5 trim5_b vdd vss bias_inv
 xiload trim_load load_b vdd vss bias_inv
 
-* beta multiplier, 2 uA at typical, rising with temperature
+* beta multiplier, 8 uA at typical, rising with temperature
 * K = 4; rs sets the current, long devices keep the supply dependence and the flicker noise low
-xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
-xmn2 vbp vbn nrs vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
-xrs nrs vss vss sky130_fd_pr__res_high_po w=0.35 l=27.8
-xmp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
-xmp2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+* 8 uA rather than 2, at the same current density, so that the mirror gates it drives settle at power-up
+xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
+xmn2 vbp vbn nrs vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32
+xrs nrs vss vss sky130_fd_pr__res_high_po w=0.35 l=27.8 m=4 mult=4
+xmp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
+xmp2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
 cwire_vbp vbp vss 10f
 cwire_vbn vbn vss 5f
 cwire_nrs nrs vss 3f
 
 * start-up
 * su is high while vbn is low and lets the injector drag vbp towards vbn
-* the sense device is twice mn1, so su falls long before mn1 reaches its current
+* the sense device, half of mn1, still sinks far more than the pull-up at the working vbn, so su falls long before
+* mn1 reaches its current
 * four l = 7.5 pull-ups in series, because the kit's pfet bin above l = 8 fails at ss and -40 C
 xsu_pu1 su standby supu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsu_pu2 supu1 standby supu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -43,51 +45,47 @@ cwire_sinj sinj vss 1f
 xcsu su vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 cwire_su su vss 2f
 
-* falling reference, I = vgs(xcm1)/R, 2 uA at typical
+* falling reference, I = vgs(xcm1)/R, 9.4 uA at typical
 * res_generic_nd for its +0.14 %/K, which steepens the fall of vgs/R
-* its junctions load it with about 0.5 pF, so R stays at 200 kohm to settle within the bias's 1 us
-xcm1 cb ca vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=16 mult=16
-xcm2 vcp cb ca vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+* 9.4 uA rather than 2.35, at the same current density, so that vgs keeps its temperature law and the copies settle
+* at power-up
+xcm1 cb ca vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=64 mult=64
+xcm2 vcp cb ca vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
 * short pfets here, because with vgs(xcm1) and xcm2 below them a longer vsg leaves no room at ss, 1.71 V and -40 C
-xcp1 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
-xcp2 cb vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
-xcr1 ca cr1 vss sky130_fd_pr__res_generic_nd w=0.5 l=215
-xcr2 cr1 cr2 vss sky130_fd_pr__res_generic_nd w=0.5 l=215
-xcr3 cr2 cr3 vss sky130_fd_pr__res_generic_nd w=0.5 l=215
-xcr4 cr3 vss vss sky130_fd_pr__res_generic_nd w=0.5 l=215
+xcp1 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32
+xcp2 cb vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32
+xcr ca vss vss sky130_fd_pr__res_generic_nd w=0.5 l=215
 cwire_vcp vcp vss 10f
 cwire_cb cb vss 5f
-* 0.8 pF on cb slows the loop's own feedback, without which it settled into a 1 us relaxation cycle after start-up
-xccomp cb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* 3.2 pF on cb slows the loop's own feedback, without which it settled into a 1 us relaxation cycle after start-up
+xccomp cb vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 cwire_ca ca vss 5f
-cwire_cr1 cr1 vss 5f
-cwire_cr2 cr2 vss 5f
-cwire_cr3 cr3 vss 5f
 
 * half a copy of xcm1 hands the falling current to long pfets, whose copies stay accurate up to 125 C
-xcq_snk vcq ca vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8
-xcq_dio vcq vcq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+xcq_snk vcq ca vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=32 mult=32
+xcq_dio vcq vcq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
 cwire_vcq vcq vss 10f
 
 * start-up of the falling reference: cs is high while ca is low and lifts cb, which turns xcm2 on
-* the sense device is twice xcm1, so cs falls long before xcm1 reaches its current
+* the sense device still sinks far more than the pull-up at the working ca, so cs falls long before xcm1 reaches its current
 * pulling vcp down instead starved xcm2 and held a second state at ss and -40 C
 xcs_pu1 cs standby cspu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcs_pu2 cspu1 standby cspu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcs_pu3 cspu2 standby cspu3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcs_pu4 cspu3 standby vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcs_pd cs ca vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
-xcs_inj vdd cs csi vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcs_blk csi stby_b cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* four injector units for the 3.2 pF on cb
+xcs_inj vdd cs csi vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4 mult=4
+xcs_blk csi stby_b cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4 mult=4
 xcs_kick cs vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 cwire_cs cs vss 2f
 cwire_csi csi vss 1f
 
-* cold booster: vbxc carries the falling current less the beta multiplier's, zero above about 10 C
+* cold booster: vbxc carries the falling current less the beta multiplier's, zero above room temperature at typical
 * the ring wants more current than a straight line at the cold end
-xbc_src vbxc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbc_snk vbxc ca vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=7 mult=7
-xbc_dio vbxc vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+xbc_src vbxc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+xbc_snk vbxc ca vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=28 mult=28
+xbc_dio vbxc vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
 cwire_vbxc vbxc vss 5f
 
 * pump legs: 8 fixed units plus 2, 4 and 8 switched, 1 uA of the beta multiplier a unit
@@ -107,24 +105,25 @@ cwire_l2 l2 vss 2f
 
 * ring legs, the same N steps, mixed from the falling current (0.52 uA a device at typical), the beta
 * multiplier's (0.65 uA) and the cold booster's, so that the ring's frequency at fixed codes holds over temperature
-* N = 8 runs the ring nearer its threshold and wants the steeper mix, so the fixed legs carry no rising current
-* and one rising unit is taken out of them
-xrleg_fc rf vcq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
-xrleg_fx rf vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=21 mult=21
-xrsw_f vbnn vss rf vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=8 mult=8
+* the fixed legs (N = 8) carry half a rising unit and xrsnk_f takes 0.4 of one out of them
+* switches of l = 0.5, because at l = 0.15 the off legs leaked up to 10 % of the N = 8 current into vbnn at ff and 125 C
+xrleg_fb rf vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrleg_fc rf vcq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=15 mult=15
+xrleg_fx rf vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=23 mult=23
+xrsw_f vbnn vss rf vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=8 mult=8
 xrsnk_f vbnn vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98
 xrleg_0b r0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrleg_0c r0 vcq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 xrleg_0x r0 vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
-xrsw_0 vbnn nsel0_b r0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=2 mult=2
+xrsw_0 vbnn nsel0_b r0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=2 mult=2
 xrleg_1b r1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3
 xrleg_1c r1 vcq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xrleg_1x r1 vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 mult=5
-xrsw_1 vbnn nsel1_b r1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=4 mult=4
+xrsw_1 vbnn nsel1_b r1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=4 mult=4
 xrleg_2b r2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6
 xrleg_2c r2 vcq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9 mult=9
 xrleg_2x r2 vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 mult=11
-xrsw_2 vbnn nsel2_b r2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=8 mult=8
+xrsw_2 vbnn nsel2_b r2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=8 mult=8
 cwire_rf rf vss 2f
 cwire_r0 r0 vss 2f
 cwire_r1 r1 vss 2f
@@ -153,6 +152,20 @@ xrbyp_n vbnn trim_load vbnr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 xrbyp_p vbnn load_b vbnr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwire_vbnr vbnr vss 10f
 
+* start-up of the ring sink: ns is high while vbnn is low and lets a follower charge the filter gate
+* the sense device, four of xmnn's units, sinks far more than the pull-up well below the working vbnn at N = 8
+* the pull-ups match su's, and the kick holds ns high through the supply ramp
+xns_pu1 ns standby nspu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xns_pu2 nspu1 standby nspu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xns_pu3 nspu2 standby nspu3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xns_pu4 nspu3 standby vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xns_pd ns vbnn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xns_inj vdd ns nsi vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xns_blk nsi stby_b vbnn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xns_kick ns vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+cwire_ns ns vss 2f
+cwire_nsi nsi vss 1f
+
 * pump and ring sinks
 * I_cp = 2.5 x N uA rather than 3.6, because the detector and pump's gain near zero phase is 1.4 to 1.9
 xout_pump ipump vbnp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25 mult=25
@@ -164,6 +177,10 @@ cwire_iring iring vss 10f
 xdac_ref vbpt vbnn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
 xdac_dio vbpt vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25 mult=25
 cwire_vbpt vbpt vss 10f
+* while ns is high the DAC gate is pulled down, so the DAC does not wait for vbpt to slew from vdd behind 4 pF
+xtp_pd vbpt ns tpd vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtp_blk tpd stby_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cwire_tpd tpd vss 1f
 
 * thermometer decode of trim5..trim3, on_b<k> low while the top three bits count k or more
 xdec_any43 trim4_b trim3_b vdd trim43_any vdd vss bias_nand3
@@ -249,8 +266,9 @@ cwire_itrim itrim vss 5f
 * standby: every mirror gate to its off rail
 xoff_vbp vbp stby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xoff_vbn vbn standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* su waits high in standby, so the bias restarts at once when standby falls
+* su and ns wait high in standby, so the bias restarts at once when standby falls
 xoff_su su stby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xoff_ns ns stby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xoff_vbnn vbnn standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoff_vbnp vbnp standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoff_vbnr vbnr standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

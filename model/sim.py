@@ -34,6 +34,11 @@ BAND_BITS = ["band3", "band2", "band1", "band0"]
 NSEL_BITS = ["n_sel2", "n_sel1", "n_sel0"]
 
 
+# lines of an ngspice log that void its run
+NGSPICE_FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such command"
+                             r"|could not find a valid modelname|unable to open", re.I)
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -96,9 +101,7 @@ class Run:
                               stdin=subprocess.DEVNULL, capture_output=True, text=True)
         text = log.read_text(errors="replace") if log.exists() else ""
         text += done.stdout + done.stderr
-        bad = [line for line in text.splitlines()
-               if re.search(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such command"
-                            r"|could not find a valid modelname|unable to open", line, re.I)]
+        bad = [line for line in text.splitlines() if NGSPICE_FAILURE.search(line)]
         if done.returncode != 0 or bad:
             reason = bad[0].strip() if bad else f"exit code {done.returncode}"
             raise BenchError(f"ngspice failed on {path.name}: {reason} (see {log})")

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import measure
-from .sim import LOGIC_INPUTS, RING_AND_BUFFERS, BenchError, Setting, clock_loads, main
+from .sim import LOGIC_INPUTS, NGSPICE_FAILURE, RING_AND_BUFFERS, BenchError, Setting, clock_loads, main
 
 MODES = ("ramp", "standby")
 RATIOS = (8, 16)
@@ -198,10 +198,6 @@ def start_time(t, p, n, fb_edges, ratio, reference):
     return max(0.0, max(ring_start, fb_start) - reference), period
 
 
-FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such command"
-                     r"|could not find a valid modelname|unable to open", re.I)
-
-
 class Session:
     """One ngspice in pipe mode, so that a transient can stop, be judged and resume. Its transcript is the run's log."""
 
@@ -232,7 +228,7 @@ class Session:
             pass
         self.transcript.extend(lines)
         self.log.write_text("".join(self.transcript))
-        bad = [line.strip() for line in lines if FAILURE.search(line)]
+        bad = [line.strip() for line in lines if NGSPICE_FAILURE.search(line)]
         if ended:
             bad.append("ngspice ended before its commands did")
         if bad:

@@ -219,8 +219,7 @@ def quad_deck(run):
 
 
 def quad_bench(run):
-    # niced, so that the loop bench keeps its cores in the sign-off run
-    run.niceness = 10
+    # not niced: the sign-off run starts the loop bench only once the samples before it are through
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = run.ngspice("quad", quad_deck(run))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before

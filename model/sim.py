@@ -195,14 +195,15 @@ def pwl(levels, times, edge):
     return "pwl(" + " ".join(pairs) + ")"
 
 
-def tuning_run(run, name, n, segments, trims=(), dwell=None, start=(8, 0.9)):
+def tuning_run(run, name, n, segments, trims=(), dwell=None, start=(8, 0.9), step=SWEEP_STEP):
     """Frequencies of clk0 at one ratio N, trim at mid code.
 
     One transient walks through the (band, vctrl) segments, starting from the start band and vctrl (band 8
     at 0.9 V unless given), so the ring starts once. A run whose segments keep the start's band measures
     no band change, so no band plate settles in it. Then a transient from the operating point for each trim
     code in trims, at the start band and vctrl, because the trim filter would take tens of us to follow a
-    code step. Returns ({(band, vctrl): Hz}, {code: Hz}).
+    code step. step bounds the staircase's time step; the trim runs keep SWEEP_STEP. Returns
+    ({(band, vctrl): Hz}, {code: Hz}).
     """
     dwell = dwell or SEGMENT
     steps = [start] + list(segments)
@@ -217,7 +218,7 @@ def tuning_run(run, name, n, segments, trims=(), dwell=None, start=(8, 0.9)):
         deck += f"xbuf_{bit} s_{bit} 0 0 vdd_bench vdd_bench {bit} sky130_fd_sc_hd__buf_2\n"
     # only clk0 is kept, so that a long staircase holds a few MB rather than most of a GB
     control = [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save v(clk0)",
-               f"tran {SWEEP_STEP:.3e} {stop:.6e} {START - SETTLE:.6e} {SWEEP_STEP:.3e}",
+               f"tran {step:.3e} {stop:.6e} {START - SETTLE:.6e} {step:.3e}",
                f"wrdata {name}_stairs.txt v(clk0)", "destroy all"]
     for code in trims:
         control.append(alter_setting(Setting(n=n, trim=code), run.vdd, TRIM_BITS).rstrip())
@@ -247,9 +248,9 @@ def segment_frequency(t, v, vdd, begin, end, where):
     return (len(edges) - 1) / float(edges[-1] - edges[0])
 
 
-def tuning_runs(run, jobs):
-    """Several tuning runs side by side, one ngspice each: jobs are (name, n, segments, trims)."""
-    with ThreadPoolExecutor(len(jobs)) as pool:
+def tuning_runs(run, jobs, workers=None):
+    """Several tuning runs side by side, one ngspice each: each job is tuning_run's arguments after run."""
+    with ThreadPoolExecutor(workers or len(jobs)) as pool:
         return list(pool.map(lambda job: tuning_run(run, *job), jobs))
 
 

@@ -7,9 +7,13 @@ import numpy as np
 
 from . import measure
 from .blocks import trim_time_constant
-from .sim import (BANDS, EDGE_VCTRL, F_REF, BenchError, Setting, main, oscillator_deck, segment_frequency,
-                  trim_currents, tuning_runs, window_levels)
+from .sim import (BANDS, EDGE_VCTRL, F_REF, SEGMENT, SWEEP_STEP, BenchError, Setting, main, oscillator_deck,
+                  segment_frequency, trim_currents, tuning_runs, window_levels)
 
+# Segment and time step of each staircase, from the slowest and fastest segment of the run over the three
+# corners: 3.5 cycles of the slowest after the settle (3 at N = 8 in bands 8 to 15, as before), and 50 steps
+# a cycle of the fastest, within the 20 ps that every run had before.
+STAIRS = {"n8_low": (16e-9, 28e-12), "n8_high": (SEGMENT, 40e-12), "n16_low": (10e-9, SWEEP_STEP), "n16_high": (12e-9, SWEEP_STEP)}
 DRIFT_TEMPS = (-40, 27, 125)
 DRIFT_RUN = 40e-9
 DRIFT_MEASURED = 20e-9
@@ -59,11 +63,15 @@ def drift_frequencies(run, n, band):
 
 
 def vco_bench(run):
-    # The loop bench at the same corner is the longest run; the oscillator bench yields the cores to it.
-    run.niceness = 10
+    # The loop bench is the longest chain of the sign-off run, and the samples ahead of it in the run's order
+    # hold back its start, so the oscillator bench yields the cores to both.
+    run.niceness = 15
     edges = [(band, vctrl) for band in BANDS for vctrl in EDGE_VCTRL]
-    low, high, low16, high16 = tuning_runs(run, [("n8_low", 8, edges[:16], (0, 32, 63)), ("n8_high", 8, edges[16:], ()),
-                                                 ("n16_low", 16, edges[:16], (0, 32, 63)), ("n16_high", 16, edges[16:], ())])
+    jobs = [("n8_low", 8, edges[:16], (0, 32, 63)), ("n8_high", 8, edges[16:], ()),
+            ("n16_low", 16, edges[:16], (0, 32, 63)), ("n16_high", 16, edges[16:], ())]
+    # two at a time: an ngspice with the kit's models holds about 600 MB, and the sign-off run keeps a dozen
+    # benches going beside the loop bench
+    low, high, low16, high16 = tuning_runs(run, [job + (STAIRS[job[0]][0], (8, 0.9), STAIRS[job[0]][1]) for job in jobs], 2)
     top = (low16[0] | high16[0], low16[1])
     table = {(8, band, vctrl): f for (band, vctrl), f in (low[0] | high[0]).items()}
     table |= {(16, band, vctrl): f for (band, vctrl), f in top[0].items()}

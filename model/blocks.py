@@ -64,8 +64,9 @@ def edge_pwl(times, vdd, width=T_REF / 2, edge=100e-12):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
-def detector_charges(run, n, vctrl, offsets, name):
-    """Charge into vctrl, held at vctrl, in each reference cycle with fb offset by each of offsets, at N.
+def detector_charges(run, n, vctrl, offsets, name, klu=False):
+    """Charge into vctrl, held at vctrl, in each reference cycle with fb offset by each of offsets, at N, with
+    ngspice's KLU solver where klu.
 
     Returns the charges, the mean of the up and down currents at the same vctrl, and the up waveform.
     """
@@ -79,6 +80,7 @@ def detector_charges(run, n, vctrl, offsets, name):
     deck += f"v_fb s_fb 0 {edge_pwl(fb_times, run.vdd)}\nxbuf_fb s_fb 0 0 vdd_bench vdd_bench fb sky130_fd_sc_hd__buf_4\n"
     deck += "cwire_ref ref 0 12f\ncwire_fb fb 0 12f\n"
     stop = ref_times[-1] + T_REF
+    deck += ".option klu\n" if klu else ""
     deck += "\n".join([".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
                        "save i(vctl) v(up)", f"tran 1p {stop:.6e} 0 {GAIN_STEP:.3e}", f"wrdata {name}.txt i(vctl) v(up)", "quit", ".endc", ".end", ""])
     run.ngspice(name, deck)
@@ -114,14 +116,9 @@ def span_line(offsets, charges, icp, start, margin=25e-12, settling=2):
     The span runs from the step's start to the phase where the measured charge crosses zero, widened by margin
     each way; the first settling cycles are left out. The gain is the line's slope over icp.
     """
-    offsets = measure._series("offsets", offsets, settling + 3)[settling:]
-    charges = measure._series("charges", charges, settling + 3)[settling:]
-    if offsets.size != charges.size:
-        raise ValueError(f"{offsets.size} offsets for {charges.size} charges")
-    icp = measure._number("icp", icp)
+    offsets, charges, icp = charge_inputs(offsets, charges, icp, settling + 3)
+    offsets, charges = offsets[settling:], charges[settling:]
     start = measure._number("start", start)
-    if icp <= 0:
-        raise ValueError("icp must be positive")
     order = np.argsort(offsets)
     offsets, charges = offsets[order], charges[order]
     if np.any(np.diff(charges) <= 0):
@@ -155,15 +152,21 @@ def cycle_charges(t, current, ref_times):
     return charges
 
 
-def gain_from_charges(offsets, charges, icp, near=NEAR_ZERO):
-    """Detector and pump gain near zero phase and at the largest offsets, as charge over icp times offset."""
-    offsets = measure._series("offsets", offsets, 3)
-    charges = measure._series("charges", charges, 3)
+def charge_inputs(offsets, charges, icp, minimum):
+    """Offsets and charges as arrays of one length, at least minimum long, and a positive pump current."""
+    offsets = measure._series("offsets", offsets, minimum)
+    charges = measure._series("charges", charges, minimum)
     if offsets.size != charges.size:
         raise ValueError(f"{offsets.size} offsets for {charges.size} charges")
     icp = measure._number("icp", icp)
     if icp <= 0:
         raise ValueError("icp must be positive")
+    return offsets, charges, icp
+
+
+def gain_from_charges(offsets, charges, icp, near=NEAR_ZERO):
+    """Detector and pump gain near zero phase and at the largest offsets, as charge over icp times offset."""
+    offsets, charges, icp = charge_inputs(offsets, charges, icp, 3)
     small = np.abs(offsets) <= near
     if np.unique(offsets[small]).size < 3:
         raise ValueError(f"fewer than three distinct offsets within {near * 1e12:.0f} ps")

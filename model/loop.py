@@ -7,10 +7,12 @@ and the static phase error; ten reference cycles of the whole transistor loop fr
 right count and a correction of the right sign, and give the power and the reference spur.
 """
 
+import os
 import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -18,7 +20,7 @@ from . import measure
 from .blocks import detector_charges, span_line
 from .lock import detector_errors
 from .sim import (BAND_BITS, F_REF, F_TARGET, N_LOOP, NSEL_BITS, T_REF, TRIM_BITS, BenchError, Setting, clock_loads, main, pwl,
-                  tuning_run, tuning_runs, window_levels)
+                  tuning_run, window_levels)
 
 STEP = 25e-12
 RUN = 1e-6
@@ -29,15 +31,25 @@ RING_INPUT_CAP = 20e-15
 INITIAL_ERROR = 100e-12
 # the runs start 1 mV below the lock voltage, as the behavioural deck does
 START_BELOW = 1e-3
-PUMP_EDGE_LIMIT = 14
 RESET_RELEASE = 5e-9
 REFINE_DWELL = 16e-9
 MODEL_RUN = 2e-6
-# detector and pump charge over the transistor run's span: two settling cycles, then fb 225 ps early to 225 ps late
-DETECTOR_OFFSETS = (0, 0) + tuple(k * 25e-12 for k in range(-9, 10))
+# Detector and pump charge over the transistor run's span: two settling cycles, then fb 225 ps early to 225 ps
+# late. The steps are 25 ps from 75 ps early on, where a run placed late has its span, and 50 ps further early,
+# which only a run that starts early reaches; every span still holds three offsets.
+DETECTOR_OFFSETS = (0, 0) + tuple(k * 1e-12 for k in (-225, -175, -125)) + tuple(k * 25e-12 for k in range(-3, 10))
 TRIM_FILTER_NODES = ["vtr", "vtf"] + [f"rf{k}" for k in range(1, 10)]
 CLOCKS = ["clk0", "clk90", "clk180", "clk270"]
 LOGIC_OUT = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "pump_en", "trim_load"]
+# ngspice runs at a time; 1 runs the bench's simulations one after another
+JOBS = int(os.environ.get("LOOP_JOBS", "3"))
+
+
+def side_by_side(calls):
+    """Each (function, *arguments) with up to JOBS at a time; the results in order."""
+    with ThreadPoolExecutor(max(1, JOBS)) as pool:
+        futures = [pool.submit(*call) for call in calls]
+        return [future.result() for future in futures]
 
 
 def lock_point(run):
@@ -46,8 +58,8 @@ def lock_point(run):
     vmid = levels["vmid"]
     if abs(vmid - 0.9) > 0.1:
         raise BenchError(f"vmid is {vmid:.3f} V")
-    halves = tuning_runs(run, [("bands_fast", N_LOOP, [(band, vmid) for band in range(8)]),
-                               ("bands_slow", N_LOOP, [(band, vmid) for band in range(8, 16)])])
+    halves = side_by_side([(tuning_run, run, "bands_fast", N_LOOP, [(band, vmid) for band in range(8)]),
+                           (tuning_run, run, "bands_slow", N_LOOP, [(band, vmid) for band in range(8, 16)])])
     at_vmid = {band: f for found, _ in halves for (band, _), f in found.items()}
     band = min(at_vmid, key=lambda b: abs(at_vmid[b] - F_TARGET))
 
@@ -101,6 +113,12 @@ FIRST_WRITE_EDGE = 3
 
 def register_writes(band):
     return [(0x1, CONTROL_FORCED), (0x2, band), (0x4, PLATE_WAIT)]
+
+
+def pumped_edge_index(writes):
+    """The first reference edge that ctrl pumps on: PLATE_WAIT cycles after the edge of the last write, and one
+    more for pump_en to rise."""
+    return FIRST_WRITE_EDGE + len(writes) - 1 + PLATE_WAIT + 1
 
 
 def register_sources(writes, t_ref_delay, vdd):
@@ -198,6 +216,7 @@ def loop_deck(run, band, v_start, v_trim, t_ref_delay, stop, ring=None):
     else:
         deck = run.preamble("settling run: behavioural ring and dividers, every other block on transistors, N = 16")
     deck += f"""
+.option klu
 vdd vdd 0 {vdd}
 vdd_bench vdd_bench 0 {vdd}
 * reference through 50 ohm with 100 ps edges
@@ -324,6 +343,17 @@ def first_pumped_edge(data, ref_edges, vdd, name):
     return int(np.argmax(ref_edges > rises[0])), float(later[0]), float(rises[0])
 
 
+def free_period(fb_edges, release):
+    """fb's period over its last two edges before the pump's release."""
+    before = fb_edges[fb_edges < release]
+    if len(before) < 2:
+        raise BenchError(f"{len(before)} fb edges before the pump's release, two needed")
+    period = float(before[-1] - before[-2])
+    if not 0.5 * T_REF < period < 2 * T_REF:
+        raise BenchError(f"fb ran at a period of {period * 1e9:.2f} ns before the pump's release")
+    return period
+
+
 def free_running_error(fb_edges, release, ref_edge, expected):
     """fb minus reference at ref_edge, for the fb edge nearest to where the error was expected, had the pump
     stayed off.
@@ -332,29 +362,46 @@ def free_running_error(fb_edges, release, ref_edge, expected):
     pulse of many ns when the pump opens), so the last two fb edges before the release are carried on at
     their spacing. Returns the error and fb's period.
     """
-    before = fb_edges[fb_edges < release]
-    if len(before) < 2:
-        raise BenchError(f"{len(before)} fb edges before the pump's release, two needed")
-    period = float(before[-1] - before[-2])
-    if not 0.5 * T_REF < period < 2 * T_REF:
-        raise BenchError(f"fb ran at a period of {period * 1e9:.2f} ns before the pump's release")
-    steps = np.round((ref_edge + expected - before[-1]) / period)
-    fb = before[-1] + steps * period
+    period = free_period(fb_edges, release)
+    last = fb_edges[fb_edges < release][-1]
+    steps = np.round((ref_edge + expected - last) / period)
+    fb = last + steps * period
     if steps < 0 or abs(fb - ref_edge - expected) > period / 2:
         raise BenchError("no fb edge within half a cycle of the expected one")
     return float(fb - ref_edge), period
 
 
-def pre_run(run, name, band, v_start, v_trim, t_ref_delay, stop, expected, ring=None):
-    """A run with the same start up to the first pumped edge: its index, the free-running phase error there
-    and fb's period."""
+@dataclass
+class LoopRun:
+    """A loop run's waveforms by role, its detector edges and the pump's release."""
+    data: dict
+    ref_edges: np.ndarray
+    fb_edges: np.ndarray
+    pumped_edge: float
+    release: float
+
+
+def loop_run(run, name, band, v_start, v_trim, t_ref_delay, after_release, ring=None):
+    """A loop run to after_release past the first pumped reference edge, which must be the one that the
+    register writes set."""
+    index = pumped_edge_index(register_writes(band))
+    stop = t_ref_delay + index * T_REF + after_release
     deck = loop_deck(run, band, v_start, v_trim, t_ref_delay, stop, ring)
     run.ngspice(name, deck.replace("loop.txt", f"{name}.txt"))
     data = read_loop(run, f"{name}.txt", ring is None)
     ref_edges, fb_edges = detector_edges(data, run.vdd, f"{name}.txt")
-    index, edge, release = first_pumped_edge(data, ref_edges, run.vdd, f"{name}.txt")
-    error, period = free_running_error(fb_edges, release, edge, expected)
-    return index, error, period
+    found, pumped_edge, release = first_pumped_edge(data, ref_edges, run.vdd, f"{name}.txt")
+    if found != index:
+        raise BenchError(f"ctrl released the pump before reference edge {found} in {name}, edge {index} expected "
+                         "from the register writes")
+    return LoopRun(data, ref_edges, fb_edges, pumped_edge, release)
+
+
+def pre_run(run, name, band, v_start, v_trim, t_ref_delay, expected, ring=None):
+    """A run with the same start to half a cycle after the first pumped edge: the free-running phase error there
+    and fb's period."""
+    made = loop_run(run, name, band, v_start, v_trim, t_ref_delay, T_REF / 2, ring)
+    return free_running_error(made.fb_edges, made.release, made.pumped_edge, expected)
 
 
 def secant(points):
@@ -372,7 +419,7 @@ def placed_run(run, name, band, v_start, v_trim, after_release, ring=None, windo
     """Pre-runs place the reference so that the first pumped cycle starts INITIAL_ERROR late, then the run,
     which must start within the window (shares of INITIAL_ERROR), early or late where either_sign.
 
-    Returns the run's waveforms, the first pumped reference edge and the phase errors from it on.
+    Returns the run and the phase errors from its first pumped reference edge on.
     """
     # ctrl switches the band from its reset value to the forced one on a reference edge, so on transistors the
     # fb edges move with the reference's delay as well, and not quite in proportion while the switched plates
@@ -381,52 +428,42 @@ def placed_run(run, name, band, v_start, v_trim, after_release, ring=None, windo
     # the line through the last two. The behavioural ring keeps one band, so there the error moves by exactly
     # minus the delay and one pre-run places it.
     first_delay = T_REF / 2 + 2e-9
-    index, first_error, period = pre_run(run, f"{name}_prerun", band, v_start, v_trim, first_delay,
-                                         first_delay + PUMP_EDGE_LIMIT * T_REF, 0.0, ring)
+    first_error, period = pre_run(run, f"{name}_prerun", band, v_start, v_trim, first_delay, 0.0, ring)
     if first_delay + first_error - INITIAL_ERROR < 1e-9:
         first_error += period
     second_delay = first_delay + first_error - INITIAL_ERROR
     points = [(first_delay, first_error)]
     if ring is None:
-        stop = second_delay + (index + 0.5) * T_REF
-        index2, second_error, _ = pre_run(run, f"{name}_prerun2", band, v_start, v_trim, second_delay, stop,
-                                          INITIAL_ERROR)
-        if index2 != index:
-            raise BenchError(f"the pump was released at reference edge {index} in one pre-run and {index2} in the other")
+        second_error, _ = pre_run(run, f"{name}_prerun2", band, v_start, v_trim, second_delay, INITIAL_ERROR)
         points.append((second_delay, second_error))
         t_ref_delay = secant(points)
     else:
         t_ref_delay = second_delay
 
     for attempt in range(2 if ring is None else 1):
-        stop = t_ref_delay + index * T_REF + after_release
-        deck = loop_deck(run, band, v_start, v_trim, t_ref_delay, stop, ring)
-        made = name if attempt == 0 else f"{name}_again"
-        run.ngspice(made, deck.replace("loop.txt", f"{made}.txt"))
-        data = read_loop(run, f"{made}.txt", ring is None)
-        ref_edges, fb_edges = detector_edges(data, run.vdd, f"{made}.txt")
-        index_run, pumped_edge, release = first_pumped_edge(data, ref_edges, run.vdd, f"{made}.txt")
-        if index_run != index:
-            raise BenchError(f"the pump was released at reference edge {index_run} in {name} and {index} in its pre-runs")
-        ref_edges = ref_edges[ref_edges >= pumped_edge - T_REF / 4]
-        ref_edges = ref_edges[ref_edges < fb_edges[-1] - T_REF / 2]
-        times, errors = measure.phase_errors(ref_edges, fb_edges)
+        made = loop_run(run, name if attempt == 0 else f"{name}_again", band, v_start, v_trim, t_ref_delay,
+                        after_release, ring)
+        ref_edges = made.ref_edges[made.ref_edges >= made.pumped_edge - T_REF / 4]
+        ref_edges = ref_edges[ref_edges < made.fb_edges[-1] - T_REF / 2]
+        times, errors = measure.phase_errors(ref_edges, made.fb_edges)
         start = abs(errors[0]) if either_sign else errors[0]
         if window[0] * INITIAL_ERROR < start < window[1] * INITIAL_ERROR:
-            return data, pumped_edge, times, errors
+            return made, times, errors
         if ring is None and attempt == 0:
-            points.append((t_ref_delay, free_running_error(fb_edges, release, pumped_edge, INITIAL_ERROR)[0]))
+            points.append((t_ref_delay, free_running_error(made.fb_edges, made.release, made.pumped_edge, INITIAL_ERROR)[0]))
             t_ref_delay = secant(points)
     raise BenchError(f"the first pumped cycle of {name} starts {errors[0] * 1e12:.1f} ps off, not near "
                      f"{INITIAL_ERROR * 1e12:.0f} ps: the fb edges moved between the pre-runs and the run")
 
 
-def transistor_checks(data, times, errors, vdd):
+def clock_edges(made, vdd):
+    """clk0's rising edges in a transistor run."""
+    t, clk = made.data["clk0"]
+    return measure.crossings(t, clk, vdd / 2, "rise")
+
+
+def transistor_checks(clk_edges, fb_edges, times, errors):
     """Ring cycles in each fb cycle, and the sign of the correction, over the transistor run's pumped cycles."""
-    t, clk = data["clk0"]
-    clk_edges = measure.crossings(t, clk, vdd / 2, "rise")
-    t, fb = data["fb"]
-    fb_edges = measure.crossings(t, fb, vdd / 2, "rise")
     fb_edges = fb_edges[(fb_edges >= times[0] - T_REF / 2) & (fb_edges <= times[-1] + T_REF / 2)]
     counts = [int(np.count_nonzero((clk_edges >= a) & (clk_edges < b))) for a, b in zip(fb_edges[:-1], fb_edges[1:])]
     if len(counts) < TRANSISTOR_CYCLES - 1 or set(counts) != {N_LOOP}:
@@ -440,13 +477,11 @@ def transistor_checks(data, times, errors, vdd):
     return len(counts), correction
 
 
-def clock_figures(data, vdd, window):
+def clock_figures(made, clk_edges, vdd, window):
     """clk0's frequency, its reference spur and the supply's mean power over a window of a transistor run."""
-    t_clk, clk = data["clk0"]
-    clk_edges = measure.crossings(t_clk, clk, vdd / 2, "rise")
     clk_edges = clk_edges[(clk_edges >= window[0]) & (clk_edges < window[1])]
     f_vco = (len(clk_edges) - 1) / (clk_edges[-1] - clk_edges[0])
-    t_i, current = data["supply"]
+    t_i, current = made.data["supply"]
     power = measure.mean_power(t_i, vdd, current, window[0], window[1], current="source")
     return f_vco, measure.reference_spur_dbc(clk_edges, F_REF, f_vco), power
 
@@ -462,36 +497,35 @@ def loop_bench(run):
     # write, so the placement missed by 200 ps at the fast corner; the transistor run takes 50 to 200 ps early
     # or late, and the model starts from the error that the transistor run started with.
     after = (TRANSISTOR_CYCLES + 0.75) * T_REF
-    with ThreadPoolExecutor(3) as pool:
-        whole = pool.submit(placed_run, run, "loop", band, v_start, v_trim, after, None, TRANSISTOR_WINDOW, True)
-        settling = pool.submit(placed_run, run, "settle", band, v_start, v_trim, RUN, (gain, curvature, v_lock))
-        detector = pool.submit(detector_charges, run, N_LOOP, v_lock, DETECTOR_OFFSETS, "pump_charge")
-        data, pumped_edge, times, errors = whole.result()
-        s_data, s_pumped, s_times, s_errors = settling.result()
-        charges, icp, _, _ = detector.result()
+    whole, settling, detector = side_by_side([
+        (placed_run, run, "loop", band, v_start, v_trim, after, None, TRANSISTOR_WINDOW, True),
+        (placed_run, run, "settle", band, v_start, v_trim, RUN, (gain, curvature, v_lock)),
+        (detector_charges, run, N_LOOP, v_lock, DETECTOR_OFFSETS, "pump_charge", True)])
+    made, times, errors = whole
+    settled, s_times, s_errors = settling
+    charges, icp, _, _ = detector
 
-    count, correction = transistor_checks(data, times, errors, run.vdd)
+    clk_edges = clock_edges(made, run.vdd)
+    count, correction = transistor_checks(clk_edges, made.fb_edges, times, errors)
     if len(s_errors) < 11:
         raise BenchError(f"the settling run gave {len(s_errors)} pumped cycles")
     wander = measure.lock_wander(s_errors, 10)
     static = measure.static_phase_error(s_errors, 10)
 
-    f_vco, spur, power = clock_figures(data, run.vdd, (times[0], times[-1]))
+    f_vco, spur, power = clock_figures(made, clk_edges, run.vdd, (times[0], times[-1]))
 
     try:
         kpd, phase_zero = span_line(DETECTOR_OFFSETS, charges, icp, errors[0])
     except ValueError as error:
         raise BenchError(f"detector and pump charge: {error}") from None
-    ref_edges, fb_edges = detector_edges(data, run.vdd, "loop.txt")
-    _, _, release = first_pumped_edge(data, ref_edges, run.vdd, "loop.txt")
-    f_start = N_LOOP / free_running_error(fb_edges, release, pumped_edge, errors[0])[1]
+    f_start = N_LOOP / free_period(made.fb_edges, made.release)
     modelled = model_residue(run, gain, curvature, v_lock, errors[0], (kpd, phase_zero, icp), f_start)
     if len(modelled) < max(90, len(s_errors)):
         raise BenchError(f"the behavioural run gave {len(modelled)} cycles, {max(90, len(s_errors))} needed")
     model_error = np.max(np.abs(errors - modelled[:len(errors)])) / abs(errors[0])
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
 
-    plot_lock(run, s_times, s_errors, s_data["vctrl"], s_pumped, times, errors)
+    plot_lock(run, s_times, s_errors, settled.data["vctrl"], settled.pumped_edge, times, errors)
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {v_lock:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
@@ -520,9 +554,10 @@ def whole_bench(run):
     """The whole transistor loop for 1 us after the release, outside the sign-off run (about an hour of CPU)."""
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     band, v_lock, vmid, kvco, v_trim, samples = lock_point(run)
-    data, pumped_edge, times, errors = placed_run(run, "loop", band, v_lock - START_BELOW, v_trim, RUN, None, TRANSISTOR_WINDOW, True)
-    count, correction = transistor_checks(data, times, errors, run.vdd)
-    _, spur, power = clock_figures(data, run.vdd, (times[-11], times[-1]))
+    made, times, errors = placed_run(run, "loop", band, v_lock - START_BELOW, v_trim, RUN, None, TRANSISTOR_WINDOW, True)
+    clk_edges = clock_edges(made, run.vdd)
+    count, correction = transistor_checks(clk_edges, made.fb_edges, times, errors)
+    _, spur, power = clock_figures(made, clk_edges, run.vdd, (times[-11], times[-1]))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {v_lock:.4f}")

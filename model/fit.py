@@ -1,22 +1,29 @@
 """Model bench (python3 -m model.fit): blocks measured at the corner, the fitted behavioural loop and its figures."""
 
+import heapq
+import itertools
+import math
 import os
 import re
 import resource
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
 from scipy import optimize
 
-from . import measure
-from .blocks import detector_gain, pump_currents, trim_time_constant
-from .sim import BANDS, F_REF, SETTLE, T_REF, BenchError, Setting, echoed, main, tuning_run, window_levels
+from . import blocks, measure
+from .blocks import pump_currents, trim_time_constant
+from .sim import (BAND_BITS, BANDS, F_REF, SETTLE, SWEEP_STEP, T_REF, TRIM_BITS, BenchError, Setting,
+                  alter_setting, echoed, logic_sources, main, oscillator_deck, pwl, segment_frequency, window_levels)
 from .transfer import Loop
 
 RATIOS = (8, 10, 12, 14, 16)
 JOBS = int(os.environ.get("MODEL_JOBS", "3"))
+# threads, one a task; JOBS of them simulate at a time
+TASKS = 40
 
 # Bands measured at vmid: a walk from band 0 up in which every step only switches units in, because a unit
 # switched out takes 30 to 45 ns to settle its bottom plate, and band 8 from its own operating point, which
@@ -25,9 +32,12 @@ BAND_WALK = (0, 1, 3, 7, 15)
 BAND_ALONE = 8
 BAND_MISFIT = 1.0
 SLOWEST_BAND = 0.7
-# Tuning curve of the lock band, each point from its own operating point. Through the bench's 1 kohm, vctrl
-# settles with a time constant of about 2.5 ns, so a segment after a 0.2 V step read up to 1 % off.
+# Tuning curve of the lock band, each point from its own operating point. After a 0.2 V step of vctrl the
+# ring's frequency settles over about 10 ns, through the bench's 1 kohm or 50 ohm alike.
 CURVE_OFFSETS = (0.0, -0.2, 0.2)
+# A run's first reading starts 16 ns after the ring's start. From 10 ns on, band 0 at N = 8 read 0.19 % fast
+# and a cold start at N = 10 then kept a band that the fitted curve cannot lock.
+FIRST_READ = 16e-9
 NEAREST_BAND = 0.9
 EDGE_CYCLES = 3.5
 VCTRL_RANGE = (0.5, 1.3)
@@ -35,6 +45,11 @@ TRIM_TOP = 63
 
 # detector and pump gain at both ends of N
 GAIN_RATIOS = (8, 16)
+# The gain needs 5 ps steps only while the pulses run: from GAIN_LEAD before each cycle's first rising edge
+# to GAIN_TAIL after its last. Between them the step is held to GAIN_IDLE_STEP.
+GAIN_LEAD = 0.5e-9
+GAIN_TAIL = 2e-9
+GAIN_IDLE_STEP = 50e-12
 
 # runs of the fitted deck
 STEP_RUN = 2e-6
@@ -45,11 +60,15 @@ FIRST_REF = 10e-9
 # reset ends on a falling reference edge, and DIVIDE is written after ctrl's two-flop reset synchroniser
 RESET_RELEASE = 80e-9
 WRITE_AFTER = 4
-TRACK_START = 20e-6
+# The lock point moves to the window edge after lock, from 16 to 20 us: an offset there from the start moved the
+# band that ctrl's search keeps at the fast corner (doc/failures/model-tracking-band.md).
+OFFSET_RAMP = (16e-6, 20e-6)
+TRACK_START = 26e-6
 TRACK_CODES = 5
-# The trim trails the drift (the margin into the window, 32 decisions a code, the trim filter), and in one run
-# it followed only 4 codes of 6.5, so the ring drifts three codes more than the trim must follow.
-TRACK_LAG = 3
+# The trim trails the drift (the margin into the window, 32 decisions a code, the trim filter). On the ring
+# with nfet keepers it followed only 4 codes of 6.5; on the present ring it followed all 8 of 8, so the ring
+# drifts one code more than the trim must follow.
+TRACK_LAG = 1
 CODE_INTERVAL = 22e-6
 TRACK_MARGIN = 3e-3
 MAX_STEP = 25e-12
@@ -138,17 +157,93 @@ def lock_voltage(f0, kvco, kvco2, vmid, target, span=VCTRL_RANGE):
 
 # block decks
 
-def dwell(slowest):
-    """Segment length that settles and then holds EDGE_CYCLES of the slowest frequency in it, to 0.1 ns."""
-    return SETTLE + np.ceil(EDGE_CYCLES / slowest * 1e10) / 1e10
+def read_time(slowest):
+    """Time that holds EDGE_CYCLES of the slowest frequency a segment can meet, to 0.1 ns."""
+    return np.ceil(EDGE_CYCLES / slowest * 1e10) / 1e10
 
 
-def band_table(run, n, vmid):
-    """The bands of BAND_WALK and BAND_ALONE at vmid and mid trim."""
-    length = dwell(SLOWEST_BAND * n * F_REF)
-    found, _ = tuning_run(run, f"bands{n}", n, [(band, vmid) for band in BAND_WALK], dwell=length, start=(BAND_WALK[0], vmid))
-    alone, _ = tuning_run(run, f"band{BAND_ALONE}_{n}", n, [(BAND_ALONE, vmid)], dwell=length, start=(BAND_ALONE, vmid))
-    return {band: f for (band, _), f in (found | alone).items()}
+def stair_times(reads):
+    """Switch time of each segment of a staircase (0 for the first), the window it is read over, and the stop.
+
+    The first segment is read from FIRST_READ on; every later one settles for SETTLE first.
+    """
+    reads = measure._series("read times", reads, 1)
+    if np.any(reads <= 0):
+        raise ValueError("a read time is not positive")
+    starts, windows, stop = [0.0], [(FIRST_READ, FIRST_READ + reads[0])], FIRST_READ + reads[0]
+    for read in reads[1:]:
+        starts.append(stop)
+        windows.append((stop + SETTLE, stop + SETTLE + read))
+        stop += SETTLE + read
+    return starts, windows, float(stop)
+
+
+def staircase(run, name, n, segments, reads):
+    """Frequencies of clk0 at N and mid trim over (band, vctrl) segments in one transient: {(band, vctrl): Hz}.
+
+    The run starts at the first segment's band and vctrl, whose segment is read from FIRST_READ on. Every
+    later segment settles for SETTLE and is then read for its own time in reads.
+    """
+    if len(reads) != len(segments):
+        raise BenchError(f"{name}: {len(segments)} segments for {len(reads)} read times")
+    starts, windows, stop = stair_times(reads)
+
+    first_band, _ = segments[0]
+    deck = oscillator_deck(run, f"{name}: tuning at N = {n}", Setting(n=n, band=first_band, trim=32), skip=tuple(BAND_BITS))
+    old = "vctl vctrl_src 0 dc 0.9"
+    if deck.count(old) != 1:
+        raise BenchError(f"the oscillator deck has no line {old!r}")
+    deck = deck.replace(old, "vctl vctrl_src 0 " + pwl([v for _, v in segments], starts, 100e-12))
+    for k, bit in enumerate(BAND_BITS):
+        levels = [run.vdd * ((band >> (3 - k)) & 1) for band, _ in segments]
+        deck += f"v_{bit} s_{bit} 0 {pwl(levels, starts, 50e-12)}\n"
+        deck += f"xbuf_{bit} s_{bit} 0 0 vdd_bench vdd_bench {bit} sky130_fd_sc_hd__buf_2\n"
+    control = [".control", "option klu", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save v(clk0)",
+               f"tran {SWEEP_STEP:.3e} {stop:.6e} {FIRST_READ:.6e} {SWEEP_STEP:.3e}", f"wrdata {name}_stairs.txt v(clk0)",
+               "quit", ".endc", ".end", ""]
+    run.ngspice(name, deck + "\n".join(control))
+
+    t, v = measure.read_wrdata(run.folder / f"{name}_stairs.txt", ["v(clk0)"])["v(clk0)"]
+    return {(band, vctrl): segment_frequency(t, v, run.vdd, begin, end, f"N = {n}, band {band}, vctrl {vctrl:.3f} V")
+            for (band, vctrl), (begin, end) in zip(segments, windows)}
+
+
+def operating_points(run, name, n, points, read):
+    """Frequencies of clk0 at N, each (band, vctrl, trim) point in a transient from its own operating point,
+    read from FIRST_READ for read: {(band, vctrl, trim): Hz}."""
+    band, vctrl, trim = points[0]
+    deck = oscillator_deck(run, f"{name}: tuning at N = {n}", Setting(n=n, band=band, trim=trim))
+    old = "vctl vctrl_src 0 dc 0.9"
+    if deck.count(old) != 1:
+        raise BenchError(f"the oscillator deck has no line {old!r}")
+    deck = deck.replace(old, f"vctl vctrl_src 0 dc {vctrl:.5f}")
+    control = [".control", "option klu", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save v(clk0)"]
+    for k, (band, vctrl, trim) in enumerate(points):
+        control += [f"alter vctl dc = {vctrl:.5f}", alter_setting(Setting(n=n, band=band, trim=trim), run.vdd, BAND_BITS + TRIM_BITS).rstrip(),
+                    f"tran {SWEEP_STEP:.3e} {FIRST_READ + read:.6e} {FIRST_READ:.6e} {SWEEP_STEP:.3e}",
+                    f"wrdata {name}_{k}.txt v(clk0)", "destroy all"]
+    control += ["quit", ".endc", ".end", ""]
+    run.ngspice(name, deck + "\n".join(control))
+
+    found = {}
+    for k, point in enumerate(points):
+        t, v = measure.read_wrdata(run.folder / f"{name}_{k}.txt", ["v(clk0)"])["v(clk0)"]
+        found[point] = segment_frequency(t, v, run.vdd, FIRST_READ, FIRST_READ + read, f"N = {n}, band {point[0]}, "
+                                         f"vctrl {point[1]:.3f} V, trim {point[2]}")
+    return found
+
+
+def band_walk(run, n, vmid):
+    """The bands of BAND_WALK at vmid and mid trim, in one run."""
+    read = read_time(SLOWEST_BAND * n * F_REF)
+    found = staircase(run, f"bands{n}", n, [(band, vmid) for band in BAND_WALK], [read] * len(BAND_WALK))
+    return {band: f for (band, _), f in found.items()}
+
+
+def band_alone(run, n, vmid):
+    """Band BAND_ALONE at vmid and mid trim, from its own operating point."""
+    point = (BAND_ALONE, vmid, 32)
+    return operating_points(run, f"band{BAND_ALONE}_{n}", n, [point], read_time(SLOWEST_BAND * n * F_REF))[point]
 
 
 def band_table_from_bits(freqs):
@@ -174,13 +269,9 @@ def band_table_from_bits(freqs):
 def tuning_curve(run, n, band, vmid):
     """The lock band's frequency over vctrl at mid trim, and at the top trim code at vmid."""
     volts = [round(vmid + offset, 4) for offset in CURVE_OFFSETS]
-    curve, top = {}, None
-    for k, v in enumerate(volts):
-        found, trims = tuning_run(run, f"curve{n}_{k}", n, [(band, v)], trims=(TRIM_TOP,) if v == round(vmid, 4) else (),
-                                  dwell=dwell(NEAREST_BAND * n * F_REF), start=(band, v))
-        curve[v] = found[(band, v)]
-        top = trims.get(TRIM_TOP, top)
-    return curve, top
+    points = [(band, v, 32) for v in volts] + [(band, volts[0], TRIM_TOP)]
+    found = operating_points(run, f"curve{n}", n, points, read_time(NEAREST_BAND * n * F_REF))
+    return {v: found[(band, v, 32)] for v in volts}, found[points[-1]]
 
 
 def band_check(table, band, measured):
@@ -253,6 +344,75 @@ def fit_filter(freqs, impedance, guess=(25e3, 45e-12, 0.4e-12)):
     return float(r), float(c1), float(c2), worst
 
 
+def step_windows(ref_times, fb_times, lead=GAIN_LEAD, tail=GAIN_TAIL):
+    """(begin, end) of the fine-step window of each cycle, from its first rising edge to its last."""
+    ref = measure._increasing("reference edges", ref_times, 1)
+    fb = measure._series("fb edges", fb_times, 1)
+    if fb.size != ref.size:
+        raise ValueError(f"{ref.size} reference edges for {fb.size} fb edges")
+    begins, ends = np.minimum(ref, fb) - lead, np.maximum(ref, fb) + tail
+    if np.any(begins[1:] <= ends[:-1]):
+        raise ValueError("the fine-step windows of two cycles overlap")
+    return list(zip(begins.tolist(), ends.tolist()))
+
+
+def step_bound(windows, fine, coarse, edge=10e-12):
+    """Netlist lines that bound the time step to fine inside the windows and to coarse elsewhere.
+
+    The behavioural oscillator lands a time point every half cycle of its own frequency, so on nodes of its
+    own it serves as a step bound, running at 1 / (2 fine) inside the windows and 1 / (2 coarse) outside.
+    """
+    if not 0 < fine < coarse:
+        raise ValueError("the fine step must be positive and below the coarse one")
+    slow = fine / coarse
+    points = [(0.0, slow)]
+    for begin, end in windows:
+        if begin - edge <= points[-1][0]:
+            raise ValueError("the windows must be increasing and apart")
+        points += [(begin - edge, slow), (begin, 1.0), (end, 1.0), (end + edge, slow)]
+    return "\n".join(["* time step bound, no load on the circuit",
+                      f"vstep_scale step_scale 0 pwl({' '.join(f'{t:.6e} {v:.6g}' for t, v in points)})",
+                      "nstep_bound 0 step_scale step_out step_outb vdd_bench 0 step_bound",
+                      f".model step_bound ring f0={0.5 / fine:.6e} kvco=0 vmid=0", ""])
+
+
+def detector_gain(run, n, vctrl):
+    """blocks.detector_gain's figures from the same deck, with the 5 ps step held only through each cycle's pulses."""
+    name = f"kpd{n}"
+    offsets = blocks.OFFSETS
+    i_up, i_down = pump_currents(run, n, vctrl, name=f"{name}_pump")
+    ref_times = [blocks.FIRST_EDGE + k * T_REF for k in range(len(offsets))]
+    fb_times = [t + offset for t, offset in zip(ref_times, offsets)]
+    deck = run.preamble(f"detector and pump charge at N = {n}") + blocks.BIAS_AND_PUMP.format(vdd=run.vdd, vctrl=vctrl)
+    deck = deck.replace("xcp up upb", "xpfd ref fb up upb dn dnb vdd 0 pfd\nxcp up upb")
+    deck += logic_sources(Setting(n=n, pump_en=1), run.vdd, names=blocks.BIAS_INPUTS)
+    for node, times in (("ref", ref_times), ("fb", fb_times)):
+        deck += f"v_{node} s_{node} 0 {blocks.edge_pwl(times, run.vdd)}\n"
+        deck += f"xbuf_{node} s_{node} 0 0 vdd_bench vdd_bench {node} sky130_fd_sc_hd__buf_4\ncwire_{node} {node} 0 12f\n"
+    deck += step_bound(step_windows(ref_times, fb_times), blocks.GAIN_STEP, GAIN_IDLE_STEP)
+    stop = ref_times[-1] + T_REF
+    deck += "\n".join([".control", f"pre_osdi {run.root / 'build' / 'model' / 'ring.osdi'}", "option klu", "set numdgt=12",
+                       "set wr_singlescale", "set wr_vecnames", "save i(vctl) v(up)",
+                       f"tran 1p {stop:.6e} 0 {GAIN_IDLE_STEP:.3e}", f"wrdata {name}.txt i(vctl) v(up)", "quit", ".endc", ".end", ""])
+    run.ngspice(name, deck)
+    waves = measure.read_wrdata(run.folder / f"{name}.txt", ["i(vctl)", "v(up)"])
+    t, current = waves["i(vctl)"]
+    charges = blocks.cycle_charges(t, current, ref_times)
+    t, up = waves["v(up)"]
+    rises = measure.crossings(t, up, run.vdd / 2, "rise")
+    falls = measure.crossings(t, up, run.vdd / 2, "fall")
+    zero = ref_times[1]
+    rise = rises[(rises > zero - 1e-9) & (rises < zero + 2e-9)]
+    fall = falls[falls > rise[0]] if len(rise) else falls[:0]
+    if not len(rise) or not len(fall):
+        raise BenchError(f"no up pulse at zero offset at N = {n}")
+    try:
+        near, large = blocks.gain_from_charges(offsets, charges, 0.5 * (i_up + i_down))
+    except ValueError as error:
+        raise BenchError(f"detector and pump at N = {n}: {error}") from None
+    return near, large, float(fall[0] - rise[0])
+
+
 # blocks at the corner
 
 def shared_blocks(run, corner):
@@ -263,13 +423,14 @@ def shared_blocks(run, corner):
     corner.trim_tau = trim_time_constant(run) * 1e-6
 
 
-def ratio_blocks(run, corner, n, gains):
+def ratio_blocks(run, corner, n, walk, alone, gains):
     """The ring's bands, the lock band's tuning curve and trim step, the pump and the detector gain at N.
 
-    gains maps the ratios of GAIN_RATIOS to their detector_gain runs, started elsewhere.
+    walk and alone are the band_walk and band_alone runs at N, and gains maps the ratios of GAIN_RATIOS to
+    their detector_gain runs, all started elsewhere.
     """
     try:
-        bands, misfit = band_table_from_bits(band_table(run, n, corner.vmid))
+        bands, misfit = band_table_from_bits(walk.result() | {BAND_ALONE: alone.result()})
     except ValueError as error:
         raise BenchError(f"band table at N = {n}: {error}") from None
     if misfit > BAND_MISFIT:
@@ -304,16 +465,38 @@ def window(run):
     return corner
 
 
-def measure_blocks(run):
-    """Every block at the corner, one N at a time in each thread."""
-    corner = window(run)
-    with ThreadPoolExecutor(max(1, JOBS)) as pool:
-        shared = pool.submit(shared_blocks, run, corner)
-        gains = {n: pool.submit(detector_gain, run, n, corner.vmid) for n in GAIN_RATIOS}
-        ratios = {n: pool.submit(ratio_blocks, run, corner, n, gains) for n in RATIOS}
-        shared.result()
-        corner.ratios = {n: ratios[n].result() for n in RATIOS}
-    return corner
+class Slots:
+    """At most a given number of ngspice runs at a time. A freed slot goes to the waiting run whose task
+    was ranked first, so the longest chain of runs never queues behind the others."""
+
+    def __init__(self, count):
+        self.free = count
+        self.waiting = []
+        self.tickets = itertools.count()
+        self.condition = threading.Condition()
+        self.task = threading.local()
+
+    def ranked(self, rank, work, *args):
+        self.task.rank = rank
+        return work(*args)
+
+    def limit(self, simulate):
+        """simulate (a Run's ngspice) behind the slots."""
+        def ngspice(name, deck):
+            ticket = (getattr(self.task, "rank", math.inf), next(self.tickets))
+            with self.condition:
+                heapq.heappush(self.waiting, ticket)
+                self.condition.wait_for(lambda: self.free > 0 and self.waiting[0] == ticket)
+                heapq.heappop(self.waiting)
+                self.free -= 1
+                self.condition.notify_all()
+            try:
+                return simulate(name, deck)
+            finally:
+                with self.condition:
+                    self.free += 1
+                    self.condition.notify_all()
+        return ngspice
 
 
 # the fitted deck
@@ -537,7 +720,8 @@ def cold_start(run, corner, n, library):
 
 
 def tracking_drift(ratio, corner, band=None):
-    """A drift that puts the lock point just inside the window edge, then ramps the ring out of it.
+    """A drift that, once the loop has locked, puts the lock point just inside the window edge, then ramps the
+    ring out of it.
 
     band is the band that ctrl's search keeps, which may be a neighbour of the fit's nearest band.
     Returns the drift source text and the run's stop time.
@@ -550,7 +734,9 @@ def tracking_drift(ratio, corner, band=None):
     # the ring slows to push vctrl up and out of the window, and speeds up to push it down
     rate = (-1 if upper else 1) * ratio.trim_lsb / CODE_INTERVAL
     stop = TRACK_START + (TRACK_CODES + TRACK_LAG) * CODE_INTERVAL
-    source = f"pwl(0 {offset:.6e} {TRACK_START:.6e} {offset:.6e} {stop:.6e} {offset + rate * (stop - TRACK_START):.6e})"
+    points = [(0.0, 0.0), (OFFSET_RAMP[0], 0.0), (OFFSET_RAMP[1], offset), (TRACK_START, offset),
+              (stop, offset + rate * (stop - TRACK_START))]
+    source = "pwl(" + " ".join(f"{t:.6e} {value:.6e}" for t, value in points) + ")"
     return source, stop
 
 
@@ -609,23 +795,40 @@ def model_bench(run, library=None):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     corner = window(run)
 
-    # Each run of the fitted deck starts as soon as its own N is fitted. Every task waits only on tasks
-    # handed to the pool before it, so the pool never deadlocks.
-    with ThreadPoolExecutor(max(1, JOBS)) as pool:
-        shared = pool.submit(shared_blocks, run, corner)
-        gains = {n: pool.submit(detector_gain, run, n, corner.vmid) for n in GAIN_RATIOS}
-        ratios = {n: pool.submit(ratio_blocks, run, corner, n, gains) for n in RATIOS}
+    # Every task has a thread of its own and waits for an ngspice slot only while it simulates, so a task
+    # that waits on another holds no slot. Slots go to tasks in the order they are started here.
+    slots = Slots(max(1, JOBS))
+    run.ngspice = slots.limit(run.ngspice)
+    with ThreadPoolExecutor(TASKS) as pool:
+        order = itertools.count()
+
+        def start(work, *args):
+            return pool.submit(slots.ranked, next(order), work, *args)
 
         def fitted(n, task, *args):
             shared.result()
             corner.ratios[n] = ratios[n].result()
             return task(run, corner, n, *args)
 
-        # the ratios are fitted in order, so N = 16's long runs come last and take a worker each
-        colds = {n: pool.submit(fitted, n, cold_start, library) for n in RATIOS}
-        steps = {n: pool.submit(fitted, n, phase_step) for n in RATIOS}
-        noise = pool.submit(fitted, 16, jitter)
-        track = pool.submit(fitted, 16, tracking, library, colds[16])
+        def band_runs(n):
+            walk = start(band_walk, run, n, corner.vmid)
+            alone = start(band_alone, run, n, corner.vmid)
+            return walk, alone
+
+        # N = 16 first, with the tracking run and the noise budget, the bench's longest runs, right behind its fit
+        walk, alone = band_runs(16)
+        gains = {n: start(detector_gain, run, n, corner.vmid) for n in GAIN_RATIOS}
+        shared = start(shared_blocks, run, corner)
+        ratios = {16: start(ratio_blocks, run, corner, 16, walk, alone, gains)}
+        colds = {16: start(fitted, 16, cold_start, library)}
+        track = start(fitted, 16, tracking, library, colds[16])
+        noise = start(fitted, 16, jitter)
+        for n in RATIOS:
+            if n != 16:
+                walk, alone = band_runs(n)
+                ratios[n] = start(ratio_blocks, run, corner, n, walk, alone, gains)
+        colds |= {n: start(fitted, n, cold_start, library) for n in RATIOS if n != 16}
+        steps = {n: start(fitted, n, phase_step) for n in RATIOS}
         failures = []
 
         def outcome(task):

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .sim import (BAND_BITS, F_REF, F_TARGET, N_LOOP, BenchError, Setting, echoed, logic_sources, main,
-                  oscillator_deck, tuning_run, tuning_runs, window_levels)
+from .sim import (BAND_BITS, F_REF, F_TARGET, N_LOOP, NSEL_BITS, TRIM_BITS, BenchError, Setting, echoed, logic_sources,
+                  main, oscillator_deck, tuning_run, tuning_runs, window_levels)
 
 F_OUT = F_TARGET
 JITTER_BAND = (10e3, 100e6)
@@ -23,8 +23,10 @@ RING_NODES = ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3"]
 NODE_LAG = {f"p{k}": k / 8 for k in range(4)} | {f"n{k}": k / 8 + 0.5 for k in range(4)}
 # n_k is p_k half a cycle later with the same loads, so only the p side is sensed and counted twice
 SENSED = ["p0", "p1", "p2", "p3"]
+# logic inputs of the bias alone
+BIAS_ONLY = NSEL_BITS + TRIM_BITS + ["trim_load", "preset1", "preset0"]
 
-KICKS = 24
+KICKS = 20
 KICK_SPACING = 5
 KICK_CHARGE = 5e-15
 KICK_WIDTH = 10e-12
@@ -419,7 +421,10 @@ def kick_run(run, setting, vctrl, point, f_guess):
     deck, _ = tapped_oscillator(run, "ring impulse sensitivity", setting, vctrl)
     deck, count = re.subn(r"^xbias .*\n\+ .*\n", "", deck, flags=re.M)
     deck, loads = re.subn(r"^(vmeter_itrim|xpump_load) .*\n", "", deck, flags=re.M)
-    if count != 1 or loads != 2:
+    # the buffers of the inputs that only the bias takes now drive nothing
+    unused = "|".join(BIAS_ONLY)
+    deck, buffers = re.subn(rf"^(v|xbuf)_({unused}) .*\n", "", deck, flags=re.M)
+    if count != 1 or loads != 2 or buffers != 2 * len(BIAS_ONLY):
         raise BenchError("the oscillator deck's bias was not found")
     pulses = ["0 0"] + [f"{t - KICK_WIDTH / 2:.6e} 0 {t:.6e} {2 * KICK_CHARGE / KICK_WIDTH:.6e} {t + KICK_WIDTH / 2:.6e} 0"
                         for t in kicks]
@@ -434,7 +439,7 @@ ikick 0 p0 pwl({' '.join(pulses)})
 istep 0 ring_supply pwl(0 0 {step_at:.6e} 0 {step_at + 100e-12:.6e} {SUPPLY_STEP:.4e})
 """
     vectors = " ".join(f"v({node})" for node in RING_NODES + ["ring_supply"])
-    control = [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
+    control = [".control", "option klu", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
                f"tran {step:.4e} {stop:.6e} {START - 5e-9:.6e} {step:.4e}",
                f"wrdata noise_kicks.txt {vectors}", "quit", ".endc", ".end", ""]
     simulate(run, "noise_kicks", deck + "\n".join(control), ["noise_kicks.txt"])

@@ -213,6 +213,11 @@ def test_register_write_spans_one_rising_reference_edge():
     assert not np.any(np.isclose(edges, fit.RESET_RELEASE, rtol=0, atol=1e-12))
 
 
+def drift_points(source):
+    numbers = np.array([float(x) for x in source[4:-1].split()])
+    return numbers[0::2], numbers[1::2]
+
+
 @pytest.mark.parametrize("vlock, sign", [(0.95, -1), (0.85, 1)])
 def test_tracking_drift_pushes_vctrl_out_of_the_nearer_window_edge(vlock, sign):
     ratio = fit.Ratio(n=16, f0=800e6 + 150e6 * (0.9 - vlock), kvco=150e6, kvco2=0.0, vlock=vlock, trim_lsb=8e-4)
@@ -220,12 +225,15 @@ def test_tracking_drift_pushes_vctrl_out_of_the_nearer_window_edge(vlock, sign):
     ratio.band = 5
     corner = fit.Corner(vmid=0.9, vhi=1.0, vlo=0.8)
     source, stop = fit.tracking_drift(ratio, corner)
-    values = [float(x) for x in source[4:-1].split()[1::2]]
+    times, values = drift_points(source)
     aim = 1.0 - fit.TRACK_MARGIN if sign < 0 else 0.8 + fit.TRACK_MARGIN
-    # the drift's offset moves the lock point to the aim
-    assert ratio.frequency(aim, 0.9) * (1 + values[0]) == pytest.approx(800e6, rel=1e-9)
-    assert np.sign(values[-1] - values[0]) == sign
-    assert abs(values[-1] - values[0]) / 8e-4 == pytest.approx(fit.TRACK_CODES + fit.TRACK_LAG, rel=1e-6)
+    # no offset until after lock, then the offset moves the lock point to the aim and holds to the drift's start
+    assert values[times <= fit.OFFSET_RAMP[0]] == pytest.approx(0.0, abs=1e-15)
+    offset = float(np.interp(fit.TRACK_START, times, values))
+    assert float(np.interp(fit.OFFSET_RAMP[1], times, values)) == pytest.approx(offset, rel=1e-12)
+    assert ratio.frequency(aim, 0.9) * (1 + offset) == pytest.approx(800e6, rel=1e-9)
+    assert np.sign(values[-1] - offset) == sign
+    assert abs(values[-1] - offset) / 8e-4 == pytest.approx(fit.TRACK_CODES + fit.TRACK_LAG, rel=1e-6)
     assert stop == pytest.approx(fit.TRACK_START + (fit.TRACK_CODES + fit.TRACK_LAG) * fit.CODE_INTERVAL, rel=1e-9)
 
 
@@ -235,7 +243,122 @@ def test_tracking_drift_follows_the_band_that_ctrl_keeps():
     ratio.band = 5
     corner = fit.Corner(vmid=0.9, vhi=1.0, vlo=0.8)
     source, _ = fit.tracking_drift(ratio, corner, band=6)
-    offset = float(source[4:-1].split()[1])
+    times, values = drift_points(source)
+    offset = float(np.interp(fit.TRACK_START, times, values))
     # in band 6 the ring locks above vmid, so the drift aims at vhi
     assert 760 / 800 * ratio.frequency(1.0 - fit.TRACK_MARGIN, 0.9) * (1 + offset) == pytest.approx(800e6, rel=1e-7)
 
+
+
+def test_staircase_times():
+    starts, windows, stop = fit.stair_times([5e-9, 7e-9, 6e-9])
+    settle, first = fit.SETTLE, fit.FIRST_READ
+    assert starts == pytest.approx([0, first + 5e-9, first + 5e-9 + settle + 7e-9], rel=1e-12)
+    assert windows[0] == pytest.approx((first, first + 5e-9), rel=1e-12)
+    # every later segment is read after its settle, for its own time
+    assert [end - begin for begin, end in windows] == pytest.approx([5e-9, 7e-9, 6e-9], rel=1e-9)
+    assert [begin - start for start, (begin, _) in zip(starts[1:], windows[1:])] == pytest.approx([settle] * 2, rel=1e-9)
+    assert stop == pytest.approx(windows[-1][1], rel=1e-12)
+    assert fit.stair_times([5e-9])[2] == pytest.approx(first + 5e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("reads", [[], [5e-9, -1e-9], [5e-9, np.nan], ["x"]])
+def test_staircase_times_refuse_garbled_read_times(reads):
+    with pytest.raises(ValueError):
+        fit.stair_times(reads)
+
+
+def test_read_time_holds_the_edge_cycles_of_the_slowest_frequency():
+    assert fit.read_time(350e6) == pytest.approx(10e-9, rel=1e-9)
+    assert fit.read_time(700e6) == pytest.approx(5e-9, rel=1e-9)
+    # rounded up to the next 0.1 ns
+    assert fit.read_time(400e6) == pytest.approx(8.8e-9, rel=1e-9)
+
+
+def test_curve_starts_at_vmid():
+    # the trim run is compared with the first segment of the curve, which must be vmid
+    assert fit.CURVE_OFFSETS[0] == 0
+
+
+def test_step_windows_cover_both_edges_of_each_cycle():
+    ref = [5e-9, 25e-9, 45e-9]
+    fb = [5e-9, 24e-9, 46e-9]
+    windows = fit.step_windows(ref, fb, lead=0.5e-9, tail=2e-9)
+    assert np.array(windows) == pytest.approx(np.array([(4.5e-9, 7e-9), (23.5e-9, 27e-9), (44.5e-9, 48e-9)]), rel=1e-9)
+
+
+@pytest.mark.parametrize("ref, fb", [([5e-9, 25e-9], [5e-9]), ([5e-9, 6e-9], [5e-9, 6e-9]), ([25e-9, 5e-9], [25e-9, 5e-9]),
+                                     ([5e-9, np.nan], [5e-9, 25e-9])])
+def test_step_windows_refuse_garbled_or_overlapping_edges(ref, fb):
+    with pytest.raises(ValueError):
+        fit.step_windows(ref, fb)
+
+
+def step_scale(text):
+    line = next(line for line in text.splitlines() if line.startswith("vstep_scale"))
+    values = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_step_bound_is_fine_only_inside_the_windows():
+    text = fit.step_bound([(4.5e-9, 7e-9), (23.5e-9, 27e-9)], 5e-12, 50e-12)
+    # the oscillator lands a time point every half cycle: 100 GHz is 5 ps
+    f0 = float(next(x for x in text.split() if x.startswith("f0=")).split("=")[1])
+    assert 0.5 / f0 == pytest.approx(5e-12, rel=1e-6)
+    times, scale = step_scale(text)
+    bound = 0.5 / (f0 * np.interp([1e-9, 5e-9, 6.9e-9, 15e-9, 25e-9, 30e-9], times, scale))
+    assert bound == pytest.approx([50e-12, 5e-12, 5e-12, 50e-12, 5e-12, 50e-12], rel=1e-6)
+
+
+@pytest.mark.parametrize("windows, fine, coarse", [([(4.5e-9, 7e-9)], 50e-12, 5e-12), ([(4.5e-9, 7e-9), (6e-9, 9e-9)], 5e-12, 50e-12),
+                                                   ([(4.5e-9, 7e-9)], 0, 50e-12)])
+def test_step_bound_refuses_swapped_steps_or_overlapping_windows(windows, fine, coarse):
+    with pytest.raises(ValueError):
+        fit.step_bound(windows, fine, coarse)
+
+
+def test_slots_go_to_the_first_ranked_task_and_never_exceed_their_count():
+    import threading
+
+    slots = fit.Slots(1)
+    order, held, running, most = [], threading.Event(), [0], [0]
+    lock = threading.Lock()
+
+    def simulate(name, deck):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        if name == "first":
+            held.wait(5)
+        order.append(name)
+        with lock:
+            running[0] -= 1
+        return name
+
+    ngspice = slots.limit(simulate)
+    first = threading.Thread(target=slots.ranked, args=(9, ngspice, "first", ""))
+    first.start()
+    while not slots.free == 0:
+        pass
+    waiting = [threading.Thread(target=slots.ranked, args=(rank, ngspice, f"rank{rank}", "")) for rank in (5, 1, 3)]
+    for thread in waiting:
+        thread.start()
+    while len(slots.waiting) < 3:
+        pass
+    held.set()
+    for thread in [first] + waiting:
+        thread.join(5)
+    assert order == ["first", "rank1", "rank3", "rank5"]
+    assert most[0] == 1
+
+
+def test_slots_pass_a_failed_run_on_and_free_its_slot():
+    slots = fit.Slots(1)
+
+    def simulate(name, deck):
+        raise BenchError(f"ngspice failed on {name}")
+
+    ngspice = slots.limit(simulate)
+    with pytest.raises(BenchError):
+        ngspice("a", "")
+    assert slots.free == 1

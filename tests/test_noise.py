@@ -171,11 +171,12 @@ def gamma_known(phase):
     return 1e12 * (np.sin(2 * np.pi * phase) + 0.2)
 
 
-def test_isf_known_answer():
-    edges, times = kicked_record(gamma_known)
+@pytest.mark.parametrize("kicks", [noise.KICKS, 24])
+def test_isf_known_answer(kicks):
+    edges, times = kicked_record(gamma_known, kicks=kicks)
     found = noise.impulse_sensitivity(edges, times, 5e-15)
     assert found.f0 == pytest.approx(800e6, rel=0.01)
-    assert found.phase.size == 24
+    assert found.phase.size == kicks
     assert found.gamma == pytest.approx(gamma_known(found.phase), rel=1e-3, abs=1e10)
     assert np.mean(found.at(np.arange(240) / 240)) == pytest.approx(0.2e12, rel=0.02)
     assert found.residue < 1e-6

@@ -29,8 +29,9 @@ pending:
 clean:
 	rm -rf $(BUILD)
 
-# The oscillator and loop benches draw their plots in the sign-off run folder; these copies are committed.
+# The oscillator, model and loop benches draw their plots in the sign-off run folder; these copies are committed.
 plots:
 	mkdir -p doc/img
 	cp build/signoff/tyrstrobe/spec/vco/typical/tuning.png doc/img/tuning_typical.png
 	cp build/signoff/tyrstrobe/spec/loop/typical/lock.png doc/img/lock_typical.png
+	cp build/signoff/tyrstrobe/spec/model/typical/noise_budget.png doc/img/noise_typical.png

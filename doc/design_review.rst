@@ -20,8 +20,9 @@ signoff/pending.
        with the fast corner's RC, against 25 ps.
      - serious
      - Trim filter of 10 us nominal (7.6 us at the fast corner), 13 ps worst.
-     - Row trim_filter (vco bench, schematic): met at every corner (12.0, 15.6 and 9.2 us at the typical, slow
-       and fast corners). Row tracking_step (model bench): not built yet.
+     - Row trim_filter (vco bench, sign-off run, schematic): met at every corner (12.1, 15.8 and 9.2 us at the
+       typical, slow and fast corners). Row tracking_step (model bench, sign-off run): 4.77, 5.72 and 13.24 ps,
+       met.
    * - DR-2
      - Out of the window after a cold start, a tracker stepping every 0.64 us ran ahead of its filter: 15 to 21
        steps in a burst held the phase 164 to 245 ps off.
@@ -29,14 +30,15 @@ signoff/pending.
      - An 11-bit up/down counter stepped every 32 cycles whose top six bits drive the DAC, so a run of decisions
        moves the DAC at most once every 1024 cycles.
      - Tracker testbench (Icarus, make test) and logic bench (decimation): met. Row tracking_step (model
-       bench): see the sign-off results.
+       bench, sign-off run): met at every corner, the trim following 6, 6 and 5 codes.
    * - DR-3
      - The trim filter started from 0 V, so 0.4 to 0.6 % of frequency was still to come at release and cold
        start took 14 to 19 us.
      - serious
      - trim_load bypasses the filter resistor through reset, the bias wait and every trim load.
      - Bias testbench (trim_load settle time) and logic bench (trim_load through reset, the wait and every
-       load): met. Row cold_start (model bench, trim filter starting at 0 V): see the sign-off results.
+       load): met. Row cold_start (model bench, trim filter starting at 0 V, sign-off run): 12.3, 13.6 and
+       10.5 us, met.
    * - DR-4
      - Logic clocked by the reference alone sees no fb edge in lock (they align within 40 ps), and miscounts
        rings 3 % fast or slow in the search.
@@ -55,22 +57,24 @@ signoff/pending.
      - Released half a band off at the slow corner, the loop reached 20 ps only after 15 to 16 us in all.
      - serious
      - C1 = 45 pF, I_cp = 3.6 uA x N, and vctrl preset to vhi or vlo by the sign of the kept count error.
-     - Built into lpf, cp and bias. Rows cold_start, bandwidth_low, bandwidth_high and peaking (model bench):
-       not built yet.
+     - Built into lpf, cp and bias. Model bench, sign-off run: cold_start, bandwidth_low and peaking met at
+       every corner; bandwidth_high not met at slow (6.31 MHz, see R3-6).
    * - DR-7
      - A 1.0 GHz schematic target assumed the best extraction ratio. At 0.6, N = 14 and 16 cannot lock at the
        slow corner.
      - serious
      - Centre the ring on the schematic with wire loads, then again on the extracted netlist.
-     - Rows range_low, range_high and band_overlap (vco bench, schematic): met at every corner, with 242 to
-       329 MHz at the low end, 1088 to 1161 MHz at the high end and an overlap of 20.8 % at the slow corner.
+     - Rows range_low, range_high and band_overlap (vco bench, sign-off run, schematic): met at every corner,
+       with 220.5 to 285.9 MHz at the low end, 979.1 to 1251.7 MHz at the high end and an overlap of at least
+       51.2 % (slow corner).
        Extracted ring: not built yet.
    * - DR-8
      - The ring's 6 ps share of the jitter needs L(1 MHz) of -96 dBc/Hz at 800 MHz, and a typical ring at 125 C
        gives 10.3 ps in total.
      - serious
      - Ring target -96 dBc/Hz at 1 MHz at every corner, tail and load lengths twice minimum, up to 4.8 mA.
-     - Row jitter (model bench, estimate): not built yet.
+     - Row jitter (model bench, estimate from simulated sensitivities and device noise, sign-off run): ring
+       share 1.70, 1.41 and 1.41 ps; the total is not met (see R3-2).
    * - DR-9
      - A 2 us transistor run from 300 ps at the slow corner still held 5.6 to 8.5 ps of slow tail, and a 250 ps
        reset pulse made the pump term 12.5 ps: 46 to 47 ps in all.
@@ -87,15 +91,17 @@ signoff/pending.
      - serious
      - A 1 us transistor run from the preset start, the two-run form where a corner needs more than 30 minutes,
        and circuit faults aimed at the short benches.
-     - CPU seconds printed by the loop bench at each corner: 17, 15 and 21 minutes for the 1 us run at the
-       typical, slow and fast corners, and 30 minutes for the whole sign-off run on 8 cores. A first qbuf with
-       regenerative inverter pairs doubled the fast corner's time (doc/failures/qbuf-newton-cost.md). No
-       circuit fault is built yet.
+     - CPU printed by the loop bench in the sign-off run (clean-clone run of .ci/run on 8021189): 55.9, 52.8
+       and 65.2 CPU minutes at the typical, slow and fast corners for both runs, their pre-runs and the detector
+       run, and 81 minutes for the whole sign-off run on 8 cores, against the 30 minutes aimed at (listed). A
+       first qbuf with regenerative inverter pairs doubled the fast corner's time
+       (doc/failures/qbuf-newton-cost.md). The circuit fault trim_legs_swapped is caught by trim_lsb_matched;
+       the pump fault is built but not an entry (listed).
    * - DR-11
      - The jitter budget's rss was written as 7.4 ps instead of 7.6 ps.
      - minor
      - Corrected.
-     - Row jitter: not built yet.
+     - Row jitter: built (see R3-2).
    * - R2-1
      - A steady frequency error under 1/64 never makes two fb counts differ by two, so lock stays high while the
        loop slips a reference cycle every 2 us.
@@ -107,8 +113,8 @@ signoff/pending.
        that from -40 to 125 C at fixed band and trim.
      - serious
      - Budget the drift at fixed band and trim over temperature and supply, and compensate the ring bias.
-     - Fixed with R3-1: the ring's current now falls with temperature. Row drift (oscillator bench by hand):
-       1.01 % at the typical corner, 3.16 % at slow and 3.54 % at fast.
+     - Fixed with R3-1: the ring's current now falls with temperature. Row drift (vco bench, sign-off run):
+       1.57 % at the typical corner, 1.83 % at slow and 2.46 % at fast, met.
    * - R2-3
      - In bypass fb stops, the fb count never returns, lock stays high, and the tracker drives the trim to its
        end.
@@ -149,42 +155,41 @@ a few short simulations of its oscillator and hand calculations. The cases and t
      - serious
      - A falling reference mixed with the beta multiplier, so the ring's current falls with temperature;
        longer tail mirrors and a balanced V2I pair.
-     - Row drift (oscillator bench, clean-clone sign-off run, schematic): 1.01 % at the typical corner,
-       3.16 % at the slow and 3.54 % at the fast corner (N = 8), against 3 %. Not met at slow and fast, listed
-       with its attempts. Traced to the ring legs switched off at N = 8, which leak through their 0.15 um
-       switches; a candidate bias with 0.5 um switches gave 2.46 % at worst on the drift runs alone and is not
-       in the design until the oscillator, trim and loop benches have run on it.
+     - Row drift (vco bench, sign-off run, schematic): 1.57 %, 1.83 % and 2.46 % at the typical, slow and fast
+       corners, against 3 %. The ring legs switched off at N = 8 had leaked into the tail mirror through 0.15 um
+       switches (3.16 % at slow and 3.54 % at fast before); the switches are 0.5 um long now and the legs
+       recounted (doc/failures/bias-off-leg-leakage.md). Closed.
    * - R3-2
      - The beta multiplier's flicker noise reached the tail unfiltered, about 66 to 72 ps rms.
      - serious
      - Ring sink gate filtered at 9 kHz, larger beta multiplier devices, tail mirrors 0.5 um and V2I mirror
        0.3 um long.
-     - Noise budget by source (model bench, estimate from simulated sensitivities and device noise): by hand on
-       the present design 15.0 ps rms at typical with the bias path at 14.9 ps, and 10.2 ps at slow, against
-       10 ps and a 3 ps bias share. The lock point at N = 16 sits above vhi, where K_vco is 102 MHz/V, so the
-       loop filters the tail's noise only up to 1.84 MHz. The model bench is not in the sign-off run. Open.
+     - Noise budget by source (model bench, sign-off run, estimate from simulated sensitivities and device
+       noise): 14.32, 9.68 and 12.75 ps rms at the typical, slow and fast corners, the bias path 14.20, 9.55 and
+       12.66 ps, against 10 ps and a 3 ps bias share. The loop filters the tail's noise only up to its
+       bandwidth at N = 16 (1.93, 3.74 and 2.40 MHz). Open.
    * - R3-3
      - The binary trim DAC's 31 to 32 carry spread by 0.22 to 0.30 LSB with mismatch.
      - serious
      - 63 units with the top three bits thermometer-coded, units of w = 1, l = 6, mult on every device.
-     - Row trim_lsb_matched (trim bench, 30 samples, in the sign-off run): by hand every sample met, 0.0739 to
-       0.0926 %, the worst steps at N = 8; the fault that swaps legs 1 and 2 reads 0.23 to 0.25 %. Closed.
+     - Row trim_lsb_matched (trim bench, 30 samples, sign-off run): every sample met, 0.0767 to 0.0924 %; the
+       fault that swaps legs 1 and 2 is caught by the row. Closed.
    * - R3-4
      - Floating bottom plates of the off band capacitors drifted the ring by 0.05 % through the lock run.
      - serious
      - A pfet from each bottom plate to vdd, gated by the unit's own band bit, so an off plate sits at vdd and
        never clips on the switch's junction. A long nfet keeper to vss, tried first, let the ring drift for about
        a microsecond after a band change (doc/failures/ring-plate-keeper-slow.md).
-     - Row static_phase_error (loop bench, settling run): 13.2, 17.8 and 6.7 ps at typical, slow and fast in a
-       clean-clone run of .ci/run on the pfet keepers; the plate's settling in an oscillator deck: within about
+     - Row static_phase_error (loop bench, settling run, sign-off run): 12.9, 16.9 and 6.7 ps at typical, slow
+       and fast; the plate's settling in an oscillator deck: within about
        30 ns at typical and 45 ns at slow. Closed.
    * - R3-5
      - vc1 took 3.0 to 5.3 us to follow the preset through the 25 kohm resistor.
      - serious
      - vc1 brought out of lpf and preset with vctrl, window ladder at 4.5 kohm.
      - Row cold_start (model bench, presets on vctrl and vc1): the bias testbench brings vc1 within 5 mV of vhi in 0.26 us at the typical
-       corner (3.0 to 5.3 us before), against 0.2 us in the budget. Cold start 11.7 us at typical and 12.5 us
-       at slow by hand on the present design (model bench, not in the sign-off run).
+       corner (3.0 to 5.3 us before), against 0.2 us in the budget. Cold start 12.3, 13.6 and 10.5 us at the
+       typical, slow and fast corners (model bench, sign-off run), met.
    * - R3-6
      - The detector and pump's gain near zero phase was 1.5 to 1.7 times its gain at 1 ns.
      - serious
@@ -192,19 +197,20 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        spread the reset pulse beyond 120 to 160 ps, so the gain is carried: I_cp = 2.5 x N uA, and the model
        takes K_pd and the local K_vco at each N's lock point.
      - Rows bandwidth_low, bandwidth_high and peaking (model bench): K_pd is 1.57, 1.91 and 1.41 at the typical, slow and fast corners
-       (detector bench). By hand on the present design 1.84 to 4.23 MHz at typical and 3.38 to 5.96 MHz at
-       slow, so bandwidth_high is not met at slow, where K_pd is 1.76 and K_vco at the lock point 193 MHz/V.
+       (detector bench). Model bench, sign-off run: 1.41 to 4.06, 3.74 to 6.31 and 2.03 to 2.59 MHz, so
+       bandwidth_high is not met at slow, where K_pd is 1.73 to 1.79 and K_vco at the lock point of N = 12
+       204 MHz/V; K_vco at the lock points spreads from 76 to 208 MHz/V at typical alone.
        The charge over a 100 ps step is not a line through zero either, so the loop bench's model takes the
        line fitted over the step's span (doc/failures/loop-model-detector.md). Open.
    * - R3-7
      - No bench started the ring from rest.
      - moderate
      - Start-up bench from rest by a supply ramp and by releasing standby, N = 8 and 16, bands 0 and 15.
-     - Row startup (start-up bench, by hand on the present bias): no run reaches a steady oscillation with fb
-       counting within 1085 ns at any corner, because the bias's large mirror gates charge from 1 to 2 uA. A
-       candidate bias with a four times stronger reference and start-up followers started in 950 ns from the
-       ramp and 970 ns from standby (typical, N = 8, band 15, two of the 24 runs); not in the design yet. Not
-       in the sign-off run. Open.
+     - Row startup (start-up bench by hand, on the bias with four times the reference currents and start-up
+       followers): 977.7 ns at typical (all eight runs), 961.2 to 1037.2 ns at slow (four of eight runs, not
+       met) and 756.1 and 975.4 ns at fast (two of eight runs). The references' 400 to 500 ns start and the
+       ring sink gate's 90 ns settling set it (doc/failures/startup-ring-sink-tail.md). At about 107 CPU
+       minutes a corner the bench is not in the sign-off run. Open.
    * - R3-8
      - pump_en passed a cascode gate through an nfet alone; the trim filter's off switch leaked.
      - moderate

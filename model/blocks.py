@@ -95,9 +95,15 @@ def detector_gain(run, n, vctrl):
     The gain is the charge a cycle into vctrl against the fb offset, from the detector and pump with the
     bias, over the mean of the up and down currents at the same vctrl.
     """
-    charges, icp, (t, up), ref_times = detector_charges(run, n, vctrl, OFFSETS, f"kpd{n}")
-    rises = measure.crossings(t, up, run.vdd / 2, "rise")
-    falls = measure.crossings(t, up, run.vdd / 2, "fall")
+    charges, icp, up, ref_times = detector_charges(run, n, vctrl, OFFSETS, f"kpd{n}")
+    return gain_figures(n, charges, icp, up, ref_times, run.vdd)
+
+
+def gain_figures(n, charges, icp, up, ref_times, vdd):
+    """Gain near zero phase and at 1 ns, and the up pulse width at zero offset, from a run over OFFSETS."""
+    t, up = up
+    rises = measure.crossings(t, up, vdd / 2, "rise")
+    falls = measure.crossings(t, up, vdd / 2, "fall")
     zero = ref_times[1]
     rise = rises[(rises > zero - 1e-9) & (rises < zero + 2e-9)]
     fall = falls[falls > rise[0]] if len(rise) else falls[:0]

@@ -17,7 +17,8 @@ from scipy import optimize
 from . import blocks, measure
 from .blocks import pump_currents, trim_time_constant
 from .sim import (BAND_BITS, BANDS, F_REF, SETTLE, SWEEP_STEP, T_REF, TRIM_BITS, BenchError, Setting,
-                  alter_setting, echoed, logic_sources, main, oscillator_deck, pwl, segment_frequency, window_levels)
+                  alter_setting, echoed, logic_sources, main, oscillator_deck, segment_frequency, stepped_sources,
+                  window_levels)
 from .transfer import Loop
 
 RATIOS = (8, 10, 12, 14, 16)
@@ -190,14 +191,7 @@ def staircase(run, name, n, segments, reads):
 
     first_band, _ = segments[0]
     deck = oscillator_deck(run, f"{name}: tuning at N = {n}", Setting(n=n, band=first_band, trim=32), skip=tuple(BAND_BITS))
-    old = "vctl vctrl_src 0 dc 0.9"
-    if deck.count(old) != 1:
-        raise BenchError(f"the oscillator deck has no line {old!r}")
-    deck = deck.replace(old, "vctl vctrl_src 0 " + pwl([v for _, v in segments], starts, 100e-12))
-    for k, bit in enumerate(BAND_BITS):
-        levels = [run.vdd * ((band >> (3 - k)) & 1) for band, _ in segments]
-        deck += f"v_{bit} s_{bit} 0 {pwl(levels, starts, 50e-12)}\n"
-        deck += f"xbuf_{bit} s_{bit} 0 0 vdd_bench vdd_bench {bit} sky130_fd_sc_hd__buf_2\n"
+    deck = stepped_sources(run, deck, segments, starts)
     control = [".control", "option klu", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save v(clk0)",
                f"tran {SWEEP_STEP:.3e} {stop:.6e} {FIRST_READ:.6e} {SWEEP_STEP:.3e}", f"wrdata {name}_stairs.txt v(clk0)",
                "quit", ".endc", ".end", ""]
@@ -398,19 +392,7 @@ def detector_gain(run, n, vctrl):
     waves = measure.read_wrdata(run.folder / f"{name}.txt", ["i(vctl)", "v(up)"])
     t, current = waves["i(vctl)"]
     charges = blocks.cycle_charges(t, current, ref_times)
-    t, up = waves["v(up)"]
-    rises = measure.crossings(t, up, run.vdd / 2, "rise")
-    falls = measure.crossings(t, up, run.vdd / 2, "fall")
-    zero = ref_times[1]
-    rise = rises[(rises > zero - 1e-9) & (rises < zero + 2e-9)]
-    fall = falls[falls > rise[0]] if len(rise) else falls[:0]
-    if not len(rise) or not len(fall):
-        raise BenchError(f"no up pulse at zero offset at N = {n}")
-    try:
-        near, large = blocks.gain_from_charges(offsets, charges, 0.5 * (i_up + i_down))
-    except ValueError as error:
-        raise BenchError(f"detector and pump at N = {n}: {error}") from None
-    return near, large, float(fall[0] - rise[0])
+    return blocks.gain_figures(n, charges, 0.5 * (i_up + i_down), waves["v(up)"], ref_times, run.vdd)
 
 
 # blocks at the corner

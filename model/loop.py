@@ -20,7 +20,7 @@ from . import measure
 from .blocks import detector_charges, span_line
 from .lock import detector_errors
 from .sim import (BAND_BITS, F_REF, F_TARGET, N_LOOP, NSEL_BITS, T_REF, TRIM_BITS, BenchError, Setting, clock_loads, main, pwl,
-                  tuning_run, window_levels)
+                  tuning_run, tuning_runs, window_levels)
 
 STEP = 25e-12
 RUN = 1e-6
@@ -58,8 +58,8 @@ def lock_point(run):
     vmid = levels["vmid"]
     if abs(vmid - 0.9) > 0.1:
         raise BenchError(f"vmid is {vmid:.3f} V")
-    halves = side_by_side([(tuning_run, run, "bands_fast", N_LOOP, [(band, vmid) for band in range(8)]),
-                           (tuning_run, run, "bands_slow", N_LOOP, [(band, vmid) for band in range(8, 16)])])
+    halves = tuning_runs(run, [("bands_fast", N_LOOP, [(band, vmid) for band in range(8)]),
+                               ("bands_slow", N_LOOP, [(band, vmid) for band in range(8, 16)])], max(1, JOBS))
     at_vmid = {band: f for found, _ in halves for (band, _), f in found.items()}
     band = min(at_vmid, key=lambda b: abs(at_vmid[b] - F_TARGET))
 

@@ -195,6 +195,19 @@ def pwl(levels, times, edge):
     return "pwl(" + " ".join(pairs) + ")"
 
 
+def stepped_sources(run, deck, steps, starts):
+    """The oscillator deck with vctrl and the band bits stepped through the (band, vctrl) steps at the starts."""
+    old = "vctl vctrl_src 0 dc 0.9"
+    if deck.count(old) != 1:
+        raise BenchError(f"the oscillator deck has no line {old!r}")
+    deck = deck.replace(old, "vctl vctrl_src 0 " + pwl([v for _, v in steps], starts, 100e-12))
+    for k, bit in enumerate(BAND_BITS):
+        levels = [run.vdd * ((band >> (3 - k)) & 1) for band, _ in steps]
+        deck += f"v_{bit} s_{bit} 0 {pwl(levels, starts, 50e-12)}\n"
+        deck += f"xbuf_{bit} s_{bit} 0 0 vdd_bench vdd_bench {bit} sky130_fd_sc_hd__buf_2\n"
+    return deck
+
+
 def tuning_run(run, name, n, segments, trims=(), dwell=None, start=(8, 0.9), step=SWEEP_STEP):
     """Frequencies of clk0 at one ratio N, trim at mid code.
 
@@ -211,11 +224,7 @@ def tuning_run(run, name, n, segments, trims=(), dwell=None, start=(8, 0.9), ste
     stop = START + len(segments) * dwell
 
     deck = oscillator_deck(run, f"{name}: tuning at N = {n}", Setting(n=n, band=8, trim=32), skip=("vctl",) + tuple(BAND_BITS))
-    deck = deck.replace("vctl vctrl_src 0 dc 0.9", "vctl vctrl_src 0 " + pwl([v for _, v in steps], starts, 100e-12))
-    for k, bit in enumerate(BAND_BITS):
-        levels = [run.vdd * ((band >> (3 - k)) & 1) for band, _ in steps]
-        deck += f"v_{bit} s_{bit} 0 {pwl(levels, starts, 50e-12)}\n"
-        deck += f"xbuf_{bit} s_{bit} 0 0 vdd_bench vdd_bench {bit} sky130_fd_sc_hd__buf_2\n"
+    deck = stepped_sources(run, deck, steps, starts)
     # only clk0 is kept, so that a long staircase holds a few MB rather than most of a GB
     control = [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save v(clk0)",
                f"tran {step:.3e} {stop:.6e} {START - SETTLE:.6e} {step:.3e}",

@@ -1,12 +1,18 @@
 # Crossings of the specification's ranges, outside CI: slow process and low supply when cold, fast process
-# and high supply when hot. Each bench prints its figures; doc/design.rst keeps the results. signoff/startup.toml
-# is the sign-off configuration with the start-up bench added.
+# and high supply when hot. Every bench that holds transistors runs there, the mismatch benches on a few
+# samples. doc/design.rst keeps the results, failures too. signoff/startup.toml is the sign-off
+# configuration with the start-up bench added.
 
-CROSSING_BENCHES ?= vco startup loop
+CROSSING_BENCHES ?= vco trim quad model loop startup
+CROSSING_SAMPLES ?= 3
+CROSSING_CORES ?= $(shell nproc)
+CROSSING_SIM = signoff sim signoff/startup.toml $(CROSSING_BENCHES) -j $(CROSSING_CORES) --samples $(CROSSING_SAMPLES)
 
 .PHONY: crossings
 
+# both crossings run even when the first fails, and the target fails if either did
 crossings: all
-	signoff sim signoff/startup.toml $(CROSSING_BENCHES) --corner slow --at temp=-40 --out $(BUILD)/crossings/slow_cold
-	signoff sim signoff/startup.toml $(CROSSING_BENCHES) --corner fast --at temp=125 --out $(BUILD)/crossings/fast_hot
-
+	status=0; \
+	$(CROSSING_SIM) --corner slow --at temp=-40 --out $(BUILD)/crossings/slow_cold || status=1; \
+	$(CROSSING_SIM) --corner fast --at temp=125 --out $(BUILD)/crossings/fast_hot || status=1; \
+	exit $$status

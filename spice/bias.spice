@@ -88,22 +88,7 @@ xbc_snk vbxc ca vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58
 xbc_dio vbxc vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
 cwire_vbxc vbxc vss 5f
 
-* pump legs: 8 fixed units plus 2, 4 and 8 switched, 1 uA of the beta multiplier a unit
-* each switch is scaled with its leg so that every unit sees the same drain voltage
-xleg_f lf vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
-xsw_f vbnp vss lf vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=8 mult=8
-xleg_0 l0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
-xsw_0 vbnp nsel0_b l0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=2 mult=2
-xleg_1 l1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
-xsw_1 vbnp nsel1_b l1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=4 mult=4
-xleg_2 l2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
-xsw_2 vbnp nsel2_b l2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=8 mult=8
-cwire_lf lf vss 2f
-cwire_l0 l0 vss 2f
-cwire_l1 l1 vss 2f
-cwire_l2 l2 vss 2f
-
-* ring legs, the same N steps, mixed from the falling current (0.52 uA a device at typical), the beta
+* ring legs in N steps, mixed from the falling current (0.52 uA a device at typical), the beta
 * multiplier's (0.65 uA) and the cold booster's, so that the ring's frequency at fixed codes holds over temperature
 * the fixed legs (N = 8) carry half a rising unit and xrsnk_f takes 0.4 of one out of them
 * switches of l = 0.5, because at l = 0.15 the off legs leaked up to 10 % of the N = 8 current into vbnn at ff and 125 C
@@ -129,10 +114,8 @@ cwire_r0 r0 vss 2f
 cwire_r1 r1 vss 2f
 cwire_r2 r2 vss 2f
 
-* N-scaled references, 0.1 x N uA a unit: vbnp for the pump, vbnn for the ring and the trim DAC
-xmnp vbnp vbnp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+* N-scaled reference, 0.1 x N uA a unit, for the ring, the pump and the trim DAC
 xmnn vbnn vbnn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
-cwire_vbnp vbnp vss 20f
 cwire_vbnn vbnn vss 20f
 
 * ring sink gate filtered at 9 kHz against the references' flicker noise (2.1 Mohm, 8.5 pf)
@@ -168,7 +151,9 @@ cwire_nsi nsi vss 1f
 
 * pump and ring sinks
 * I_cp = 2.5 x N uA rather than 3.6, because the detector and pump's gain near zero phase is 1.4 to 1.9
-xout_pump ipump vbnp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25 mult=25
+* The pump mirrors the ring's own reference, unfiltered, so that I_cp falls with temperature as the ring's current
+* does. On the beta multiplier it rose instead, and the slow corner at 125 C got the widest loop.
+xout_pump ipump vbnn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25 mult=25
 xout_ring iring vbnr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=100 mult=100
 cwire_ipump ipump vss 10f
 cwire_iring iring vss 10f
@@ -270,7 +255,6 @@ xoff_vbn vbn standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 xoff_su su stby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xoff_ns ns stby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xoff_vbnn vbnn standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoff_vbnp vbnp standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoff_vbnr vbnr standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoff_vcp vcp stby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xoff_vcq vcq stby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

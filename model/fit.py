@@ -9,7 +9,7 @@ import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from scipy import optimize
@@ -43,6 +43,10 @@ NEAREST_BAND = 0.9
 EDGE_CYCLES = 3.5
 VCTRL_RANGE = (0.5, 1.3)
 TRIM_TOP = 63
+# The band's reach, in the curve run: its lowest frequency at vctrl 0.5 V and trim 0, its highest at 1.3 V and the
+# top code. The corners between cannot be ends, because the frequency rises with the trim code at any vctrl.
+REACH_POINTS = ((VCTRL_RANGE[0], 0), (VCTRL_RANGE[1], TRIM_TOP))
+REACH_SLOWEST = 0.6
 
 # detector and pump gain at both ends of N
 GAIN_RATIOS = (8, 16)
@@ -92,6 +96,7 @@ class Ratio:
     vlock: float = 0.0
     kvco_local: float = 0.0
     trim_lsb: float = 0.0
+    reach: tuple = ()   # lowest and highest Hz of the band over VCTRL_RANGE and trim 0 to TRIM_TOP
     iup: float = 0.0
     idn: float = 0.0
     kpd: float = 0.0
@@ -121,10 +126,11 @@ class Corner:
     c1: float = 0.0
     c2: float = 0.0
     trim_tau: float = 0.0
-    ratios: dict = field(default_factory=dict)
+    ratios: dict = field(default_factory=dict)   # N -> fit in the band nearest N x 50 MHz, for the ctrl decks
+    kept: dict = field(default_factory=dict)     # N -> fit in the band that the cold start keeps
 
     def loop(self, n):
-        ratio = self.ratios[n]
+        ratio = self.kept[n]
         return Loop(n=n, icp=ratio.icp, kpd=ratio.kpd, r=self.r, c1=self.c1, c2=self.c2, kvco=ratio.kvco_local)
 
 
@@ -204,7 +210,10 @@ def staircase(run, name, n, segments, reads):
 
 def operating_points(run, name, n, points, read):
     """Frequencies of clk0 at N, each (band, vctrl, trim) point in a transient from its own operating point,
-    read from FIRST_READ for read: {(band, vctrl, trim): Hz}."""
+    read from FIRST_READ for read (one time, or one a point): {(band, vctrl, trim): Hz}."""
+    reads = [read] * len(points) if np.isscalar(read) else list(read)
+    if len(reads) != len(points):
+        raise BenchError(f"{name}: {len(points)} points for {len(reads)} read times")
     band, vctrl, trim = points[0]
     deck = oscillator_deck(run, f"{name}: tuning at N = {n}", Setting(n=n, band=band, trim=trim))
     old = "vctl vctrl_src 0 dc 0.9"
@@ -212,7 +221,7 @@ def operating_points(run, name, n, points, read):
         raise BenchError(f"the oscillator deck has no line {old!r}")
     deck = deck.replace(old, f"vctl vctrl_src 0 dc {vctrl:.5f}")
     control = [".control", "option klu", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save v(clk0)"]
-    for k, (band, vctrl, trim) in enumerate(points):
+    for k, ((band, vctrl, trim), read) in enumerate(zip(points, reads)):
         control += [f"alter vctl dc = {vctrl:.5f}", alter_setting(Setting(n=n, band=band, trim=trim), run.vdd, BAND_BITS + TRIM_BITS).rstrip(),
                     f"tran {SWEEP_STEP:.3e} {FIRST_READ + read:.6e} {FIRST_READ:.6e} {SWEEP_STEP:.3e}",
                     f"wrdata {name}_{k}.txt v(clk0)", "destroy all"]
@@ -220,7 +229,7 @@ def operating_points(run, name, n, points, read):
     run.ngspice(name, deck + "\n".join(control))
 
     found = {}
-    for k, point in enumerate(points):
+    for k, (point, read) in enumerate(zip(points, reads)):
         t, v = measure.read_wrdata(run.folder / f"{name}_{k}.txt", ["v(clk0)"])["v(clk0)"]
         found[point] = segment_frequency(t, v, run.vdd, FIRST_READ, FIRST_READ + read, f"N = {n}, band {point[0]}, "
                                          f"vctrl {point[1]:.3f} V, trim {point[2]}")
@@ -260,12 +269,54 @@ def band_table_from_bits(freqs):
     return table, misfit
 
 
-def tuning_curve(run, n, band, vmid):
-    """The lock band's frequency over vctrl at mid trim, and at the top trim code at vmid."""
+def tuning_curve(run, n, band, vmid, name=None):
+    """The band's frequency over vctrl at mid trim, at the top trim code at vmid, and at REACH_POINTS.
+
+    Returns ({vctrl: Hz}, Hz at the top code, {(vctrl, trim): Hz}).
+    """
     volts = [round(vmid + offset, 4) for offset in CURVE_OFFSETS]
     points = [(band, v, 32) for v in volts] + [(band, volts[0], TRIM_TOP)]
-    found = operating_points(run, f"curve{n}", n, points, read_time(NEAREST_BAND * n * F_REF))
-    return {v: found[(band, v, 32)] for v in volts}, found[points[-1]]
+    points += [(band, vctrl, trim) for vctrl, trim in REACH_POINTS]
+    reads = [read_time(NEAREST_BAND * n * F_REF)] * 4 + [read_time(REACH_SLOWEST * n * F_REF)] * len(REACH_POINTS)
+    found = operating_points(run, name or f"curve{n}", n, points, reads)
+    return ({v: found[(band, v, 32)] for v in volts}, found[points[3]],
+            {(vctrl, trim): found[(band, vctrl, trim)] for vctrl, trim in REACH_POINTS})
+
+
+def band_reach(points, inside):
+    """Lowest and highest frequency of a band, at the two REACH_POINTS.
+
+    inside are the band's frequencies measured between them, which must lie within the reach.
+    """
+    missing = [point for point in REACH_POINTS if point not in points]
+    if missing:
+        raise ValueError(f"no reach frequency at (vctrl, trim) {missing}")
+    low, high = measure._series("reach frequencies", [points[point] for point in REACH_POINTS], 2)
+    inside = measure._series("frequencies inside the reach", inside, 1)
+    if low <= 0 or not low < inside.min() <= inside.max() < high:
+        raise ValueError(f"the band does not rise with vctrl and trim from {low / 1e6:.2f} to {high / 1e6:.2f} MHz "
+                         f"through {inside.min() / 1e6:.2f} to {inside.max() / 1e6:.2f} MHz")
+    return float(low), float(high)
+
+
+def hold_margin_pct(target, reach):
+    """The smaller margin each way between target and the band's reach (low, high), in % of target.
+
+    Negative when the reach does not hold the target.
+    """
+    target = measure._number("target", target)
+    reach = measure._series("reach", reach, 2)
+    if reach.size != 2 or target <= 0 or not 0 < reach[0] <= reach[1]:
+        raise ValueError(f"reach {reach} is not a rising pair of positive frequencies about {target}")
+    low, high = reach
+    return float(min(high - target, target - low) / target * 100)
+
+
+def worst_hold_pct(holds):
+    """The smallest hold margin over N, holds being {N: %}."""
+    if not holds:
+        raise ValueError("no hold margin to take the worst of")
+    return min(measure._number(f"hold margin at N = {n}", value) for n, value in holds.items())
 
 
 def band_check(table, band, measured):
@@ -418,25 +469,48 @@ def ratio_blocks(run, corner, n, walk, alone, gains):
     if misfit > BAND_MISFIT:
         raise BenchError(f"the band periods at N = {n} miss a sum of bit terms by up to {misfit:.2f} %")
     ratio = Ratio(n=n, bands=bands, band_misfit_pct=misfit)
-    ratio.band = min(ratio.bands, key=lambda b: abs(ratio.bands[b] - ratio.target))
+    ratio = band_fit(run, corner, ratio, min(ratio.bands, key=lambda b: abs(ratio.bands[b] - ratio.target)))
+    ends = {k: gains[k].result() for k in GAIN_RATIOS}
+    ratio.kpd, ratio.kpd_large, ratio.treset = (float(np.interp(n, GAIN_RATIOS, [ends[k][j] for k in GAIN_RATIOS]))
+                                                for j in range(3))
+    return ratio
 
-    # the lock band at vmid, measured on its own, checks the table again
-    ratio.curve, top = tuning_curve(run, n, ratio.band, corner.vmid)
+
+def band_fit(run, corner, ratio, band, name=None):
+    """The ratio fitted in one band: its tuning curve, lock point, trim step and reach, and the pump at the lock point."""
+    n = ratio.n
+    ratio = replace(ratio, band=band)
+
+    # the band at vmid, measured on its own, checks the table again
+    ratio.curve, top, points = tuning_curve(run, n, band, corner.vmid, name)
     at_vmid = ratio.curve[round(corner.vmid, 4)]
-    ratio.lock_band_misfit_pct = band_check(ratio.bands, ratio.band, at_vmid)
+    ratio.lock_band_misfit_pct = band_check(ratio.bands, band, at_vmid)
     if ratio.lock_band_misfit_pct > BAND_MISFIT:
-        raise BenchError(f"the band table at N = {n} misses band {ratio.band} by {ratio.lock_band_misfit_pct:.2f} %")
+        raise BenchError(f"the band table at N = {n} misses band {band} by {ratio.lock_band_misfit_pct:.2f} %")
     ratio.f0, ratio.kvco, ratio.kvco2, _ = fit_curve(list(ratio.curve), list(ratio.curve.values()), corner.vmid)
     ratio.vlock, ratio.kvco_local = lock_voltage(ratio.f0, ratio.kvco, ratio.kvco2, corner.vmid, ratio.target)
     ratio.trim_lsb = (top / at_vmid - 1) / (TRIM_TOP - 32)
     if ratio.trim_lsb <= 0:
         raise BenchError(f"the trim DAC lowers the frequency at N = {n}")
+    try:
+        ratio.reach = band_reach(points, list(ratio.curve.values()) + [top])
+    except ValueError as error:
+        raise BenchError(f"band {band} at N = {n}: {error}") from None
 
-    ratio.iup, ratio.idn = pump_currents(run, n, ratio.vlock)
-    ends = {k: gains[k].result() for k in GAIN_RATIOS}
-    ratio.kpd, ratio.kpd_large, ratio.treset = (float(np.interp(n, GAIN_RATIOS, [ends[k][j] for k in GAIN_RATIOS]))
-                                                for j in range(3))
+    ratio.iup, ratio.idn = pump_currents(run, n, ratio.vlock, name=f"{name}_pump" if name else None)
     return ratio
+
+
+def kept_fit(run, corner, n, ratio, cold):
+    """The ratio fitted in the band that the cold start keeps: the fit already made when that is the nearest band,
+    else the kept band's own curve, reach and pump."""
+    ratio = ratio.result()
+    kept = round(cold.result()[2]["band_end"])
+    if kept not in BANDS:
+        raise BenchError(f"the cold start at N = {n} ends in band {kept}")
+    if kept == ratio.band:
+        return ratio
+    return band_fit(run, corner, ratio, kept, name=f"kept{n}")
 
 
 def window(run):
@@ -483,13 +557,14 @@ class Slots:
 
 # the fitted deck
 
-def behavioural_deck(run, corner, n, title, tstop, logic=None, drift=None, initial=None, band_table=True, step=MAX_STEP):
-    """The behavioural loop with this corner's parameters at N.
+def behavioural_deck(run, corner, n, title, tstop, logic=None, drift=None, initial=None, band_table=True, step=MAX_STEP,
+                     ratio=None):
+    """The behavioural loop with this corner's parameters at N, fitted in the nearest band unless ratio is given.
 
-    logic replaces the fixed settings (band in the lock band, mid trim code, pump on, no preset).
+    logic replaces the fixed settings (band in the fitted band, mid trim code, pump on, no preset).
     initial maps nodes to starting voltages in place of the phase-step start.
     """
-    ratio = corner.ratios[n]
+    ratio = ratio or corner.ratios[n]
     text = (run.root / "model" / "loop_behavioural.sp").read_text()
     factors = [ratio.bands[band] / ratio.bands[ratio.band] for band in BANDS] if band_table else [1.0] * len(BANDS)
     table = ", ".join(f"{band}, {factor:.6f}" for band, factor in zip(BANDS, factors))
@@ -529,9 +604,11 @@ def osdi_ready(run):
 
 
 def phase_step(run, corner, n, step=MAX_STEP):
-    """The fixed deck from 1 mV below lock with a 100 ps phase error: the deck's error against the transfer function's."""
+    """The fixed deck in the kept band from 1 mV below lock with a 100 ps phase error: the deck's error against the
+    transfer function's."""
     name = f"step{n}"
-    deck = behavioural_deck(run, corner, n, f"phase step at N = {n}", STEP_RUN, band_table=False, step=step)
+    deck = behavioural_deck(run, corner, n, f"phase step at N = {n}", STEP_RUN, band_table=False, step=step,
+                            ratio=corner.kept[n])
     # from the lock voltage itself, so that the phase step is the only disturbance
     deck, count = re.subn(r"^\.param vstart = .*$", ".param vstart = {vlock}", deck, flags=re.M)
     if count != 1:
@@ -763,7 +840,7 @@ def jitter(run, corner, n=16):
     """Integrated jitter through the fitted loop at N, an estimate from simulated sensitivities and device noise."""
     from . import noise
 
-    ratio = corner.ratios[n]
+    ratio = corner.kept[n]
     ring = noise.ring_phase_noise(run, Setting(n=n, band=ratio.band), ratio.vlock)
     sources, _ = noise.source_spectra(run, ring, ratio.treset)
     return ring, noise.jitter_budget(corner.loop(n), ring, sources.values(), run.folder, run.corner)
@@ -792,6 +869,11 @@ def model_bench(run, library=None):
             corner.ratios[n] = ratios[n].result()
             return task(run, corner, n, *args)
 
+        def kept_loop(n, task, *args):
+            shared.result()
+            corner.kept[n] = kept[n].result()
+            return task(run, corner, n, *args)
+
         def band_runs(n):
             walk = start(band_walk, run, n, corner.vmid)
             alone = start(band_alone, run, n, corner.vmid)
@@ -804,13 +886,15 @@ def model_bench(run, library=None):
         ratios = {16: start(ratio_blocks, run, corner, 16, walk, alone, gains)}
         colds = {16: start(fitted, 16, cold_start, library)}
         track = start(fitted, 16, tracking, library, colds[16])
-        noise = start(fitted, 16, jitter)
+        kept = {16: start(kept_fit, run, corner, 16, ratios[16], colds[16])}
+        noise = start(kept_loop, 16, jitter)
         for n in RATIOS:
             if n != 16:
                 walk, alone = band_runs(n)
                 ratios[n] = start(ratio_blocks, run, corner, n, walk, alone, gains)
         colds |= {n: start(fitted, n, cold_start, library) for n in RATIOS if n != 16}
-        steps = {n: start(fitted, n, phase_step) for n in RATIOS}
+        kept |= {n: start(kept_fit, run, corner, n, ratios[n], colds[n]) for n in RATIOS if n != 16}
+        steps = {n: start(kept_loop, n, phase_step) for n in RATIOS}
         failures = []
 
         def outcome(task):
@@ -824,10 +908,17 @@ def model_bench(run, library=None):
         noisy = outcome(noise)
         colds = {n: outcome(colds[n]) for n in RATIOS}
         agreement = {n: outcome(steps[n]) for n in RATIOS}
+        # a failed cold start is already among the failures, and leaves no kept band
+        for n in RATIOS:
+            if colds[n] and n not in corner.kept:
+                found = outcome(kept[n])
+                if found:
+                    corner.kept[n] = found
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     # every figure that was measured is printed before a failure ends the bench
-    loops = {n: corner.loop(n) for n in corner.ratios}
+    loops = {n: corner.loop(n) for n in corner.kept}
+    holds = {n: hold_margin_pct(ratio.target, ratio.reach) for n, ratio in corner.kept.items()}
     bandwidths = {n: loop.bandwidth() for n, loop in loops.items()}
     peaking = {n: loop.peaking_db() for n, loop in loops.items()}
     print_blocks(corner)
@@ -847,6 +938,8 @@ def model_bench(run, library=None):
         print(f"peaking_db = {max(peaking.values()):.3f}")
     if all(colds.values()):
         print(f"cold_start_us = {max(cold[0] for cold in colds.values()) * 1e6:.3f}")
+    if len(holds) == len(RATIOS):
+        print(f"hold_pct = {worst_hold_pct(holds):.3f}")
     if tracked:
         print(f"track_codes = {tracked[1]:.0f}")
         print(f"track_step_ps = {tracked[0] * 1e12:.2f}")
@@ -881,11 +974,17 @@ def print_blocks(corner):
     print(f"trim_tau_us = {corner.trim_tau * 1e6:.3f}")
     for n, ratio in corner.ratios.items():
         print(f"band{n} = {ratio.band}")
+        print(f"band_misfit{n}_pct = {ratio.band_misfit_pct:.3f}")
+    # the loop's figures, in the band that the cold start keeps
+    for n, ratio in corner.kept.items():
+        print(f"loop_band{n} = {ratio.band}")
         print(f"vlock{n}_v = {ratio.vlock:.4f}")
         print(f"kvco{n}_mhz_per_v = {ratio.kvco_local / 1e6:.2f}")
-        print(f"band_misfit{n}_pct = {ratio.band_misfit_pct:.3f}")
         print(f"lock_band_misfit{n}_pct = {ratio.lock_band_misfit_pct:.3f}")
         print(f"trim_lsb{n}_pct = {ratio.trim_lsb * 100:.4f}")
+        print(f"reach{n}_low_mhz = {ratio.reach[0] / 1e6:.2f}")
+        print(f"reach{n}_high_mhz = {ratio.reach[1] / 1e6:.2f}")
+        print(f"hold{n}_pct = {hold_margin_pct(ratio.target, ratio.reach):.3f}")
         print(f"iup{n}_ua = {ratio.iup * 1e6:.3f}")
         print(f"idn{n}_ua = {ratio.idn * 1e6:.3f}")
         print(f"kpd{n} = {ratio.kpd:.3f}")

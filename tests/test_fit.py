@@ -362,3 +362,79 @@ def test_slots_pass_a_failed_run_on_and_free_its_slot():
     with pytest.raises(BenchError):
         ngspice("a", "")
     assert slots.free == 1
+
+
+def test_band_reach_is_its_two_ends():
+    points = {(0.5, 0): 700e6, (1.3, 63): 900e6}
+    assert fit.band_reach(points, [760e6, 800e6, 840e6]) == pytest.approx((700e6, 900e6), rel=1e-12)
+
+
+@pytest.mark.parametrize("inside", [[690e6, 800e6], [800e6, 910e6], [700e6, 800e6]])
+def test_band_reach_refuses_a_band_that_does_not_rise_through_it(inside):
+    with pytest.raises(ValueError):
+        fit.band_reach({(0.5, 0): 700e6, (1.3, 63): 900e6}, inside)
+
+
+@pytest.mark.parametrize("points", [{(0.5, 0): 7e8}, {(0.5, 0): 9e8, (1.3, 63): 7e8}, {(0.5, 0): 7e8, (1.3, 63): "x"},
+                                    {(0.5, 0): np.nan, (1.3, 63): 9e8}, {(0.5, 0): 0.0, (1.3, 63): 9e8}])
+def test_band_reach_refuses_a_missing_swapped_or_garbled_point(points):
+    with pytest.raises(ValueError):
+        fit.band_reach(points, [8e8])
+
+
+def test_hold_margin_is_the_smaller_side():
+    # 800 MHz in a reach of 760 to 880 MHz: 5 % below, 10 % above
+    assert fit.hold_margin_pct(800e6, (760e6, 880e6)) == pytest.approx(5.0, rel=1e-9)
+    assert fit.hold_margin_pct(800e6, (720e6, 832e6)) == pytest.approx(4.0, rel=1e-9)
+    # a reach that stops short of the target gives a negative margin
+    assert fit.hold_margin_pct(800e6, (810e6, 900e6)) == pytest.approx(-1.25, rel=1e-9)
+    assert fit.hold_margin_pct(400e6, (300e6, 390e6)) == pytest.approx(-2.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("target, reach", [(800e6, (880e6, 760e6)), (800e6, (760e6,)), (800e6, (760e6, "x")),
+                                           (np.nan, (760e6, 880e6)), (0.0, (760e6, 880e6)), (800e6, (0.0, 880e6))])
+def test_hold_margin_refuses_a_garbled_reach(target, reach):
+    with pytest.raises(ValueError):
+        fit.hold_margin_pct(target, reach)
+
+
+def test_worst_hold_in_either_order():
+    assert fit.worst_hold_pct({8: 6.5, 16: 4.25}) == pytest.approx(4.25)
+    assert fit.worst_hold_pct({8: 4.25, 16: 6.5}) == pytest.approx(4.25)
+    assert fit.worst_hold_pct({8: 6.5, 12: -1.0, 16: 4.25}) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("holds", [{}, {8: 5.0, 16: np.nan}, {8: 5.0, 16: "x"}])
+def test_worst_hold_refuses_an_empty_or_garbled_set(holds):
+    with pytest.raises(ValueError):
+        fit.worst_hold_pct(holds)
+
+
+def test_reach_points_are_the_ends_of_vctrl_and_trim():
+    assert fit.REACH_POINTS == ((0.5, 0), (1.3, 63))
+
+
+class Done:
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+def test_kept_fit_reuses_the_fit_of_a_kept_nearest_band():
+    ratio = fit.Ratio(n=12, band=6, kvco=150e6)
+    assert fit.kept_fit(None, None, 12, Done(ratio), Done((12e-6, 0.0, {"band_end": 6.0}))) is ratio
+
+
+def test_kept_fit_measures_another_kept_band(monkeypatch):
+    measured = []
+    monkeypatch.setattr(fit, "band_fit", lambda run, corner, ratio, band, name=None: measured.append((band, name)) or band)
+    ratio = fit.Ratio(n=12, band=7)
+    assert fit.kept_fit(None, None, 12, Done(ratio), Done((12e-6, 0.0, {"band_end": 6.0}))) == 6
+    assert measured == [(6, "kept12")]
+
+
+def test_kept_fit_refuses_a_band_outside_the_bank():
+    with pytest.raises(BenchError):
+        fit.kept_fit(None, None, 12, Done(fit.Ratio(n=12, band=7)), Done((12e-6, 0.0, {"band_end": 16.0})))

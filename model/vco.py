@@ -7,16 +7,25 @@ import numpy as np
 
 from . import measure
 from .blocks import trim_time_constant
-from .sim import (BANDS, EDGE_VCTRL, F_REF, SEGMENT, SWEEP_STEP, BenchError, Setting, main, oscillator_deck,
-                  segment_frequency, trim_currents, tuning_runs, window_levels)
+from .fit import operating_points, read_time
+from .sim import (BAND_BITS, BANDS, EDGE_VCTRL, F_REF, SEGMENT, SWEEP_STEP, BenchError, Setting, alter_setting, main,
+                  oscillator_deck, segment_frequency, trim_currents, tuning_runs, window_levels)
 
 # Segment and time step of each staircase, from the slowest and fastest segment of the run over the three
 # corners: 3.5 cycles of the slowest after the settle (3 at N = 8 in bands 8 to 15, as before), and 50 steps
 # a cycle of the fastest, within the 20 ps that every run had before.
 STAIRS = {"n8_low": (16e-9, 28e-12), "n8_high": (SEGMENT, 40e-12), "n16_low": (10e-9, SWEEP_STEP), "n16_high": (12e-9, SWEEP_STEP)}
 DRIFT_TEMPS = (-40, 27, 125)
-DRIFT_RUN = 40e-9
-DRIFT_MEASURED = 20e-9
+# read from 16 ns after the ring's start, as the model bench's runs, because three bands a ratio triple the runs
+DRIFT_RUN = 30e-9
+DRIFT_MEASURED = 14e-9
+# Process spread between the corners moves the lock band, so drift is measured in the bands either side of it too.
+DRIFT_NEIGHBOURS = 1
+# K_vco: the local slope at each vctrl from two points, each from its own operating point, because after a step
+# of vctrl the ring's frequency takes about 10 ns to settle (doc/failures/model-curve-settling.md)
+KVCO_VCTRL = (0.6, 0.9, 1.2)
+KVCO_HALF_STEP = 0.05
+KVCO_BAND = 8
 
 
 def lock_band(table, n, vmid):
@@ -39,27 +48,77 @@ def drift_span_pct(frequencies):
 
 
 def worst_drift_pct(drift):
-    """Largest drift span over the N settings, drift being {N: {temperature: Hz}}."""
+    """Largest drift span over the settings, drift being {setting: {temperature: Hz}}."""
+    if not drift:
+        raise BenchError("no drift frequencies")
     return max(drift_span_pct(frequencies) for frequencies in drift.values())
 
 
-def drift_frequencies(run, n, band):
-    """clk0 frequency at fixed band, trim 32 and vctrl = vmid, at each drift temperature in one deck."""
+def drift_bands(band):
+    """The lock band and up to DRIFT_NEIGHBOURS bands either side of it, inside the bank."""
+    if band not in BANDS:
+        raise BenchError(f"band {band} is not in the bank")
+    return [b for b in range(band - DRIFT_NEIGHBOURS, band + DRIFT_NEIGHBOURS + 1) if b in BANDS]
+
+
+def drift_frequencies(run, n, bands):
+    """clk0 frequency at each of the bands, trim 32 and vctrl = vmid, at each drift temperature in one deck:
+    {band: {temperature: Hz}}."""
     name = f"drift_n{n}"
-    deck = oscillator_deck(run, f"{name}: band {band} over temperature", Setting(n=n, band=band, trim=32))
+    deck = oscillator_deck(run, f"{name}: bands {bands[0]} to {bands[-1]} over temperature", Setting(n=n, band=bands[0], trim=32))
     tied = deck.replace("rctl vctrl_src vctrl 1k", "rctl vmid vctrl 1k")
     if tied == deck:
         raise BenchError("the oscillator deck has no vctrl resistor to tie to vmid")
     control = [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save v(clk0)"]
-    for temp in DRIFT_TEMPS:
-        control += [f"option temp={temp}", f"tran 20p {DRIFT_RUN:.3e} 0 20p", f"wrdata {name}_{temp}.txt v(clk0)", "destroy all"]
+    for band in bands:
+        control.append(alter_setting(Setting(n=n, band=band, trim=32), run.vdd, BAND_BITS).rstrip())
+        for temp in DRIFT_TEMPS:
+            control += [f"option temp={temp}", f"tran 20p {DRIFT_RUN:.3e} 0 20p", f"wrdata {name}_b{band}_{temp}.txt v(clk0)",
+                        "destroy all"]
     control += ["quit", ".endc", ".end", ""]
     run.ngspice(name, tied + "\n".join(control))
     found = {}
-    for temp in DRIFT_TEMPS:
-        t, v = measure.read_wrdata(run.folder / f"{name}_{temp}.txt", ["v(clk0)"])["v(clk0)"]
-        found[temp] = segment_frequency(t, v, run.vdd, DRIFT_RUN - DRIFT_MEASURED, DRIFT_RUN, f"N = {n}, band {band}, {temp} C")
+    for band in bands:
+        found[band] = {}
+        for temp in DRIFT_TEMPS:
+            t, v = measure.read_wrdata(run.folder / f"{name}_b{band}_{temp}.txt", ["v(clk0)"])["v(clk0)"]
+            found[band][temp] = segment_frequency(t, v, run.vdd, DRIFT_RUN - DRIFT_MEASURED, DRIFT_RUN,
+                                                  f"N = {n}, band {band}, {temp} C")
     return found
+
+
+def kvco_points(run, n, slowest):
+    """clk0 frequency in KVCO_BAND at trim 32 at KVCO_HALF_STEP either side of each of KVCO_VCTRL: {vctrl: Hz}.
+
+    Every point is read for the cycles of slowest, the band's frequency at 0.5 V.
+    """
+    volts = [round(v + side * KVCO_HALF_STEP, 4) for v in KVCO_VCTRL for side in (-1, 1)]
+    found = operating_points(run, f"kvco_n{n}", n, [(KVCO_BAND, v, 32) for v in volts], read_time(slowest))
+    return {v: found[(KVCO_BAND, v, 32)] for v in volts}
+
+
+def local_kvco(points, volts=KVCO_VCTRL, half=KVCO_HALF_STEP):
+    """K_vco in Hz/V at each of volts from the points half a step either side: {vctrl: Hz/V}."""
+    slopes = {}
+    for v in volts:
+        ends = [round(v - half, 4), round(v + half, 4)]
+        missing = [end for end in ends if end not in points]
+        if missing:
+            raise BenchError(f"no K_vco point at {missing} V")
+        low, high = measure._series(f"frequencies about {v} V", [points[end] for end in ends], 2)
+        if low <= 0 or high <= 0:
+            raise BenchError(f"the ring does not oscillate about {v} V")
+        slopes[v] = float((high - low) / (2 * half))
+    return slopes
+
+
+def kvco_spread_pct(slopes):
+    """Largest deviation of the K_vco values from their mean, as a share of the mean, slopes being {setting: Hz/V}."""
+    values = measure._series("K_vco values", list(slopes.values()), 2)
+    mean = float(values.mean())
+    if mean <= 0:
+        raise BenchError(f"the mean K_vco is {mean / 1e6:.1f} MHz/V")
+    return float(100 * np.max(np.abs(values - mean)) / mean)
 
 
 def vco_bench(run):
@@ -98,7 +157,10 @@ def vco_bench(run):
     tau = trim_time_constant(run)
     bands = {n: lock_band(table, n, levels["vmid"]) for n in (8, 16)}
     with ThreadPoolExecutor(2) as pool:
-        drift = dict(zip((8, 16), pool.map(lambda n: drift_frequencies(run, n, bands[n]), (8, 16))))
+        drifts = {n: pool.submit(drift_frequencies, run, n, drift_bands(bands[n])) for n in (8, 16)}
+        kvco_runs = {n: pool.submit(kvco_points, run, n, table[(n, KVCO_BAND, EDGE_VCTRL[0])]) for n in (8, 16)}
+        drift = {(n, band): found for n in (8, 16) for band, found in drifts[n].result().items()}
+        slopes = {(n, v): k for n in (8, 16) for v, k in local_kvco(kvco_runs[n].result()).items()}
 
     plot_tuning(run, table, levels)
     print(f"vmid_v = {levels['vmid']:.4f}")
@@ -110,11 +172,16 @@ def vco_bench(run):
     for n in (8, 16):
         kvco = (table[(n, 8, 1.3)] - table[(n, 8, 0.5)]) / 0.8
         print(f"kvco{n}_mhz_per_v = {kvco / 1e6:.1f}")
+    for (n, v), k in slopes.items():
+        print(f"kvco{n}_{round(v * 1000)}mv_mhz_per_v = {k / 1e6:.1f}")
+    print(f"kvco_spread_pct = {kvco_spread_pct(slopes):.2f}")
     for n in (8, 16):
         print(f"drift_band{n} = {bands[n]}")
         for temp in DRIFT_TEMPS:
-            print(f"drift{n}_{'m' if temp < 0 else ''}{abs(temp)}c_mhz = {drift[n][temp] / 1e6:.2f}")
-        print(f"drift{n}_pct = {drift_span_pct(drift[n]):.2f}")
+            print(f"drift{n}_{'m' if temp < 0 else ''}{abs(temp)}c_mhz = {drift[(n, bands[n])][temp] / 1e6:.2f}")
+        for band in drift_bands(bands[n]):
+            print(f"drift{n}_band{band}_pct = {drift_span_pct(drift[(n, band)]):.2f}")
+        print(f"drift{n}_pct = {worst_drift_pct({key: found for key, found in drift.items() if key[0] == n}):.2f}")
     print(f"drift_pct = {worst_drift_pct(drift):.2f}")
 
 

@@ -1,7 +1,8 @@
+import numpy as np
 import pytest
 
 from model.sim import BenchError
-from model.vco import drift_span_pct, lock_band, worst_drift_pct
+from model.vco import drift_bands, drift_span_pct, kvco_spread_pct, local_kvco, lock_band, worst_drift_pct
 
 
 def tuning_table(n, slope):
@@ -52,3 +53,63 @@ def test_worst_drift_takes_the_larger_span_in_either_order():
     flat = {-40: 399e6, 27: 400e6, 125: 401e6}
     assert worst_drift_pct({8: flat, 16: cold}) == pytest.approx(4.375)
     assert worst_drift_pct({8: cold, 16: flat}) == pytest.approx(4.375)
+
+
+def test_worst_drift_over_bands_and_ratios():
+    drift = {(8, 7): {-40: 399e6, 27: 400e6, 125: 401e6}, (8, 8): {-40: 385e6, 27: 400e6, 125: 402e6},
+             (16, 8): {-40: 800e6, 27: 800e6, 125: 808e6}}
+    assert worst_drift_pct(drift) == pytest.approx(4.25)
+    with pytest.raises(BenchError):
+        worst_drift_pct({})
+
+
+def test_drift_bands_either_side_of_the_lock_band():
+    assert drift_bands(8) == [7, 8, 9]
+    # clipped at both ends of the bank
+    assert drift_bands(0) == [0, 1]
+    assert drift_bands(15) == [14, 15]
+    with pytest.raises(BenchError):
+        drift_bands(16)
+
+
+def curve_points(slope, curvature=0.0, f0=600e6):
+    volts = [round(v + side * 0.05, 4) for v in (0.6, 0.9, 1.2) for side in (-1, 1)]
+    return {v: f0 + slope * (v - 0.9) + curvature * (v - 0.9) ** 2 for v in volts}
+
+
+def test_local_kvco_of_a_known_curve():
+    slopes = local_kvco(curve_points(150e6, curvature=-100e6))
+    # d/dv of 150 MHz/V x (v - 0.9) - 100 MHz/V2 x (v - 0.9)^2 at 0.6, 0.9 and 1.2 V
+    assert slopes == pytest.approx({0.6: 210e6, 0.9: 150e6, 1.2: 90e6}, rel=1e-9)
+    assert local_kvco(curve_points(300e6))[0.9] == pytest.approx(300e6, rel=1e-9)
+    # a falling curve gives a negative gain, not its magnitude
+    assert local_kvco(curve_points(-150e6))[0.9] == pytest.approx(-150e6, rel=1e-9)
+
+
+def test_local_kvco_refuses_a_missing_or_garbled_point():
+    points = curve_points(150e6)
+    del points[1.25]
+    with pytest.raises(BenchError):
+        local_kvco(points)
+    with pytest.raises(ValueError):
+        local_kvco(curve_points(150e6) | {0.55: float("nan")})
+    with pytest.raises(BenchError):
+        local_kvco(curve_points(150e6) | {0.85: 0.0})
+
+
+def test_kvco_spread_of_known_gains():
+    # mean 150 MHz/V, largest deviation 60 MHz/V
+    assert kvco_spread_pct({(8, 0.6): 210e6, (8, 0.9): 150e6, (8, 1.2): 90e6}) == pytest.approx(40.0)
+    assert kvco_spread_pct({(8, 0.6): 150e6, (16, 0.6): 150e6}) == pytest.approx(0.0)
+
+
+def test_kvco_spread_takes_the_worst_side_in_either_order():
+    assert kvco_spread_pct({1: 100e6, 2: 100e6, 3: 160e6}) == pytest.approx(100 * 40 / 120)
+    assert kvco_spread_pct({1: 160e6, 2: 100e6, 3: 100e6}) == pytest.approx(100 * 40 / 120)
+    assert kvco_spread_pct({1: 80e6, 2: 140e6, 3: 140e6}) == pytest.approx(100 * 40 / 120)
+
+
+@pytest.mark.parametrize("slopes", [{}, {1: 150e6}, {1: 150e6, 2: np.nan}, {1: 150e6, 2: "x"}, {1: -150e6, 2: -140e6}])
+def test_kvco_spread_refuses_missing_garbled_or_falling_gains(slopes):
+    with pytest.raises((BenchError, ValueError)):
+        kvco_spread_pct(slopes)

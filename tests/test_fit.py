@@ -429,10 +429,11 @@ def test_kept_fit_reuses_the_fit_of_a_kept_nearest_band():
 
 def test_kept_fit_measures_another_kept_band(monkeypatch):
     measured = []
-    monkeypatch.setattr(fit, "band_fit", lambda run, corner, ratio, band, name=None: measured.append((band, name)) or band)
+    monkeypatch.setattr(fit, "band_fit", lambda run, corner, ratio, band, name=None, table_check=True:
+                        measured.append((band, name, table_check)) or band)
     ratio = fit.Ratio(n=12, band=7)
     assert fit.kept_fit(None, None, 12, Done(ratio), Done((12e-6, 0.0, {"band_end": 6.0}))) == 6
-    assert measured == [(6, "kept12")]
+    assert measured == [(6, "kept12", False)]
 
 
 def test_kept_fit_refuses_a_band_outside_the_bank():

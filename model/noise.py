@@ -23,8 +23,8 @@ RING_NODES = ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3"]
 NODE_LAG = {f"p{k}": k / 8 for k in range(4)} | {f"n{k}": k / 8 + 0.5 for k in range(4)}
 # n_k is p_k half a cycle later with the same loads, so only the p side is sensed and counted twice
 SENSED = ["p0", "p1", "p2", "p3"]
-# logic inputs of the bias alone
-BIAS_ONLY = NSEL_BITS + TRIM_BITS + ["trim_load", "preset1", "preset0"]
+# logic inputs of the bias alone; trim_load also drives the ring's filter bypass
+BIAS_ONLY = NSEL_BITS + TRIM_BITS + ["preset1", "preset0"]
 
 KICKS = 20
 KICK_SPACING = 5
@@ -40,6 +40,8 @@ STEP_MEASURE = 10e-9
 NOISE_SWEEP = "dec 5 1e3 1e9"
 FROZEN_SWEEP = "dec 2 1e3 1e9"
 RESET_WIDTH = 140e-12
+# band of the tail noise ranking by device
+DEVICE_BAND = (100e3, 10e6)
 
 
 # spectra
@@ -398,13 +400,13 @@ def tapped_oscillator(run, title, setting, vctrl):
 def bias_point(run, setting, vctrl):
     """Ring pin currents and vmid that the bias gives at this setting and vctrl, from an operating point."""
     deck, _ = tapped_oscillator(run, "bias operating point", setting, vctrl)
-    deck, count = re.subn(r"^(\+ vctrl vctrl ipump) iring ", r"\1 iring_bias ", deck, flags=re.M)
+    deck, count = re.subn(r"^(\+ vctrl vctrl ipump) iring (itrim_bias) iv2i ", r"\1 iring_bias \2 iv2i_bias ", deck, flags=re.M)
     if count != 1:
         raise BenchError("the oscillator deck's bias instance was not found")
-    deck += "vmeter_iring iring iring_bias 0\n"
+    deck += "vmeter_iring iring iring_bias 0\nvmeter_iv2i iv2i_bias iv2i 0\n"
     control = [".control", "op", "echo point iring $&i(vmeter_iring)", "echo point itrim $&i(vmeter_itrim)",
-               "echo point vmid $&v(vmid)", "quit", ".endc", ".end", ""]
-    return echoed(run.ngspice("noise_point", deck + "\n".join(control)), "point", ("iring", "itrim", "vmid"))
+               "echo point iv2i $&i(vmeter_iv2i)", "echo point vmid $&v(vmid)", "quit", ".endc", ".end", ""]
+    return echoed(run.ngspice("noise_point", deck + "\n".join(control)), "point", ("iring", "itrim", "iv2i", "vmid"))
 
 
 def kick_run(run, setting, vctrl, point, f_guess):
@@ -432,6 +434,7 @@ def kick_run(run, setting, vctrl, point, f_guess):
 * bias stand-ins at the operating point
 iiring iring 0 dc {point["iring"]:.6e}
 iitrim itrim 0 dc {point["itrim"]:.6e}
+iiv2i 0 iv2i dc {point["iv2i"]:.6e}
 vvmid vmid 0 dc {point["vmid"]:.5f}
 * charge kicks into p0, triangles of {KICK_CHARGE * 1e15:g} fC
 ikick 0 p0 pwl({' '.join(pulses)})
@@ -466,8 +469,8 @@ vdd vdd 0 {run.vdd}
 vdd_bench vdd_bench 0 {run.vdd}
 vctl vctrl 0 dc {vctrl:.5f}
 vmidsrc vmid 0 dc {vmid:.5f}
-* tail off, the supply is held
-xring vctrl vmid vdd vdd band3 band2 band1 band0 {' '.join(RING_NODES)} vdd 0 ring_supply ring_tap
+* tail and V2I off, the supply is held
+xring vctrl vmid vdd vdd 0 0 band3 band2 band1 band0 {' '.join(RING_NODES)} vdd 0 ring_supply ring_tap
 """
     deck += logic_sources(setting, run.vdd, names=BAND_BITS)
     held = RING_NODES + ["ring_supply"]
@@ -565,6 +568,29 @@ def lock_point(run, vmid):
     return band, volts[0] + (F_OUT - low) / kvco, kvco
 
 
+def largest_devices(f, currents, count=5, band=DEVICE_BAND):
+    """The count largest (device, share) pairs, share being a device's part of the summed S_i/f^2 over the band.
+
+    currents: {device: current noise density squared (A^2/Hz) on the grid f}.
+    """
+    f = measure._increasing("frequencies", f, 2)
+    inside = (f >= band[0] * (1 - 1e-9)) & (f <= band[1] * (1 + 1e-9))
+    if f[0] > band[0] * (1 + 1e-9) or f[-1] < band[1] * (1 - 1e-9) or inside.sum() < 2:
+        raise ValueError(f"the grid {f[0]:.3g} to {f[-1]:.3g} Hz does not cover {band[0]:.3g} to {band[1]:.3g} Hz")
+    if not currents:
+        raise ValueError("no device noise to rank")
+    powers = {}
+    for device, density in currents.items():
+        density = measure._series(f"{device} density", density, 2)
+        if density.size != f.size:
+            raise ValueError(f"{device}: {density.size} densities on {f.size} frequencies")
+        powers[device] = integrate(f[inside], density[inside] / f[inside] ** 2)
+    whole = sum(powers.values())
+    if not whole > 0:
+        raise ValueError("the devices' noise sums to zero")
+    return ranked({device: power / whole for device, power in powers.items()})[:count]
+
+
 def bias_noise(run, ring):
     """Tail current noise into the ring supply (bias, V2I and tail devices), as free-running phase noise."""
     deck, cells = tapped_oscillator(run, "tail current noise", Setting(n=N_LOOP, band=ring.band), ring.vctrl)
@@ -584,6 +610,15 @@ hs_supply sense_supply 0 vf_supply 1
         raise BenchError("no bias or tail device reached the ring supply")
     current = sum(devices[device][1] for device in chosen)
     f = vectors["frequency"]
+
+    # largest devices, a guide to where the tail noise comes from
+    top = largest_devices(f, {device: devices[device][1] for device in chosen})
+    print(f"# tail current noise by device, share of S_i/f^2 over 100 kHz to 10 MHz ({ESTIMATE_NOTE})")
+    inside = (f >= DEVICE_BAND[0]) & (f <= DEVICE_BAND[1])
+    for k, (device, share) in enumerate(top, 1):
+        flicker, total = (integrate(f[inside], part[inside] / f[inside] ** 2) for part in devices[device])
+        print(f"# bias_device{k} {device}, {100 * flicker / total:.0f} % of it flicker")
+        print(f"bias_device{k}_pct = {100 * share:.1f}")
     gain = ring.hz_per_amp * F_OUT / ring.f0
     return Source("bias", "vco", f, gain ** 2 * current / f ** 2)
 

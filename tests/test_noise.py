@@ -116,6 +116,55 @@ def test_shares_garbled(shares):
         noise.ranked(shares)
 
 
+# tail noise by device
+
+def white_and_flicker(white, corner):
+    """A current noise density squared with a flicker corner, on GRID."""
+    return white * (1 + corner / GRID)
+
+
+@pytest.mark.parametrize("first, second", [("xring.xs1", "xbias.xout_ring"), ("xbias.xout_ring", "xring.xs1")])
+def test_largest_devices_order(first, second):
+    # the first has four times the second's power at every frequency: 80 % and 20 %
+    currents = {first: white_and_flicker(4e-24, 1e5), second: white_and_flicker(1e-24, 1e5)}
+    top = noise.largest_devices(GRID, currents)
+    assert [name for name, _ in top] == [first, second]
+    assert top[0][1] == pytest.approx(0.8, rel=1e-9)
+    assert top[1][1] == pytest.approx(0.2, rel=1e-9)
+
+
+def test_largest_devices_weights_low_frequencies():
+    # equal at 1 MHz, but flicker makes the first larger in S_i/f^2 over the band
+    currents = {"white": white_and_flicker(2e-24, 0.0), "flicker": white_and_flicker(1e-24, 1e6)}
+    top = noise.largest_devices(GRID, currents)
+    assert top[0][0] == "flicker"
+    assert top[0][1] > 0.6
+
+
+def test_largest_devices_count():
+    currents = {f"x{k}": np.full(GRID.size, (k + 1) * 1e-24) for k in range(7)}
+    top = noise.largest_devices(GRID, currents)
+    assert [name for name, _ in top] == ["x6", "x5", "x4", "x3", "x2"]
+    assert top[0][1] == pytest.approx(7 / 28, rel=1e-9)
+
+
+@pytest.mark.parametrize("edit", ["empty", "short", "nan", "narrow", "zero"])
+def test_largest_devices_garbled(edit):
+    f, currents = GRID, {"a": np.full(GRID.size, 1e-24), "b": np.full(GRID.size, 2e-24)}
+    if edit == "empty":
+        currents = {}
+    elif edit == "short":
+        currents["b"] = currents["b"][:-1]
+    elif edit == "nan":
+        currents["a"][10] = np.nan
+    elif edit == "narrow":
+        f = np.geomspace(1e3, 1e6, GRID.size)
+    else:
+        currents = {"a": np.zeros(GRID.size)}
+    with pytest.raises(ValueError):
+        noise.largest_devices(f, currents)
+
+
 def test_source_listed_twice():
     with pytest.raises(ValueError, match="twice"):
         noise.jitter_budget(Unity(), flat("ring", -100), [flat("ring", -110)])

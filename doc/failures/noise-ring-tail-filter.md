@@ -1,0 +1,23 @@
+# Noise budget: the ring's own tail filter and the V2I sinks
+
+## What failed
+
+With the ring's tail and V2I sink gates first filtered (2.1 Mohm of res_high_po on about 15 pF at the tail,
+0.42 Mohm on the trim tail's gate) and the V2I sinks at l = 2, the tail noise deck at the typical corner (N = 16,
+band 6, vctrl 1.0 V, ring supply held at 1.25 V, S_i/f^2 over 100 kHz to 10 MHz) fell only from -237.6 to
+-244.0 dB. The tail filter's own resistor gave 61 % of what was left, the trim filter's resistor 6 % and the
+vctrl-side sink xs1 15 %.
+
+## Cause
+
+Above its corner the filter's resistor puts a noise voltage on the gate that falls as 1/(R C^2), and the tail
+converts it with its full gm of about 16 mS. C cannot grow much, because the iring diode alone charges it at
+power-up. On the trim tail's 3.5 pF a short filter added more resistor noise than it took out of the trim
+path. The sinks' own channel noise, half of it thermal, reached the ring through the V2I output mirror.
+
+## Fix
+
+The tail filter is 21 Mohm of res_xhigh_po on the same 15 pF, the trim tail's gate is not filtered, the
+sinks are l = 4 with 0.2 V of source degeneration, the native pair has four units a side, and the output
+mirror ratio is 2.5 rather than 5 (which K_vco also needed). The same deck then gave -256.6 dB, 19 dB below
+the landed design, led by the tail mirror (25 %), the V2I diode (20 %) and the bias's trim sink (17 %).

@@ -82,8 +82,10 @@ xv2 v2d vmid src2 vss sky130_fd_pr__nfet_03v3_nvt w=6 l=0.5 ad=1.74 as=1.74 pd=1
 xrdeg src1 src2 vss sky130_fd_pr__res_high_po_0p35 l=2.5
 
 * V2I output, 2.5 x the vctrl side into the ring supply
-* low-threshold pfets at 2.5 uA a unit hold v2i near 1.35 V (1.25 V at the slow corner), so the native
-* device stays saturated up to vctrl = 1.3 V; an nfet_01v8 diode held v2i near 0.95 V and the gain flattened above 1.1 V
+* low-threshold pfets at 2.5 uA a unit hold v2i near 1.3 V, so the native device stays saturated up to
+* vctrl = 1.3 V; a pfet_01v8 diode held v2i near 0.95 V and the gain flattened above 1.1 V
+* l = 1, because at l = 0.5 the output's current moved with the ring supply and with temperature far more than
+* the sink's, and the common part no longer cancelled (23.5 % drift at N = 8)
 xvdio v2i v2i vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=80 mult=80
 xvout vring v2i vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=200 mult=200
 * the vmid side drains into a copy of the diode, so both native devices see the same drain voltage

@@ -20,5 +20,7 @@ output diode no longer flattens it, so the full 5 G reaches the ring.
 ## Fix
 
 The output mirror is l = 1 (481, 500 and 522 uA in the same deck) and its ratio 2.5, which halves both the
-common current and the gain. The drift study (oscillator deck at N = 8, band 13, typical) then gave 2.81 %,
-and the band 8 staircase 206, 189 and 166 MHz/V at N = 8 and 156, 147 and 131 MHz/V at N = 16.
+common current and the gain. The oscillator bench at the typical corner then gave a drift of 2.29 % (N = 8,
+band 8 and N = 16, band 6), and a band 8 staircase with a 16 ns settle gave K_vco of 179, 180 and 154 MHz/V
+at N = 8 and 143, 144 and 125 MHz/V at N = 16 (spreads of 9.9 and 9.2 %). The slower output node that l = 1
+brings is in ring-v2i-output-settling.md.

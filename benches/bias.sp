@@ -34,7 +34,7 @@ vpreset0 preset0_src 0 dc 0 pwl(0 0 50n 0 8.0u 0 8001n {vdd} 15.0u {vdd} 15001n 
 xbuf_preset0 preset0_src 0 0 vdd vdd preset0 sky130_fd_sc_hd__buf_2
 
 xdut n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
-+ vctrl vc1 ipump iring itrim iv2i vhi vmid vlo vdd_bias 0 bias
++ vctrl vc1 ipump iring itrim vhi vmid vlo vdd_bias 0 bias
 
 * consumers: diode-connected pfets as in the pump and the ring
 vsense_pump vdd pump_top 0
@@ -43,7 +43,6 @@ vsense_ring vdd ring_top 0
 xload_ring iring iring ring_top ring_top sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
 vsense_trim vdd trim_top 0
 xload_trim itrim itrim trim_top trim_top sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-xload_v2i iv2i iv2i 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 cwire_ipump ipump 0 30f
 cwire_iring iring 0 30f
 cwire_itrim itrim 0 30f

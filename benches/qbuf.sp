@@ -7,14 +7,13 @@ vload vdd_load 0 {vdd}
 * ring at N = 16, band 5, trim at mid code; ideal bench sinks stand in for the bias
 iiring iring 0 160u
 iitrim itrim 0 4.096u
-iiv2i 0 iv2i 20u
 vvmid vmid 0 0.9
 vvctrl vctrl 0 0.95
 xbb3 0 0 0 vdd vdd band3 sky130_fd_sc_hd__buf_2
 xbb2 vdd 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2
 xbb1 0 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
 xbb0 vdd 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_2
-xring vctrl vmid iring itrim iv2i trim_load band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 ring
+xring vctrl vmid iring itrim band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 ring
 
 * mode inputs and the bypass reference through kit buffers
 * bypass from 22 ns to 38 ns, standby from 38 ns on
@@ -23,7 +22,6 @@ vstb stb_in 0 pwl(0 0 38n 0 38.1n {vdd})
 vref ref_in 0 pulse(0 {vdd} 0 100p 100p 3.9n 8n)
 xbbyp byp_in 0 0 vdd vdd bypass sky130_fd_sc_hd__buf_2
 xbstb stb_in 0 0 vdd vdd standby sky130_fd_sc_hd__buf_2
-xbtl 0 0 0 vdd vdd trim_load sky130_fd_sc_hd__buf_2
 xbref ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 
 * the four phases as the top connects them, plus the divider tap and the dummy

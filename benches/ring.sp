@@ -7,10 +7,9 @@ vsup vdd 0 {vdd}
 vring vdd_ring 0 {vdd}
 vload vdd_load 0 {vdd}
 
-* bias stand-ins: ideal sinks for iring and itrim (trim at mid code 32), the V2I tail source, ideal vmid and vctrl
+* bias stand-ins: ideal sinks for iring and itrim (trim at mid code 32), ideal vmid and vctrl
 iiring iring 0 pwl(0.0n 160.00u 28.0n 160.00u 28.3n 160.00u 46.0n 160.00u 46.3n 160.00u 64.0n 160.00u 64.3n 160.00u 82.0n 160.00u 82.3n 160.00u 100.0n 160.00u 100.3n 160.00u 118.0n 160.00u 118.3n 160.00u 136.0n 160.00u 136.3n 160.00u 154.0n 160.00u 154.3n 160.00u 172.0n 160.00u 172.3n 160.00u 190.0n 160.00u 190.3n 160.00u 208.0n 160.00u 208.3n 80.00u 234.0n 80.00u 234.3n 80.00u 260.0n 80.00u 260.3n 80.00u 286.0n 80.00u 286.3n 80.00u 312.0n 80.00u 312.3n 80.00u 338.0n 80.00u)
 iitrim itrim 0 pwl(0.0n 4.096u 28.0n 4.096u 28.3n 4.096u 46.0n 4.096u 46.3n 4.096u 64.0n 4.096u 64.3n 4.096u 82.0n 4.096u 82.3n 4.096u 100.0n 4.096u 100.3n 4.096u 118.0n 4.096u 118.3n 4.096u 136.0n 4.096u 136.3n 4.096u 154.0n 4.096u 154.3n 4.096u 172.0n 4.096u 172.3n 4.096u 190.0n 4.096u 190.3n 4.096u 208.0n 4.096u 208.3n 2.048u 234.0n 2.048u 234.3n 2.048u 260.0n 2.048u 260.3n 2.048u 286.0n 2.048u 286.3n 2.048u 312.0n 2.048u 312.3n 2.048u 338.0n 2.048u)
-iiv2i 0 iv2i 20u
 vvmid vmid 0 0.9
 vvctrl vctrl 0 pwl(0.0n 0.9 28.0n 0.9 28.3n 0.5 46.0n 0.5 46.3n 1.3 64.0n 1.3 64.3n 0.5 82.0n 0.5 82.3n 1.3 100.0n 1.3 100.3n 0.9 118.0n 0.9 118.3n 0.8 136.0n 0.8 136.3n 1.0 154.0n 1.0 154.3n 0.9 172.0n 0.9 172.3n 0.9 190.0n 0.9 190.3n 0.9 208.0n 0.9 208.3n 0.5 234.0n 0.5 234.3n 0.9 260.0n 0.9 260.3n 0.8 286.0n 0.8 286.3n 1.0 312.0n 1.0 312.3n 0.9 338.0n 0.9)
 
@@ -27,10 +26,9 @@ xbb3 bin3 0 0 vdd vdd band3 sky130_fd_sc_hd__buf_2
 * qbuf mode inputs through kit buffers, held low
 xbbyp 0 0 0 vdd vdd bypass sky130_fd_sc_hd__buf_2
 xbstb 0 0 0 vdd vdd standby sky130_fd_sc_hd__buf_2
-xbtl 0 0 0 vdd vdd trim_load sky130_fd_sc_hd__buf_2
 xbref 0 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 
-xring vctrl vmid iring itrim iv2i trim_load band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd_ring 0 ring
+xring vctrl vmid iring itrim band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd_ring 0 ring
 
 * one qbuf on each stage pair, each driving a clkbuf_8 and 50 fF
 xq0 p0 n0 ref bypass standby clk0 vdd 0 qbuf

@@ -18,10 +18,9 @@ vdd vdd 0 {vdd}
 vdd_bench vdd_bench 0 {vdd}
 vctl vctrl 0 dc {vctrl:.5f}
 xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
-+ vctrl vctrl ipump iring itrim iv2i vhi vmid vlo vdd 0 bias
++ vctrl vctrl ipump iring itrim vhi vmid vlo vdd 0 bias
 xring_load iring iring vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtrim_load itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xv2i_load iv2i iv2i 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 xcp up upb dn dnb ipump pump_en vctrl vdd 0 cp
 cwire_ipump ipump 0 25f
 """
@@ -194,12 +193,11 @@ vdd vdd 0 {vdd}
 vdd_bench vdd_bench 0 {vdd}
 vctl vctrl 0 dc 0.9
 xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
-+ vctrl vctrl ipump iring itrim_bias iv2i vhi vmid vlo vdd 0 bias
++ vctrl vctrl ipump iring itrim_bias vhi vmid vlo vdd 0 bias
 vmeter_itrim itrim itrim_bias 0
 xpump_load ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xring_load iring iring vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtrim_load itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xv2i_load iv2i iv2i 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 """
 
 

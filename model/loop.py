@@ -151,11 +151,10 @@ xcp up upb dn dnb ipump pump_en vctrl vdd 0 cp
 xlpf vctrl vc1 0 lpf
 xwincmp vctrl vhi vlo refb cmp_hi cmp_lo vdd 0 wincmp
 xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset_off preset_off
-+ vctrl vc1 ipump iring itrim iv2i vhi vmid vlo vdd 0 bias
-* the ring's diodes on the bias's ring, trim and V2I currents, as in the ring (the V2I diode without its 10 kohm)
++ vctrl vc1 ipump iring itrim vhi vmid vlo vdd 0 bias
+* the ring's diodes on the bias's ring and trim currents, as in the ring
 xdring iring iring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
 xdtrim itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
-xsdio iv2i iv2i 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2
 * ring at the lock band and mid trim code, fitted to this corner's tuning runs, and the divide-by-16
 vunity unity 0 1
 nring vctrl unity ring_out ring_outb vdd 0 fitted_ring

@@ -23,8 +23,8 @@ RING_NODES = ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3"]
 NODE_LAG = {f"p{k}": k / 8 for k in range(4)} | {f"n{k}": k / 8 + 0.5 for k in range(4)}
 # n_k is p_k half a cycle later with the same loads, so only the p side is sensed and counted twice
 SENSED = ["p0", "p1", "p2", "p3"]
-# logic inputs of the bias alone; trim_load also drives the ring's filter bypass
-BIAS_ONLY = NSEL_BITS + TRIM_BITS + ["preset1", "preset0"]
+# logic inputs of the bias alone
+BIAS_ONLY = NSEL_BITS + TRIM_BITS + ["trim_load", "preset1", "preset0"]
 
 KICKS = 20
 KICK_SPACING = 5
@@ -400,13 +400,13 @@ def tapped_oscillator(run, title, setting, vctrl):
 def bias_point(run, setting, vctrl):
     """Ring pin currents and vmid that the bias gives at this setting and vctrl, from an operating point."""
     deck, _ = tapped_oscillator(run, "bias operating point", setting, vctrl)
-    deck, count = re.subn(r"^(\+ vctrl vctrl ipump) iring (itrim_bias) iv2i ", r"\1 iring_bias \2 iv2i_bias ", deck, flags=re.M)
+    deck, count = re.subn(r"^(\+ vctrl vctrl ipump) iring ", r"\1 iring_bias ", deck, flags=re.M)
     if count != 1:
         raise BenchError("the oscillator deck's bias instance was not found")
-    deck += "vmeter_iring iring iring_bias 0\nvmeter_iv2i iv2i_bias iv2i 0\n"
+    deck += "vmeter_iring iring iring_bias 0\n"
     control = [".control", "op", "echo point iring $&i(vmeter_iring)", "echo point itrim $&i(vmeter_itrim)",
-               "echo point iv2i $&i(vmeter_iv2i)", "echo point vmid $&v(vmid)", "quit", ".endc", ".end", ""]
-    return echoed(run.ngspice("noise_point", deck + "\n".join(control)), "point", ("iring", "itrim", "iv2i", "vmid"))
+               "echo point vmid $&v(vmid)", "quit", ".endc", ".end", ""]
+    return echoed(run.ngspice("noise_point", deck + "\n".join(control)), "point", ("iring", "itrim", "vmid"))
 
 
 def kick_run(run, setting, vctrl, point, f_guess):
@@ -434,7 +434,6 @@ def kick_run(run, setting, vctrl, point, f_guess):
 * bias stand-ins at the operating point
 iiring iring 0 dc {point["iring"]:.6e}
 iitrim itrim 0 dc {point["itrim"]:.6e}
-iiv2i 0 iv2i dc {point["iv2i"]:.6e}
 vvmid vmid 0 dc {point["vmid"]:.5f}
 * charge kicks into p0, triangles of {KICK_CHARGE * 1e15:g} fC
 ikick 0 p0 pwl({' '.join(pulses)})
@@ -469,8 +468,8 @@ vdd vdd 0 {run.vdd}
 vdd_bench vdd_bench 0 {run.vdd}
 vctl vctrl 0 dc {vctrl:.5f}
 vmidsrc vmid 0 dc {vmid:.5f}
-* tail and V2I off, the supply is held
-xring vctrl vmid vdd vdd 0 0 band3 band2 band1 band0 {' '.join(RING_NODES)} vdd 0 ring_supply ring_tap
+* tail off, the supply is held
+xring vctrl vmid vdd vdd band3 band2 band1 band0 {' '.join(RING_NODES)} vdd 0 ring_supply ring_tap
 """
     deck += logic_sources(setting, run.vdd, names=BAND_BITS)
     held = RING_NODES + ["ring_supply"]

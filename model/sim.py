@@ -154,7 +154,7 @@ def clock_loads(names):
 
 # the pump's diode, the ring and its six qbufs, wired as in the top
 RING_AND_BUFFERS = """xpump_load ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xring vctrl vmid iring itrim iv2i trim_load band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 ring
+xring vctrl vmid iring itrim band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 ring
 xq0 p0 n0 0 0 standby clk0 vdd 0 qbuf
 xq90 p2 n2 0 0 standby clk90 vdd 0 qbuf
 xq180 n0 p0 0 0 standby clk180 vdd 0 qbuf
@@ -170,7 +170,7 @@ vdd_bench vdd_bench 0 {vdd}
 vctl vctrl_src 0 dc 0.9
 rctl vctrl_src vctrl 1k
 xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
-+ vctrl vctrl ipump iring itrim_bias iv2i vhi vmid vlo vdd 0 bias
++ vctrl vctrl ipump iring itrim_bias vhi vmid vlo vdd 0 bias
 vmeter_itrim itrim itrim_bias 0
 {ring_and_buffers}* divider input and dummy, estimated
 cdiv_in ring_clk 0 12f

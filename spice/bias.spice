@@ -1,6 +1,6 @@
 * tyrstrobe bias: beta multiplier, N legs, trim DAC with RC filter, window ladder, vctrl preset
 .subckt bias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
-+ vctrl vc1 ipump iring itrim iv2i vhi vmid vlo vdd vss
++ vctrl vc1 ipump iring itrim vhi vmid vlo vdd vss
 
 * logic polarities
 xistby standby stby_b vdd vss bias_inv
@@ -172,10 +172,6 @@ xout_pump ipump vbnp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=
 xout_ring iring vbnr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=100 mult=100
 cwire_ipump ipump vss 10f
 cwire_iring iring vss 10f
-
-* V2I tail reference, 20 uA of the beta multiplier sourced into the ring's nfet diode, the same at every N
-xout_v2i iv2i vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20 mult=20
-cwire_iv2i iv2i vss 5f
 
 * trim DAC reference, 1.6 x N uA into 25 units
 xdac_ref vbpt vbnn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16

@@ -14,7 +14,7 @@ xcp up upb dn dnb ipump pump_en vctrl vdd vss cp
 xlpf vctrl vc1 vss lpf
 
 * oscillator
-xring vctrl vmid iring itrim iv2i trim_load band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd vss ring
+xring vctrl vmid iring itrim band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd vss ring
 
 * output phases
 xq0 p0 n0 ref bypass standby clk0 vdd vss qbuf
@@ -36,7 +36,7 @@ xwincmp vctrl vhi vlo refb cmp_hi cmp_lo vdd vss wincmp
 
 * bias, trim DAC and window levels
 xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
-+ vctrl vc1 ipump iring itrim iv2i vhi vmid vlo vdd vss bias
++ vctrl vc1 ipump iring itrim vhi vmid vlo vdd vss bias
 
 * clocks to the logic
 xrefout refb vss vss vdd vdd ref_clk sky130_fd_sc_hd__inv_2

@@ -59,12 +59,11 @@ xbuf_pump_en s_high 0 0 vdd vdd pump_en sky130_fd_sc_hd__buf_2
 
 * bias
 xbias high low low high low low low low low low low low low
-+ vctrl vc1 ipump iring itrim iv2i vhi vmid vlo vdd 0 bias
++ vctrl vc1 ipump iring itrim vhi vmid vlo vdd 0 bias
 * The ring is behavioural here, so its two current inputs are stood in for by the
 * diodes it holds them with.
 xiring_load iring iring vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xitrim_load itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xv2i_load iv2i iv2i 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 
 * charge pump and loop filter
 xcp up upb dn dnb ipump pump_en vctrl vdd 0 cp

@@ -15,9 +15,11 @@ converts it with its full gm of about 16 mS. C cannot grow much, because the iri
 power-up. On the trim tail's 3.5 pF a short filter added more resistor noise than it took out of the trim
 path. The sinks' own channel noise, half of it thermal, reached the ring through the V2I output mirror.
 
-## Fix
+## Status
 
-The tail filter is 21 Mohm of res_xhigh_po on the same 15 pF, the trim tail's gate is not filtered, the
-sinks are l = 4 with 0.2 V of source degeneration, the native pair has four units a side, and the output
-mirror ratio is 2.5 rather than 5 (which K_vco also needed). The same deck then gave -256.6 dB, 19 dB below
-the landed design, led by the tail mirror (25 %), the V2I diode (20 %) and the bias's trim sink (17 %).
+The trial design (commit 1718978) has the tail filter at 21 Mohm of res_xhigh_po on the same 15 pF, the trim
+tail's gate unfiltered, the sinks at l = 4 with 0.2 V of source degeneration, four native units a side and an
+output mirror ratio of 2.5. The same deck gave -256.6 dB, 19 dB below the landed design, led by the tail mirror
+(25 %), the V2I diode (20 %) and the bias's trim sink (17 %). It went out again with its V2I, which broke the
+overlap and drift rows at the slow and fast corners (ring-v2i-common-part-drift.md). The filter and the sink
+sizing do not depend on that V2I.

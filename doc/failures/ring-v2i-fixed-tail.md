@@ -24,3 +24,5 @@ common current and the gain. The oscillator bench at the typical corner then gav
 band 8 and N = 16, band 6), and a band 8 staircase with a 16 ns settle gave K_vco of 179, 180 and 154 MHz/V
 at N = 8 and 143, 144 and 125 MHz/V at N = 16 (spreads of 9.9 and 9.2 %). The slower output node that l = 1
 brings is in ring-v2i-output-settling.md.
+The same design missed the drift row at the fast and slow corners and the overlap row at the slow corner, so
+it was withdrawn (ring-v2i-common-part-drift.md).

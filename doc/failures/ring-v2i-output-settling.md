@@ -16,6 +16,6 @@ band changes, reads a value short of the static one after a large vctrl step.
 
 ## Status
 
-Open. The pole near 30 MHz costs about 10 degrees at a 5 MHz loop bandwidth. A shorter mirror settles faster
+Open, with the fixed-tail V2I withdrawn (ring-v2i-common-part-drift.md). The pole near 30 MHz costs about 10 degrees at a 5 MHz loop bandwidth. A shorter mirror settles faster
 but copies its diode less well over the ring supply and temperature (l = 0.5 moved the common part by
 -10 and +13 % over -40 to 125 C against -4 and +4 % at l = 1), which the drift row cannot afford.

@@ -20,6 +20,8 @@ path. The sinks' own channel noise, half of it thermal, reached the ring through
 The trial design (commit 1718978) has the tail filter at 21 Mohm of res_xhigh_po on the same 15 pF, the trim
 tail's gate unfiltered, the sinks at l = 4 with 0.2 V of source degeneration, four native units a side and an
 output mirror ratio of 2.5. The same deck gave -256.6 dB, 19 dB below the landed design, led by the tail mirror
-(25 %), the V2I diode (20 %) and the bias's trim sink (17 %). It went out again with its V2I, which broke the
+(25 %), the V2I diode (20 %) and the bias's trim sink (17 %). The model bench at the typical corner on that
+design estimated 2.46 ps of jitter (from simulated sensitivities and device noise), 1.89 ps of it from the
+bias path and 1.43 ps from the ring, with the loop bandwidth at 2.88 to 3.44 MHz. It went out again with its V2I, which broke the
 overlap and drift rows at the slow and fast corners (ring-v2i-common-part-drift.md). The filter and the sink
 sizing do not depend on that V2I.

@@ -279,3 +279,76 @@ def frequency(t, v, level, skip):
     if edges.size < 2:
         raise ValueError(f"{edges.size} rising edges after skipping {skip}, at least 2 needed")
     return (edges.size - 1) / float(edges[-1] - edges[0])
+
+
+def differential_swing(t, p, n):
+    """Peak to peak of p - n, and the mean of (p + n) / 2, over the samples given."""
+    t, p = _waveform(t, p)
+    n = _series("n", n, 2)
+    if n.size != t.size:
+        raise ValueError(f"p and n differ in length ({p.size} and {n.size})")
+    difference = p - n
+    return float(difference.max() - difference.min()), float(np.mean((p + n) / 2))
+
+
+def clock_frequency(t, v, vdd):
+    """Frequency of the rising vdd/2 crossings; a clock with fewer than three of them reads 0."""
+    t, v = _waveform(t, v)
+    edges = crossings(t, v, _number("vdd", vdd) / 2, "rise")
+    if len(edges) < 3:
+        return 0.0
+    return (len(edges) - 1) / float(edges[-1] - edges[0])
+
+
+def switching_cycles(v, vdd, low=0.1, high=0.9):
+    """Full cycles in v: each rise above high x vdd that follows a fall below low x vdd."""
+    v = _series("v", v, 2)
+    vdd = _number("vdd", vdd)
+    count, fallen = 0, False
+    for value in v:
+        if value < low * vdd:
+            fallen = True
+        elif value > high * vdd and fallen:
+            count += 1
+            fallen = False
+    return count
+
+
+def smallest_switching(amplitudes, cycles, needed, most):
+    """Smallest amplitude that gave needed to most cycles, with every larger amplitude doing so too.
+
+    amplitudes and cycles are paired and may come in any order. More cycles than the drive's are extra
+    edges, which fail as missing ones do. An amplitude that did not switch ends the search downwards, so a
+    lone pass below a failure is not taken. None switching is an error.
+    """
+    amplitudes = _series("amplitudes", amplitudes)
+    cycles = _series("cycles", cycles)
+    if amplitudes.size != cycles.size:
+        raise ValueError(f"{amplitudes.size} amplitudes and {cycles.size} cycle counts")
+    if len(set(amplitudes.tolist())) != amplitudes.size:
+        raise ValueError("an amplitude is given twice")
+    found = None
+    for k in np.argsort(amplitudes)[::-1]:
+        if not needed <= cycles[k] <= most:
+            break
+        found = float(amplitudes[k])
+    if found is None:
+        raise ValueError(f"no switching at any amplitude up to {amplitudes.max():.4g} V")
+    return found
+
+
+def swing_margin_pct(swings, thresholds):
+    """Worst 100 x (swing / threshold - 1), each swing of swings against the threshold under the same key."""
+    if not swings:
+        raise ValueError("no ring swing given")
+    missing = [key for key in swings if key not in thresholds]
+    if missing:
+        raise ValueError(f"no threshold for {missing}")
+    margins = []
+    for key, swing in swings.items():
+        swing = _number(f"swing at {key}", swing)
+        threshold = _number(f"threshold at {key}", thresholds[key])
+        if threshold <= 0 or swing < 0:
+            raise ValueError(f"swing {swing} V against threshold {threshold} V at {key}")
+        margins.append(100 * (swing / threshold - 1))
+    return min(margins)

@@ -208,7 +208,7 @@ def stepped_sources(run, deck, steps, starts):
     return deck
 
 
-def tuning_run(run, name, n, segments, trims=(), dwell=None, start=(8, 0.9), step=SWEEP_STEP):
+def tuning_run(run, name, n, segments, trims=(), dwell=None, start=(8, 0.9), step=SWEEP_STEP, swing=False):
     """Frequencies of clk0 at one ratio N, trim at mid code.
 
     One transient walks through the (band, vctrl) segments, starting from the start band and vctrl (band 8
@@ -216,7 +216,9 @@ def tuning_run(run, name, n, segments, trims=(), dwell=None, start=(8, 0.9), ste
     no band change, so no band plate settles in it. Then a transient from the operating point for each trim
     code in trims, at the start band and vctrl, because the trim filter would take tens of us to follow a
     code step. step bounds the staircase's time step; the trim runs keep SWEEP_STEP. Returns
-    ({(band, vctrl): Hz}, {code: Hz}).
+    ({(band, vctrl): Hz}, {code: Hz}). With swing, a silent segment reads 0 Hz instead of failing the run,
+    and a third dict gives the ring's (swing, common mode) of p0 and n0 under the same keys, the trim codes
+    under ("trim", code).
     """
     dwell = dwell or SEGMENT
     steps = [start] + list(segments)
@@ -226,26 +228,36 @@ def tuning_run(run, name, n, segments, trims=(), dwell=None, start=(8, 0.9), ste
     deck = oscillator_deck(run, f"{name}: tuning at N = {n}", Setting(n=n, band=8, trim=32), skip=("vctl",) + tuple(BAND_BITS))
     deck = stepped_sources(run, deck, steps, starts)
     # only clk0 is kept, so that a long staircase holds a few MB rather than most of a GB
-    control = [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save v(clk0)",
+    vectors = ["v(clk0)", "v(p0)", "v(n0)"] if swing else ["v(clk0)"]
+    control = [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors),
                f"tran {step:.3e} {stop:.6e} {START - SETTLE:.6e} {step:.3e}",
-               f"wrdata {name}_stairs.txt v(clk0)", "destroy all"]
+               f"wrdata {name}_stairs.txt {' '.join(vectors)}", "destroy all"]
     for code in trims:
         control.append(alter_setting(Setting(n=n, trim=code), run.vdd, TRIM_BITS).rstrip())
         control.append(f"tran {SWEEP_STEP:.3e} {START:.6e} {TRIM_FROM:.6e} {SWEEP_STEP:.3e}")
-        control.append(f"wrdata {name}_trim{code}.txt v(clk0)")
+        control.append(f"wrdata {name}_trim{code}.txt {' '.join(vectors)}")
         control.append("destroy all")
     control += ["quit", ".endc", ".end", ""]
     run.ngspice(name, deck + "\n".join(control))
 
-    t, v = measure.read_wrdata(run.folder / f"{name}_stairs.txt", ["v(clk0)"])["v(clk0)"]
-    found = {}
+    def read(path, begin, end, where):
+        waves = measure.read_wrdata(path, vectors)
+        t, v = waves["v(clk0)"]
+        if not swing:
+            return segment_frequency(t, v, run.vdd, begin, end, where), None
+        inside = (t >= begin) & (t <= end)
+        ring = measure.differential_swing(t[inside], waves["v(p0)"][1][inside], waves["v(n0)"][1][inside])
+        return measure.clock_frequency(t[inside], v[inside], run.vdd), ring
+
+    found, trimmed, swings = {}, {}, {}
     for k, (band, vctrl) in enumerate(segments):
         begin = starts[k + 1] + SETTLE
-        found[(band, vctrl)] = segment_frequency(t, v, run.vdd, begin, starts[k + 1] + dwell, f"N = {n}, band {band}, vctrl {vctrl:.3f} V")
-    trimmed = {}
+        found[(band, vctrl)], swings[(band, vctrl)] = read(run.folder / f"{name}_stairs.txt", begin, starts[k + 1] + dwell,
+                                                           f"N = {n}, band {band}, vctrl {vctrl:.3f} V")
     for code in trims:
-        t, v = measure.read_wrdata(run.folder / f"{name}_trim{code}.txt", ["v(clk0)"])["v(clk0)"]
-        trimmed[code] = segment_frequency(t, v, run.vdd, TRIM_FROM, START, f"N = {n}, trim {code}")
+        trimmed[code], swings[("trim", code)] = read(run.folder / f"{name}_trim{code}.txt", TRIM_FROM, START, f"N = {n}, trim {code}")
+    if swing:
+        return found, trimmed, swings
     return found, trimmed
 
 

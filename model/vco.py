@@ -1,4 +1,4 @@
-"""Oscillator bench (python3 -m model.vco): tuning curves, band overlap, trim step and filter, drift."""
+"""Oscillator bench (python3 -m model.vco): tuning curves, band overlap, trim step and filter, drift, swing margin."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -7,6 +7,7 @@ import numpy as np
 
 from . import measure
 from .blocks import trim_time_constant
+from .swing import swing_margin
 from .sim import (BANDS, EDGE_VCTRL, F_REF, SEGMENT, SWEEP_STEP, BenchError, Setting, main, oscillator_deck,
                   segment_frequency, trim_currents, tuning_runs, window_levels)
 
@@ -71,17 +72,36 @@ def vco_bench(run):
             ("n16_low", 16, edges[:16], (0, 32, 63)), ("n16_high", 16, edges[16:], ())]
     # two at a time: an ngspice with the kit's models holds about 600 MB, and the sign-off run keeps a dozen
     # benches going beside the loop bench
-    low, high, low16, high16 = tuning_runs(run, [job + (STAIRS[job[0]][0], (8, 0.9), STAIRS[job[0]][1]) for job in jobs], 2)
+    stairs = tuning_runs(run, [job + (STAIRS[job[0]][0], (8, 0.9), STAIRS[job[0]][1], True) for job in jobs], 2)
+    low, high, low16, high16 = stairs
     top = (low16[0] | high16[0], low16[1])
     table = {(8, band, vctrl): f for (band, vctrl), f in (low[0] | high[0]).items()}
     table |= {(16, band, vctrl): f for (band, vctrl), f in top[0].items()}
-    f_low = table[(8, 15, 0.5)]
-    f_high = table[(16, 0, 1.3)]
+
+    # A silent segment is reported and reads 0 Hz. A figure that would rest on one is left out, so that
+    # its row fails for want of a figure rather than on a made-up number.
+    readings = {}
+    for (name, n, _, trims), (found, trimmed, swings) in zip(jobs, stairs):
+        for key, (swing, common) in swings.items():
+            if key[0] == "trim":
+                where, f = f"N = {n}, trim {key[1]}, band 8, vctrl 0.90 V", trimmed[key[1]]
+            else:
+                where, f = f"N = {n}, trim 32, band {key[0]}, vctrl {key[1]:.2f} V", found[key]
+            readings[where] = (swing, common, f)
+            print(f"# {where}: {f / 1e6:.2f} MHz, ring swing {swing:.3f} V")
+    ends = {8: low[1], 16: top[1]}
+
+    def running(*values):
+        return all(value > 0 for value in values)
+
     overlaps = []
     for n in (8, 16):
         for band in range(15):
             fast_lo, fast_hi = table[(n, band, 0.5)], table[(n, band, 1.3)]
             slow_lo, slow_hi = table[(n, band + 1, 0.5)], table[(n, band + 1, 1.3)]
+            if not running(fast_lo, fast_hi, slow_lo, slow_hi):
+                overlaps.append(None)
+                continue
             narrower = min(fast_hi - fast_lo, slow_hi - slow_lo)
             if narrower <= 0:
                 raise BenchError(f"band {band} or {band + 1} at N = {n} does not rise with vctrl")
@@ -89,33 +109,44 @@ def vco_bench(run):
 
     # one trim step in frequency: DAC current steps from operating points, times the ring's gain in Hz/A
     lsb = []
-    for n, ends in ((8, low[1]), (16, top[1])):
+    for n in (8, 16):
+        if not running(ends[n][0], ends[n][32], ends[n][63]):
+            lsb.append(None)
+            continue
         currents = trim_currents(run, n)
-        gain = (ends[63] - ends[0]) / (currents[63] - currents[0])
-        steps = np.abs(np.diff(currents)) * abs(gain) / ends[32]
+        gain = (ends[n][63] - ends[n][0]) / (currents[63] - currents[0])
+        steps = np.abs(np.diff(currents)) * abs(gain) / ends[n][32]
         lsb.append(100 * float(steps.max()))
     levels = window_levels(run)
     tau = trim_time_constant(run)
     bands = {n: lock_band(table, n, levels["vmid"]) for n in (8, 16)}
     with ThreadPoolExecutor(2) as pool:
         drift = dict(zip((8, 16), pool.map(lambda n: drift_frequencies(run, n, bands[n]), (8, 16))))
+    margin, silent = swing_margin(run, readings)
 
     plot_tuning(run, table, levels)
     print(f"vmid_v = {levels['vmid']:.4f}")
-    print(f"f_low_mhz = {f_low / 1e6:.2f}")
-    print(f"f_high_mhz = {f_high / 1e6:.2f}")
-    print(f"band_overlap_pct = {min(overlaps):.2f}")
-    print(f"trim_lsb_pct = {max(lsb):.4f}")
+    if running(table[(8, 15, 0.5)]):
+        print(f"f_low_mhz = {table[(8, 15, 0.5)] / 1e6:.2f}")
+    if running(table[(16, 0, 1.3)]):
+        print(f"f_high_mhz = {table[(16, 0, 1.3)] / 1e6:.2f}")
+    if None not in overlaps:
+        print(f"band_overlap_pct = {min(overlaps):.2f}")
+    if None not in lsb:
+        print(f"trim_lsb_pct = {max(lsb):.4f}")
     print(f"trim_tau_us = {tau:.3f}")
     for n in (8, 16):
-        kvco = (table[(n, 8, 1.3)] - table[(n, 8, 0.5)]) / 0.8
-        print(f"kvco{n}_mhz_per_v = {kvco / 1e6:.1f}")
+        if running(table[(n, 8, 1.3)], table[(n, 8, 0.5)]):
+            kvco = (table[(n, 8, 1.3)] - table[(n, 8, 0.5)]) / 0.8
+            print(f"kvco{n}_mhz_per_v = {kvco / 1e6:.1f}")
     for n in (8, 16):
         print(f"drift_band{n} = {bands[n]}")
         for temp in DRIFT_TEMPS:
             print(f"drift{n}_{'m' if temp < 0 else ''}{abs(temp)}c_mhz = {drift[n][temp] / 1e6:.2f}")
         print(f"drift{n}_pct = {drift_span_pct(drift[n]):.2f}")
     print(f"drift_pct = {worst_drift_pct(drift):.2f}")
+    print(f"silent_segments = {silent}")
+    print(f"swing_margin_pct = {margin:.1f}")
 
 
 def plot_tuning(run, table, levels):

@@ -1,0 +1,10 @@
+# qbuf: silent at the fast corner at 125 C
+
+## What failed
+At ff, 125 C and 1.89 V with N = 8 the ring ran, but clk0 stayed at 1.89 V with no edge in 50 ns at trim 0 with band 0 at vctrl 0.5 and 0.9 V and band 15 at 0.5 V. At trim 32, band 8 and 0.9 V it only just switched. The fb tap comes through a qbuf too, so fb and the loop stopped.
+
+## Cause
+The DCVSL level shifter's input nfets saw only the ring's swing, which is smallest at that crossing, while its cross-coupled pfets were driven from the full supply and are strongest there. Sizing the pair and the pfets could only trade this limit against duty cycle and delay (doc/failures/qbuf-low-swing.md, ring-qbuf-low-swing.md).
+
+## Fix
+Each input now reaches its own inverter through a 50 fF MIM capacitor, and a high-po resistor from the inverter's output to its input holds the input at the inverter's trip point. The gate follows the ring's swing about that point at every corner and common mode, so nothing is ratioed against the supply. With a 406 MHz trapezoid about the ring's common mode at ff, 125 C, one qbuf with its clkbuf_8 load switches down to 0.21 V of differential swing, against 1.35 V from the ring at N = 8, trim 0, band 0 and vctrl 0.5 V there.

@@ -123,8 +123,9 @@ def swing_margin(run, readings):
         print(f"# silent clk0 at {temp} C, {where}: 0 MHz, ring swing {table[(temp, where)][0]:.3f} V")
     for temp in temps:
         swing, common, frequency = points[temp]
+        floor = " (its smallest step, so the margin is a lower bound)" if thresholds[temp] == min(AMPLITUDES) else ""
         print(f"# {temp} C: smallest ring swing {swing:.3f} V about {common:.3f} V at {frequency / 1e6:.1f} MHz, "
-              f"qbuf threshold {thresholds[temp]:.3f} V")
+              f"qbuf threshold {thresholds[temp]:.3f} V{floor}")
     if silent:
         return -100.0, len(silent)
     swings = {key: reading[0] for key, reading in table.items()}

@@ -42,3 +42,14 @@ three, and the same ratio sets the duty cycle.
 
 Not found yet. The qbuf needs a shorter delay from the ring crossing to the output, rather than larger
 devices alone, since its input pair loads the ring directly.
+
+## AC-coupled qbuf
+
+The qbuf was rebuilt with AC-coupled inputs onto self-biased inverters for the swing margin at ff, 125 C
+(doc/failures/qbuf-fast-hot-swing.md). Its delay from the ring's crossing fell from 394 to 297 ps (qbuf
+bench, typical), but over the same 30 samples (quadrature bench, schematic, typical corner) the error ran
+from 4.87 to 20.39 ps, seven over 12 ps (samples 8, 11, 16, 22, 23, 27 and 29), against 3.70 to 16.47 ps
+and five over 12 ps with the DCVSL. With nominal devices it is 0.113, 0.18 and 0.065 ps at typical, slow
+and fast. The spread was not split by device. The coupling removes the inverters' own threshold offsets,
+so we suspect the select NAND, whose input edge from the small inverter is slow and whose ratio sets the
+duty cycle.

@@ -58,8 +58,8 @@ xn y g foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 p
 xnf foot run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1
 
 * 56 kohm: the input settles within a few ns of a kick or of standby's end. At 200 kohm the qbuf bench's
-* duty was still 44 to 55 % 14 ns after its kick. Below about 300 MHz g relaxes to the trip point within a
-* half cycle, so the output switches as the ring's edge begins rather than at its crossing.
+* duty was still 44 to 55 % 14 ns after its kick. At 200 MHz g relaxes to the trip point within a half
+* cycle, so the output switches as the ring's edge begins rather than at its crossing.
 xrf y g vss sky130_fd_pr__res_high_po w=0.35 l=60
 cwire_foot foot vss 0.5f
 .ends qbuf_side

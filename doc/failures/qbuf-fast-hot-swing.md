@@ -8,3 +8,14 @@ The DCVSL level shifter's input nfets saw only the ring's swing, which is smalle
 
 ## Fix
 Each input now reaches its own inverter through a 50 fF MIM capacitor, and a high-po resistor from the inverter's output to its input holds the input at the inverter's trip point. The gate follows the ring's swing about that point at every corner and common mode, so nothing is ratioed against the supply. With a 406 MHz trapezoid about the ring's common mode at ff, 125 C, one qbuf with its clkbuf_8 load switches down to 0.21 V of differential swing, against 1.35 V from the ring at N = 8, trim 0, band 0 and vctrl 0.5 V there.
+
+The oscillator bench with the new qbuf (schematic) gives these swing margins. At typical the run used an earlier version of the bench, whose drive stopped at 0.21 V and which also read N = 16 at trim 63 at -40 and 125 C. A threshold at the drive's smallest step makes the margin a lower bound.
+
+| run | smallest ring swing (V) | qbuf threshold there (V) | swing_margin_pct |
+|---|---|---|---|
+| typical | 1.502 at 125 C | 0.21 or less | 613.7 |
+| slow | 1.650 at 125 C | 0.116 (0.628 at -40 C, against 2.173 V) | 246.2 |
+| fast | 1.348 at 125 C | 0.05 or less | 2590.6 |
+| ff, 125 C, 1.89 V | 1.348 at 125 C | 0.05 or less | 2590.6 |
+
+At the ff, 125 C crossing every segment ran, clk0 included, with N = 8, trim 0, band 0 and vctrl 0.5 V at 406 MHz on a swing of 1.35 V.

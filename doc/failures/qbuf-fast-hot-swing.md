@@ -17,5 +17,6 @@ The oscillator bench with the new qbuf (schematic) gives these swing margins. At
 | slow | 1.650 at 125 C | 0.116 (0.628 at -40 C, against 2.173 V) | 246.2 |
 | fast | 1.348 at 125 C | 0.05 or less | 2590.6 |
 | ff, 125 C, 1.89 V | 1.348 at 125 C | 0.05 or less | 2590.6 |
+| ss, -40 C, 1.71 V | 1.650 at 125 C | 0.116 (0.628 at -40 C, against 2.173 V) | 246.2 |
 
-At the ff, 125 C crossing every segment ran, clk0 included, with N = 8, trim 0, band 0 and vctrl 0.5 V at 406 MHz on a swing of 1.35 V.
+At the ff, 125 C crossing every segment ran, clk0 included, with N = 8, trim 0, band 0 and vctrl 0.5 V at 406 MHz on a swing of 1.35 V. At the ss, -40 C crossing every segment and trim run ran too, N = 8 at trim 0 included (316 MHz).

@@ -7,26 +7,24 @@
 xdring iring iring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
 xdtrim itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 
-* tail: 7.5 x iring + 12.5 x itrim; the V2I mirror adds 5 x I0 on top
+* tail: 7.5 x (iring + itrim); the V2I mirror adds 5 x I0 on top
 * the ring part's gate sits behind the tail filter, so the bias's sink, its filter resistors and xdring stay out
 xtring vring iring_f vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=120 mult=120
-* the trim part is 12.5 x itrim here, its whole share, because it stays out of the V2I and so out of the filtered
-* sinks; a trim step then sees only the 10 us trim filter
-xttrim vring itrim vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=50 mult=50
+xttrim vring itrim vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=30 mult=30
 
-* V2I pair current I0 = iring per side
+* V2I pair current I0 = iring + itrim per side
 xsring vsink iring_f vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
-* w=8 l=1, four times the area at the same w/l and so the same vgs and headroom, for the sinks' own flicker,
-* which reaches the ring unfiltered once the gates are filtered (85 % of the tail noise at w=4 l=0.5)
-xsdio vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12 mult=12
-xs1 src1 vsink_f vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12 mult=12
-xs2 src2 vsink_f vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=12 mult=12
+xstrim vsink itrim vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+xsdio vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12
+xs1 src1 vsink_f vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12
+xs2 src2 vsink_f vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12
 
 * tail filters, about 19 Mohm of res_xhigh_po onto 13 pF (near 600 Hz), the capacitor to each mirror's source rail
 * Upstream noise (the bias's sink and filter resistors, xdring, xsdio) reached the ring through these gates with
 * a gain of about 12.5. The resistor's own noise on the gate falls as 1/(R C^2) above the corner, so R is
 * large: at 2.1 Mohm of res_high_po it led what was left. trim_load bypasses both resistors, so the ring starts
-* and follows N at once.
+* and follows N at once. The trim's share of the V2I (xstrim) passes the sink filter, so 40 % of a trim step
+* arrives over about 250 us rather than through the 10 us trim filter alone.
 xrt1 iring rt1 vss sky130_fd_pr__res_xhigh_po_0p35 l=367
 xrt2 rt1 rt2 vss sky130_fd_pr__res_xhigh_po_0p35 l=367
 xrt3 rt2 rt3 vss sky130_fd_pr__res_xhigh_po_0p35 l=367

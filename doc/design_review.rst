@@ -219,3 +219,46 @@ a few short simulations of its oscillator and hand calculations. The cases and t
      - Pump bench at ss, -40 C, 1.71 V: mismatch 0.19 %, enable in 7.6 ns. Crossings target: see
        doc/design.rst.
 
+   * - R4-1
+     - Jitter was 14.3, 9.7 and 12.8 ps at the typical, slow and fast corners, 14.2 ps of it from the tail
+       current at typical, because the bias's 9 kHz filter sat before its own ring sink, the ring's iring
+       diode and the V2I's sinks, which reached the ring with a gain of about 12.5.
+     - serious
+     - The gates of the ring's pfet tail mirror and of the V2I pair's nfet sinks sit behind about 19 Mohm of
+       res_xhigh_po onto 13 pF to each mirror's source rail, bypassed while trim_load is high. The noise
+       budget prints the five largest devices of the tail noise with their shares.
+     - Row jitter (model bench) and the noise budget's device shares. A first version of the filters gave
+       8.03 ps at typical in the noise budget alone (17.58 ps before the filters in the same kind of run, both
+       estimates), with the V2I sink xs1 85 % of what was left. The clean-clone run of .ci/run on b456c9a
+       judges the design at three corners; see the closing figures in README and signoff/pending.
+   * - R4-2
+     - At ff, 125 C, 1.89 V and N = 8 the ring ran with a 0.71 to 0.77 V differential swing, but the DCVSL
+       qbufs gave no edge, so fb and the loop stopped.
+     - serious
+     - An AC-coupled qbuf was built and met the margin everywhere, but it raised the drift at the slow corner
+       over 3 % and is not in the design (doc/failures/qbuf-fast-hot-swing.md). The oscillator bench measures
+       every segment, reports a silent clock as a figure, and prints swing_margin_pct as a row of the
+       project's own.
+     - Row swing_margin (vco bench, own row): not met at the fast corner with the DCVSL qbuf, which is silent at
+       125 C with N = 8, trim 0 and vctrl 0.5 V. The AC-coupled qbuf gave 613.7, 246.2 and 2590.6 % by hand and
+       ran every clock at both crossings. Open.
+   * - R4-3
+     - K_vco at the lock points spread from 76 to 208 MHz/V at typical, and the bandwidth from 1.41 to 6.31
+       MHz over N and corners, with the pump on the beta multiplier, whose current rises with temperature.
+     - serious
+     - The pump mirrors the ring's N-scaled reference, so I_cp follows the ring current's temperature law. A
+       V2I with a tail of its own was tried and broke drift and overlap (doc/failures/ring-v2i-fixed-tail.md,
+       ring-v2i-common-part-drift.md); the V2I is unchanged. The oscillator bench prints kvco_spread_pct as a
+       row of the project's own.
+     - Rows bandwidth_low, bandwidth_high and peaking (model bench by hand with the pump change): 1.453 to 4.311,
+       2.333 to 4.201 and 2.688 to 3.386 MHz, peaking at most 0.711 dB, met. Row kvco_spread (vco bench by
+       hand): 75.09 % at typical, not met. Open.
+   * - R4-7
+     - At N = 8 at typical the search kept band 8 and the loop settled above the window, with little of the
+       band's reach left.
+     - serious
+     - The model bench takes the loop gain in the band that the cold start keeps and prints hold_pct, the
+       smaller margin each way between N x 50 MHz and that band's reach, as a row of the project's own. The
+       search itself is unchanged.
+     - Row hold (model bench by hand with the pump change): 4.151, 4.670 and 5.359 % at the typical, slow and
+       fast corners, met, with least margin at N = 16 at typical.

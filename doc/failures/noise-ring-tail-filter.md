@@ -15,7 +15,7 @@ converts it with its full gm of about 16 mS. C cannot grow much, because the iri
 power-up. On the trim tail's 3.5 pF a short filter added more resistor noise than it took out of the trim
 path. The sinks' own channel noise, half of it thermal, reached the ring through the V2I output mirror.
 
-## Status
+## Trial
 
 The trial design (commit 1718978) has the tail filter at 21 Mohm of res_xhigh_po on the same 15 pF, the trim
 tail's gate unfiltered, the sinks at l = 4 with 0.2 V of source degeneration, four native units a side and an
@@ -25,3 +25,15 @@ design estimated 2.46 ps of jitter (from simulated sensitivities and device nois
 bias path and 1.43 ps from the ring, with the loop bandwidth at 2.88 to 3.44 MHz. It went out again with its V2I, which broke the
 overlap and drift rows at the slow and fast corners (ring-v2i-common-part-drift.md). The filter and the sink
 sizing do not depend on that V2I.
+
+## Fix
+
+The design now has the filters alone, with every device at its former size: the gates of the pfet tail
+mirror (xtring, xsring) and of the V2I sinks (xs1, xs2) sit behind eight 2.4 Mohm segments of res_xhigh_po
+onto a 13 pF pfet or nfet MOS capacitor to the mirror's source rail, bypassed by a transmission gate while
+trim_load is high. A first version, which also moved the trim's share of the V2I into the tail's own trim
+mirror (xttrim at 12.5 x itrim, no xstrim), gave 8.03 ps of jitter at the typical corner in the noise budget
+run alone (17.58 ps for the design before the filters in the same kind of run, both estimates from simulated
+sensitivities and device noise), with the V2I sink xs1 85 % of what was left. That version, with the sinks
+at four times their area added and the AC-coupled qbuf, moved the drift at the slow corner over 3 %, so the
+trim mirrors and the sinks are back at their former sizes.

@@ -13,8 +13,7 @@ xbb3 0 0 0 vdd vdd band3 sky130_fd_sc_hd__buf_2
 xbb2 vdd 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2
 xbb1 0 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
 xbb0 vdd 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_2
-xbtl 0 0 0 vdd vdd trim_load sky130_fd_sc_hd__buf_2
-xring vctrl vmid iring itrim trim_load band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 ring
+xring vctrl vmid iring itrim band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 ring
 
 * mode inputs and the bypass reference through kit buffers
 * bypass from 22 ns to 38 ns, standby from 38 ns on

@@ -27,10 +27,8 @@ xbb3 bin3 0 0 vdd vdd band3 sky130_fd_sc_hd__buf_2
 xbbyp 0 0 0 vdd vdd bypass sky130_fd_sc_hd__buf_2
 xbstb 0 0 0 vdd vdd standby sky130_fd_sc_hd__buf_2
 xbref 0 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
-* trim_load high, as ctrl holds it through a cold start, so the tail filters follow the N step
-xbtl vdd 0 0 vdd vdd trim_load sky130_fd_sc_hd__buf_2
 
-xring vctrl vmid iring itrim trim_load band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd_ring 0 ring
+xring vctrl vmid iring itrim band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd_ring 0 ring
 
 * one qbuf on each stage pair, each driving a clkbuf_8 and 50 fF
 xq0 p0 n0 ref bypass standby clk0 vdd 0 qbuf

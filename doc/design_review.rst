@@ -224,13 +224,13 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        current at typical, because the bias's 9 kHz filter sat before its own ring sink, the ring's iring
        diode and the V2I's sinks, which reached the ring with a gain of about 12.5.
      - serious
-     - The gates of the ring's pfet tail mirror and of the V2I pair's nfet sinks sit behind about 19 Mohm of
-       res_xhigh_po onto 13 pF to each mirror's source rail, bypassed while trim_load is high. The noise
+     - Filters on the gates of the ring's pfet tail mirror and of the V2I pair's nfet sinks (about 19 Mohm of
+       res_xhigh_po onto 13 pF, bypassed while trim_load is high) were built and taken out again. The noise
        budget prints the five largest devices of the tail noise with their shares.
-     - Row jitter (model bench) and the noise budget's device shares. A first version of the filters gave
-       8.03 ps at typical in the noise budget alone (17.58 ps before the filters in the same kind of run, both
-       estimates), with the V2I sink xs1 85 % of what was left. The clean-clone run of .ci/run on b456c9a
-       judges the design at three corners; see the closing figures in README and signoff/pending.
+     - Row jitter (model bench). With the filters, 6.16 ps at typical and 4.81 ps at slow in a clean-clone run
+       of .ci/run on b456c9a (estimates), but the loop bench's transistor cycles corrected the wrong way at
+       typical and fast (doc/failures/loop-tail-filter-kick.md), so they are out. Without them 13.65, 10.96
+       and 10.52 ps (model bench by hand with the pump change), not met. Open.
    * - R4-2
      - At ff, 125 C, 1.89 V and N = 8 the ring ran with a 0.71 to 0.77 V differential swing, but the DCVSL
        qbufs gave no edge, so fb and the loop stopped.

@@ -23,8 +23,8 @@ RING_NODES = ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3"]
 NODE_LAG = {f"p{k}": k / 8 for k in range(4)} | {f"n{k}": k / 8 + 0.5 for k in range(4)}
 # n_k is p_k half a cycle later with the same loads, so only the p side is sensed and counted twice
 SENSED = ["p0", "p1", "p2", "p3"]
-# logic inputs of the bias alone (the ring takes trim_load too)
-BIAS_ONLY = NSEL_BITS + TRIM_BITS + ["preset1", "preset0"]
+# logic inputs of the bias alone
+BIAS_ONLY = NSEL_BITS + TRIM_BITS + ["trim_load", "preset1", "preset0"]
 
 KICKS = 20
 KICK_SPACING = 5
@@ -469,7 +469,7 @@ vdd_bench vdd_bench 0 {run.vdd}
 vctl vctrl 0 dc {vctrl:.5f}
 vmidsrc vmid 0 dc {vmid:.5f}
 * tail off, the supply is held
-xring vctrl vmid vdd vdd 0 band3 band2 band1 band0 {' '.join(RING_NODES)} vdd 0 ring_supply ring_tap
+xring vctrl vmid vdd vdd band3 band2 band1 band0 {' '.join(RING_NODES)} vdd 0 ring_supply ring_tap
 """
     deck += logic_sources(setting, run.vdd, names=BAND_BITS)
     held = RING_NODES + ["ring_supply"]

@@ -154,7 +154,7 @@ def clock_loads(names):
 
 # the pump's diode, the ring and its six qbufs, wired as in the top
 RING_AND_BUFFERS = """xpump_load ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xring vctrl vmid iring itrim trim_load band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 ring
+xring vctrl vmid iring itrim band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 ring
 xq0 p0 n0 0 0 standby clk0 vdd 0 qbuf
 xq90 p2 n2 0 0 standby clk90 vdd 0 qbuf
 xq180 n0 p0 0 0 standby clk180 vdd 0 qbuf

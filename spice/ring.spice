@@ -1,5 +1,5 @@
 * tyrstrobe ring oscillator: four pseudo-differential current-starved stages
-.subckt ring vctrl vmid iring itrim trim_load band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd vss
+.subckt ring vctrl vmid iring itrim band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd vss
 
 * bias diodes on the current pins
 * unit pfet w=4 l=0.5, 10 uA a unit at N = 16
@@ -8,53 +8,15 @@ xdring iring iring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=
 xdtrim itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 
 * tail: 7.5 x (iring + itrim); the V2I mirror adds 5 x I0 on top
-* the ring part's gate sits behind the tail filter, so the bias's sink, its filter resistors and xdring stay out
-xtring vring iring_f vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=120 mult=120
+xtring vring iring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=120 mult=120
 xttrim vring itrim vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=30 mult=30
 
 * V2I pair current I0 = iring + itrim per side
-xsring vsink iring_f vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
+xsring vsink iring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
 xstrim vsink itrim vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xsdio vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12
-xs1 src1 vsink_f vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12
-xs2 src2 vsink_f vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12
-
-* tail filters, about 19 Mohm of res_xhigh_po onto 13 pF (near 600 Hz), the capacitor to each mirror's source rail
-* Upstream noise (the bias's sink and filter resistors, xdring, xsdio) reached the ring through these gates with
-* a gain of about 12.5. The resistor's own noise on the gate falls as 1/(R C^2) above the corner, so R is
-* large: at 2.1 Mohm of res_high_po it led what was left. trim_load bypasses both resistors, so the ring starts
-* and follows N at once. The trim's share of the V2I (xstrim) passes the sink filter, so 40 % of a trim step
-* arrives over about 250 us rather than through the 10 us trim filter alone.
-xrt1 iring rt1 vss sky130_fd_pr__res_xhigh_po_0p35 l=367
-xrt2 rt1 rt2 vss sky130_fd_pr__res_xhigh_po_0p35 l=367
-xrt3 rt2 rt3 vss sky130_fd_pr__res_xhigh_po_0p35 l=367
-xrt4 rt3 rt4 vss sky130_fd_pr__res_xhigh_po_0p35 l=367
-xrt5 rt4 rt5 vss sky130_fd_pr__res_xhigh_po_0p35 l=367
-xrt6 rt5 rt6 vss sky130_fd_pr__res_xhigh_po_0p35 l=367
-xrt7 rt6 rt7 vss sky130_fd_pr__res_xhigh_po_0p35 l=367
-xrt8 rt7 iring_f vss sky130_fd_pr__res_xhigh_po_0p35 l=367
-xct vdd iring_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 mult=16
-xtbyp_n iring trim_load iring_f vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtbyp_p iring load_b iring_f vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-xrs1 vsink rs1 vss sky130_fd_pr__res_xhigh_po_0p35 l=367
-xrs2 rs1 rs2 vss sky130_fd_pr__res_xhigh_po_0p35 l=367
-xrs3 rs2 rs3 vss sky130_fd_pr__res_xhigh_po_0p35 l=367
-xrs4 rs3 rs4 vss sky130_fd_pr__res_xhigh_po_0p35 l=367
-xrs5 rs4 rs5 vss sky130_fd_pr__res_xhigh_po_0p35 l=367
-xrs6 rs5 rs6 vss sky130_fd_pr__res_xhigh_po_0p35 l=367
-xrs7 rs6 rs7 vss sky130_fd_pr__res_xhigh_po_0p35 l=367
-xrs8 rs7 vsink_f vss sky130_fd_pr__res_xhigh_po_0p35 l=367
-xcs vss vsink_f vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 mult=16
-xsbyp_n vsink trim_load vsink_f vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsbyp_p vsink load_b vsink_f vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* bypass polarity
-xload_n load_b trim_load vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xload_p load_b trim_load vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-cwire_load_b load_b vss 2f
-cwire_iring_f iring_f vss 10f
-cwire_vsink_f vsink_f vss 10f
+xs1 src1 vsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12
+xs2 src2 vsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12
 
 * V2I pair, G = 1/(R_deg + 2/gm) with R_deg about 3.5 kohm
 * native devices keep the sources above the sinks' saturation voltage down to vctrl = 0.5 V

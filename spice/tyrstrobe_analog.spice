@@ -14,7 +14,7 @@ xcp up upb dn dnb ipump pump_en vctrl vdd vss cp
 xlpf vctrl vc1 vss lpf
 
 * oscillator
-xring vctrl vmid iring itrim trim_load band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd vss ring
+xring vctrl vmid iring itrim band3 band2 band1 band0 p0 p1 p2 p3 n0 n1 n2 n3 vdd vss ring
 
 * output phases
 xq0 p0 n0 ref bypass standby clk0 vdd vss qbuf

@@ -14,3 +14,7 @@ trim_load among them. The ring takes trim_load too now, for its filter bypass, s
 
 trim_load left the list of bias-only inputs, so the kick run keeps its buffer and holds it low as the
 oscillator deck does.
+
+## Status
+
+The tail filters are not in the design (doc/failures/loop-tail-filter-kick.md), so the ring has no trim_load pin and the list is as before.

@@ -26,9 +26,9 @@ bias path and 1.43 ps from the ring, with the loop bandwidth at 2.88 to 3.44 MHz
 overlap and drift rows at the slow and fast corners (ring-v2i-common-part-drift.md). The filter and the sink
 sizing do not depend on that V2I.
 
-## Fix
+## Second trial
 
-The design now has the filters alone, with every device at its former size: the gates of the pfet tail
+The filters alone, with every device at its former size: the gates of the pfet tail
 mirror (xtring, xsring) and of the V2I sinks (xs1, xs2) sit behind eight 2.4 Mohm segments of res_xhigh_po
 onto a 13 pF pfet or nfet MOS capacitor to the mirror's source rail, bypassed by a transmission gate while
 trim_load is high. A first version, which also moved the trim's share of the V2I into the tail's own trim
@@ -37,3 +37,7 @@ run alone (17.58 ps for the design before the filters in the same kind of run, b
 sensitivities and device noise), with the V2I sink xs1 85 % of what was left. That version, with the sinks
 at four times their area added and the AC-coupled qbuf, moved the drift at the slow corner over 3 %, so the
 trim mirrors and the sinks are back at their former sizes.
+In the clean-clone run of .ci/run on b456c9a the model bench estimated 6.16 ps of jitter at the typical
+corner (5.92 ps from the bias path, xs1 82 % of the tail noise) and 4.81 ps at slow, but the loop bench's
+transistor run failed at typical and fast (doc/failures/loop-tail-filter-kick.md), so the filters are not
+in the design either.

@@ -227,7 +227,7 @@ a few short simulations of its oscillator and hand calculations. The cases and t
      - Filters on the gates of the ring's pfet tail mirror and of the V2I pair's nfet sinks (about 19 Mohm of
        res_xhigh_po onto 13 pF, bypassed while trim_load is high) were built and taken out again. The noise
        budget prints the five largest devices of the tail noise with their shares.
-     - Row jitter (model bench). With the filters, 6.16 ps at typical and 4.81 ps at slow in a clean-clone run
+     - Row jitter (model bench). With the filters, 6.16, 4.81 and 4.97 ps at typical, slow and fast in a clean-clone run
        of .ci/run on b456c9a (estimates), but the loop bench's transistor cycles corrected the wrong way at
        typical and fast (doc/failures/loop-tail-filter-kick.md), so they are out. Without them 13.65, 10.96
        and 10.52 ps (model bench by hand with the pump change), not met. Open.

@@ -240,8 +240,7 @@ def tuning_run(run, name, n, segments, trims=(), dwell=None, start=(8, 0.9), ste
     control += ["quit", ".endc", ".end", ""]
     run.ngspice(name, deck + "\n".join(control))
 
-    def read(path, begin, end, where):
-        waves = measure.read_wrdata(path, vectors)
+    def read(waves, begin, end, where):
         t, v = waves["v(clk0)"]
         if not swing:
             return segment_frequency(t, v, run.vdd, begin, end, where), None
@@ -250,12 +249,14 @@ def tuning_run(run, name, n, segments, trims=(), dwell=None, start=(8, 0.9), ste
         return measure.clock_frequency(t[inside], v[inside], run.vdd), ring
 
     found, trimmed, swings = {}, {}, {}
+    stairs = measure.read_wrdata(run.folder / f"{name}_stairs.txt", vectors)
     for k, (band, vctrl) in enumerate(segments):
         begin = starts[k + 1] + SETTLE
-        found[(band, vctrl)], swings[(band, vctrl)] = read(run.folder / f"{name}_stairs.txt", begin, starts[k + 1] + dwell,
+        found[(band, vctrl)], swings[(band, vctrl)] = read(stairs, begin, starts[k + 1] + dwell,
                                                            f"N = {n}, band {band}, vctrl {vctrl:.3f} V")
     for code in trims:
-        trimmed[code], swings[("trim", code)] = read(run.folder / f"{name}_trim{code}.txt", TRIM_FROM, START, f"N = {n}, trim {code}")
+        waves = measure.read_wrdata(run.folder / f"{name}_trim{code}.txt", vectors)
+        trimmed[code], swings[("trim", code)] = read(waves, TRIM_FROM, START, f"N = {n}, trim {code}")
     if swing:
         return found, trimmed, swings
     return found, trimmed

@@ -6,34 +6,32 @@ xisb standby run vdd vss qbuf_inv wp=1 wn=0.5
 xsel bypass standby sel_ring vdd vss qbuf_nor2 wp=2 wn=0.5
 
 * level shift and ring select
-xfront inp inn run sel_ring x xdum vdd vss qbuf_front
+xfront inp inn run sel_ring x vdd vss qbuf_front
 
 * ref select and output, a NAND wide enough for the clkbuf_8 and 50 fF of wire
 xnref ref bypass run y vdd vss qbuf_nand3 wp=2 wn=3
 xnout x y out vdd vss qbuf_nand2 wp=8 wn=8
 
-* the dummy side carries the same gate load as x, so a and b switch alike
-xcxp vdd xdum vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 mult=1
-xcxn vss xdum vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 mult=1
-
 cwire_y y vss 1f
 .ends qbuf
 
-* DCVSL level shifter and ring-select NAND
+* mirror level shifter and ring-select NAND
 * x is high while inn is high, and sel low holds it high
-.subckt qbuf_front inp inn run sel x xdum vdd vss
+.subckt qbuf_front inp inn run sel x vdd vss
 
 * input pair, same gates as the ring was sized for
 xna a inp foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1
 xnb b inn foot vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 mult=1
 xnf foot run vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 mult=1
 
-* cross-coupled loads: wider is a quicker rise and a closer duty over corners, narrower flips at a lower ring swing
-xpa a b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1
-xpb b a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1
+* The pull-up of b is a copy of the current that inp draws through the diode on a, so the switch
+* point is where the two input currents cross, at any ring swing, and no ratio against a pfet driven
+* from the full supply sets it. l = 0.3 for the mirror's matching and a duty cycle near 50 %.
+xpa a a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 mult=1
+xpb b a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 mult=1
 
-* The followers lift the rising side straight from the opposite input, so it no longer waits for the
-* other side to fall. They are off whenever their side has to fall, so they add no contention.
+* The follower on a lifts the diode as inn rises, so the mirror lets go of b before nb pulls it down.
+* The follower on b lifts it from inp ahead of the mirror's current.
 xfa vdd inn a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1
 xfb vdd inp b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 mult=1
 
@@ -41,16 +39,14 @@ xfb vdd inp b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xpsa a run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1
 xpsb b run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1 mult=1
 
-* Strong pull-down and weak pull-up set a low threshold that catches the slow rise of b early;
-* this ratio trims the duty cycle. The dummy gate loads a like b.
+* Strong pull-down and weak pull-up set a low threshold that catches the rise of b early;
+* this ratio trims the duty cycle.
 xnx b sel x vdd vss qbuf_nand2 wp=1.05 wn=2
-xndum a sel xdum vdd vss qbuf_nand2 wp=1.05 wn=2
 
 cwire_a a vss 1f
 cwire_b b vss 1f
 cwire_foot foot vss 1f
 cwire_x x vss 2f
-cwire_xdum xdum vss 2f
 .ends qbuf_front
 
 .subckt qbuf_inv a y vdd vss wp=1 wn=0.5

@@ -14,12 +14,12 @@ below its saturation voltage at vctrl of about 0.87 V at N = 8 and 16 (0.15 V ag
 and by the same point at the slow corner at 125 C and the fast corner at -40 C. The pair never ran out of its
 tail: the vmid side still carried 71 uA of 85 uA at 1.2 V at N = 8. The output's slope was 616, 460 and 98 uA/V
 at 0.6, 0.9 and 1.2 V (N = 8), so the fall from 0.6 to 0.9 V is the same squeeze starting, as the drain
-voltage fell from 0.37 to 0.15 V. At ss, -40 C and 1.71 V the diode needed 1.08 V, which left v2i at 0.63 V.
+voltage fell from 0.37 to 0.15 V. At ss, -40 C and 1.71 V the diode needed about 1.08 V, which left v2i at 0.63 V.
 
 ## Fix
 
 The V2I diode, its output and the vmid side's copy are pfet_01v8_lvt at l = 0.7, 40 and 180 units, which hold
-v2i at 1.2 to 1.3 V. Two steps on the way failed.
+v2i at 1.2 to 1.3 V. Three trials on the way were left.
 
 | Trial (typical corner) | K_vco at 0.6, 0.9, 1.2 V, N = 8 (MHz/V) | N = 16 (MHz/V) | Why it was left |
 |---|---|---|---|
@@ -30,3 +30,16 @@ v2i at 1.2 to 1.3 V. Two steps on the way failed.
 These figures come from decks of the ring, bias and buffers from their own operating points, as the oscillator
 bench reads K_vco. The settling figure comes from the V2I alone with the ring supply held. With 40 and 180 units
 at l = 0.7 the same step reached 89 % in 4 ns.
+
+The oscillator bench (schematic of ring, bias and qbuf, trim 32, band 8 for K_vco) then gave:
+
+| Corner | K_vco at 0.6, 0.9, 1.2 V, N = 8 (MHz/V) | N = 16 (MHz/V) | K_vco spread | Drift | Band overlap | Range (MHz) |
+|---|---|---|---|---|---|---|
+| typical | 172.9, 162.9, 150.6 | 155.4, 142.0, 133.6 | 13.06 % | 1.99 % | 59.82 % | 264.1 to 1121.7 |
+| slow | 135.3, 126.7, 114.1 | 118.1, 108.2, 97.8 | 16.21 % | 2.06 % | 47.72 % | 231.9 to 984.0 |
+| fast | 217.7, 205.1, 195.2 | 206.7, 187.0, 180.4 | 9.57 % | 2.49 % | 62.24 % | 315.6 to 1310.2 |
+
+At the typical corner the drift of the former design was 1.58 % (N = 16, band 6), and 1.56 % at N = 8 over bands
+5 to 7. The lock band at N = 8 moved from 6 to 7, so band 8 is now read as well, and it gives the 1.99 %. Bands
+6 and 7 went from 1.56 and 1.42 % to 1.43 and 1.29 %. The model bench, which gives the loop's bandwidth and
+peaking, was not run with this V2I.

@@ -41,5 +41,6 @@ The oscillator bench (schematic of ring, bias and qbuf, trim 32, band 8 for K_vc
 
 At the typical corner the drift of the former design was 1.58 % (N = 16, band 6), and 1.56 % at N = 8 over bands
 5 to 7. The lock band at N = 8 moved from 6 to 7, so band 8 is now read as well, and it gives the 1.99 %. Bands
-6 and 7 went from 1.56 and 1.42 % to 1.43 and 1.29 %. The model bench, which gives the loop's bandwidth and
-peaking, was not run with this V2I.
+6 and 7 went from 1.56 and 1.42 % to 1.43 and 1.29 %. The model bench at the typical corner gave K_vco of 150.9
+to 166.6 MHz/V at the lock points over N = 8 to 16, a bandwidth of 2.983 to 3.332 MHz against 1.453 to 4.311 MHz
+before, peaking of 0.402 dB and a hold of 7.058 %. It was not run at the slow and fast corners.

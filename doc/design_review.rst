@@ -228,31 +228,32 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        res_xhigh_po onto 13 pF, bypassed while trim_load is high) were built and taken out again. The noise
        budget prints the five largest devices of the tail noise with their shares.
      - Row jitter (model bench). With the filters, 6.16, 4.81 and 4.97 ps at typical, slow and fast in a clean-clone run
-       of .ci/run on b456c9a (estimates), but the loop bench's transistor cycles corrected the wrong way at
-       typical and fast (doc/failures/loop-tail-filter-kick.md), so they are out. Without them 13.65, 10.96
-       and 10.52 ps (model bench by hand with the pump change), not met. Open.
+       of .ci/run on b456c9a (estimates), but the loop bench's transistor cycles moved away from zero at
+       typical and fast. The trace ruled out the bypass's charge and found the ring's period still moving at
+       the release, with ctrl's outputs low for the first 10 to 30 ns of the run
+       (doc/failures/loop-tail-filter-kick.md). Without the filters, see the README. Open.
    * - R4-2
      - At ff, 125 C, 1.89 V and N = 8 the ring ran with a 0.71 to 0.77 V differential swing, but the DCVSL
        qbufs gave no edge, so fb and the loop stopped.
      - serious
-     - An AC-coupled qbuf was built and met the margin everywhere, but it raised the drift at the slow corner
-       over 3 % and is not in the design (doc/failures/qbuf-fast-hot-swing.md). The oscillator bench measures
-       every segment, reports a silent clock as a figure, and prints swing_margin_pct as a row of the
-       project's own.
-     - Row swing_margin (vco bench, own row): not met at the fast corner with the DCVSL qbuf, which is silent at
-       125 C with N = 8, trim 0 and vctrl 0.5 V. The AC-coupled qbuf gave 613.7, 246.2 and 2590.6 % by hand and
-       ran every clock at both crossings. Open.
+     - The qbuf's cross-coupled pfets are replaced by a pfet mirror load, so it switches where its two input
+       currents cross (doc/failures/qbuf-fast-hot-swing.md). The oscillator bench measures every segment,
+       reports a silent clock as a figure, and prints swing_margin_pct as a row of the project's own.
+     - Row swing_margin (vco bench, own row): 84.1, 90.4 and 65.6 % at typical, slow and fast by hand on
+       d780056, against -100 % (clk0 silent) at fast and -4.1 % at slow with the DCVSL qbuf. See the README for
+       the sign-off run. Quadrature is judged again there. Crossings not run on it.
    * - R4-3
      - K_vco at the lock points spread from 76 to 208 MHz/V at typical, and the bandwidth from 1.41 to 6.31
        MHz over N and corners, with the pump on the beta multiplier, whose current rises with temperature.
      - serious
-     - The pump mirrors the ring's N-scaled reference, so I_cp follows the ring current's temperature law. A
-       V2I with a tail of its own was tried and broke drift and overlap (doc/failures/ring-v2i-fixed-tail.md,
-       ring-v2i-common-part-drift.md); the V2I is unchanged. The oscillator bench prints kvco_spread_pct as a
-       row of the project's own.
-     - Rows bandwidth_low, bandwidth_high and peaking (model bench by hand with the pump change): 1.453 to 4.311,
-       2.333 to 4.201 and 2.688 to 3.386 MHz, peaking at most 0.711 dB, met. Row kvco_spread (vco bench by
-       hand): 75.09 % at typical, not met. Open.
+     - The pump mirrors the ring's N-scaled reference, so I_cp follows the ring current's temperature law.
+       The V2I's output mirrors are low-threshold pfets at l = 0.7 that keep its vctrl side saturated up to
+       1.3 V, with the native pair at l = 0.65 and R_deg of about 6 kohm (doc/failures/ring-v2i-drain-headroom.md).
+       A V2I with a tail of its own was tried and broke drift and overlap (doc/failures/ring-v2i-fixed-tail.md,
+       ring-v2i-common-part-drift.md). The oscillator bench prints kvco_spread_pct as a row of the project's own.
+     - Row kvco_spread (vco bench, own row): 13.06, 16.21 and 9.57 % at typical, slow and fast by hand on
+       0ac2c8d, against 75.09 % before. Rows bandwidth_low, bandwidth_high and peaking: 2.983 to 3.332 MHz and
+       0.402 dB at typical by hand (model bench on 87aa5f2). See the README for the sign-off run.
    * - R4-7
      - At N = 8 at typical the search kept band 8 and the loop settled above the window, with little of the
        band's reach left.

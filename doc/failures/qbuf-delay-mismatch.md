@@ -53,3 +53,7 @@ and five over 12 ps with the DCVSL. With nominal devices it is 0.113, 0.18 and 0
 and fast. The spread was not split by device. The coupling removes the inverters' own threshold offsets,
 so we suspect the select NAND, whose input edge from the small inverter is slow and whose ratio sets the
 duty cycle.
+
+On the qbuf with the mirror load (quadrature bench by hand, typical, d780056) the 30 samples ran from 3.73 to
+15.65 ps, four over 12 ps (samples 5, 7, 19 and 20), and 0.242 ps with nominal devices. The spread was not
+split by device.

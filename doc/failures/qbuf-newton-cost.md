@@ -8,3 +8,7 @@ Stepping the transient one time point at a time showed one point per cycle costi
 
 ## Fix
 The level shifter now drives the ring-select NAND directly and a wide NAND drives the output, three stages in all. The duty cycle is set by the threshold of the select NAND and by followers on the level shifter instead of by regenerative inverter pairs. The dummy NAND carries the same gate load as the real one. The one-qbuf deck now takes 3.7 iterations per point at fast and at typical, with 96 and 0 rejected points.
+
+## Later
+With the mirror load the a side no longer swings like b, so the dummy NAND on it came out. The Newton cost of
+the present qbuf at the fast corner has not been measured.

@@ -231,7 +231,8 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        of .ci/run on b456c9a (estimates), but the loop bench's transistor cycles moved away from zero at
        typical and fast. The trace ruled out the bypass's charge and found the ring's period still moving at
        the release, with ctrl's outputs low for the first 10 to 30 ns of the run
-       (doc/failures/loop-tail-filter-kick.md). Without the filters, see the README. Open.
+       (doc/failures/loop-tail-filter-kick.md). Without the filters 10.78, 10.64 and 10.28 ps in the clean-clone
+       run of .ci/run on dc5d7ba, with xring.xsdio, xring.xs1 and xbias.xout_ring the largest devices. Open.
    * - R4-2
      - At ff, 125 C, 1.89 V and N = 8 the ring ran with a 0.71 to 0.77 V differential swing, but the DCVSL
        qbufs gave no edge, so fb and the loop stopped.
@@ -240,8 +241,9 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        currents cross (doc/failures/qbuf-fast-hot-swing.md). The oscillator bench measures every segment,
        reports a silent clock as a figure, and prints swing_margin_pct as a row of the project's own.
      - Row swing_margin (vco bench, own row): 84.1, 90.4 and 65.6 % at typical, slow and fast by hand on
-       d780056, against -100 % (clk0 silent) at fast and -4.1 % at slow with the DCVSL qbuf. See the README for
-       the sign-off run. Quadrature is judged again there. Crossings not run on it.
+       d780056, against -100 % (clk0 silent) at fast and -4.1 % at slow with the DCVSL qbuf; 87.6, 91.0 and 69.8 %
+       in the clean-clone run of .ci/run on dc5d7ba, met. Quadrature there: 1.69 to 12.31 ps over 30 samples,
+       two over 12 ps (open). Crossings not run on it.
    * - R4-3
      - K_vco at the lock points spread from 76 to 208 MHz/V at typical, and the bandwidth from 1.41 to 6.31
        MHz over N and corners, with the pump on the beta multiplier, whose current rises with temperature.
@@ -253,7 +255,9 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        ring-v2i-common-part-drift.md). The oscillator bench prints kvco_spread_pct as a row of the project's own.
      - Row kvco_spread (vco bench, own row): 13.06, 16.21 and 9.57 % at typical, slow and fast by hand on
        0ac2c8d, against 75.09 % before. Rows bandwidth_low, bandwidth_high and peaking: 2.983 to 3.332 MHz and
-       0.402 dB at typical by hand (model bench on 87aa5f2). See the README for the sign-off run.
+       0.402 dB at typical by hand (model bench on 87aa5f2). In the clean-clone run of .ci/run on dc5d7ba:
+       kvco_spread 12.81, 16.40 and 10.26 %, bandwidth 2.99 to 3.39 MHz over N and corners, peaking at most
+       0.48 dB, met.
    * - R4-7
      - At N = 8 at typical the search kept band 8 and the loop settled above the window, with little of the
        band's reach left.
@@ -261,5 +265,5 @@ a few short simulations of its oscillator and hand calculations. The cases and t
      - The model bench takes the loop gain in the band that the cold start keeps and prints hold_pct, the
        smaller margin each way between N x 50 MHz and that band's reach, as a row of the project's own. The
        search itself is unchanged.
-     - Row hold (model bench by hand with the pump change): 4.151, 4.670 and 5.359 % at the typical, slow and
-       fast corners, met, with least margin at N = 16 at typical.
+     - Row hold (model bench): 7.26, 6.38 and 8.61 % at the typical, slow and fast corners in the clean-clone
+       run of .ci/run on dc5d7ba, met (4.151, 4.670 and 5.359 % before the V2I change, by hand).

@@ -243,7 +243,7 @@ a few short simulations of its oscillator and hand calculations. The cases and t
      - Row swing_margin (vco bench, own row): 84.1, 90.4 and 65.6 % at typical, slow and fast by hand on
        d780056, against -100 % (clk0 silent) at fast and -4.1 % at slow with the DCVSL qbuf; 87.6, 91.0 and 69.8 %
        in the clean-clone run of .ci/run on dc5d7ba, met. Quadrature there: 1.69 to 12.31 ps over 30 samples,
-       two over 12 ps (open). Crossings not run on it.
+       two over 12 ps (open). At both crossings every clock ran (doc/design.rst, Crossings).
    * - R4-3
      - K_vco at the lock points spread from 76 to 208 MHz/V at typical, and the bandwidth from 1.41 to 6.31
        MHz over N and corners, with the pump on the beta multiplier, whose current rises with temperature.

@@ -1,7 +1,6 @@
 """Ring swing against the qbuf's switching threshold, for the oscillator bench's swing margin."""
 
 import os
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -89,19 +88,18 @@ def extreme_readings(run, setting):
     return found
 
 
-def swing_margin(run, readings):
+def swing_margin(run, readings, extremes, pool):
     """Worst swing margin over the readings and the extreme settings at -40 and 125 C.
 
     readings maps a description of each staircase segment and trim run, at the corner's own temperature, to
     (swing, common mode, clk0 Hz). A setting whose clk0 was silent counts as -100 %, since the qbuf did
     not follow the ring there. The threshold at each temperature is taken at the common mode and frequency
-    of that temperature's smallest swing with a running clk0.
+    of that temperature's smallest swing with a running clk0. extremes holds extreme_readings for each of
+    EXTREME_SETTINGS in order, and the threshold searches go to pool side by side.
     """
     if "SIGNOFF_TEMP" not in os.environ:
         raise BenchError("SIGNOFF_TEMP is not set: run this bench through signoff")
     own = int(round(float(os.environ["SIGNOFF_TEMP"])))
-    with ThreadPoolExecutor(2) as pool:
-        extremes = list(pool.map(lambda setting: extreme_readings(run, setting), EXTREME_SETTINGS))
     table = {(own, where): reading for where, reading in readings.items()}
     for (n, trim, band, vctrl), found in zip(EXTREME_SETTINGS, extremes):
         for temp, reading in found.items():
@@ -113,10 +111,9 @@ def swing_margin(run, readings):
         if running:
             points[temp] = min(running.values(), key=lambda reading: reading[0])
     temps = sorted(points)
-    with ThreadPoolExecutor(2) as pool:
-        found = pool.map(lambda temp: qbuf_threshold(run, f"threshold_{'m' if temp < 0 else ''}{abs(temp)}c", temp,
-                                                     points[temp][1], points[temp][2]), temps)
-        thresholds = dict(zip(temps, found))
+    found = pool.map(lambda temp: qbuf_threshold(run, f"threshold_{'m' if temp < 0 else ''}{abs(temp)}c", temp,
+                                                 points[temp][1], points[temp][2]), temps)
+    thresholds = dict(zip(temps, found))
 
     silent = [key for key, reading in table.items() if reading[2] <= 0]
     for temp, where in silent:

@@ -1,5 +1,7 @@
 """Oscillator bench (python3 -m model.vco): tuning curves, band overlap, trim step and filter, drift, swing margin."""
 
+import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -9,8 +11,8 @@ from . import measure
 from .blocks import trim_time_constant
 from .fit import operating_points, read_time
 from .sim import (BAND_BITS, BANDS, EDGE_VCTRL, F_REF, SEGMENT, SWEEP_STEP, BenchError, Setting, alter_setting, main,
-                  oscillator_deck, segment_frequency, trim_currents, tuning_runs, window_levels)
-from .swing import swing_margin
+                  oscillator_deck, segment_frequency, trim_currents, tuning_run, window_levels)
+from .swing import EXTREME_SETTINGS, extreme_readings, swing_margin
 
 # Segment and time step of each staircase, from the slowest and fastest segment of the run over the three
 # corners: 3.5 cycles of the slowest after the settle (3 at N = 8 in bands 8 to 15, as before), and 50 steps
@@ -27,6 +29,9 @@ DRIFT_NEIGHBOURS = 1
 KVCO_VCTRL = (0.6, 0.9, 1.2)
 KVCO_HALF_STEP = 0.05
 KVCO_BAND = 8
+# ngspice runs at a time; three corners of this bench beside the loop and model benches already hold about
+# 18 GB at about 600 MB a run
+VCO_JOBS = int(os.environ.get("VCO_JOBS", "3"))
 
 
 def lock_band(table, n, vmid):
@@ -123,31 +128,47 @@ def kvco_spread_pct(slopes):
 
 
 def vco_bench(run):
-    # The loop bench is the longest chain of the sign-off run, and the samples ahead of it in the run's order
-    # hold back its start, so the oscillator bench yields the cores to both.
-    run.niceness = 15
+    run.niceness = 10
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     edges = [(band, vctrl) for band in BANDS for vctrl in EDGE_VCTRL]
     jobs = [("n8_low", 8, edges[:16], (0, 32, 63)), ("n8_high", 8, edges[16:], ()),
             ("n16_low", 16, edges[:16], (0, 32, 63)), ("n16_high", 16, edges[16:], ())]
-    # two at a time: an ngspice with the kit's models holds about 600 MB, and the sign-off run keeps a dozen
-    # benches going beside the loop bench
-    stairs = tuning_runs(run, [job + (STAIRS[job[0]][0], (8, 0.9), STAIRS[job[0]][1], True) for job in jobs], 2)
-    low, high, low16, high16 = stairs
-    top = (low16[0] | high16[0], low16[1])
-    table = {(8, band, vctrl): f for (band, vctrl), f in (low[0] | high[0]).items()}
-    table |= {(16, band, vctrl): f for (band, vctrl), f in top[0].items()}
 
-    # A silent segment is reported and reads 0 Hz. A figure that would rest on one is left out, so that
-    # its row fails for want of a figure rather than on a made-up number.
-    readings = {}
-    for (name, n, _, trims), (found, trimmed, swings) in zip(jobs, stairs):
-        for key, (swing, common) in swings.items():
-            if key[0] == "trim":
-                where, f = f"N = {n}, trim {key[1]}, band 8, vctrl 0.90 V", trimmed[key[1]]
-            else:
-                where, f = f"N = {n}, trim 32, band {key[0]}, vctrl {key[1]:.2f} V", found[key]
-            readings[where] = (swing, common, f)
-            print(f"# {where}: {f / 1e6:.2f} MHz, ring swing {swing:.3f} V")
+    # Runs that need no other's result go out first, the staircases ahead of the short ones. The bench keeps
+    # VCO_JOBS ngspice at a time, so its share of the cores stays fixed whatever else the sign-off run holds.
+    with ThreadPoolExecutor(VCO_JOBS) as pool:
+        stair_runs = [pool.submit(tuning_run, run, *job, STAIRS[job[0]][0], (8, 0.9), STAIRS[job[0]][1], True)
+                      for job in jobs]
+        current_runs = {n: pool.submit(trim_currents, run, n) for n in (8, 16)}
+        levels_run = pool.submit(window_levels, run)
+        tau_run = pool.submit(trim_time_constant, run)
+        extreme_runs = [pool.submit(extreme_readings, run, setting) for setting in EXTREME_SETTINGS]
+        stairs = [future.result() for future in stair_runs]
+        low, high, low16, high16 = stairs
+        top = (low16[0] | high16[0], low16[1])
+        table = {(8, band, vctrl): f for (band, vctrl), f in (low[0] | high[0]).items()}
+        table |= {(16, band, vctrl): f for (band, vctrl), f in top[0].items()}
+        levels = levels_run.result()
+        bands = {n: lock_band(table, n, levels["vmid"]) for n in (8, 16)}
+        drifts = {n: pool.submit(drift_frequencies, run, n, drift_bands(bands[n])) for n in (8, 16)}
+        kvco_runs = {n: pool.submit(kvco_points, run, n, table[(n, KVCO_BAND, EDGE_VCTRL[0])]) for n in (8, 16)}
+
+        # A silent segment is reported and reads 0 Hz. A figure that would rest on one is left out, so that
+        # its row fails for want of a figure rather than on a made-up number.
+        readings = {}
+        for (name, n, _, trims), (found, trimmed, swings) in zip(jobs, stairs):
+            for key, (swing, common) in swings.items():
+                if key[0] == "trim":
+                    where, f = f"N = {n}, trim {key[1]}, band 8, vctrl 0.90 V", trimmed[key[1]]
+                else:
+                    where, f = f"N = {n}, trim 32, band {key[0]}, vctrl {key[1]:.2f} V", found[key]
+                readings[where] = (swing, common, f)
+                print(f"# {where}: {f / 1e6:.2f} MHz, ring swing {swing:.3f} V")
+        margin, silent = swing_margin(run, readings, [future.result() for future in extreme_runs], pool)
+        drift = {(n, band): found for n in (8, 16) for band, found in drifts[n].result().items()}
+        slopes = {(n, v): k for n in (8, 16) for v, k in local_kvco(kvco_runs[n].result()).items()}
+        currents = {n: future.result() for n, future in current_runs.items()}
+        tau = tau_run.result()
     ends = {8: low[1], 16: top[1]}
 
     def running(*values):
@@ -172,19 +193,9 @@ def vco_bench(run):
         if not running(ends[n][0], ends[n][32], ends[n][63]):
             lsb.append(None)
             continue
-        currents = trim_currents(run, n)
-        gain = (ends[n][63] - ends[n][0]) / (currents[63] - currents[0])
-        steps = np.abs(np.diff(currents)) * abs(gain) / ends[n][32]
+        gain = (ends[n][63] - ends[n][0]) / (currents[n][63] - currents[n][0])
+        steps = np.abs(np.diff(currents[n])) * abs(gain) / ends[n][32]
         lsb.append(100 * float(steps.max()))
-    levels = window_levels(run)
-    tau = trim_time_constant(run)
-    bands = {n: lock_band(table, n, levels["vmid"]) for n in (8, 16)}
-    with ThreadPoolExecutor(2) as pool:
-        drifts = {n: pool.submit(drift_frequencies, run, n, drift_bands(bands[n])) for n in (8, 16)}
-        kvco_runs = {n: pool.submit(kvco_points, run, n, table[(n, KVCO_BAND, EDGE_VCTRL[0])]) for n in (8, 16)}
-        drift = {(n, band): found for n in (8, 16) for band, found in drifts[n].result().items()}
-        slopes = {(n, v): k for n in (8, 16) for v, k in local_kvco(kvco_runs[n].result()).items()}
-    margin, silent = swing_margin(run, readings)
 
     plot_tuning(run, table, levels)
     print(f"vmid_v = {levels['vmid']:.4f}")
@@ -214,6 +225,7 @@ def vco_bench(run):
     print(f"drift_pct = {worst_drift_pct(drift):.2f}")
     print(f"silent_segments = {silent}")
     print(f"swing_margin_pct = {margin:.1f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start:.1f}")
 
 
 def plot_tuning(run, table, levels):

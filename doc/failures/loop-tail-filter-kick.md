@@ -59,3 +59,10 @@ the same deck at typical the ring's bypass then left -0.6 uV on iring_f and -1.7
 above). The placed deck still moves away from zero with them (second row of the second table), so the
 filters stay out of the design. The loop bench needs a start in which the ring is steady at the release: every
 logic pin at ctrl's reset value from the first instant, and a wait that covers the band plates.
+
+## Later
+
+With the cosim built with Verilator's --x-initial-edge, ctrl's outputs hold their reset values from the first
+instant. The loop bench at typical on the ring without filters (by hand, same circuit as the clean-clone run of
+.ci/run on dc5d7ba) then corrected from 102.85 ps by 84.38 ps over its ten transistor cycles, against 107.12 and
+90.01 ps before, and the model error read 24.2 % against 25.4 %. The filters have not yet been run on that build.

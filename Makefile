@@ -19,9 +19,11 @@ venv: $(VENV)/stamp
 test: all tracker-test ctrl-cosim-smoke
 	$(PYTHON) -m pytest -q tests
 
-# Twelve slots on eight cores: the three loop runs start at once, and the benches around them run niced.
+# One slot a core; the benches' own ngspice runs share the same count of slots (model/sim.py).
+CORES ?= $(shell nproc)
+
 signoff: all
-	signoff run -j 12 signoff/tyrstrobe.toml
+	signoff run -j $(CORES) signoff/tyrstrobe.toml
 
 pending:
 	@cat signoff/pending

@@ -5,7 +5,6 @@ import itertools
 import math
 import os
 import re
-import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -16,9 +15,8 @@ from scipy import optimize
 
 from . import blocks, measure
 from .blocks import pump_currents, trim_time_constant
-from .sim import (BAND_BITS, BANDS, F_REF, SETTLE, SWEEP_STEP, T_REF, TRIM_BITS, BenchError, Setting,
-                  alter_setting, echoed, logic_sources, main, oscillator_deck, segment_frequency, stepped_sources,
-                  window_levels)
+from .sim import (BANDS, F_REF, T_REF, BenchError, Setting, echoed,
+                  logic_sources, main, operating_points, read_time, staircase, window_levels)
 from .transfer import Loop
 
 RATIOS = (8, 10, 12, 14, 16)
@@ -36,11 +34,7 @@ SLOWEST_BAND = 0.7
 # Tuning curve of the lock band, each point from its own operating point. After a 0.2 V step of vctrl the
 # ring's frequency settles over about 10 ns, through the bench's 1 kohm or 50 ohm alike.
 CURVE_OFFSETS = (0.0, -0.2, 0.2)
-# A run's first reading starts 16 ns after the ring's start. From 10 ns on, band 0 at N = 8 read 0.19 % fast
-# and a cold start at N = 10 then kept a band that the fitted curve cannot lock.
-FIRST_READ = 16e-9
 NEAREST_BAND = 0.9
-EDGE_CYCLES = 3.5
 VCTRL_RANGE = (0.5, 1.3)
 TRIM_TOP = 63
 # The band's reach, in the curve run: its lowest frequency at vctrl 0.5 V and trim 0, its highest at 1.3 V and the
@@ -160,80 +154,6 @@ def lock_voltage(f0, kvco, kvco2, vmid, target, span=VCTRL_RANGE):
     if gain <= 0:
         raise BenchError(f"the tuning curve falls at its lock point ({gain / 1e6:.1f} MHz/V)")
     return vlock, gain
-
-
-# block decks
-
-def read_time(slowest):
-    """Time that holds EDGE_CYCLES of the slowest frequency a segment can meet, to 0.1 ns."""
-    return np.ceil(EDGE_CYCLES / slowest * 1e10) / 1e10
-
-
-def stair_times(reads):
-    """Switch time of each segment of a staircase (0 for the first), the window it is read over, and the stop.
-
-    The first segment is read from FIRST_READ on; every later one settles for SETTLE first.
-    """
-    reads = measure._series("read times", reads, 1)
-    if np.any(reads <= 0):
-        raise ValueError("a read time is not positive")
-    starts, windows, stop = [0.0], [(FIRST_READ, FIRST_READ + reads[0])], FIRST_READ + reads[0]
-    for read in reads[1:]:
-        starts.append(stop)
-        windows.append((stop + SETTLE, stop + SETTLE + read))
-        stop += SETTLE + read
-    return starts, windows, float(stop)
-
-
-def staircase(run, name, n, segments, reads):
-    """Frequencies of clk0 at N and mid trim over (band, vctrl) segments in one transient: {(band, vctrl): Hz}.
-
-    The run starts at the first segment's band and vctrl, whose segment is read from FIRST_READ on. Every
-    later segment settles for SETTLE and is then read for its own time in reads.
-    """
-    if len(reads) != len(segments):
-        raise BenchError(f"{name}: {len(segments)} segments for {len(reads)} read times")
-    starts, windows, stop = stair_times(reads)
-
-    first_band, _ = segments[0]
-    deck = oscillator_deck(run, f"{name}: tuning at N = {n}", Setting(n=n, band=first_band, trim=32), skip=tuple(BAND_BITS))
-    deck = stepped_sources(run, deck, segments, starts)
-    control = [".control", "option klu", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save v(clk0)",
-               f"tran {SWEEP_STEP:.3e} {stop:.6e} {FIRST_READ:.6e} {SWEEP_STEP:.3e}", f"wrdata {name}_stairs.txt v(clk0)",
-               "quit", ".endc", ".end", ""]
-    run.ngspice(name, deck + "\n".join(control))
-
-    t, v = measure.read_wrdata(run.folder / f"{name}_stairs.txt", ["v(clk0)"])["v(clk0)"]
-    return {(band, vctrl): segment_frequency(t, v, run.vdd, begin, end, f"N = {n}, band {band}, vctrl {vctrl:.3f} V")
-            for (band, vctrl), (begin, end) in zip(segments, windows)}
-
-
-def operating_points(run, name, n, points, read):
-    """Frequencies of clk0 at N, each (band, vctrl, trim) point in a transient from its own operating point,
-    read from FIRST_READ for read (one time, or one a point): {(band, vctrl, trim): Hz}."""
-    reads = [read] * len(points) if np.isscalar(read) else list(read)
-    if len(reads) != len(points):
-        raise BenchError(f"{name}: {len(points)} points for {len(reads)} read times")
-    band, vctrl, trim = points[0]
-    deck = oscillator_deck(run, f"{name}: tuning at N = {n}", Setting(n=n, band=band, trim=trim))
-    old = "vctl vctrl_src 0 dc 0.9"
-    if deck.count(old) != 1:
-        raise BenchError(f"the oscillator deck has no line {old!r}")
-    deck = deck.replace(old, f"vctl vctrl_src 0 dc {vctrl:.5f}")
-    control = [".control", "option klu", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save v(clk0)"]
-    for k, ((band, vctrl, trim), read) in enumerate(zip(points, reads)):
-        control += [f"alter vctl dc = {vctrl:.5f}", alter_setting(Setting(n=n, band=band, trim=trim), run.vdd, BAND_BITS + TRIM_BITS).rstrip(),
-                    f"tran {SWEEP_STEP:.3e} {FIRST_READ + read:.6e} {FIRST_READ:.6e} {SWEEP_STEP:.3e}",
-                    f"wrdata {name}_{k}.txt v(clk0)", "destroy all"]
-    control += ["quit", ".endc", ".end", ""]
-    run.ngspice(name, deck + "\n".join(control))
-
-    found = {}
-    for k, (point, read) in enumerate(zip(points, reads)):
-        t, v = measure.read_wrdata(run.folder / f"{name}_{k}.txt", ["v(clk0)"])["v(clk0)"]
-        found[point] = segment_frequency(t, v, run.vdd, FIRST_READ, FIRST_READ + read, f"N = {n}, band {point[0]}, "
-                                         f"vctrl {point[1]:.3f} V, trim {point[2]}")
-    return found
 
 
 def band_walk(run, n, vmid):
@@ -856,7 +776,6 @@ def model_bench(run, library=None):
     run.niceness = 10
     osdi_ready(run)
     library = library or ctrl_library(run)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     corner = window(run)
 
     # Every task has a thread of its own and waits for an ngspice slot only while it simulates, so a task
@@ -919,7 +838,6 @@ def model_bench(run, library=None):
                 found = outcome(kept[n])
                 if found:
                     corner.kept[n] = found
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     # every figure that was measured is printed before a failure ends the bench
     loops = {n: corner.loop(n) for n in corner.kept}
@@ -957,7 +875,6 @@ def model_bench(run, library=None):
         for name, share in budget.shares:
             print(f"jitter_{name}_ps = {share:.3f}")
         print(f"jitter_rms_ps = {budget.total_ps:.3f}")
-    print(f"cpu_s = {cpu:.1f}")
     if failures:
         raise BenchError("; ".join(str(error) for error in failures))
 

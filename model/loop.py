@@ -9,7 +9,6 @@ right count and a correction of the right sign, and give the power and the refer
 
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -487,7 +486,6 @@ def clock_figures(made, clk_edges, vdd, window):
 
 
 def loop_bench(run):
-    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     band, v_lock, vmid, kvco, v_trim, samples = lock_point(run)
     gain, curvature = fitted_ring(samples, v_lock)
     v_start = v_lock - START_BELOW
@@ -523,7 +521,6 @@ def loop_bench(run):
     if len(modelled) < max(90, len(s_errors)):
         raise BenchError(f"the behavioural run gave {len(modelled)} cycles, {max(90, len(s_errors))} needed")
     model_error = np.max(np.abs(errors - modelled[:len(errors)])) / abs(errors[0])
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
 
     plot_lock(run, s_times, s_errors, settled.data["vctrl"], settled.pumped_edge, times, errors)
     print(f"lock_band = {band}")
@@ -547,18 +544,15 @@ def loop_bench(run):
     print(f"model_window_ps = {np.mean(modelled[len(s_errors) - 10:len(s_errors)]) * 1e12:.3f}")
     print(f"model_residue_ps = {np.mean(modelled[80:90]) * 1e12:.3f}")
     print(f"model_error_pct = {100 * model_error:.2f}")
-    print(f"cpu_s = {cpu:.1f}")
 
 
 def whole_bench(run):
     """The whole transistor loop for 1 us after the release, outside the sign-off run (about an hour of CPU)."""
-    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     band, v_lock, vmid, kvco, v_trim, samples = lock_point(run)
     made, times, errors = placed_run(run, "loop", band, v_lock - START_BELOW, v_trim, RUN, None, TRANSISTOR_WINDOW, True)
     clk_edges = clock_edges(made, run.vdd)
     count, correction = transistor_checks(clk_edges, made.fb_edges, times, errors)
     _, spur, power = clock_figures(made, clk_edges, run.vdd, (times[-11], times[-1]))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {v_lock:.4f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
@@ -567,7 +561,6 @@ def whole_bench(run):
     print(f"ref_spur_dbc = {spur:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"fb_cycles = {count}")
-    print(f"cpu_s = {cpu:.1f}")
 
 
 def plot_lock(run, times, errors, vctrl, release, t_whole, e_whole):

@@ -782,7 +782,6 @@ def noise_bench(run, argv=None):
     The loop filter and the detector gain are the design values here; the model bench uses its fitted ones.
     """
     import argparse
-    import resource
 
     from .transfer import Loop
 
@@ -795,14 +794,12 @@ def noise_bench(run, argv=None):
     if any(given) and not all(given):
         raise BenchError("give --band, --vctrl and --kvco together, or none of them")
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     setting = Setting(n=N_LOOP, band=args.band) if all(given) else None
     ring = ring_phase_noise(run, setting, args.vctrl)
     sources, icp = source_spectra(run, ring)
     kvco = ring.kvco or args.kvco
     loop = Loop(n=N_LOOP, icp=icp, kpd=1.0, r=25e3, c1=45e-12, c2=0.4e-12, kvco=kvco)
     budget = jitter_budget(loop, ring, sources.values(), run.folder, run.corner)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     print(f"# {ESTIMATE_NOTE}; schematic, band {ring.band}, vctrl {ring.vctrl:.4f} V, ring at {ring.f0 / 1e6:.1f} MHz")
     print("# loop filter and detector gain at their design values (R 25 kohm, C1 45 pF, C2 0.4 pF, K_pd 1)")
@@ -817,7 +814,6 @@ def noise_bench(run, argv=None):
     for name, share in budget.shares:
         print(f"jitter_{name}_ps = {share:.3f}")
     print(f"jitter_rms_ps = {budget.total_ps:.3f}")
-    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 
 import math
 import re
-import resource
 import sys
 
 import numpy as np
@@ -220,9 +219,7 @@ def quad_deck(run):
 
 def quad_bench(run):
     # not niced: the sign-off run starts the loop bench only once the samples before it are through
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = run.ngspice("quad", quad_deck(run))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     search = echoed(log, "search", ["vmid", "f_fast", "f_slow", "band", "f0", "v0", "vctrl", "corrections", "window"])
     checks = [(search[f"v{k}"], search[f"f{k}"]) for k in range(CORRECTIONS + 1) if f"f{k}" in search]
 
@@ -252,7 +249,6 @@ def quad_bench(run):
     print(f"vctrl_v = {search['vctrl']:.4f}")
     print(f"corrections = {search['corrections']:.0f}")
     print(f"cycles = {figures['cycles']}")
-    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

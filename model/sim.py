@@ -1,9 +1,13 @@
 """Corner environment, ngspice runs and shared decks of the command benches."""
 
+import contextlib
+import fcntl
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -25,6 +29,10 @@ START = 20e-9
 SETTLE = 4e-9
 SEGMENT = 18e-9
 TRIM_FROM = 10e-9
+# Point and staircase runs: the first reading starts 16 ns after the ring's start. From 10 ns on, band 0 at N = 8
+# read 0.19 % fast and a cold start at N = 10 then kept a band that the fitted curve cannot lock.
+FIRST_READ = 16e-9
+EDGE_CYCLES = 3.5
 
 LOGIC_INPUTS = ["n_sel2", "n_sel1", "n_sel0", "band3", "band2", "band1", "band0",
                 "trim5", "trim4", "trim3", "trim2", "trim1", "trim0",
@@ -41,6 +49,40 @@ NGSPICE_FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|sim
 
 class BenchError(RuntimeError):
     pass
+
+
+# ngspice slots: one lock file a core, shared by every bench and fault on the machine
+SLOT_FOLDER = Path(os.environ.get("NGSPICE_SLOT_FOLDER", "/tmp/tyrstrobe-ngspice-slots"))
+SLOT_POLL = 0.2
+
+
+def slot_count():
+    count = int(os.environ.get("NGSPICE_SLOTS", len(os.sched_getaffinity(0))))
+    if count < 1:
+        raise BenchError(f"NGSPICE_SLOTS must be at least 1, not {count}")
+    return count
+
+
+@contextlib.contextmanager
+def ngspice_slot():
+    """Hold one of the machine's ngspice slots for the life of one ngspice process."""
+    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
+    paths = [SLOT_FOLDER / f"slot{k}" for k in range(slot_count())]
+    while True:
+        for path in paths:
+            handle = open(path, "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield path.name
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL)
 
 
 @dataclass
@@ -97,8 +139,9 @@ class Run:
         if deck.count(".control\n") != 1:
             raise BenchError(f"{name} needs exactly one .control block")
         path.write_text(deck.replace(".control\n", ".control\nset num_threads=1\n"))
-        done = subprocess.run(["nice", "-n", str(self.niceness), "ngspice", "-b", path.name, "-o", log.name], cwd=self.folder,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        with ngspice_slot():
+            done = subprocess.run(["nice", "-n", str(self.niceness), "ngspice", "-b", path.name, "-o", log.name],
+                                  cwd=self.folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
         text = log.read_text(errors="replace") if log.exists() else ""
         text += done.stdout + done.stderr
         bad = [line for line in text.splitlines() if NGSPICE_FAILURE.search(line)]
@@ -270,6 +313,78 @@ def segment_frequency(t, v, vdd, begin, end, where):
     return (len(edges) - 1) / float(edges[-1] - edges[0])
 
 
+def read_time(slowest):
+    """Time that holds EDGE_CYCLES of the slowest frequency a segment can meet, to 0.1 ns."""
+    return np.ceil(EDGE_CYCLES / slowest * 1e10) / 1e10
+
+
+def stair_times(reads):
+    """Switch time of each segment of a staircase (0 for the first), the window it is read over, and the stop.
+
+    The first segment is read from FIRST_READ on; every later one settles for SETTLE first.
+    """
+    reads = measure._series("read times", reads, 1)
+    if np.any(reads <= 0):
+        raise ValueError("a read time is not positive")
+    starts, windows, stop = [0.0], [(FIRST_READ, FIRST_READ + reads[0])], FIRST_READ + reads[0]
+    for read in reads[1:]:
+        starts.append(stop)
+        windows.append((stop + SETTLE, stop + SETTLE + read))
+        stop += SETTLE + read
+    return starts, windows, float(stop)
+
+
+def staircase(run, name, n, segments, reads):
+    """Frequencies of clk0 at N and mid trim over (band, vctrl) segments in one transient: {(band, vctrl): Hz}.
+
+    The run starts at the first segment's band and vctrl, whose segment is read from FIRST_READ on. Every
+    later segment settles for SETTLE and is then read for its own time in reads.
+    """
+    if len(reads) != len(segments):
+        raise BenchError(f"{name}: {len(segments)} segments for {len(reads)} read times")
+    starts, windows, stop = stair_times(reads)
+
+    first_band, _ = segments[0]
+    deck = oscillator_deck(run, f"{name}: tuning at N = {n}", Setting(n=n, band=first_band, trim=32), skip=tuple(BAND_BITS))
+    deck = stepped_sources(run, deck, segments, starts)
+    control = [".control", "option klu", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save v(clk0)",
+               f"tran {SWEEP_STEP:.3e} {stop:.6e} {FIRST_READ:.6e} {SWEEP_STEP:.3e}", f"wrdata {name}_stairs.txt v(clk0)",
+               "quit", ".endc", ".end", ""]
+    run.ngspice(name, deck + "\n".join(control))
+
+    t, v = measure.read_wrdata(run.folder / f"{name}_stairs.txt", ["v(clk0)"])["v(clk0)"]
+    return {(band, vctrl): segment_frequency(t, v, run.vdd, begin, end, f"N = {n}, band {band}, vctrl {vctrl:.3f} V")
+            for (band, vctrl), (begin, end) in zip(segments, windows)}
+
+
+def operating_points(run, name, n, points, read):
+    """Frequencies of clk0 at N, each (band, vctrl, trim) point in a transient from its own operating point,
+    read from FIRST_READ for read (one time, or one a point): {(band, vctrl, trim): Hz}."""
+    reads = [read] * len(points) if np.isscalar(read) else list(read)
+    if len(reads) != len(points):
+        raise BenchError(f"{name}: {len(points)} points for {len(reads)} read times")
+    band, vctrl, trim = points[0]
+    deck = oscillator_deck(run, f"{name}: tuning at N = {n}", Setting(n=n, band=band, trim=trim))
+    old = "vctl vctrl_src 0 dc 0.9"
+    if deck.count(old) != 1:
+        raise BenchError(f"the oscillator deck has no line {old!r}")
+    deck = deck.replace(old, f"vctl vctrl_src 0 dc {vctrl:.5f}")
+    control = [".control", "option klu", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save v(clk0)"]
+    for k, ((band, vctrl, trim), read) in enumerate(zip(points, reads)):
+        control += [f"alter vctl dc = {vctrl:.5f}", alter_setting(Setting(n=n, band=band, trim=trim), run.vdd, BAND_BITS + TRIM_BITS).rstrip(),
+                    f"tran {SWEEP_STEP:.3e} {FIRST_READ + read:.6e} {FIRST_READ:.6e} {SWEEP_STEP:.3e}",
+                    f"wrdata {name}_{k}.txt v(clk0)", "destroy all"]
+    control += ["quit", ".endc", ".end", ""]
+    run.ngspice(name, deck + "\n".join(control))
+
+    found = {}
+    for k, (point, read) in enumerate(zip(points, reads)):
+        t, v = measure.read_wrdata(run.folder / f"{name}_{k}.txt", ["v(clk0)"])["v(clk0)"]
+        found[point] = segment_frequency(t, v, run.vdd, FIRST_READ, FIRST_READ + read, f"N = {n}, band {point[0]}, "
+                                         f"vctrl {point[1]:.3f} V, trim {point[2]}")
+    return found
+
+
 def tuning_runs(run, jobs, workers=None):
     """Several tuning runs side by side, one ngspice each: each job is tuning_run's arguments after run."""
     with ThreadPoolExecutor(workers or len(jobs)) as pool:
@@ -301,6 +416,11 @@ def trim_currents(run, n):
 
 
 
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main(bench):
     """Run one bench at the corner that signoff hands over; a failed simulation exits non-zero."""
     try:
@@ -308,4 +428,7 @@ def main(bench):
     except (BenchError, ValueError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
+    finally:
+        # every simulation the bench waited for, so the sign-off's CPU can be summed from the logs
+        print(f"cpu_min = {children_cpu_s() / 60:.1f}")
     return 0

@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -10,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import measure
-from .sim import LOGIC_INPUTS, NGSPICE_FAILURE, RING_AND_BUFFERS, BenchError, Setting, clock_loads, main
+from .sim import LOGIC_INPUTS, NGSPICE_FAILURE, RING_AND_BUFFERS, BenchError, Setting, clock_loads, main, ngspice_slot
 
 MODES = ("ramp", "standby")
 RATIOS = (8, 16)
@@ -207,6 +206,8 @@ class Session:
         self.transcript = []
         self.marks = 0
         (run.folder / f"{name}.sp").write_text(deck)
+        self.slot = ngspice_slot()
+        self.slot.__enter__()
         self.process = subprocess.Popen(["nice", "-n", str(run.niceness), "ngspice", "-p", f"{name}.sp"], cwd=run.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
@@ -245,6 +246,7 @@ class Session:
                 pass
         rest = self.process.stdout.read()
         code = self.process.wait()
+        self.slot.__exit__(None, None, None)
         self.transcript.append(rest)
         self.log.write_text("".join(self.transcript))
         return code
@@ -326,10 +328,8 @@ def startup_bench(run):
         raise BenchError(f"STARTUP_JOBS must be at least 1, not {workers}")
     # The transistor loop is the longest run of the sign-off; this bench yields the cores to it.
     run.niceness = 10
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with ThreadPoolExecutor(workers) as pool:
         results = list(pool.map(lambda job: startup_run(run, *job), RUNS))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     print(f"start_ns = {max(start for _, start, _, _, _ in results) * 1e9:.1f}")
     for name, start, period, length, analysis in results:
@@ -338,7 +338,6 @@ def startup_bench(run):
             print(f"ring_mhz_{name} = {1e-6 / period:.2f}")
         print(f"length_ns_{name} = {length * 1e9:.1f}")
         print(f"analysis_s_{name} = {analysis:.1f}")
-    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 """Oscillator bench (python3 -m model.vco): tuning curves, band overlap, trim step and filter, drift, swing margin."""
 
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -9,9 +8,9 @@ import numpy as np
 
 from . import measure
 from .blocks import trim_time_constant
-from .fit import operating_points, read_time
 from .sim import (BAND_BITS, BANDS, EDGE_VCTRL, F_REF, SEGMENT, SWEEP_STEP, BenchError, Setting, alter_setting, main,
-                  oscillator_deck, segment_frequency, trim_currents, tuning_run, window_levels)
+                  operating_points, oscillator_deck, read_time, segment_frequency, trim_currents, tuning_run,
+                  window_levels)
 from .swing import EXTREME_SETTINGS, extreme_readings, swing_margin
 
 # Segment and time step of each staircase, from the slowest and fastest segment of the run over the three
@@ -129,7 +128,6 @@ def kvco_spread_pct(slopes):
 
 def vco_bench(run):
     run.niceness = 10
-    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     edges = [(band, vctrl) for band in BANDS for vctrl in EDGE_VCTRL]
     jobs = [("n8_low", 8, edges[:16], (0, 32, 63)), ("n8_high", 8, edges[16:], ()),
             ("n16_low", 16, edges[:16], (0, 32, 63)), ("n16_high", 16, edges[16:], ())]
@@ -225,7 +223,6 @@ def vco_bench(run):
     print(f"drift_pct = {worst_drift_pct(drift):.2f}")
     print(f"silent_segments = {silent}")
     print(f"swing_margin_pct = {margin:.1f}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start:.1f}")
 
 
 def plot_tuning(run, table, levels):

@@ -34,3 +34,39 @@ def test_setting_bits_put_the_most_significant_bit_first():
 def test_setting_refuses_a_ratio_the_divider_lacks():
     with pytest.raises(BenchError):
         Setting(n=9).bits()
+
+
+def test_slots_hold_one_run_each(tmp_path, monkeypatch):
+    import threading
+    import time
+
+    from model import sim
+
+    monkeypatch.setattr(sim, "SLOT_FOLDER", tmp_path)
+    monkeypatch.setenv("NGSPICE_SLOTS", "2")
+    held, most = [], [0]
+    lock = threading.Lock()
+
+    def hold():
+        with sim.ngspice_slot() as name:
+            with lock:
+                held.append(name)
+                most[0] = max(most[0], len(held))
+            time.sleep(0.3)
+            with lock:
+                held.remove(name)
+
+    threads = [threading.Thread(target=hold) for _ in range(5)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert most[0] == 2
+
+
+def test_slots_need_one(monkeypatch):
+    from model import sim
+
+    monkeypatch.setenv("NGSPICE_SLOTS", "0")
+    with pytest.raises(BenchError):
+        sim.slot_count()

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .sim import cpu_report
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["rtl/ctrl.sv", "rtl/ctrl_seq.sv", "rtl/ctrl_regs.sv", "rtl/fb_counter.sv", "rtl/reset_sync.sv",
        "rtl/tracker.sv"]
@@ -56,16 +58,17 @@ def simulate(name, sources, folder):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
-    try:
-        for name, sources, figure_name, marker in TESTBENCHES:
-            text = simulate(name, sources, folder)
-            for line in text.splitlines():
-                if line.startswith("FAIL"):
-                    print(line, file=sys.stderr)
-            print(f"{figure_name} = {figure(text, figure_name, marker)}")
-    except (BenchError, OSError) as failure:
-        print(f"logic bench: {failure}", file=sys.stderr)
-        return 1
+    with cpu_report():
+        try:
+            for name, sources, figure_name, marker in TESTBENCHES:
+                text = simulate(name, sources, folder)
+                for line in text.splitlines():
+                    if line.startswith("FAIL"):
+                        print(line, file=sys.stderr)
+                print(f"{figure_name} = {figure(text, figure_name, marker)}")
+        except (BenchError, OSError) as failure:
+            print(f"logic bench: {failure}", file=sys.stderr)
+            return 1
     return 0
 
 

@@ -414,21 +414,27 @@ def trim_currents(run, n):
     return np.array([found[f"code{code}"] for code in range(64)])
 
 
-
-
 def children_cpu_s():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
-def main(bench):
-    """Run one bench at the corner that signoff hands over; a failed simulation exits non-zero."""
+@contextlib.contextmanager
+def cpu_report():
+    """Print cpu_min, the CPU minutes of every child process waited for, when the block ends, failed or not."""
     try:
-        bench(Run())
-    except (BenchError, ValueError) as error:
-        print(f"bench failed: {error}", file=sys.stderr)
-        return 1
+        yield
     finally:
         # every simulation the bench waited for, so the sign-off's CPU can be summed from the logs
-        print(f"cpu_min = {children_cpu_s() / 60:.1f}")
+        print(f"cpu_min = {children_cpu_s() / 60:.1f}", flush=True)
+
+
+def main(bench):
+    """Run one bench at the corner that signoff hands over; a failed simulation exits non-zero."""
+    with cpu_report():
+        try:
+            bench(Run())
+        except (BenchError, ValueError) as error:
+            print(f"bench failed: {error}", file=sys.stderr)
+            return 1
     return 0

@@ -50,3 +50,27 @@ def test_watchdog_log_fails():
     watchdog = "FAIL  bench did not finish within 400000 cycles\nfailures = 1\n"
     with pytest.raises(BenchError, match="did not reach"):
         figure(watchdog, "failures", "logic bench complete")
+
+
+def test_main_prints_its_cpu(monkeypatch, tmp_path, capsys):
+    from model import logic, sim
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sim, "children_cpu_s", lambda: 120.0)
+    monkeypatch.setattr(logic, "simulate", lambda name, sources, folder: f"{'failures' if name == 'ctrl_tb' else 'reset_unknowns'} = 0\n"
+                        f"{'logic bench complete' if name == 'ctrl_tb' else 'reset test complete'}\n")
+    assert logic.main() == 0
+    assert capsys.readouterr().out.splitlines() == ["failures = 0", "reset_unknowns = 0", "cpu_min = 2.0"]
+
+
+def test_main_prints_its_cpu_when_a_tool_fails(monkeypatch, tmp_path, capsys):
+    from model import logic, sim
+
+    def broken(name, sources, folder):
+        raise BenchError("iverilog exited with 1")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sim, "children_cpu_s", lambda: 6.0)
+    monkeypatch.setattr(logic, "simulate", broken)
+    assert logic.main() == 1
+    assert capsys.readouterr().out.splitlines() == ["cpu_min = 0.1"]

@@ -70,3 +70,34 @@ def test_slots_need_one(monkeypatch):
     monkeypatch.setenv("NGSPICE_SLOTS", "0")
     with pytest.raises(BenchError):
         sim.slot_count()
+
+
+def test_cpu_report_prints_the_children_cpu_in_minutes(monkeypatch, capsys):
+    from model import sim
+
+    monkeypatch.setattr(sim, "children_cpu_s", lambda: 90.0)
+    with sim.cpu_report():
+        print("figure = 1")
+    assert capsys.readouterr().out.splitlines() == ["figure = 1", "cpu_min = 1.5"]
+
+
+def test_cpu_report_prints_after_a_failure(monkeypatch, capsys):
+    from model import sim
+
+    monkeypatch.setattr(sim, "children_cpu_s", lambda: 30.0)
+    with pytest.raises(BenchError):
+        with sim.cpu_report():
+            raise BenchError("no run")
+    assert capsys.readouterr().out.splitlines() == ["cpu_min = 0.5"]
+
+
+def test_children_cpu_counts_a_finished_child():
+    import subprocess
+    import sys
+
+    from model import sim
+
+    before = sim.children_cpu_s()
+    subprocess.run([sys.executable, "-c", "import time\nend = time.process_time() + 0.4\nwhile time.process_time() < end: pass"],
+                   check=True)
+    assert 0.3 < sim.children_cpu_s() - before < 2.0

@@ -10,7 +10,9 @@ from . import measure
 from .sim import BAND_BITS, F_TARGET, N_LOOP, BenchError, Setting, echoed, main, oscillator_deck
 
 PHASES = ["clk0", "clk90", "clk180", "clk270"]
-MIN_CYCLES = 10
+# The worst spacing of a sample sits in its first few cycles after settling, so five of them read within 0.11 ps
+# of ten over the 30 typical samples.
+MIN_CYCLES = 5
 
 # Band ends: a transient each at vmid, measured one period from the first clk0 edge after SEARCH_FROM.
 # The band pick only needs a few percent, so these take 40 ps steps.
@@ -39,7 +41,8 @@ SECANT_STEP = 0.05
 # The measured cycles start after the last vctrl step and after the start-up.
 SETTLE_MEASURE = 2.5e-9
 MEASURE_FROM = 7.5e-9
-# 100 steps a cycle keeps the edge times within 0.1 ps of a 5 ps run.
+# 100 steps a cycle keeps the edge times within 0.1 ps of a 5 ps run. Larger steps beat against the period:
+# sample 7 read 12.31 ps at 12.5 and 6.25 ps steps, but 12.62 and 12.54 ps at 13.9 and 15.6 ps.
 STEP = 12.5e-12
 RUN_CYCLES = MIN_CYCLES + 2
 FREQUENCY_TOLERANCE = 0.005

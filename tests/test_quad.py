@@ -115,12 +115,12 @@ def test_phase_figures_from_waveforms():
     assert figures["cycles"] == 21
 
 
-def test_phase_figures_need_ten_cycles():
+def test_phase_figures_need_five_cycles():
     data = {}
     for k, name in enumerate(["clk0", "clk90", "clk180", "clk270"]):
-        rise = 0.2e-9 + k * PERIOD / 4 + PERIOD * np.arange(11)
-        data[f"v({name})"] = clock(rise, rise + 0.5 * PERIOD, 14e-9)
-    with pytest.raises(Exception, match="10 needed"):
+        rise = 0.2e-9 + k * PERIOD / 4 + PERIOD * np.arange(6)
+        data[f"v({name})"] = clock(rise, rise + 0.5 * PERIOD, 8e-9)
+    with pytest.raises(Exception, match="4 whole cycles after 1.0 ns, 5 needed"):
         phase_figures(data, 1.8, 1e-9)
 
 

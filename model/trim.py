@@ -12,10 +12,11 @@ CODES = range(64)
 GAIN_CODES = (0, 32, 63)
 BAND = 8
 # gain runs at each ratio: time step, stop time, first rising edge measured and periods measured
-# The ring settles from above for about two periods; from the second edge on every code is measured over the same
-# periods, so the settling tail falls alike on every code.
-GAIN_RUNS = {8: (40e-12, 11e-9, 1, 2), 16: (25e-12, 9e-9, 2, 3)}
-GAIN_VECTORS = ["v(clk0)", "v(p0)", "v(n0)", "i(vmeter_itrim)"]
+# Every code is measured over the first two periods after the .ic start, about 1 ns past the last edge at N = 8 and
+# 0.6 ns at N = 16. The ring's tail takes about ten periods to settle, and the figure reads a few percent above the
+# settled step over any early window (doc/failures/trim-gain-window.md).
+GAIN_RUNS = {8: (40e-12, 7.6e-9, 0, 2), 16: (25e-12, 4.2e-9, 0, 2)}
+GAIN_VECTORS = ["v(p0)", "v(n0)", "i(vmeter_itrim)"]
 UNLOADED = ("xq", "cdiv_in ", "cdummy ", ".ic ", "xload_", "cload_")
 HOLD_OHMS = 10
 MATCH_STEPS = 0.01
@@ -167,7 +168,7 @@ def gain_runs(run, vmid):
     if deck.count(source) != 1:
         raise BenchError("the oscillator deck has no single vctrl source")
     deck = deck.replace(source, f"vctl vctrl_src 0 dc {vmid:.6f}\n")
-    control = [".control", "set numdgt=12", "set wr_singlescale", "save v(clk0) v(p0) v(n0) i(vmeter_itrim)"]
+    control = [".control", "set numdgt=12", "set wr_singlescale", f"save {' '.join(GAIN_VECTORS)}"]
     for n in RATIOS:
         step, stop = GAIN_RUNS[n][:2]
         for code in GAIN_CODES:

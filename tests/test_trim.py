@@ -233,3 +233,13 @@ def test_edge_frequency_fails_with_too_few_edges():
     t, v = ring(400e6, 7e-9)
     with pytest.raises(BenchError, match="4 needed"):
         edge_frequency(t, v, 0.9, 1, 2, "N = 8, trim 0")
+
+
+@pytest.mark.parametrize("n, frequency, first_edge", [(8, 0.95 * 365e6, 1.3e-9), (16, 0.95 * 687e6, 0.7e-9)])
+def test_gain_runs_hold_their_periods_at_a_slower_ring(n, frequency, first_edge):
+    from model.trim import GAIN_RUNS
+
+    step, stop, first, periods = GAIN_RUNS[n]
+    t = np.arange(0, stop, step / 4)
+    v = np.sin(2 * np.pi * frequency * (t - first_edge))
+    assert edge_frequency(t, v, 0.0, first, periods, f"N = {n}") == pytest.approx(frequency, rel=1e-4)

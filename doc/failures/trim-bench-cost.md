@@ -35,8 +35,16 @@ Both ratios now read the first two periods after the start, codes 0, 32 and 63 a
 them twenty times slower, a raised iteration limit did not keep the N = 16 sweep out of gmin stepping, and
 its points take about 80 Newton iterations each against 40 at N = 8 even where none is needed.
 
-In the run of 30 samples after the change (trim bench by hand, schematic, typical corner) every sample met, at
-0.06876 to 0.09768 %, against 0.0693 to 0.0992 % in the sign-off run on dc5d7ba. N = 8 gave the largest step
-in every sample. The run printed 14.4 CPU minutes for the 30 samples (0.4 to 0.8 a sample), so the bench is
-still over its share of 10: the DAC sweeps are now about 40 % of a sample and were not made cheaper. With trim
-DAC legs 1 and 2 swapped (trim_legs_swapped), three samples read 0.227 to 0.262 % and fail the row.
+The bench before and after the change was run by hand on the same 30 samples (trim bench, schematic, typical
+corner, one run each on the same loaded machine):
+
+| | Before | After |
+|---|---|---|
+| trim_lsb_pct over the samples | 0.06933 to 0.09922 % | 0.06876 to 0.09768 % |
+| Largest change of one sample | | -2.7 % (sample 15), +1.0 % (sample 13) |
+| CPU for the 30 samples | 19.0 minutes (0.5 to 1.0 a sample) | 14.4 minutes (0.4 to 0.8 a sample) |
+
+The range before equals the sign-off run's, every sample met in both, and N = 8 gave the largest step in every
+sample. The change saves only a quarter of the CPU, so the bench is still over its share of 10 CPU minutes: the
+DAC sweeps are now about 40 % of a sample and were not made cheaper. With trim DAC legs 1 and 2 swapped
+(trim_legs_swapped), three samples read 0.227 to 0.262 % and fail the row.

@@ -18,3 +18,8 @@ repeat the first few. A larger step does not help: sample 7 read 12.307 ps at 12
 The bench measures seven cycles and needs five whole ones, and keeps 12.5 ps. On the waveforms of the 30 typical
 samples, the worst spacing over the first six cycles was within 0.11 ps of that over eleven, the duty cycles within
 0.01 %, and samples 7 and 19 stayed over 12 ps.
+
+In the run of 30 samples and nominal devices after the change (quadrature bench by hand, schematic, typical
+corner) every figure came within 0.106 ps and 0.01 % of duty of the run just before it, samples 7 and 19 read
+12.299 and 12.070 ps, and the 31 runs took 8.0 CPU minutes against 15.4. Nominal devices read 0.233 ps at the
+slow corner and 0.225 ps at the fast one, as in the sign-off run on dc5d7ba.

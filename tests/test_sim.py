@@ -1,5 +1,7 @@
+import numpy as np
 import pytest
 
+from model import sim
 from model.sim import BenchError, Setting, echoed
 
 
@@ -70,3 +72,28 @@ def test_slots_need_one(monkeypatch):
     monkeypatch.setenv("NGSPICE_SLOTS", "0")
     with pytest.raises(BenchError):
         sim.slot_count()
+
+
+def test_staircase_times():
+    starts, windows, stop = sim.stair_times([5e-9, 7e-9, 6e-9])
+    settle, first = sim.SETTLE, sim.FIRST_READ
+    assert starts == pytest.approx([0, first + 5e-9, first + 5e-9 + settle + 7e-9], rel=1e-12)
+    assert windows[0] == pytest.approx((first, first + 5e-9), rel=1e-12)
+    # every later segment is read after its settle, for its own time
+    assert [end - begin for begin, end in windows] == pytest.approx([5e-9, 7e-9, 6e-9], rel=1e-9)
+    assert [begin - start for start, (begin, _) in zip(starts[1:], windows[1:])] == pytest.approx([settle] * 2, rel=1e-9)
+    assert stop == pytest.approx(windows[-1][1], rel=1e-12)
+    assert sim.stair_times([5e-9])[2] == pytest.approx(first + 5e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("reads", [[], [5e-9, -1e-9], [5e-9, np.nan], ["x"]])
+def test_staircase_times_refuse_garbled_read_times(reads):
+    with pytest.raises(ValueError):
+        sim.stair_times(reads)
+
+
+def test_read_time_holds_the_edge_cycles_of_the_slowest_frequency():
+    assert sim.read_time(350e6) == pytest.approx(10e-9, rel=1e-9)
+    assert sim.read_time(700e6) == pytest.approx(5e-9, rel=1e-9)
+    # rounded up to the next 0.1 ns
+    assert sim.read_time(400e6) == pytest.approx(8.8e-9, rel=1e-9)

@@ -1,0 +1,223 @@
+"""Cold start and tracking of the behavioural loop with the control logic in d_cosim."""
+
+import re
+
+import numpy as np
+
+from . import measure
+from .behavioural import behavioural_deck
+from .sim import F_REF, T_REF, BenchError, echoed
+from .tuning import lock_voltage
+
+SETTLE_TOLERANCE = 20e-12
+COLD_RUN = 30e-6
+SETTLED_TAIL = 5e-6
+FIRST_REF = 10e-9
+# reset ends on a falling reference edge, and DIVIDE is written after ctrl's two-flop reset synchroniser
+RESET_RELEASE = 80e-9
+WRITE_AFTER = 4
+# The lock point moves to the window edge after lock, from 16 to 20 us: an offset there from the start moved the
+# band that ctrl's search keeps at the fast corner (doc/failures/model-tracking-band.md).
+OFFSET_RAMP = (16e-6, 20e-6)
+TRACK_START = 26e-6
+TRACK_CODES = 5
+# The trim trails the drift (the margin into the window, 32 decisions a code, the trim filter). On the ring
+# with nfet keepers it followed only 4 codes of 6.5; on the present ring it followed all 8 of 8, so the ring
+# drifts one code more than the trim must follow.
+TRACK_LAG = 1
+CODE_INTERVAL = 22e-6
+TRACK_MARGIN = 3e-3
+
+# the oscillator lands a time point on every edge, so the long runs take larger steps in between
+CTRL_STEP = 500e-12
+
+
+CTRL_LOGIC = """* logic: the control logic in d_cosim
+* reset is asserted by an edge at 10 ps, because d_cosim acts only on events
+v_rst rst_a 0 pwl(0 1 10p 1 60p 0 {release:.6e} 0 {release_end:.6e} 1)
+{register}
+a_in [rst_a reg_en_a reg_we_a reg_a3 reg_a2 reg_a1 reg_a0 reg_w7 reg_w6 reg_w5 reg_w4 reg_w3 reg_w2 reg_w1 reg_w0]
++ [rst_d reg_en_d reg_we_d reg_a3_d reg_a2_d reg_a1_d reg_a0_d
++ reg_w7_d reg_w6_d reg_w5_d reg_w4_d reg_w3_d reg_w2_d reg_w1_d reg_w0_d] ctrl_in
+.model ctrl_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
+actrl [ref_d fb_d rst_d cmp_hi_d cmp_lo_d reg_en_d reg_we_d reg_a3_d reg_a2_d reg_a1_d reg_a0_d
++ reg_w7_d reg_w6_d reg_w5_d reg_w4_d reg_w3_d reg_w2_d reg_w1_d reg_w0_d]
++ [b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 ld s2 s1 s0 pe p1 p0 byp stb lk er] ctrl_model
+.model ctrl_model d_cosim simulation="{library}" delay=1p
+aout [b3 b2 b1 b0 t5 t4 t3 t2 t1 t0 ld s2 s1 s0 pe p1 p0 byp stb lk er]
++ [b3_a b2_a b1_a b0_a t5_a t4_a t3_a t2_a t1_a t0_a trim_load s2_a s1_a s0_a pump_en preset1 preset0 bypass_flag standby_flag
++ lock_flag error_flag] ctrl_out
+.model ctrl_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1p t_fall=1p
+bband_code band 0 v = 8 * v(b3_a) + 4 * v(b2_a) + 2 * v(b1_a) + v(b0_a)
+btrim_code trim_code 0 v = 32 * v(t5_a) + 16 * v(t4_a) + 8 * v(t3_a) + 4 * v(t2_a) + 2 * v(t1_a) + v(t0_a)
+bnsel_code nsel 0 v = 4 * v(s2_a) + 2 * v(s1_a) + v(s0_a)
+* end of logic
+"""
+
+
+def ctrl_logic(n, library, first_ref=FIRST_REF, release=RESET_RELEASE):
+    """The logic section with reset released mid-cycle and, for N other than 16, DIVIDE written on the next rising edge."""
+    fall = first_ref + T_REF / 2
+    write = (fall + np.ceil((release - fall) / T_REF + WRITE_AFTER) * T_REF) if n != 16 else None
+    names = ["reg_en_a", "reg_we_a"] + [f"reg_a{k}" for k in (3, 2, 1, 0)] + [f"reg_w{k}" for k in range(7, -1, -1)]
+    levels = {"reg_en_a": 1, "reg_we_a": 1} | {f"reg_a{k}": 0 for k in range(4)} | {f"reg_w{k}": (n >> k) & 1 for k in range(8)}
+    register = []
+    for name in names:
+        if write is None or not levels[name]:
+            register.append(f"v_{name} {name} 0 0")
+        else:
+            register.append(f"v_{name} {name} 0 pwl(0 0 {write:.6e} 0 {write + 50e-12:.6e} 1 {write + T_REF:.6e} 1 {write + T_REF + 50e-12:.6e} 0)")
+    return CTRL_LOGIC.format(release=release, release_end=release + 50e-12, register="\n".join(register), library=library)
+
+
+def ctrl_deck(run, corner, n, library, title, tstop, drift=None):
+    deck = behavioural_deck(run, corner, n, title, tstop, logic=ctrl_logic(n, library), drift=drift,
+                            initial={"vctrl": 0.0, "vc1": 0.0, "vtf": 0.0}, step=CTRL_STEP)
+    phase0 = 1 - F_REF * (FIRST_REF - 1e-12)
+    deck, count = re.subn(r"phase0=\{1 - fref \* \(tref1 - tdigital\)\}", f"phase0={phase0:.9f}", deck)
+    if count != 1:
+        raise BenchError("the behavioural deck's reference has no phase0 to set")
+    return deck
+
+
+CHECKS = """meas tran lock_end find v(lock_flag) at={end:.6e}
+meas tran error_max max v(error_flag) from=0 to={stop:.6e}
+meas tran nsel_end find v(nsel) at={end:.6e}
+meas tran bypass_max max v(bypass_flag) from={after:.6e} to={stop:.6e}
+meas tran standby_max max v(standby_flag) from={after:.6e} to={stop:.6e}
+meas tran trim_end find v(trim_code) at={end:.6e}
+meas tran band_end find v(band) at={end:.6e}
+"""
+CHECKED = ["lock_end", "error_max", "nsel_end", "bypass_max", "standby_max", "trim_end", "band_end"]
+
+
+def run_ctrl(run, name, deck, stop, extra=(), extra_names=()):
+    """Run a deck with the control logic and read its detector edges and the checked logic levels."""
+    checks = CHECKS.format(end=stop - 1e-9, stop=stop, after=RESET_RELEASE + 10e-9) + "".join(line + "\n" for line in extra)
+    names = CHECKED + list(extra_names)
+    checks += "".join(f"echo check {key} $&{key}\n" for key in names)
+    deck = deck.replace("wrdata detector.txt v(ref_probe) v(fb_probe) v(vctrl) v(vc1)",
+                        f"wrdata {name}.txt v(ref_probe) v(fb_probe)\n" + checks)
+    log = run.ngspice(name, deck)
+    found = echoed(log, "check", names)
+    waves = measure.read_wrdata(run.folder / f"{name}.txt", ["v(ref_probe)", "v(fb_probe)"])
+    # these waveforms run to a hundred megabytes, and the edges are all the bench keeps of them
+    (run.folder / f"{name}.txt").unlink()
+    t, ref = waves["v(ref_probe)"]
+    _, fb = waves["v(fb_probe)"]
+    if t[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{name} stopped at {t[-1]:.3e} s")
+    return found, measure.crossings(t, ref, run.vdd / 2, "rise"), measure.crossings(t, fb, run.vdd / 2, "rise")
+
+
+def check_logic(found, n, name):
+    if found["error_max"] > 0.5:
+        raise BenchError(f"{name}: the control logic raised error")
+    if found["lock_end"] < 0.5:
+        raise BenchError(f"{name}: the control logic has not declared lock at the end of the run")
+    if round(found["nsel_end"]) != (n - 8) // 2:
+        raise BenchError(f"{name}: n_sel is {found['nsel_end']:.2f} at the end, {(n - 8) // 2} expected")
+    if found["bypass_max"] > 0.5 or found["standby_max"] > 0.5:
+        raise BenchError(f"{name}: bypass or standby was set after reset")
+
+
+def cycle_errors(ref_edges, fb_edges):
+    """Phase error at each reference edge, NaN in a cycle without exactly one fb edge near it."""
+    ref = measure._increasing("reference edges", ref_edges, 2)
+    fb = measure._increasing("fb edges", fb_edges, 1)
+    errors = np.full(ref.size, np.nan)
+    bounds = np.concatenate([[ref[0] - T_REF / 2], 0.5 * (ref[1:] + ref[:-1]), [ref[-1] + T_REF / 2]])
+    counts = np.searchsorted(fb, bounds[1:]) - np.searchsorted(fb, bounds[:-1])
+    for k in np.flatnonzero(counts == 1):
+        errors[k] = fb[np.searchsorted(fb, bounds[k])] - ref[k]
+    return ref, errors
+
+
+def settling_time(ref_edges, fb_edges, tolerance, tail):
+    """Time of the first reference edge after which every phase error stays within tolerance of the final phase.
+
+    The final phase is the mean of the errors over the last `tail` seconds, each of which must already be
+    within tolerance of it, with a trend over the tail under a quarter of the tolerance. Returns (time, final phase).
+    """
+    ref, errors = cycle_errors(ref_edges, fb_edges)
+    last = ref >= ref[-1] - tail
+    if np.count_nonzero(last) < 10 or np.any(np.isnan(errors[last])):
+        raise ValueError("the run ends without a locked tail to take the final phase from")
+    final = float(np.mean(errors[last]))
+    drift = np.polyfit(ref[last] - ref[-1], errors[last], 1)[0] * tail
+    if abs(drift) > tolerance / 4:
+        raise ValueError(f"the phase is still moving in the run's last part ({drift * 1e12:.1f} ps over its tail)")
+    outside = np.isnan(errors) | (np.abs(errors - final) > tolerance)
+    if np.any(outside[last]):
+        raise ValueError("the phase is still moving in the run's last part")
+    bad = np.flatnonzero(outside)
+    settled = ref[bad[-1] + 1] if bad.size else ref[0]
+    return float(settled), final
+
+
+def cold_start(run, corner, n, library):
+    name = f"cold{n}"
+    deck = ctrl_deck(run, corner, n, library, f"cold start at N = {n}", COLD_RUN)
+    found, ref, fb = run_ctrl(run, name, deck, COLD_RUN)
+    check_logic(found, n, name)
+    try:
+        settled, final = settling_time(ref, fb, SETTLE_TOLERANCE, SETTLED_TAIL)
+    except ValueError as error:
+        raise BenchError(f"{name}: {error}") from None
+    return settled - RESET_RELEASE, final, found
+
+
+def tracking_drift(ratio, corner, band=None):
+    """A drift that, once the loop has locked, puts the lock point just inside the window edge, then ramps the
+    ring out of it.
+
+    band is the band that ctrl's search keeps, which may be a neighbour of the fit's nearest band.
+    Returns the drift source text and the run's stop time.
+    """
+    factor = ratio.bands[band] / ratio.bands[ratio.band] if band is not None else 1.0
+    vlock, _ = lock_voltage(factor * ratio.f0, factor * ratio.kvco, factor * ratio.kvco2, corner.vmid, ratio.target)
+    upper = vlock >= corner.vmid
+    aim = corner.vhi - TRACK_MARGIN if upper else corner.vlo + TRACK_MARGIN
+    offset = float(ratio.frequency(vlock, corner.vmid) / ratio.frequency(aim, corner.vmid)) - 1
+    # the ring slows to push vctrl up and out of the window, and speeds up to push it down
+    rate = (-1 if upper else 1) * ratio.trim_lsb / CODE_INTERVAL
+    stop = TRACK_START + (TRACK_CODES + TRACK_LAG) * CODE_INTERVAL
+    points = [(0.0, 0.0), (OFFSET_RAMP[0], 0.0), (OFFSET_RAMP[1], offset), (TRACK_START, offset),
+              (stop, offset + rate * (stop - TRACK_START))]
+    source = "pwl(" + " ".join(f"{t:.6e} {value:.6e}" for t, value in points) + ")"
+    return source, stop
+
+
+def tracking(run, corner, n, library, cold=None):
+    """The largest phase excursion while the ring drifts by TRACK_CODES trim codes and the tracker follows.
+
+    cold is the cold-start run at N, whose kept band sets where the drift starts.
+    """
+    name = f"track{n}"
+    ratio = corner.ratios[n]
+    band = round(cold.result()[2]["band_end"]) if cold is not None else None
+    drift, stop = tracking_drift(ratio, corner, band)
+    deck = ctrl_deck(run, corner, n, library, f"tracking at N = {n}", stop, drift=f"{drift}")
+    extra = [f"meas tran trim_start find v(trim_code) at={TRACK_START:.6e}",
+             f"meas tran lock_min min v(lock_flag) from={TRACK_START:.6e} to={stop:.6e}"]
+    found, ref, fb = run_ctrl(run, name, deck, stop, extra, ["trim_start", "lock_min"])
+    check_logic(found, n, name)
+    if found["lock_min"] < 0.5:
+        raise BenchError(f"{name}: lock dropped while the ring drifted")
+    moved = abs(found["trim_end"] - found["trim_start"])
+    if moved < TRACK_CODES - 0.5:
+        raise BenchError(f"{name}: the trim followed the drift by {moved:.0f} codes, {TRACK_CODES} needed")
+    times, errors = cycle_errors(ref, fb)
+    before = (times > TRACK_START - 5e-6) & (times <= TRACK_START)
+    after = times > TRACK_START
+    if np.any(np.isnan(errors[before | after])) or np.count_nonzero(before) < 100:
+        raise BenchError(f"{name}: the loop is not locked from {TRACK_START - 5e-6:.1e} s on")
+    baseline = float(np.mean(errors[before]))
+    return float(np.max(np.abs(errors[after] - baseline))), moved
+
+
+def ctrl_library(run):
+    library = run.root / "build" / "cosim" / "ctrl_cosim.so"
+    if not library.is_file():
+        raise BenchError(f"{library} is missing: run make ctrl-cosim first")
+    return library

@@ -1,0 +1,99 @@
+import numpy as np
+import pytest
+
+from model import cold_start
+from model.parameters import Corner, Ratio
+from model.sim import T_REF
+
+
+def decaying(sign, final=4e-12, start=300e-12, tau=2e-6, cycles=1500):
+    ref = 1e-6 + np.arange(cycles) * T_REF
+    errors = final + sign * start * np.exp(-(ref - ref[0]) / tau)
+    return ref, ref + errors, ref[0] + tau * np.log(start / 20e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_time_of_a_decaying_error(sign):
+    ref, fb, expected = decaying(sign)
+    settled, final = cold_start.settling_time(ref, fb, 20e-12, 5e-6)
+    assert final == pytest.approx(4e-12, abs=0.1e-12)
+    # the figure falls on the first reference edge inside the band
+    assert expected <= settled < expected + T_REF
+
+
+def test_settling_time_counts_a_slipped_cycle_as_unsettled():
+    ref, fb, expected = decaying(1, start=10e-12)
+    late = ref[(ref > 5e-6)][0]
+    fb = np.delete(fb, np.flatnonzero(ref == late))
+    settled, _ = cold_start.settling_time(ref, fb, 20e-12, 5e-6)
+    assert settled == pytest.approx(late + T_REF)
+
+
+def test_settling_time_needs_a_settled_tail():
+    ref, fb, _ = decaying(1, tau=20e-6)
+    with pytest.raises(ValueError, match="still moving"):
+        cold_start.settling_time(ref, fb, 20e-12, 5e-6)
+
+
+def test_settling_time_refuses_garbled_edges():
+    ref, fb, _ = decaying(1)
+    with pytest.raises(ValueError):
+        cold_start.settling_time(ref[::-1], fb, 20e-12, 5e-6)
+    with pytest.raises(ValueError):
+        cold_start.settling_time(ref, [], 20e-12, 5e-6)
+
+
+def written(n):
+    return {line.split()[0] for line in cold_start.ctrl_logic(n, "ctrl.so").splitlines() if line.startswith("v_reg") and "pwl" in line}
+
+
+def test_register_write_only_for_a_new_ratio():
+    assert written(16) == set()
+    assert written(12) == {"v_reg_en_a", "v_reg_we_a", "v_reg_w3", "v_reg_w2"}
+
+
+def test_register_write_spans_one_rising_reference_edge():
+    line = next(line for line in cold_start.ctrl_logic(10, "ctrl.so").splitlines() if line.startswith("v_reg_en_a"))
+    times = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()[0::2]]
+    rise, fall = times[2], times[4]
+    edges = cold_start.FIRST_REF + T_REF * np.arange(20)
+    inside = edges[(edges > rise) & (edges < fall)]
+    # two rising edges release ctrl's reset synchroniser before the one that takes the write
+    assert inside.size == 1 and np.count_nonzero((edges > cold_start.RESET_RELEASE) & (edges < inside[0])) >= 2
+    assert not np.any(np.isclose(edges, cold_start.RESET_RELEASE, rtol=0, atol=1e-12))
+
+
+def drift_points(source):
+    numbers = np.array([float(x) for x in source[4:-1].split()])
+    return numbers[0::2], numbers[1::2]
+
+
+@pytest.mark.parametrize("vlock, sign", [(0.95, -1), (0.85, 1)])
+def test_tracking_drift_pushes_vctrl_out_of_the_nearer_window_edge(vlock, sign):
+    ratio = Ratio(n=16, f0=800e6 + 150e6 * (0.9 - vlock), kvco=150e6, kvco2=0.0, vlock=vlock, trim_lsb=8e-4)
+    ratio.bands = {4: 850e6, 5: 800e6, 6: 750e6}
+    ratio.band = 5
+    corner = Corner(vmid=0.9, vhi=1.0, vlo=0.8)
+    source, stop = cold_start.tracking_drift(ratio, corner)
+    times, values = drift_points(source)
+    aim = 1.0 - cold_start.TRACK_MARGIN if sign < 0 else 0.8 + cold_start.TRACK_MARGIN
+    # no offset until after lock, then the offset moves the lock point to the aim and holds to the drift's start
+    assert values[times <= cold_start.OFFSET_RAMP[0]] == pytest.approx(0.0, abs=1e-15)
+    offset = float(np.interp(cold_start.TRACK_START, times, values))
+    assert float(np.interp(cold_start.OFFSET_RAMP[1], times, values)) == pytest.approx(offset, rel=1e-12)
+    assert ratio.frequency(aim, 0.9) * (1 + offset) == pytest.approx(800e6, rel=1e-9)
+    assert np.sign(values[-1] - offset) == sign
+    assert abs(values[-1] - offset) / 8e-4 == pytest.approx(cold_start.TRACK_CODES + cold_start.TRACK_LAG, rel=1e-6)
+    assert stop == pytest.approx(cold_start.TRACK_START + (cold_start.TRACK_CODES + cold_start.TRACK_LAG) * cold_start.CODE_INTERVAL, rel=1e-9)
+
+
+def test_tracking_drift_follows_the_band_that_ctrl_keeps():
+    ratio = Ratio(n=16, f0=800e6, kvco=150e6, kvco2=0.0, trim_lsb=8e-4)
+    ratio.bands = {4: 850e6, 5: 800e6, 6: 760e6}
+    ratio.band = 5
+    corner = Corner(vmid=0.9, vhi=1.0, vlo=0.8)
+    source, _ = cold_start.tracking_drift(ratio, corner, band=6)
+    times, values = drift_points(source)
+    offset = float(np.interp(cold_start.TRACK_START, times, values))
+    # in band 6 the ring locks above vmid, so the drift aims at vhi
+    assert 760 / 800 * ratio.frequency(1.0 - cold_start.TRACK_MARGIN, 0.9) * (1 + offset) == pytest.approx(800e6, rel=1e-7)

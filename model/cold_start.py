@@ -1,6 +1,7 @@
 """Cold start and tracking of the behavioural loop with the control logic in d_cosim."""
 
 import re
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -110,10 +111,10 @@ def run_ctrl(run, name, deck, stop, extra=(), extra_names=()):
     return found, measure.crossings(t, ref, run.vdd / 2, "rise"), measure.crossings(t, fb, run.vdd / 2, "rise")
 
 
-def check_logic(found, n, name):
+def check_logic(found, n, name, lock=True):
     if found["error_max"] > 0.5:
         raise BenchError(f"{name}: the control logic raised error")
-    if found["lock_end"] < 0.5:
+    if lock and found["lock_end"] < 0.5:
         raise BenchError(f"{name}: the control logic has not declared lock at the end of the run")
     if round(found["nsel_end"]) != (n - 8) // 2:
         raise BenchError(f"{name}: n_sel is {found['nsel_end']:.2f} at the end, {(n - 8) // 2} expected")
@@ -155,16 +156,41 @@ def settling_time(ref_edges, fb_edges, tolerance, tail):
     return float(settled), final
 
 
-def cold_start(run, corner, n, library):
-    name = f"cold{n}"
-    deck = ctrl_deck(run, corner, n, library, f"cold start at N = {n}", COLD_RUN)
-    found, ref, fb = run_ctrl(run, name, deck, COLD_RUN)
-    check_logic(found, n, name)
+@dataclass
+class ColdStart:
+    """A cold start's figure: the time from reset's release to a settled phase, or the run's length after the
+    release when the phase has not settled by its end."""
+    time: float
+    final: float      # phase error at the end, NaN when not settled
+    band: int         # band at the end of the run
+    declared: bool    # the control logic declared lock by the end
+    settled: bool     # the phase settled within the run
+    why: str = ""
+
+
+def cold_figure(found, ref, fb, run_length=COLD_RUN):
+    """The cold start's figure from its detector edges and the logic levels at the end of its run."""
+    declared = found["lock_end"] >= 0.5
+    band = round(found["band_end"])
+    # garbled edges fail here, before a run that merely has not settled is told apart
+    cycle_errors(ref, fb)
     try:
         settled, final = settling_time(ref, fb, SETTLE_TOLERANCE, SETTLED_TAIL)
     except ValueError as error:
-        raise BenchError(f"{name}: {error}") from None
-    return settled - RESET_RELEASE, final, found
+        return ColdStart(run_length - RESET_RELEASE, float("nan"), band, declared, False, str(error))
+    if not declared:
+        return ColdStart(run_length - RESET_RELEASE, final, band, False, False, "the control logic has not declared lock")
+    return ColdStart(settled - RESET_RELEASE, final, band, True, True)
+
+
+def cold_start(run, corner, n, library):
+    """The cold start at N. A loop that does not settle within the run gives the run's length as its figure,
+    so that a slow loop fails the row rather than the bench."""
+    name = f"cold{n}"
+    deck = ctrl_deck(run, corner, n, library, f"cold start at N = {n}", COLD_RUN)
+    found, ref, fb = run_ctrl(run, name, deck, COLD_RUN)
+    check_logic(found, n, name, lock=False)
+    return cold_figure(found, ref, fb)
 
 
 def tracking_drift(ratio, corner, band=None):
@@ -195,7 +221,7 @@ def tracking(run, corner, n, library, cold=None):
     """
     name = f"track{n}"
     ratio = corner.ratios[n]
-    band = round(cold.result()[2]["band_end"]) if cold is not None else None
+    band = cold.result().band if cold is not None and cold.result().settled else None
     drift, stop = tracking_drift(ratio, corner, band)
     deck = ctrl_deck(run, corner, n, library, f"tracking at N = {n}", stop, drift=f"{drift}")
     extra = [f"meas tran trim_start find v(trim_code) at={TRACK_START:.6e}",

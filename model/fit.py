@@ -172,7 +172,7 @@ def model_bench(run, library=None):
         noisy = outcome(noise)
         colds = {n: outcome(colds[n]) for n in RATIOS}
         agreement = {n: outcome(steps[n]) for n in RATIOS}
-        # a failed cold start is already among the failures, and leaves no kept band
+        # a cold start that failed is already among the failures, and leaves no kept band
         for n in RATIOS:
             if colds[n] and n not in corner.kept:
                 found = outcome(kept[n])
@@ -180,33 +180,45 @@ def model_bench(run, library=None):
                     corner.kept[n] = found
 
     # every figure that was measured is printed before a failure ends the bench
-    loops = {n: corner.loop(n) for n in corner.kept}
-    holds = {n: hold_margin_pct(ratio.target, ratio.reach) for n, ratio in corner.kept.items()}
+    print_blocks(corner)
+    print_figures(corner, colds, agreement, tracked, noisy)
+    if failures:
+        raise BenchError("; ".join(str(error) for error in failures))
+
+
+def print_figures(corner, colds, agreement, tracked, noisy):
+    """The loop's figures for every N that has them, and each row's figure once every N has its own."""
+    loops = {n: corner.loop(n) for n in RATIOS if n in corner.kept}
+    holds = {n: hold_margin_pct(corner.kept[n].target, corner.kept[n].reach) for n in loops}
     bandwidths = {n: loop.bandwidth() for n, loop in loops.items()}
     peaking = {n: loop.peaking_db() for n, loop in loops.items()}
-    print_blocks(corner)
     for n in RATIOS:
         if n in bandwidths:
             print(f"bw{n}_mhz = {bandwidths[n] / 1e6:.3f}")
             print(f"peaking{n}_db = {peaking[n]:.3f}")
-        if colds[n]:
-            print(f"cold_start{n}_us = {colds[n][0] * 1e6:.3f}")
-            print(f"final_phase{n}_ps = {colds[n][1] * 1e12:.2f}")
-            print(f"cold_band{n} = {colds[n][2]['band_end']:.0f}")
-        if agreement[n] is not None:
+        cold = colds.get(n)
+        if cold:
+            print(f"cold_start{n}_us = {cold.time * 1e6:.3f}")
+            print(f"cold_settled{n} = {int(cold.settled)}")
+            if cold.settled:
+                print(f"final_phase{n}_ps = {cold.final * 1e12:.2f}")
+            else:
+                print(f"# cold start at N = {n} not settled by the end of its run: {cold.why}")
+            print(f"cold_band{n} = {cold.band}")
+        if agreement.get(n) is not None:
             print(f"model_tf_error{n}_pct = {agreement[n]:.2f}")
     if len(bandwidths) == len(RATIOS):
         print(f"bw_min_mhz = {min(bandwidths.values()) / 1e6:.3f}")
         print(f"bw_max_mhz = {max(bandwidths.values()) / 1e6:.3f}")
         print(f"peaking_db = {max(peaking.values()):.3f}")
-    if all(colds.values()):
-        print(f"cold_start_us = {max(cold[0] for cold in colds.values()) * 1e6:.3f}")
+    if all(colds.get(n) for n in RATIOS):
+        print(f"cold_start_us = {max(colds[n].time for n in RATIOS) * 1e6:.3f}")
     if len(holds) == len(RATIOS):
         print(f"hold_pct = {worst_hold_pct(holds):.3f}")
     if tracked:
         print(f"track_codes = {tracked[1]:.0f}")
         print(f"track_step_ps = {tracked[0] * 1e12:.2f}")
-    if all(value is not None for value in agreement.values()):
+    if all(agreement.get(n) is not None for n in RATIOS):
         print(f"model_tf_error_pct = {max(agreement.values()):.2f}")
     if noisy:
         ring, budget = noisy
@@ -215,8 +227,6 @@ def model_bench(run, library=None):
         for name, share in budget.shares:
             print(f"jitter_{name}_ps = {share:.3f}")
         print(f"jitter_rms_ps = {budget.total_ps:.3f}")
-    if failures:
-        raise BenchError("; ".join(str(error) for error in failures))
 
 
 def noise_note():

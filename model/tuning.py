@@ -174,9 +174,16 @@ def band_fit(run, corner, ratio, band, name=None, table_check=True):
 
 def kept_fit(run, corner, n, ratio, cold):
     """The ratio fitted in the band that the cold start keeps: the fit already made when that is the nearest band,
-    else the kept band's own curve, reach and pump."""
+    else the kept band's own curve, reach and pump.
+
+    A cold start that has not settled by the end of its run keeps no band, and the loop's figures then come from
+    the nearest band.
+    """
     ratio = ratio.result()
-    kept = round(cold.result()[2]["band_end"])
+    cold = cold.result()
+    if not cold.settled:
+        return ratio
+    kept = cold.band
     if kept not in BANDS:
         raise BenchError(f"the cold start at N = {n} ends in band {kept}")
     if kept == ratio.band:

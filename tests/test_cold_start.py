@@ -97,3 +97,40 @@ def test_tracking_drift_follows_the_band_that_ctrl_keeps():
     offset = float(np.interp(cold_start.TRACK_START, times, values))
     # in band 6 the ring locks above vmid, so the drift aims at vhi
     assert 760 / 800 * ratio.frequency(1.0 - cold_start.TRACK_MARGIN, 0.9) * (1 + offset) == pytest.approx(800e6, rel=1e-7)
+
+
+def logic_levels(lock=1.0, band=6.0):
+    return {"lock_end": lock, "band_end": band, "error_max": 0.0, "nsel_end": 4.0, "bypass_max": 0.0,
+            "standby_max": 0.0, "trim_end": 30.0}
+
+
+def test_cold_figure_of_a_settled_loop_counts_from_the_release():
+    ref, fb, expected = decaying(1)
+    cold = cold_start.cold_figure(logic_levels(), ref, fb, run_length=ref[-1] + T_REF)
+    assert cold.settled and cold.declared and cold.band == 6
+    assert expected - cold_start.RESET_RELEASE <= cold.time < expected - cold_start.RESET_RELEASE + T_REF
+    assert cold.final == pytest.approx(4e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("tau", [10e-6, 20e-6])
+def test_cold_figure_of_a_slow_loop_is_the_run_length(tau):
+    # a pump at a fifth of its current settles about five times slower
+    ref, fb, _ = decaying(1, tau=tau)
+    cold = cold_start.cold_figure(logic_levels(), ref, fb, run_length=30e-6)
+    assert not cold.settled and "still moving" in cold.why
+    assert cold.time == pytest.approx(30e-6 - cold_start.RESET_RELEASE, rel=1e-12)
+
+
+def test_cold_figure_without_a_declared_lock_is_not_settled():
+    ref, fb, _ = decaying(1)
+    cold = cold_start.cold_figure(logic_levels(lock=0.0), ref, fb, run_length=30e-6)
+    assert not cold.settled and not cold.declared
+    assert cold.time == pytest.approx(30e-6 - cold_start.RESET_RELEASE, rel=1e-12)
+
+
+@pytest.mark.parametrize("garble", ["reversed", "empty", "nan"])
+def test_cold_figure_refuses_garbled_edges(garble):
+    ref, fb, _ = decaying(1)
+    fb = {"reversed": fb[::-1], "empty": fb[:0], "nan": np.where(np.arange(fb.size) == 5, np.nan, fb)}[garble]
+    with pytest.raises(ValueError):
+        cold_start.cold_figure(logic_levels(), ref, fb)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from model import tuning
+from model.cold_start import ColdStart
 from model.parameters import Ratio
 from model.sim import BenchError
 
@@ -153,9 +154,13 @@ class Done:
         return self.value
 
 
+def settled(band):
+    return ColdStart(12e-6, 0.0, band, declared=True, settled=True)
+
+
 def test_kept_fit_reuses_the_fit_of_a_kept_nearest_band():
     ratio = Ratio(n=12, band=6, kvco=150e6)
-    assert tuning.kept_fit(None, None, 12, Done(ratio), Done((12e-6, 0.0, {"band_end": 6.0}))) is ratio
+    assert tuning.kept_fit(None, None, 12, Done(ratio), Done(settled(6))) is ratio
 
 
 def test_kept_fit_measures_another_kept_band(monkeypatch):
@@ -163,10 +168,18 @@ def test_kept_fit_measures_another_kept_band(monkeypatch):
     monkeypatch.setattr(tuning, "band_fit", lambda run, corner, ratio, band, name=None, table_check=True:
                         measured.append((band, name, table_check)) or band)
     ratio = Ratio(n=12, band=7)
-    assert tuning.kept_fit(None, None, 12, Done(ratio), Done((12e-6, 0.0, {"band_end": 6.0}))) == 6
+    assert tuning.kept_fit(None, None, 12, Done(ratio), Done(settled(6))) == 6
     assert measured == [(6, "kept12", False)]
 
 
 def test_kept_fit_refuses_a_band_outside_the_bank():
     with pytest.raises(BenchError):
-        tuning.kept_fit(None, None, 12, Done(Ratio(n=12, band=7)), Done((12e-6, 0.0, {"band_end": 16.0})))
+        tuning.kept_fit(None, None, 12, Done(Ratio(n=12, band=7)), Done(settled(16)))
+
+
+@pytest.mark.parametrize("declared", [True, False])
+def test_kept_fit_of_a_cold_start_that_has_not_settled_is_the_nearest_band(declared):
+    ratio = Ratio(n=12, band=7)
+    cold = ColdStart(29.92e-6, float("nan"), 3, declared=declared, settled=False)
+    assert tuning.kept_fit(None, None, 12, Done(ratio), Done(cold)) is ratio
+

@@ -99,8 +99,9 @@ def detector_gain(run, n, vctrl):
     return gain_figures(n, charges, icp, up, ref_times, run.vdd)
 
 
-def gain_figures(n, charges, icp, up, ref_times, vdd):
-    """Gain near zero phase and at 1 ns, and the up pulse width at zero offset, from a run over OFFSETS."""
+def gain_figures(n, charges, icp, up, ref_times, vdd, offsets=OFFSETS):
+    """Gain near zero phase and at the largest offset, and the up pulse width at zero offset, from a run over offsets
+    whose second cycle has none."""
     t, up = up
     rises = measure.crossings(t, up, vdd / 2, "rise")
     falls = measure.crossings(t, up, vdd / 2, "fall")
@@ -110,7 +111,7 @@ def gain_figures(n, charges, icp, up, ref_times, vdd):
     if not len(rise) or not len(fall):
         raise BenchError(f"no up pulse at zero offset at N = {n}")
     try:
-        near, large = gain_from_charges(OFFSETS, charges, icp)
+        near, large = gain_from_charges(offsets, charges, icp)
     except ValueError as error:
         raise BenchError(f"detector and pump at N = {n}: {error}") from None
     return near, large, float(fall[0] - rise[0])

@@ -11,7 +11,9 @@ from .sim import F_REF, T_REF, BenchError, echoed
 from .tuning import lock_voltage
 
 SETTLE_TOLERANCE = 20e-12
-COLD_RUN = 30e-6
+# The run holds a settling of up to 15 us (the cold start row) and the settled tail after it. A loop still moving
+# at the end gives the run's length as its figure, which fails the row just as a later settling would.
+COLD_RUN = 22e-6
 SETTLED_TAIL = 5e-6
 FIRST_REF = 10e-9
 # reset ends on a falling reference edge, and DIVIDE is written after ctrl's two-flop reset synchroniser

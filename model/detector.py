@@ -8,6 +8,9 @@ from .sim import T_REF, Setting, logic_sources
 
 # detector and pump gain at both ends of N
 GAIN_RATIOS = (8, 16)
+# fb offsets a cycle: two settling cycles, then one each side of zero, the points that fix the gain near zero
+# phase, which is all the loop takes
+OFFSETS = (0, 0, -40e-12, 40e-12)
 # The gain needs 5 ps steps only while the pulses run: from GAIN_LEAD before each cycle's first rising edge
 # to GAIN_TAIL after its last. Between them the step is held to GAIN_IDLE_STEP.
 GAIN_LEAD = 0.5e-9
@@ -47,10 +50,10 @@ def step_bound(windows, fine, coarse, edge=10e-12):
                       f".model step_bound ring f0={0.5 / fine:.6e} kvco=0 vmid=0", ""])
 
 
-def detector_gain(run, n, vctrl):
-    """blocks.detector_gain's figures from the same deck, with the 5 ps step held only through each cycle's pulses."""
+def detector_gain(run, n, vctrl, offsets=OFFSETS):
+    """The detector and pump gain near zero phase and the up pulse width at zero offset, from blocks.detector_gain's
+    deck over offsets, with the 5 ps step held only through each cycle's pulses."""
     name = f"kpd{n}"
-    offsets = blocks.OFFSETS
     i_up, i_down = pump_currents(run, n, vctrl, name=f"{name}_pump")
     ref_times = [blocks.FIRST_EDGE + k * T_REF for k in range(len(offsets))]
     fb_times = [t + offset for t, offset in zip(ref_times, offsets)]
@@ -69,4 +72,5 @@ def detector_gain(run, n, vctrl):
     waves = measure.read_wrdata(run.folder / f"{name}.txt", ["i(vctl)", "v(up)"])
     t, current = waves["i(vctl)"]
     charges = blocks.cycle_charges(t, current, ref_times)
-    return blocks.gain_figures(n, charges, 0.5 * (i_up + i_down), waves["v(up)"], ref_times, run.vdd)
+    near, _, width = blocks.gain_figures(n, charges, 0.5 * (i_up + i_down), waves["v(up)"], ref_times, run.vdd, offsets)
+    return near, width

@@ -52,8 +52,7 @@ def ratio_blocks(run, corner, n, walk, alone, gains):
     ratio = Ratio(n=n, bands=bands, band_misfit_pct=misfit)
     ratio = band_fit(run, corner, ratio, min(ratio.bands, key=lambda b: abs(ratio.bands[b] - ratio.target)))
     ends = {k: gains[k].result() for k in GAIN_RATIOS}
-    ratio.kpd, ratio.kpd_large, ratio.treset = (float(np.interp(n, GAIN_RATIOS, [ends[k][j] for k in GAIN_RATIOS]))
-                                                for j in range(3))
+    ratio.kpd, ratio.treset = (float(np.interp(n, GAIN_RATIOS, [ends[k][j] for k in GAIN_RATIOS])) for j in range(2))
     return ratio
 
 
@@ -260,7 +259,6 @@ def print_blocks(corner):
         print(f"iup{n}_ua = {ratio.iup * 1e6:.3f}")
         print(f"idn{n}_ua = {ratio.idn * 1e6:.3f}")
         print(f"kpd{n} = {ratio.kpd:.3f}")
-        print(f"kpd_large{n} = {ratio.kpd_large:.3f}")
         print(f"treset{n}_ps = {ratio.treset * 1e12:.1f}")
 
 

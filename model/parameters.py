@@ -27,7 +27,6 @@ class Ratio:
     iup: float = 0.0
     idn: float = 0.0
     kpd: float = 0.0
-    kpd_large: float = 0.0
     treset: float = 0.0
 
     @property

@@ -15,6 +15,9 @@ BAND_WALK = (0, 1, 3, 7, 15)
 BAND_ALONE = 8
 BAND_MISFIT = 1.0
 SLOWEST_BAND = 0.7
+# Each walked band is read for 3.5 cycles of a floor under its own frequency, this share above band 15's floor.
+# The shares are 5 to 8 % under those of the typical corner at N = 8 and 16 (1.78, 1.73, 1.58 and 1.34).
+WALK_SHARES = {0: 1.7, 1: 1.6, 3: 1.5, 7: 1.25, 15: 1.0}
 # Tuning curve of the lock band, each point from its own operating point. After a 0.2 V step of vctrl the
 # ring's frequency settles over about 10 ns, through the bench's 1 kohm or 50 ohm alike.
 CURVE_OFFSETS = (0.0, -0.2, 0.2)
@@ -55,8 +58,8 @@ def lock_voltage(f0, kvco, kvco2, vmid, target, span=VCTRL_RANGE):
 
 def band_walk(run, n, vmid):
     """The bands of BAND_WALK at vmid and mid trim, in one run."""
-    read = read_time(SLOWEST_BAND * n * F_REF)
-    found = staircase(run, f"bands{n}", n, [(band, vmid) for band in BAND_WALK], [read] * len(BAND_WALK))
+    reads = [read_time(WALK_SHARES[band] * SLOWEST_BAND * n * F_REF) for band in BAND_WALK]
+    found = staircase(run, f"bands{n}", n, [(band, vmid) for band in BAND_WALK], reads)
     return {band: f for (band, _), f in found.items()}
 
 

@@ -75,3 +75,15 @@ def test_step_bound_is_fine_only_inside_the_windows():
 def test_step_bound_refuses_swapped_steps_or_overlapping_windows(windows, fine, coarse):
     with pytest.raises(ValueError):
         detector.step_bound(windows, fine, coarse)
+
+
+def test_model_offsets_fix_the_gain_near_zero():
+    offsets = np.array(detector.OFFSETS)
+    icp = 57.6e-6
+    charges = 1.6 * icp * offsets + 3e-15
+    assert blocks.gain_from_charges(offsets, charges, icp)[0] == pytest.approx(1.6, rel=1e-6)
+    assert blocks.gain_from_charges(offsets, charges, 2 * icp)[0] == pytest.approx(0.8, rel=1e-6)
+    with pytest.raises(ValueError, match="swapped"):
+        blocks.gain_from_charges(offsets, -charges, icp)
+    # the second cycle, which gives the pulse width, has no offset
+    assert offsets[1] == 0

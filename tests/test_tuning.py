@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import tuning
+from model import sim, tuning
 from model.cold_start import ColdStart
 from model.parameters import Ratio
 from model.sim import BenchError
@@ -183,3 +183,12 @@ def test_kept_fit_of_a_cold_start_that_has_not_settled_is_the_nearest_band(decla
     cold = ColdStart(29.92e-6, float("nan"), 3, declared=declared, settled=False)
     assert tuning.kept_fit(None, None, 12, Done(ratio), Done(cold)) is ratio
 
+
+def test_walk_reads_hold_three_cycles_of_each_band_at_the_typical_corner():
+    # band frequencies over N x 50 MHz at the typical corner, N = 8 and 16
+    shares = {8: {0: 1.401, 1: 1.360, 3: 1.243, 7: 1.052, 15: 0.785}, 16: {0: 1.302, 1: 1.247, 3: 1.133, 7: 0.952, 15: 0.715}}
+    for n, bands in shares.items():
+        for band in tuning.BAND_WALK:
+            floor = tuning.WALK_SHARES[band] * tuning.SLOWEST_BAND * n * 50e6
+            assert floor < bands[band] * n * 50e6
+            assert sim.read_time(floor) * bands[band] * n * 50e6 >= 3.5

@@ -18,7 +18,7 @@ The CPU that a run reports also depends on how busy the machine is. The unchange
 - Each walked band is read for 3.5 cycles of a floor under its own frequency, so band 0 is read for about 60 % of band 15's time.
 - Cold starts run for 22 us in place of 30 us. That holds a settling of 15 us (the row's limit) and the 5 us settled tail after it, and a loop that settles later gives the run's length as its figure.
 
-The bench then took 12.6, 14.9 and 18.6 CPU minutes by hand at the typical, slow and fast corners. The old code took 18.8 at fast in a run beside them, where it also made a kept band's curve run that the new code did not need (the search at N = 12 kept the nearest band). The transistor runs that did not change took 37 % less CPU than in the first run, and the tracking run 10 % less, so most of the drop from 19.2 minutes is the machine's load. Scaled by those shares to equal load, the changes save about 1.2 CPU minutes at typical (walks 203 to 103 s, detector gain 67 to 25 s, cold starts 101 to 61 s as measured).
+The bench then took 12.6, 14.9 and 18.6 CPU minutes by hand at the typical, slow and fast corners. The old code took 18.8 at fast in a run within the same hour, where it also made a kept band's curve run that the new code did not need (the search at N = 12 kept the nearest band). At typical the transistor runs that did not change took 37 % less CPU than in the first run, and the tracking run 10 % less, so most of the drop from 19.2 minutes is the machine's load. Scaled by those shares to equal load, the changes save about 1.2 CPU minutes at typical (walks 203 to 103 s, detector gain 67 to 25 s, cold starts 101 to 61 s as measured).
 
 ## Still open
 

@@ -1,12 +1,11 @@
 # Crossings of the specification's ranges, outside CI: slow process and low supply when cold, fast process
 # and high supply when hot. Every bench that holds transistors runs there, the mismatch benches on a few
-# samples. doc/design.rst keeps the results, failures too. signoff/startup.toml is the sign-off
-# configuration with the start-up bench added.
+# samples. doc/design.rst keeps the results, failures too.
 
 CROSSING_BENCHES ?= vco trim quad model loop startup
 CROSSING_SAMPLES ?= 3
 CROSSING_CORES ?= $(shell nproc)
-CROSSING_SIM = signoff sim signoff/startup.toml $(CROSSING_BENCHES) -j $(CROSSING_CORES) --samples $(CROSSING_SAMPLES)
+CROSSING_SIM = signoff sim signoff/tyrstrobe.toml $(CROSSING_BENCHES) -j $(CROSSING_CORES) --samples $(CROSSING_SAMPLES)
 
 .PHONY: crossings
 

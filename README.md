@@ -79,9 +79,8 @@ Two commands do all the set-up on a fresh machine (Python packages go into build
 | `make test` | builds, runs the tracker testbench in Icarus, the control logic's d_cosim smoke deck and the pytest tests of the benches' measurement code |
 
 `.ci/run` runs both and prints the open items in signoff/pending. `make crossings` runs the oscillator, trim,
-quadrature, model, loop and start-up benches at ss, -40 C, 1.71 V and ff, 125 C, 1.89 V, outside CI. `signoff sim signoff/startup.toml
-startup --corner typical` runs the start-up bench, which the sign-off run leaves out for its cost. `signoff sim signoff/tyrstrobe.toml loop_whole
---corner typical` runs the whole transistor loop for 1 us from the loop bench's start (about an hour of CPU), outside CI.
+quadrature, model, loop and start-up benches at ss, -40 C, 1.71 V and ff, 125 C, 1.89 V, outside CI. `signoff sim signoff/tyrstrobe.toml
+startup --corner typical` runs the start-up bench alone. `signoff sim signoff/tyrstrobe.toml loop_whole --corner typical` runs the whole transistor loop for 1 us from the loop bench's start (about an hour of CPU), outside CI.
 
 The project needs `signoff`, the sign-off tool installed on this machine. Only its last line counts: SIGNOFF PASS is
 signed off, while SIGNOFF OPEN means that every failing row is listed in signoff/pending with its reason. It also

@@ -1,6 +1,5 @@
 """Start-up bench (python3 -m model.startup): the oscillator and dividers from rest, by supply ramp and by standby."""
 
-import os
 import re
 import subprocess
 import sys
@@ -21,19 +20,23 @@ RUNS = [(mode, n, band) for mode in MODES for n in RATIOS for band in END_BANDS]
 RAMP = 1e-6
 RELEASE = 10e-9
 # Each run lasts at least 1080 ns after its reference point, so a start at the 1000 ns limit still has
-# 80 ns of steady cycles and two fb periods after it. The margin covers the buffer delay of standby.
+# 80 ns of steady cycles and four fb periods after it. The margin covers the buffer delay of standby.
 AFTER = 1080e-9
 MARGIN = 5e-9
-# The truncation error sets the step while the ring runs (about 40 ps at band 0). The 500 ps bound lets the
-# quiet supply ramp and the wait for the bias go in long steps, and a 1 ns bound moved the first cycles by 6 ns.
+# The truncation error sets the step while the ring runs. The 500 ps bound lets the quiet supply ramp and the
+# wait for the bias go in long steps, and a 1 ns bound moved the first cycles by 6 ns.
 STEP = 500e-12
 TOLERANCE = 0.01
 FULL_SWING = 0.9
 MIN_SWING = 0.5
 TAIL_CYCLES = 16
+FB_TAIL = 4
 FB_PERIODS = 2
-# A run is judged every 50 ns after its reference point and stops once its start is followed by HOLD fb periods
-CHECK = 50e-9
+# A run that has given no fb edge for this many final fb periods has stopped.
+STOPPED = 2
+# A run is judged every CHECK of simulated time after its reference point and stops once its start is
+# followed by HOLD fb periods.
+CHECK = 25e-9
 HOLD = 8
 PROBES = ("v(vdd)", "v(standby)", "v(p0)", "v(n0)", "v(fb)")
 
@@ -131,12 +134,11 @@ def ring_cycles(t, p, n):
     return edges, np.array(swings)
 
 
-def steady_start(edges, swings, tolerance=TOLERANCE, full=FULL_SWING, tail=TAIL_CYCLES, min_swing=MIN_SWING):
-    """The ring's steady start and its final period, or None where it has not started by the end of the run.
+def swing_start(edges, swings, full=FULL_SWING, tail=TAIL_CYCLES, min_swing=MIN_SWING):
+    """The ring's steady differential swing and its final period, or None where it has not started.
 
     The final period and swing are the medians of the last `tail` cycles, and the final swing must reach
-    min_swing. The start is the crossing from which every cycle's period is within tolerance of the final
-    period and every cycle's swing at least `full` of the final swing.
+    min_swing. The start is the crossing from which every cycle swings at least `full` of the final swing.
     """
     edges = np.asarray(edges, dtype=float)
     swings = np.asarray(swings, dtype=float)
@@ -148,12 +150,11 @@ def steady_start(edges, swings, tolerance=TOLERANCE, full=FULL_SWING, tail=TAIL_
         raise ValueError("edges are not strictly increasing")
     if swings.size < tail:
         return None
-    periods = np.diff(edges)
-    period = float(np.median(periods[-tail:]))
+    period = float(np.median(np.diff(edges)[-tail:]))
     swing = float(np.median(swings[-tail:]))
     if swing < min_swing:
         return None
-    steady = (np.abs(periods / period - 1) <= tolerance) & (swings >= full * swing)
+    steady = swings >= full * swing
     if not steady[-1]:
         return None
     unsteady = np.flatnonzero(~steady)
@@ -161,38 +162,53 @@ def steady_start(edges, swings, tolerance=TOLERANCE, full=FULL_SWING, tail=TAIL_
     return float(edges[first]), period
 
 
-def counting_start(fb_edges, period, tolerance=TOLERANCE, periods=FB_PERIODS):
-    """The fb edge from which every fb period is within tolerance of period, or None unless `periods` follow it."""
+def counting_start(fb_edges, ratio, ring_edges, tolerance=TOLERANCE, tail=FB_TAIL, periods=FB_PERIODS):
+    """The fb edge from which every fb period is within tolerance of the final one, and the final fb period.
+
+    The final fb period is the median of the last `tail`, over which the ring must give ratio rising
+    crossings a period (one more or fewer in all, where an fb edge falls on a crossing). Returns
+    (None, None) unless `periods` steady fb periods follow the start.
+    """
     fb = np.asarray(fb_edges, dtype=float)
-    if fb.ndim != 1 or not np.all(np.isfinite(fb)):
-        raise ValueError("fb edges must be finite numbers")
-    if np.any(np.diff(fb) <= 0):
-        raise ValueError("fb edges are not strictly increasing")
-    if not period > 0:
-        raise ValueError(f"the fb period must be positive, not {period}")
-    steady = np.abs(np.diff(fb) / period - 1) <= tolerance
-    if steady.size < periods or not np.all(steady[-periods:]):
-        return None
+    ring = np.asarray(ring_edges, dtype=float)
+    if fb.ndim != 1 or not np.all(np.isfinite(fb)) or ring.ndim != 1 or not np.all(np.isfinite(ring)):
+        raise ValueError("fb and ring edges must be finite numbers")
+    if np.any(np.diff(fb) <= 0) or np.any(np.diff(ring) <= 0):
+        raise ValueError("fb or ring edges are not strictly increasing")
+    if not ratio > 0:
+        raise ValueError(f"the ratio must be positive, not {ratio}")
+    fb_periods = np.diff(fb)
+    if fb_periods.size < max(tail, periods):
+        return None, None
+    counted = np.count_nonzero((ring >= fb[-1 - tail]) & (ring < fb[-1]))
+    if abs(counted - tail * ratio) > 1:
+        return None, None
+    final = float(np.median(fb_periods[-tail:]))
+    steady = np.abs(fb_periods / final - 1) <= tolerance
     unsteady = np.flatnonzero(~steady)
     first = unsteady[-1] + 1 if unsteady.size else 0
     if steady.size - first < periods:
-        return None
-    return float(fb[first])
+        return None, None
+    return float(fb[first]), final
 
 
 def start_time(t, p, n, fb_edges, ratio, reference):
     """Time from the reference point to a steady differential oscillation with fb counting at 1/ratio of it.
 
-    Returns (seconds, ring period), or (None, None) where the run ended first. A start before the
-    reference counts as 0.
+    The ring must swing fully in every cycle from its start, and fb's period must be steady from its own.
+    A ring or fb that has stopped by the end of the waveform has no start. Returns (seconds, ring period),
+    or (None, None) where there is no start yet. A start before the reference counts as 0.
     """
+    end = float(np.asarray(t, dtype=float)[-1])
     edges, swings = ring_cycles(t, p, n)
-    ring = steady_start(edges, swings)
+    ring = swing_start(edges, swings)
     if ring is None:
         return None, None
     ring_start, period = ring
-    fb_start = counting_start(fb_edges, ratio * period)
+    fb_start, fb_period = counting_start(fb_edges, ratio, edges)
     if fb_start is None:
+        return None, period
+    if end - edges[-1] > STOPPED * period or end - fb_edges[-1] > STOPPED * fb_period:
         return None, period
     return max(0.0, max(ring_start, fb_start) - reference), period
 
@@ -309,8 +325,9 @@ def startup_run(run, mode, n, band):
             until += CHECK
         log = spice.send("rusage all")
     analysis = re.findall(r"^Total analysis time \(seconds\) = (\S+)", log, re.M)
-    if len(analysis) != 1:
-        raise BenchError(f"{name} printed {len(analysis)} analysis times, one expected")
+    points = re.findall(r"^Accepted timepoints = (\d+)", log, re.M)
+    if len(analysis) != 1 or len(points) != 1:
+        raise BenchError(f"{name} printed {len(analysis)} analysis times and {len(points)} point counts, one each expected")
 
     if not settled:
         if end - reference < AFTER - 1e-12:
@@ -318,26 +335,24 @@ def startup_run(run, mode, n, band):
         if start is None:
             print(f"{name}: no steady oscillation with fb counting by the end of the run", file=sys.stderr)
             start = end - reference
-    return name, start, period, end - reference, float(analysis[0])
+    return name, start, period, end - reference, float(analysis[0]), int(points[0])
 
 
 def startup_bench(run):
-    # Four runs at a time hold about 3 GB a corner; STARTUP_JOBS sets fewer while other work shares the machine.
-    workers = int(os.environ.get("STARTUP_JOBS", 4))
-    if workers < 1:
-        raise BenchError(f"STARTUP_JOBS must be at least 1, not {workers}")
     # The transistor loop is the longest run of the sign-off; this bench yields the cores to it.
     run.niceness = 10
-    with ThreadPoolExecutor(workers) as pool:
+    # every run waits for one of the machine's ngspice slots
+    with ThreadPoolExecutor(len(RUNS)) as pool:
         results = list(pool.map(lambda job: startup_run(run, *job), RUNS))
 
-    print(f"start_ns = {max(start for _, start, _, _, _ in results) * 1e9:.1f}")
-    for name, start, period, length, analysis in results:
+    print(f"start_ns = {max(start for _, start, *_ in results) * 1e9:.1f}")
+    for name, start, period, length, analysis, points in results:
         print(f"start_ns_{name} = {start * 1e9:.1f}")
         if period:
             print(f"ring_mhz_{name} = {1e-6 / period:.2f}")
         print(f"length_ns_{name} = {length * 1e9:.1f}")
         print(f"analysis_s_{name} = {analysis:.1f}")
+        print(f"points_{name} = {points}")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model.sim import BenchError
-from model.startup import Session, counting_start, held, ring_cycles, start_time, steady_start
+from model.startup import Session, counting_start, held, ring_cycles, start_time, swing_start
 
 STEP = 5e-12
 
@@ -29,82 +29,115 @@ def test_ring_cycles_of_a_known_signal():
     assert swings[:9] == pytest.approx([4.0] * 9, rel=1e-3)
 
 
-def test_steady_start_after_a_slow_and_a_small_phase():
-    # 10 cycles 5 % slow at full swing, then 5 at the right period and a third of the swing, then 40 steady
-    periods = [1.05e-9] * 10 + [1e-9] * 45
+def divider(edges, ratio, offset=0.3e-9):
+    """fb edges of a divider by ratio behind the ring's crossings."""
+    return np.asarray(edges)[::ratio] + offset
+
+
+def test_swing_start_after_a_small_phase():
+    # 10 cycles at full swing, 5 at a third of it, then 40 at full swing again
     amplitudes = [2.0] * 10 + [0.7] * 5 + [2.0] * 40
-    t, p, n, edges = ring(periods, amplitudes)
-    start, period = steady_start(*ring_cycles(t, p, n))
+    t, p, n, edges = ring([1e-9] * 55, amplitudes)
+    start, period = swing_start(*ring_cycles(t, p, n))
     assert start == pytest.approx(edges[15], abs=0.1e-12)
     assert period == pytest.approx(1e-9, rel=1e-6)
 
 
-def test_a_period_off_by_just_over_the_tolerance_is_not_steady():
-    periods = [1.0105e-9] * 5 + [1e-9] * 30
-    t, p, n, edges = ring(periods, [2.0] * 35)
-    start, _ = steady_start(*ring_cycles(t, p, n))
-    assert start == pytest.approx(edges[5], abs=0.1e-12)
+@pytest.mark.parametrize("share, first", [(0.89, 5), (0.91, 0)])
+def test_a_swing_just_under_the_full_share_is_not_steady(share, first):
+    edges = 1e-9 * np.arange(36)
+    swings = np.array([4.0 * share] * 5 + [4.0] * 30)
+    start, _ = swing_start(edges, swings)
+    assert start == pytest.approx(edges[first])
 
 
 def test_a_latched_ring_has_no_start():
     t = np.arange(0, 100e-9, STEP)
-    assert steady_start(*ring_cycles(t, np.full_like(t, 1.2), np.full_like(t, 1.1))) is None
+    assert swing_start(*ring_cycles(t, np.full_like(t, 1.2), np.full_like(t, 1.1))) is None
 
 
 def test_a_small_oscillation_has_no_start():
     t, p, n, _ = ring([1e-9] * 40, [0.2] * 40)
-    assert steady_start(*ring_cycles(t, p, n)) is None
+    assert swing_start(*ring_cycles(t, p, n)) is None
 
 
-def test_a_ring_still_drifting_at_the_end_has_no_start():
-    periods = list(np.linspace(1.1e-9, 1e-9, 30)) + [1.05e-9]
-    t, p, n, _ = ring(periods, [2.0] * 31)
-    assert steady_start(*ring_cycles(t, p, n)) is None
+def test_a_ring_whose_swing_falls_at_the_end_has_no_start():
+    t, p, n, _ = ring([1e-9] * 40, [2.0] * 38 + [1.0] * 2)
+    assert swing_start(*ring_cycles(t, p, n)) is None
 
 
 def test_garbled_cycles_fail():
     with pytest.raises(ValueError):
-        steady_start([1e-9, 2e-9, float("nan")], [1.0, 1.0])
+        swing_start([1e-9, 2e-9, float("nan")], [1.0, 1.0])
     with pytest.raises(ValueError):
-        steady_start([1e-9, 3e-9, 2e-9], [1.0, 1.0])
+        swing_start([1e-9, 3e-9, 2e-9], [1.0, 1.0])
     with pytest.raises(ValueError):
-        steady_start([1e-9, 2e-9, 3e-9], [1.0])
+        swing_start([1e-9, 2e-9, 3e-9], [1.0])
+
+
+RING = 1e-9 * np.arange(400)
 
 
 def test_counting_start_of_a_known_divider():
     fb = np.concatenate([[100e-9, 130e-9], 150e-9 + 16e-9 * np.arange(6)])
-    assert counting_start(fb, 16e-9) == pytest.approx(150e-9)
+    start, period = counting_start(fb, 16, RING)
+    assert start == pytest.approx(150e-9)
+    assert period == pytest.approx(16e-9)
 
 
-def test_counting_needs_two_periods_after_its_start():
-    fb = np.array([100e-9, 120e-9, 136e-9])
-    assert counting_start(fb, 16e-9) is None
-    assert counting_start(np.append(fb, 152e-9), 16e-9) == pytest.approx(120e-9)
+@pytest.mark.parametrize("share", [1.0105, 0.9895])
+def test_an_fb_period_just_outside_the_tolerance_is_not_steady(share):
+    periods = [16e-9 * share] * 3 + [16e-9] * 6
+    fb = 100e-9 + np.concatenate([[0], np.cumsum(periods)])
+    assert counting_start(fb, 16, RING)[0] == pytest.approx(fb[3])
+
+
+def test_counting_needs_its_steady_periods_after_the_start():
+    fb = np.array([100e-9, 111e-9, 122e-9, 138e-9, 154e-9, 170e-9, 186e-9])
+    assert counting_start(fb, 16, RING, periods=5) == (None, None)
+    assert counting_start(fb, 16, RING, periods=4)[0] == pytest.approx(122e-9)
 
 
 def test_a_divider_at_the_wrong_ratio_never_counts():
-    assert counting_start(150e-9 + 8e-9 * np.arange(10), 16e-9) is None
+    assert counting_start(150e-9 + 8e-9 * np.arange(10), 16, RING) == (None, None)
+    assert counting_start(150e-9 + 16e-9 * np.arange(10), 8, RING) == (None, None)
 
 
-def test_garbled_fb_edges_fail():
+def test_two_crossings_too_many_fail_the_count_and_one_does_not():
+    fb = 100.5e-9 + 16e-9 * np.arange(8)
+    assert counting_start(fb, 16, 0.97e-9 * np.arange(400)) == (None, None)
+    assert counting_start(fb, 16, np.sort(np.append(RING, 150.2e-9)))[0] == pytest.approx(fb[0])
+
+
+def test_garbled_fb_or_ring_edges_fail():
     with pytest.raises(ValueError):
-        counting_start([1e-9, "x"], 16e-9)
+        counting_start([1e-9, "x"], 16, RING)
     with pytest.raises(ValueError):
-        counting_start([2e-9, 1e-9, 3e-9], 16e-9)
+        counting_start([2e-9, 1e-9, 3e-9], 16, RING)
     with pytest.raises(ValueError):
-        counting_start([1e-9, 2e-9, 3e-9], 0)
+        counting_start([1e-9, 2e-9, 3e-9], 16, [1e-9, float("nan")])
+    with pytest.raises(ValueError):
+        counting_start([1e-9, 2e-9, 3e-9], 0, RING)
 
 
 @pytest.mark.parametrize("fb_late", [False, True])
 def test_the_later_of_ring_and_divider_sets_the_start(fb_late):
-    periods = [1.05e-9] * 10 + [1e-9] * 100
-    t, p, n, edges = ring(periods, [2.0] * 110)
+    amplitudes = [1.0] * 10 + [2.0] * 150
+    t, p, n, edges = ring([1e-9] * 160, amplitudes)
     ring_steady = edges[10]
-    fb_begin = ring_steady + (30e-9 if fb_late else -5e-9)
-    fb = np.concatenate([[fb_begin - 25e-9], fb_begin + 8e-9 * np.arange(8)])
+    fb_begin = ring_steady + (30e-9 if fb_late else -5.3e-9)
+    fb = np.concatenate([[fb_begin - 25e-9], fb_begin + 8e-9 * np.arange(int((t[-1] - fb_begin) / 8e-9) + 1)])
     start, period = start_time(t, p, n, fb, 8, 10e-9)
     assert period == pytest.approx(1e-9, rel=1e-6)
     assert start == pytest.approx(max(ring_steady, fb_begin) - 10e-9, abs=0.1e-12)
+
+
+def test_jitter_of_single_cycles_averages_out_over_fb_periods():
+    # every cycle 2 % off in turn, 8 cycles an fb period
+    periods = [1.02e-9, 0.98e-9] * 60
+    t, p, n, edges = ring(periods, [2.0] * 120)
+    start, period = start_time(t, p, n, divider(edges, 8), 8, 0.0)
+    assert start == pytest.approx(edges[0] + 0.3e-9 - 0.0, abs=0.1e-12)
 
 
 def test_a_ring_without_fb_has_no_start():
@@ -112,10 +145,16 @@ def test_a_ring_without_fb_has_no_start():
     assert start_time(t, p, n, [], 8, 0.0) == (None, pytest.approx(1e-9, rel=1e-6))
 
 
+def test_a_ring_that_stopped_has_no_start():
+    t, p, n, edges = ring([1e-9] * 100, [2.0] * 100, stop=140e-9)
+    fb = divider(edges, 8)
+    assert start_time(t[t < 118e-9], p[t < 118e-9], n[t < 118e-9], fb, 8, 0.0)[0] is not None
+    assert start_time(t, p, n, fb, 8, 0.0)[0] is None
+
+
 def test_a_start_before_the_reference_counts_as_zero():
-    t, p, n, _ = ring([1e-9] * 60, [2.0] * 60)
-    fb = 20e-9 + 8e-9 * np.arange(7)
-    start, _ = start_time(t, p, n, fb, 8, 30e-9)
+    t, p, n, edges = ring([1e-9] * 60, [2.0] * 60)
+    start, _ = start_time(t, p, n, divider(edges, 8), 8, 30e-9)
     assert start == 0.0
 
 

@@ -26,3 +26,6 @@ rejected steps. In the two standby runs at N = 16 and the typical corner, whose 
 after release, the first cycle of full swing moved by 0.3 ns or less from the 50 ps runs through the three
 changes together, and by at most 2.5 ns at any one of them. A 1 ns bound was tried too. It saved a quarter
 of the points but moved the first cycle of half a volt by up to 6.3 ns, so the bound stayed at 500 ps.
+
+The bench has since moved to judging every 25 ns, on fb periods, and the cost on the later bias is in the
+failure note "Start-up bench: 107 CPU minutes a corner once the ring runs early".

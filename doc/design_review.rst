@@ -211,8 +211,8 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        met) and 756.1 and 975.4 ns at fast (two of eight runs). The references' 400 to 500 ns start and the
        ring sink gate's 90 ns settling set it (doc/failures/startup-ring-sink-tail.md). On the present
        design, with the frequency judged on fb periods (start-up bench by hand on b6fe9ee): 972.1 ns at
-       typical, 1085.0 ns at slow (three of eight runs without a start, not met) and F_ALL at fast. The
-       bench is in the sign-off configuration at 30.8 to 48.4 CPU minutes a corner, over its 15. Open.
+       typical, 1085.0 ns at slow (three of eight runs without a start, not met) and 1013.0 ns at fast (not met). The
+       bench is in the sign-off configuration at 30.8 to 66.6 CPU minutes a corner, over its 15. Open.
    * - R3-8
      - pump_en passed a cascode gate through an nfet alone; the trim filter's off switch leaked.
      - moderate

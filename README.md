@@ -53,7 +53,7 @@ drift and hold range are rows of the project's own.
 | Duty cycle, nominal devices | 48 to 52 %, stretch | 50.05 to 50.10 / 49.63 to 49.70 / 50.41 to 50.48 % | quad bench, sign-off run |
 | Quadrature, 30 mismatch samples (typical) | at most 12 ps | 1.69 to 12.31 ps, two over 12 ps (not met) | quad bench, sign-off run |
 | Control logic bench and reset test | 0 failures, 0 unknowns | 0 failures, 0 unknown outputs | logic bench (Icarus), sign-off run |
-| Start from rest (supply ramp, standby release) | at most 1000 ns | 972.1 ns (eight runs) / 1085.0 ns (three runs without a start) / F_ALL; not met at slow | start-up bench by hand on b6fe9ee |
+| Start from rest (supply ramp, standby release) | at most 1000 ns | 972.1 ns (eight runs) / 1085.0 ns (three runs without a start) / 1013.0 ns; not met at slow and fast | start-up bench by hand on b6fe9ee |
 | CPU of the loop bench (both runs, their pre-runs and the detector run) | | 47.1 / 44.2 / 55.9 CPU minutes | sign-off run |
 | CPU of the model bench | | 31.8 / 29.0 / 39.0 CPU minutes | sign-off run |
 
@@ -65,7 +65,7 @@ The loop figures come from the two runs that the specification allows where the 
 over 30 minutes a corner (doc/design.rst, Testbenches): the whole transistor loop for 1 us costs over an hour of
 CPU a corner here. The estimates of jitter and phase noise come from simulated sensitivities and device noise
 (.noise at frozen points of the ring's cycle, charge kicks for the impulse sensitivity), because ngspice has no
-periodic noise analysis. The start-up bench is in the sign-off configuration, but by hand it took 48.4 / 30.8 / F_CPU CPU
+periodic noise analysis. The start-up bench is in the sign-off configuration, but by hand it took 48.4 / 30.8 / 66.6 CPU
 minutes at typical / slow / fast, over the 15 a corner that the sign-off run can give it. The tuning curves, the lock transient and the phase noise by source in doc/img/
 (tuning_typical.png, lock_typical.png, noise_typical.png) are from the sign-off run, typical corner.
 

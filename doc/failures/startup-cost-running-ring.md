@@ -56,7 +56,7 @@ them out could save a tenth at most, and they were kept.
 ## Status
 Open. The bench now judges fb's period rather than single ring periods, every 25 ns rather than every 50 ns,
 and sends its eight runs out at once on the machine's ngspice slots, at ngspice's default tolerances. On
-b6fe9ee it took 48.4 CPU minutes at typical, 30.8 at slow and FAST_CPU at fast (`signoff sim` by hand, one
+b6fe9ee it took 48.4 CPU minutes at typical, 30.8 at slow and 66.6 at fast (`signoff sim` by hand, one
 corner at a time, with other benches sharing the machine), against 107 minutes at typical before and the 15
 that the sign-off run can give it. Each run still holds the running ring for 700 to 960 ns, and those
 points set the cost. No change to the bench was found that keeps its eight runs, no initial condition, the

@@ -60,4 +60,9 @@ that go on well past the start at the fast corner. A candidate is judged by this
 the oscillator bench's drift at every corner.
 
 ## Status
-Open. At the slow and fast corners only the runs named above were made.
+Open. At the slow and fast corners only the runs named above were made. On the present design (the pump on
+the ring's reference, the V2I's own output mirrors and the mirror-load qbuf) the bench, now judging fb
+periods, ran all eight runs at every corner by hand on b6fe9ee: 972.1 ns at typical, 1085.0 ns at slow
+(three N = 8 runs with fb's period still falling by about 1 % a period at 1080 ns) and 1013.0 ns at fast
+(standby, N = 8, band 0, whose period still crept after a first reading of 884.5 ns). doc/design.rst,
+Testbenches, lists every run.

@@ -318,48 +318,76 @@ def read_time(slowest):
     return np.ceil(EDGE_CYCLES / slowest * 1e10) / 1e10
 
 
-def stair_times(reads):
+def stair_times(reads, settles=None):
     """Switch time of each segment of a staircase (0 for the first), the window it is read over, and the stop.
 
-    The first segment is read from FIRST_READ on; every later one settles for SETTLE first.
+    The first segment is read from FIRST_READ on; every later one settles first, for SETTLE or for its own
+    time in settles (one a segment after the first).
     """
     reads = measure._series("read times", reads, 1)
     if np.any(reads <= 0):
         raise ValueError("a read time is not positive")
+    settles = np.full(len(reads) - 1, SETTLE) if settles is None else measure._series("settle times", settles, 0)
+    if len(settles) != len(reads) - 1:
+        raise ValueError(f"{len(settles)} settle times for {len(reads) - 1} steps")
+    if np.any(settles <= 0):
+        raise ValueError("a settle time is not positive")
     starts, windows, stop = [0.0], [(FIRST_READ, FIRST_READ + reads[0])], FIRST_READ + reads[0]
-    for read in reads[1:]:
+    for read, settle in zip(reads[1:], settles):
         starts.append(stop)
-        windows.append((stop + SETTLE, stop + SETTLE + read))
-        stop += SETTLE + read
+        windows.append((stop + settle, stop + settle + read))
+        stop += settle + read
     return starts, windows, float(stop)
 
 
-def staircase(run, name, n, segments, reads):
+def staircase(run, name, n, segments, reads, settles=None, swing=False):
     """Frequencies of clk0 at N and mid trim over (band, vctrl) segments in one transient: {(band, vctrl): Hz}.
 
     The run starts at the first segment's band and vctrl, whose segment is read from FIRST_READ on. Every
-    later segment settles for SETTLE and is then read for its own time in reads.
+    later segment settles (SETTLE, or its own time in settles) and is then read for its own time in reads.
+    With swing, a silent segment reads 0 Hz instead of failing the run, and a second dict gives the ring's
+    (swing, common mode) of p0 and n0 under the same keys.
     """
     if len(reads) != len(segments):
         raise BenchError(f"{name}: {len(segments)} segments for {len(reads)} read times")
-    starts, windows, stop = stair_times(reads)
+    starts, windows, stop = stair_times(reads, settles)
 
     first_band, _ = segments[0]
     deck = oscillator_deck(run, f"{name}: tuning at N = {n}", Setting(n=n, band=first_band, trim=32), skip=tuple(BAND_BITS))
     deck = stepped_sources(run, deck, segments, starts)
-    control = [".control", "option klu", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save v(clk0)",
-               f"tran {SWEEP_STEP:.3e} {stop:.6e} {FIRST_READ:.6e} {SWEEP_STEP:.3e}", f"wrdata {name}_stairs.txt v(clk0)",
+    vectors = ["v(clk0)", "v(p0)", "v(n0)"] if swing else ["v(clk0)"]
+    control = [".control", "option klu", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors),
+               f"tran {SWEEP_STEP:.3e} {stop:.6e} {FIRST_READ:.6e} {SWEEP_STEP:.3e}", f"wrdata {name}_stairs.txt {' '.join(vectors)}",
                "quit", ".endc", ".end", ""]
     run.ngspice(name, deck + "\n".join(control))
 
-    t, v = measure.read_wrdata(run.folder / f"{name}_stairs.txt", ["v(clk0)"])["v(clk0)"]
-    return {(band, vctrl): segment_frequency(t, v, run.vdd, begin, end, f"N = {n}, band {band}, vctrl {vctrl:.3f} V")
-            for (band, vctrl), (begin, end) in zip(segments, windows)}
+    waves = measure.read_wrdata(run.folder / f"{name}_stairs.txt", vectors)
+    found, swings = {}, {}
+    for (band, vctrl), (begin, end) in zip(segments, windows):
+        where = f"N = {n}, band {band}, vctrl {vctrl:.3f} V"
+        found[(band, vctrl)], ring = window_reading(run, waves, begin, end, where, swing)
+        if swing:
+            swings[(band, vctrl)] = ring
+    return (found, swings) if swing else found
 
 
-def operating_points(run, name, n, points, read):
+def window_reading(run, waves, begin, end, where, swing):
+    """clk0's frequency over one window, and with swing the ring's (swing, common mode) there.
+
+    Without swing a silent window fails the run; with it a silent clk0 reads 0 Hz.
+    """
+    t, v = waves["v(clk0)"]
+    if not swing:
+        return segment_frequency(t, v, run.vdd, begin, end, where), None
+    inside = (t >= begin) & (t <= end)
+    ring = measure.differential_swing(t[inside], waves["v(p0)"][1][inside], waves["v(n0)"][1][inside])
+    return measure.clock_frequency(t[inside], v[inside], run.vdd), ring
+
+
+def operating_points(run, name, n, points, read, swing=False):
     """Frequencies of clk0 at N, each (band, vctrl, trim) point in a transient from its own operating point,
-    read from FIRST_READ for read (one time, or one a point): {(band, vctrl, trim): Hz}."""
+    read from FIRST_READ for read (one time, or one a point): {(band, vctrl, trim): Hz}. With swing, a silent
+    point reads 0 Hz and a second dict gives the ring's (swing, common mode) under the same keys."""
     reads = [read] * len(points) if np.isscalar(read) else list(read)
     if len(reads) != len(points):
         raise BenchError(f"{name}: {len(points)} points for {len(reads)} read times")
@@ -369,20 +397,23 @@ def operating_points(run, name, n, points, read):
     if deck.count(old) != 1:
         raise BenchError(f"the oscillator deck has no line {old!r}")
     deck = deck.replace(old, f"vctl vctrl_src 0 dc {vctrl:.5f}")
-    control = [".control", "option klu", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save v(clk0)"]
+    vectors = ["v(clk0)", "v(p0)", "v(n0)"] if swing else ["v(clk0)"]
+    control = [".control", "option klu", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors)]
     for k, ((band, vctrl, trim), read) in enumerate(zip(points, reads)):
         control += [f"alter vctl dc = {vctrl:.5f}", alter_setting(Setting(n=n, band=band, trim=trim), run.vdd, BAND_BITS + TRIM_BITS).rstrip(),
                     f"tran {SWEEP_STEP:.3e} {FIRST_READ + read:.6e} {FIRST_READ:.6e} {SWEEP_STEP:.3e}",
-                    f"wrdata {name}_{k}.txt v(clk0)", "destroy all"]
+                    f"wrdata {name}_{k}.txt {' '.join(vectors)}", "destroy all"]
     control += ["quit", ".endc", ".end", ""]
     run.ngspice(name, deck + "\n".join(control))
 
-    found = {}
+    found, swings = {}, {}
     for k, (point, read) in enumerate(zip(points, reads)):
-        t, v = measure.read_wrdata(run.folder / f"{name}_{k}.txt", ["v(clk0)"])["v(clk0)"]
-        found[point] = segment_frequency(t, v, run.vdd, FIRST_READ, FIRST_READ + read, f"N = {n}, band {point[0]}, "
-                                         f"vctrl {point[1]:.3f} V, trim {point[2]}")
-    return found
+        waves = measure.read_wrdata(run.folder / f"{name}_{k}.txt", vectors)
+        where = f"N = {n}, band {point[0]}, vctrl {point[1]:.3f} V, trim {point[2]}"
+        found[point], ring = window_reading(run, waves, FIRST_READ, FIRST_READ + read, where, swing)
+        if swing:
+            swings[point] = ring
+    return (found, swings) if swing else found
 
 
 def tuning_runs(run, jobs, workers=None):

@@ -20,7 +20,9 @@ EXTREME_SETTINGS = ((8, 0, 0, 0.5), (8, 0, 15, 0.5))
 EXTREME_TEMPS = (-40, 125)
 EXTREME_RUN = 30e-9
 EXTREME_MEASURED = 18e-9
-EXTREME_STEP = 20e-12
+# These runs give a swing and the threshold deck's drive frequency, not a band edge, so 40 ps is enough: the
+# frequency reads within 0.12 % of a 10 ps run and the swing as at 20 ps.
+EXTREME_STEP = 40e-12
 
 
 def drive_pwl(common, amplitudes, frequency, sign):

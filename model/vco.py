@@ -1,6 +1,6 @@
 """Oscillator bench (python3 -m model.vco): tuning curves, band overlap, trim step and filter, drift, swing margin."""
 
-import os
+import itertools
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -8,29 +8,70 @@ import numpy as np
 
 from . import measure
 from .blocks import trim_time_constant
-from .sim import (BAND_BITS, BANDS, EDGE_VCTRL, F_REF, SEGMENT, SWEEP_STEP, BenchError, Setting, alter_setting, main,
-                  operating_points, oscillator_deck, read_time, segment_frequency, trim_currents, tuning_run,
-                  window_levels)
+from .sim import (BAND_BITS, BANDS, EDGE_VCTRL, F_REF, FIRST_READ, SETTLE, SWEEP_STEP, BenchError, Setting, main,
+                  operating_points, oscillator_deck, read_time, stair_times, staircase, stepped_sources, trim_currents,
+                  window_levels, window_reading)
 from .swing import EXTREME_SETTINGS, extreme_readings, swing_margin
 
-# Segment and time step of each staircase, from the slowest and fastest segment of the run over the three
-# corners: 3.5 cycles of the slowest after the settle (3 at N = 8 in bands 8 to 15, as before), and 50 steps
-# a cycle of the fastest, within the 20 ps that every run had before.
-STAIRS = {"n8_low": (16e-9, 28e-12), "n8_high": (SEGMENT, 40e-12), "n16_low": (10e-9, SWEEP_STEP), "n16_high": (12e-9, SWEEP_STEP)}
+# Band tables: one transient for each N and band edge, from the operating point at band 0 and in reflected
+# Gray order, so every step switches one unit and the control voltage never moves.
+BAND_WALK = tuple(code ^ (code >> 1) for code in BANDS)
+# A unit switched in settles within SETTLE. A unit switched out starts with its plate at vss and settles as
+# its keeper charges it, so the step waits by the largest unit switched out (units 0 to 2). No walk switches
+# unit 3 out.
+UNIT_SETTLE = (6e-9, 10e-9, 16e-9)
+# Lowest band 0 and band 15 frequencies that the read windows allow for, 0.8 of the typical corner's, with
+# the period taken as linear in the band code in between
+FLOORS = {(8, 0.5): (370e6, 210e6), (8, 1.3): (520e6, 290e6), (16, 0.5): (780e6, 420e6), (16, 1.3): (900e6, 490e6)}
+
 DRIFT_TEMPS = (-40, 27, 125)
-# read from 16 ns after the ring's start, as the model bench's runs, because three bands a ratio triple the runs
-DRIFT_RUN = 30e-9
-DRIFT_MEASURED = 14e-9
 # Process spread between the corners moves the lock band, so drift is measured in the bands either side of it too.
 DRIFT_NEIGHBOURS = 1
+# read for the cycles of 0.8 x N x 50 MHz, below the slower neighbour of the lock band
+DRIFT_FLOOR = 0.8
+# The drift bands share a start where no step switches out a unit above this one; the settle after unit 2
+# was not checked at N = 8.
+DRIFT_UNIT = 1
 # K_vco: the local slope at each vctrl from two points, each from its own operating point, because after a step
 # of vctrl the ring's frequency takes about 10 ns to settle (doc/failures/model-curve-settling.md)
 KVCO_VCTRL = (0.6, 0.9, 1.2)
 KVCO_HALF_STEP = 0.05
 KVCO_BAND = 8
-# ngspice runs at a time; three corners of this bench beside the loop and model benches already hold about
-# 18 GB at about 600 MB a run
-VCO_JOBS = int(os.environ.get("VCO_JOBS", "3"))
+# trim step: the ring's gain between the end codes, at band 8 and vctrl 0.9 V
+TRIM_CODES = (0, 32, 63)
+TRIM_VCTRL = 0.9
+
+
+def largest_unit_out(before, after):
+    """Largest unit that a band step switches out, or -1 if it only switches units in."""
+    for band in (before, after):
+        if band not in BANDS:
+            raise BenchError(f"band {band} is not in the bank")
+    return (before & ~after).bit_length() - 1
+
+
+def band_settle(before, after):
+    """Settle time of a band step: SETTLE if it only switches units in, else by the largest unit switched out."""
+    unit = largest_unit_out(before, after)
+    if unit >= len(UNIT_SETTLE):
+        raise BenchError(f"the step from band {before} to {after} switches out unit {unit}, which no walk does")
+    return SETTLE if unit < 0 else UNIT_SETTLE[unit]
+
+
+def band_floor(n, vctrl, band):
+    """Lowest frequency the read windows allow for at one band, between the band 0 and band 15 floors."""
+    if (n, vctrl) not in FLOORS or band not in BANDS:
+        raise BenchError(f"no frequency floor for N = {n}, vctrl {vctrl} V, band {band}")
+    fastest, slowest = FLOORS[(n, vctrl)]
+    return 1 / (1 / fastest + (1 / slowest - 1 / fastest) * band / (len(BANDS) - 1))
+
+
+def band_table(run, n, vctrl):
+    """clk0 frequency and ring swing of every band at one N and vctrl, trim 32: ({(band, vctrl): Hz}, swings)."""
+    segments = [(band, vctrl) for band in BAND_WALK]
+    reads = [read_time(band_floor(n, vctrl, band)) for band in BAND_WALK]
+    settles = [band_settle(before, after) for before, after in zip(BAND_WALK, BAND_WALK[1:])]
+    return staircase(run, f"bands_n{n}_{round(vctrl * 1000)}mv", n, segments, reads, settles, swing=True)
 
 
 def lock_band(table, n, vmid):
@@ -66,40 +107,64 @@ def drift_bands(band):
     return [b for b in range(band - DRIFT_NEIGHBOURS, band + DRIFT_NEIGHBOURS + 1) if b in BANDS]
 
 
-def drift_frequencies(run, n, bands):
-    """clk0 frequency at each of the bands, trim 32 and vctrl = vmid, at each drift temperature in one deck:
-    {band: {temperature: Hz}}."""
-    name = f"drift_n{n}"
-    deck = oscillator_deck(run, f"{name}: bands {bands[0]} to {bands[-1]} over temperature", Setting(n=n, band=bands[0], trim=32))
+def drift_walks(bands):
+    """The bands as the fewest walks from an operating point, each step switching out no unit above DRIFT_UNIT.
+
+    Of the orders with the fewest walks the one with the shortest settling is taken, the first such order if
+    several tie. Returns a list of walks, each a list of bands.
+    """
+    if not bands or len(set(bands)) != len(bands):
+        raise BenchError(f"drift bands {bands} are empty or repeated")
+    best = None
+    for order in itertools.permutations(bands):
+        walks, settle = [[order[0]]], 0.0
+        for before, after in zip(order, order[1:]):
+            if largest_unit_out(before, after) > DRIFT_UNIT:
+                walks.append([after])
+            else:
+                walks[-1].append(after)
+                settle += band_settle(before, after)
+        if best is None or (len(walks), settle) < best[0]:
+            best = ((len(walks), settle), walks)
+    return best[1]
+
+
+def drift_frequencies(run, n, walk):
+    """clk0 frequency at each band of one walk, trim 32 and vctrl = vmid, at each drift temperature in one
+    deck: {band: {temperature: Hz}}."""
+    name = f"drift_n{n}_b{'_'.join(str(band) for band in walk)}"
+    reads = [read_time(DRIFT_FLOOR * n * F_REF)] * len(walk)
+    settles = [band_settle(before, after) for before, after in zip(walk, walk[1:])]
+    starts, windows, stop = stair_times(reads, settles)
+    deck = oscillator_deck(run, f"{name}: bands {walk} over temperature", Setting(n=n, band=walk[0], trim=32),
+                           skip=tuple(BAND_BITS))
+    deck = stepped_sources(run, deck, [(band, 0.9) for band in walk], starts)
     tied = deck.replace("rctl vctrl_src vctrl 1k", "rctl vmid vctrl 1k")
     if tied == deck:
         raise BenchError("the oscillator deck has no vctrl resistor to tie to vmid")
-    control = [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save v(clk0)"]
-    for band in bands:
-        control.append(alter_setting(Setting(n=n, band=band, trim=32), run.vdd, BAND_BITS).rstrip())
-        for temp in DRIFT_TEMPS:
-            control += [f"option temp={temp}", f"tran 20p {DRIFT_RUN:.3e} 0 20p", f"wrdata {name}_b{band}_{temp}.txt v(clk0)",
-                        "destroy all"]
+    control = [".control", "option klu", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save v(clk0)"]
+    for temp in DRIFT_TEMPS:
+        control += [f"option temp={temp}", f"tran {SWEEP_STEP:.3e} {stop:.6e} {FIRST_READ:.6e} {SWEEP_STEP:.3e}",
+                    f"wrdata {name}_{'m' if temp < 0 else ''}{abs(temp)}c.txt v(clk0)", "destroy all"]
     control += ["quit", ".endc", ".end", ""]
     run.ngspice(name, tied + "\n".join(control))
-    found = {}
-    for band in bands:
-        found[band] = {}
-        for temp in DRIFT_TEMPS:
-            t, v = measure.read_wrdata(run.folder / f"{name}_b{band}_{temp}.txt", ["v(clk0)"])["v(clk0)"]
-            found[band][temp] = segment_frequency(t, v, run.vdd, DRIFT_RUN - DRIFT_MEASURED, DRIFT_RUN,
-                                                  f"N = {n}, band {band}, {temp} C")
+    found = {band: {} for band in walk}
+    for temp in DRIFT_TEMPS:
+        waves = measure.read_wrdata(run.folder / f"{name}_{'m' if temp < 0 else ''}{abs(temp)}c.txt", ["v(clk0)"])
+        for band, (begin, end) in zip(walk, windows):
+            found[band][temp], _ = window_reading(run, waves, begin, end, f"N = {n}, band {band}, {temp} C", False)
     return found
 
 
-def kvco_points(run, n, slowest):
-    """clk0 frequency in KVCO_BAND at trim 32 at KVCO_HALF_STEP either side of each of KVCO_VCTRL: {vctrl: Hz}.
-
-    Every point is read for the cycles of slowest, the band's frequency at 0.5 V.
-    """
+def band8_points(run, n, slowest):
+    """clk0 frequency in KVCO_BAND at trim 32 at KVCO_HALF_STEP either side of each of KVCO_VCTRL, and at
+    TRIM_VCTRL for each of TRIM_CODES, every point from its own operating point and read for the cycles of
+    slowest, the band's frequency at 0.5 V: ({vctrl: Hz}, {code: Hz}, {code: (swing, common mode)})."""
     volts = [round(v + side * KVCO_HALF_STEP, 4) for v in KVCO_VCTRL for side in (-1, 1)]
-    found = operating_points(run, f"kvco_n{n}", n, [(KVCO_BAND, v, 32) for v in volts], read_time(slowest))
-    return {v: found[(KVCO_BAND, v, 32)] for v in volts}
+    points = [(KVCO_BAND, v, 32) for v in volts] + [(KVCO_BAND, TRIM_VCTRL, code) for code in TRIM_CODES]
+    found, swings = operating_points(run, f"band8_n{n}", n, points, read_time(slowest), swing=True)
+    return ({v: found[(KVCO_BAND, v, 32)] for v in volts}, {code: found[(KVCO_BAND, TRIM_VCTRL, code)] for code in TRIM_CODES},
+            {code: swings[(KVCO_BAND, TRIM_VCTRL, code)] for code in TRIM_CODES})
 
 
 def local_kvco(points, volts=KVCO_VCTRL, half=KVCO_HALF_STEP):
@@ -128,46 +193,43 @@ def kvco_spread_pct(slopes):
 
 def vco_bench(run):
     run.niceness = 10
-    edges = [(band, vctrl) for band in BANDS for vctrl in EDGE_VCTRL]
-    jobs = [("n8_low", 8, edges[:16], (0, 32, 63)), ("n8_high", 8, edges[16:], ()),
-            ("n16_low", 16, edges[:16], (0, 32, 63)), ("n16_high", 16, edges[16:], ())]
+    edges = [(n, vctrl) for n in (8, 16) for vctrl in EDGE_VCTRL]
 
-    # Runs that need no other's result go out first, the staircases ahead of the short ones. The bench keeps
-    # VCO_JOBS ngspice at a time, so its share of the cores stays fixed whatever else the sign-off run holds.
-    with ThreadPoolExecutor(VCO_JOBS) as pool:
-        stair_runs = [pool.submit(tuning_run, run, *job, STAIRS[job[0]][0], (8, 0.9), STAIRS[job[0]][1], True)
-                      for job in jobs]
+    # Every run that needs no other's result goes out at once; the machine's ngspice slots bound how many run.
+    with ThreadPoolExecutor(16) as pool:
+        table_runs = {edge: pool.submit(band_table, run, *edge) for edge in edges}
         current_runs = {n: pool.submit(trim_currents, run, n) for n in (8, 16)}
         levels_run = pool.submit(window_levels, run)
         tau_run = pool.submit(trim_time_constant, run)
         extreme_runs = [pool.submit(extreme_readings, run, setting) for setting in EXTREME_SETTINGS]
-        stairs = [future.result() for future in stair_runs]
-        low, high, low16, high16 = stairs
-        top = (low16[0] | high16[0], low16[1])
-        table = {(8, band, vctrl): f for (band, vctrl), f in (low[0] | high[0]).items()}
-        table |= {(16, band, vctrl): f for (band, vctrl), f in top[0].items()}
+        tables = {edge: future.result() for edge, future in table_runs.items()}
+        table = {(n, band, vctrl): f for (n, _), (found, _) in tables.items() for (band, vctrl), f in found.items()}
         levels = levels_run.result()
         bands = {n: lock_band(table, n, levels["vmid"]) for n in (8, 16)}
-        drifts = {n: pool.submit(drift_frequencies, run, n, drift_bands(bands[n])) for n in (8, 16)}
-        kvco_runs = {n: pool.submit(kvco_points, run, n, table[(n, KVCO_BAND, EDGE_VCTRL[0])]) for n in (8, 16)}
+        drift_runs = [(n, pool.submit(drift_frequencies, run, n, walk)) for n in (8, 16) for walk in drift_walks(drift_bands(bands[n]))]
+        slowest = {n: table[(n, KVCO_BAND, EDGE_VCTRL[0])] or band_floor(n, EDGE_VCTRL[0], KVCO_BAND) for n in (8, 16)}
+        point_runs = {n: pool.submit(band8_points, run, n, slowest[n]) for n in (8, 16)}
 
         # A silent segment is reported and reads 0 Hz. A figure that would rest on one is left out, so that
         # its row fails for want of a figure rather than on a made-up number.
+        points = {n: future.result() for n, future in point_runs.items()}
         readings = {}
-        for (name, n, _, trims), (found, trimmed, swings) in zip(jobs, stairs):
-            for key, (swing, common) in swings.items():
-                if key[0] == "trim":
-                    where, f = f"N = {n}, trim {key[1]}, band 8, vctrl 0.90 V", trimmed[key[1]]
-                else:
-                    where, f = f"N = {n}, trim 32, band {key[0]}, vctrl {key[1]:.2f} V", found[key]
-                readings[where] = (swing, common, f)
-                print(f"# {where}: {f / 1e6:.2f} MHz, ring swing {swing:.3f} V")
+        for (n, _), (found, swings) in tables.items():
+            for (band, vctrl), (swing, common) in swings.items():
+                readings[f"N = {n}, trim 32, band {band}, vctrl {vctrl:.2f} V"] = (swing, common, found[(band, vctrl)])
+        for n, (_, trimmed, swings) in points.items():
+            for code, (swing, common) in swings.items():
+                readings[f"N = {n}, trim {code}, band {KVCO_BAND}, vctrl {TRIM_VCTRL:.2f} V"] = (swing, common, trimmed[code])
+        for where, (swing, _, f) in readings.items():
+            print(f"# {where}: {f / 1e6:.2f} MHz, ring swing {swing:.3f} V")
         margin, silent = swing_margin(run, readings, [future.result() for future in extreme_runs], pool)
-        drift = {(n, band): found for n in (8, 16) for band, found in drifts[n].result().items()}
-        slopes = {(n, v): k for n in (8, 16) for v, k in local_kvco(kvco_runs[n].result()).items()}
+        drift = {}
+        for n, future in drift_runs:
+            drift |= {(n, band): found for band, found in future.result().items()}
+        slopes = {(n, v): k for n in (8, 16) for v, k in local_kvco(points[n][0]).items()}
         currents = {n: future.result() for n, future in current_runs.items()}
         tau = tau_run.result()
-    ends = {8: low[1], 16: top[1]}
+    ends = {n: points[n][1] for n in (8, 16)}
 
     def running(*values):
         return all(value > 0 for value in values)

@@ -262,6 +262,25 @@ def test_staircase_times():
     assert sim.stair_times([5e-9])[2] == pytest.approx(first + 5e-9, rel=1e-12)
 
 
+def test_staircase_times_with_a_settle_for_each_step():
+    starts, windows, stop = sim.stair_times([5e-9, 7e-9, 6e-9], [10e-9, 3e-9])
+    first = sim.FIRST_READ
+    assert starts == pytest.approx([0, first + 5e-9, first + 5e-9 + 10e-9 + 7e-9], rel=1e-12)
+    assert [begin - start for start, (begin, _) in zip(starts[1:], windows[1:])] == pytest.approx([10e-9, 3e-9], rel=1e-9)
+    assert [end - begin for begin, end in windows] == pytest.approx([5e-9, 7e-9, 6e-9], rel=1e-9)
+    assert stop == pytest.approx(first + 5e-9 + 10e-9 + 7e-9 + 3e-9 + 6e-9, rel=1e-12)
+    # with the settles swapped the run ends at the same time, the second segment is read earlier and the third alike
+    swapped = sim.stair_times([5e-9, 7e-9, 6e-9], [3e-9, 10e-9])
+    assert swapped[2] == pytest.approx(stop, rel=1e-12)
+    assert swapped[1][1][0] < windows[1][0] and swapped[1][2][0] == pytest.approx(windows[2][0], rel=1e-12)
+
+
+@pytest.mark.parametrize("settles", [[10e-9], [10e-9, 3e-9, 3e-9], [10e-9, 0.0], [10e-9, np.nan]])
+def test_staircase_times_refuse_a_wrong_or_garbled_settle(settles):
+    with pytest.raises(ValueError):
+        sim.stair_times([5e-9, 7e-9, 6e-9], settles)
+
+
 @pytest.mark.parametrize("reads", [[], [5e-9, -1e-9], [5e-9, np.nan], ["x"]])
 def test_staircase_times_refuse_garbled_read_times(reads):
     with pytest.raises(ValueError):

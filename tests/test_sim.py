@@ -1,6 +1,9 @@
+from types import SimpleNamespace
+
+import numpy as np
 import pytest
 
-from model.sim import BenchError, Setting, echoed
+from model.sim import BenchError, Setting, echoed, window_reading
 
 
 def test_echoed_reads_each_tagged_value():
@@ -70,3 +73,35 @@ def test_slots_need_one(monkeypatch):
     monkeypatch.setenv("NGSPICE_SLOTS", "0")
     with pytest.raises(BenchError):
         sim.slot_count()
+
+
+def square_waves(frequency, stop, points=20000, vdd=1.8, silent_after=None):
+    t = np.linspace(0, stop, points)
+    clk = np.where((t * frequency) % 1 < 0.5, vdd, 0.0)
+    if silent_after is not None:
+        clk[t > silent_after] = vdd
+    p = 0.6 + 0.4 * np.sin(2 * np.pi * frequency * t)
+    n = 0.6 - 0.4 * np.sin(2 * np.pi * frequency * t)
+    return {"v(clk0)": (t, clk), "v(p0)": (t, p), "v(n0)": (t, n)}
+
+
+def test_window_reading_of_a_known_clock():
+    run = SimpleNamespace(vdd=1.8)
+    waves = square_waves(400e6, 40e-9)
+    f, ring = window_reading(run, waves, 10e-9, 30e-9, "test", True)
+    assert f == pytest.approx(400e6, rel=1e-3)
+    assert ring[0] == pytest.approx(1.6, rel=1e-3)
+    assert ring[1] == pytest.approx(0.6, abs=1e-6)
+    f, ring = window_reading(run, waves, 10e-9, 30e-9, "test", False)
+    assert f == pytest.approx(400e6, rel=1e-3) and ring is None
+
+
+def test_window_reading_of_a_silent_clock():
+    run = SimpleNamespace(vdd=1.8)
+    waves = square_waves(400e6, 40e-9, silent_after=12e-9)
+    # with swing a silent clk0 is a reading of 0 Hz, without it the run fails
+    assert window_reading(run, waves, 15e-9, 30e-9, "test", True)[0] == 0.0
+    with pytest.raises(BenchError):
+        window_reading(run, waves, 15e-9, 30e-9, "test", False)
+    # the window is the one given: read before the clock stops, it runs
+    assert window_reading(run, waves, 0, 12e-9, "test", True)[0] == pytest.approx(400e6, rel=1e-2)

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from model.sim import BenchError
-from model.vco import drift_bands, drift_span_pct, kvco_spread_pct, local_kvco, lock_band, worst_drift_pct
+from model.sim import SETTLE, BenchError
+from model.vco import (BAND_WALK, FLOORS, UNIT_SETTLE, band_floor, band_settle, drift_bands, drift_span_pct, drift_walks,
+                       kvco_spread_pct, largest_unit_out, local_kvco, lock_band, worst_drift_pct)
 
 
 def tuning_table(n, slope):
@@ -113,3 +114,80 @@ def test_kvco_spread_takes_the_worst_side_in_either_order():
 def test_kvco_spread_refuses_missing_garbled_or_falling_gains(slopes):
     with pytest.raises((BenchError, ValueError)):
         kvco_spread_pct(slopes)
+
+
+def test_band_walk_visits_every_band_once_switching_one_unit_a_step():
+    assert sorted(BAND_WALK) == list(range(16))
+    assert BAND_WALK[0] == 0
+    for before, after in zip(BAND_WALK, BAND_WALK[1:]):
+        assert bin(before ^ after).count("1") == 1
+
+
+def test_band_settle_waits_by_the_largest_unit_switched_out():
+    assert band_settle(0, 1) == SETTLE
+    assert band_settle(1, 3) == SETTLE
+    assert band_settle(3, 2) == UNIT_SETTLE[0]
+    assert band_settle(2, 1) == UNIT_SETTLE[1]
+    assert band_settle(1, 2) == UNIT_SETTLE[0]
+    # 7 to 8 switches unit 3 in and units 0, 1 and 2 out
+    assert band_settle(7, 8) == UNIT_SETTLE[2]
+    assert SETTLE < UNIT_SETTLE[0] < UNIT_SETTLE[1] < UNIT_SETTLE[2]
+    # unit 3 out is a step no walk takes
+    with pytest.raises(BenchError):
+        band_settle(8, 7)
+    with pytest.raises(BenchError):
+        band_settle(15, 16)
+
+
+def test_largest_unit_out():
+    assert largest_unit_out(0, 15) == -1
+    assert largest_unit_out(15, 0) == 3
+    assert largest_unit_out(6, 5) == 1
+    assert largest_unit_out(5, 6) == 0
+    with pytest.raises(BenchError):
+        largest_unit_out(-1, 3)
+
+
+def test_band_floor_interpolates_the_period():
+    fastest, slowest = FLOORS[(8, 0.5)]
+    assert band_floor(8, 0.5, 0) == pytest.approx(fastest, rel=1e-12)
+    assert band_floor(8, 0.5, 15) == pytest.approx(slowest, rel=1e-12)
+    # a third of the way in period, not in frequency
+    assert band_floor(8, 0.5, 5) == pytest.approx(1 / (2 / (3 * fastest) + 1 / (3 * slowest)), rel=1e-12)
+    for n, vctrl in FLOORS:
+        floors = [band_floor(n, vctrl, band) for band in range(16)]
+        assert all(a > b for a, b in zip(floors, floors[1:]))
+    with pytest.raises(BenchError):
+        band_floor(10, 0.5, 3)
+    with pytest.raises(BenchError):
+        band_floor(8, 0.9, 3)
+    with pytest.raises(BenchError):
+        band_floor(8, 0.5, 16)
+
+
+def test_drift_walks_chain_bands_with_small_steps_only():
+    # 5 to 6 switches unit 0 out, 6 to 7 switches unit 0 in: one walk
+    assert drift_walks([5, 6, 7]) == [[5, 6, 7]]
+    # 7 and 8 differ in four units, three of them switched out one way and unit 3 the other
+    assert drift_walks([6, 7, 8]) == [[6, 7], [8]]
+    assert drift_walks([8, 7, 6]) == [[8], [6, 7]]
+    assert drift_walks([14, 15]) == [[14, 15]]
+    assert drift_walks([15, 14]) == [[14, 15]]
+    assert drift_walks([3]) == [[3]]
+
+
+def test_drift_walks_cover_every_band_exactly_once():
+    for lock in range(16):
+        bands = drift_bands(lock)
+        walks = drift_walks(bands)
+        assert sorted(band for walk in walks for band in walk) == sorted(bands)
+        for walk in walks:
+            for before, after in zip(walk, walk[1:]):
+                assert largest_unit_out(before, after) <= 1
+
+
+def test_drift_walks_refuse_empty_or_repeated_bands():
+    with pytest.raises(BenchError):
+        drift_walks([])
+    with pytest.raises(BenchError):
+        drift_walks([6, 6, 7])

@@ -21,7 +21,7 @@ EXTREME_TEMPS = (-40, 125)
 EXTREME_RUN = 30e-9
 EXTREME_MEASURED = 18e-9
 # These runs give a swing and the threshold deck's drive frequency, not a band edge, so 40 ps is enough: the
-# frequency reads within 0.12 % of a 10 ps run and the swing as at 20 ps.
+# frequency reads within 0.12 % of a 10 ps run and the swing within about 1 mV of a 20 ps run.
 EXTREME_STEP = 40e-12
 
 

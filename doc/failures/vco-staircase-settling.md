@@ -21,5 +21,7 @@ so every step switches one unit and the larger units are switched out at most on
 step is 4 ns when units are only switched in, and 6, 10 or 16 ns when unit 0, 1 or 2 is switched out. On the
 walk above these settles put every band within 0.06 % of its settled value at N = 16. At N = 8, 0.5 V the walk
 held each band too briefly to check the 16 ns after unit 2. At typical the band table now reads f_low
-262.58 MHz and f_high 1121.39 MHz, and the band overlap rose from 60.39 to 62.28 %. The bench costs
-12.3 CPU minutes at typical.
+262.58 MHz and f_high 1121.39 MHz, and the band overlap rose from 60.39 to 62.28 %. At slow it rose from
+48.39 to 58.71 %. The former N = 16 staircase, run again at slow, read band 0 at 0.5 V 2.2 % fast right after
+the start in band 8, which had set the 48.39 % of bands 0 and 1. The bench costs 12.3 / 10.1 / 14.6 CPU
+minutes at typical / slow / fast.

@@ -8,7 +8,7 @@ import numpy as np
 
 from . import measure
 from .blocks import trim_time_constant
-from .sim import (BAND_BITS, BANDS, EDGE_VCTRL, F_REF, FIRST_READ, SETTLE, SWEEP_STEP, BenchError, Setting, main,
+from .sim import (BAND_BITS, BANDS, EDGE_VCTRL, F_REF, FIRST_READ, SWEEP_STEP, BenchError, Setting, main,
                   operating_points, oscillator_deck, read_time, stair_times, staircase, stepped_sources, trim_currents,
                   window_levels, window_reading)
 from .swing import EXTREME_SETTINGS, extreme_readings, swing_margin
@@ -16,10 +16,11 @@ from .swing import EXTREME_SETTINGS, extreme_readings, swing_margin
 # Band tables: one transient for each N and band edge, from the operating point at band 0 and in reflected
 # Gray order, so every step switches one unit and the control voltage never moves.
 BAND_WALK = tuple(code ^ (code >> 1) for code in BANDS)
-# A unit switched in settles within SETTLE. A unit switched out starts with its plate at vss and settles as
-# its keeper charges it, so the step waits by the largest unit switched out (units 0 to 2). No walk switches
-# unit 3 out.
-UNIT_SETTLE = (6e-9, 10e-9, 16e-9)
+# Settle after a band step, for the slow corner's keepers at N = 8 and 0.5 V. A unit switched in settles within
+# a few cycles. A unit switched out starts with its plate at vss and settles as its keeper charges it, so the
+# step waits by the largest unit switched out (units 0 to 2). No walk switches unit 3 out.
+SWITCH_IN_SETTLE = 6e-9
+UNIT_SETTLE = (8e-9, 14e-9, 24e-9)
 # Lowest band 0 and band 15 frequencies that the read windows allow for, 0.8 of the typical corner's, with
 # the period taken as linear in the band code in between
 FLOORS = {(8, 0.5): (370e6, 210e6), (8, 1.3): (520e6, 290e6), (16, 0.5): (780e6, 420e6), (16, 1.3): (900e6, 490e6)}
@@ -51,11 +52,11 @@ def largest_unit_out(before, after):
 
 
 def band_settle(before, after):
-    """Settle time of a band step: SETTLE if it only switches units in, else by the largest unit switched out."""
+    """Settle time of a band step, by the largest unit it switches out."""
     unit = largest_unit_out(before, after)
     if unit >= len(UNIT_SETTLE):
         raise BenchError(f"the step from band {before} to {after} switches out unit {unit}, which no walk does")
-    return SETTLE if unit < 0 else UNIT_SETTLE[unit]
+    return SWITCH_IN_SETTLE if unit < 0 else UNIT_SETTLE[unit]
 
 
 def band_floor(n, vctrl, band):
@@ -161,10 +162,11 @@ def band8_points(run, n, slowest):
     TRIM_VCTRL for each of TRIM_CODES, every point from its own operating point and read for the cycles of
     slowest, the band's frequency at 0.5 V: ({vctrl: Hz}, {code: Hz}, {code: (swing, common mode)})."""
     volts = [round(v + side * KVCO_HALF_STEP, 4) for v in KVCO_VCTRL for side in (-1, 1)]
-    points = [(KVCO_BAND, v, 32) for v in volts] + [(KVCO_BAND, TRIM_VCTRL, code) for code in TRIM_CODES]
+    trims = [(KVCO_BAND, TRIM_VCTRL, code) for code in TRIM_CODES]
+    points = [(KVCO_BAND, v, 32) for v in volts] + trims
     found, swings = operating_points(run, f"band8_n{n}", n, points, read_time(slowest), swing=True)
-    return ({v: found[(KVCO_BAND, v, 32)] for v in volts}, {code: found[(KVCO_BAND, TRIM_VCTRL, code)] for code in TRIM_CODES},
-            {code: swings[(KVCO_BAND, TRIM_VCTRL, code)] for code in TRIM_CODES})
+    return ({v: found[(KVCO_BAND, v, 32)] for v in volts}, {point[2]: found[point] for point in trims},
+            {point[2]: swings[point] for point in trims})
 
 
 def local_kvco(points, volts=KVCO_VCTRL, half=KVCO_HALF_STEP):
@@ -206,7 +208,8 @@ def vco_bench(run):
         table = {(n, band, vctrl): f for (n, _), (found, _) in tables.items() for (band, vctrl), f in found.items()}
         levels = levels_run.result()
         bands = {n: lock_band(table, n, levels["vmid"]) for n in (8, 16)}
-        drift_runs = [(n, pool.submit(drift_frequencies, run, n, walk)) for n in (8, 16) for walk in drift_walks(drift_bands(bands[n]))]
+        walks = [(n, walk) for n in (8, 16) for walk in drift_walks(drift_bands(bands[n]))]
+        drift_runs = [(n, pool.submit(drift_frequencies, run, n, walk)) for n, walk in walks]
         slowest = {n: table[(n, KVCO_BAND, EDGE_VCTRL[0])] or band_floor(n, EDGE_VCTRL[0], KVCO_BAND) for n in (8, 16)}
         point_runs = {n: pool.submit(band8_points, run, n, slowest[n]) for n in (8, 16)}
 

@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
-from model.sim import SETTLE, BenchError
-from model.vco import (BAND_WALK, FLOORS, UNIT_SETTLE, band_floor, band_settle, drift_bands, drift_span_pct, drift_walks,
-                       kvco_spread_pct, largest_unit_out, local_kvco, lock_band, worst_drift_pct)
+from model.sim import BenchError
+from model.vco import (BAND_WALK, FLOORS, SWITCH_IN_SETTLE, UNIT_SETTLE, band_floor, band_settle, drift_bands,
+                       drift_span_pct, drift_walks, kvco_spread_pct, largest_unit_out, local_kvco, lock_band,
+                       worst_drift_pct)
 
 
 def tuning_table(n, slope):
@@ -124,14 +125,14 @@ def test_band_walk_visits_every_band_once_switching_one_unit_a_step():
 
 
 def test_band_settle_waits_by_the_largest_unit_switched_out():
-    assert band_settle(0, 1) == SETTLE
-    assert band_settle(1, 3) == SETTLE
+    assert band_settle(0, 1) == SWITCH_IN_SETTLE
+    assert band_settle(1, 3) == SWITCH_IN_SETTLE
     assert band_settle(3, 2) == UNIT_SETTLE[0]
     assert band_settle(2, 1) == UNIT_SETTLE[1]
     assert band_settle(1, 2) == UNIT_SETTLE[0]
     # 7 to 8 switches unit 3 in and units 0, 1 and 2 out
     assert band_settle(7, 8) == UNIT_SETTLE[2]
-    assert SETTLE < UNIT_SETTLE[0] < UNIT_SETTLE[1] < UNIT_SETTLE[2]
+    assert SWITCH_IN_SETTLE < UNIT_SETTLE[0] < UNIT_SETTLE[1] < UNIT_SETTLE[2]
     # unit 3 out is a step no walk takes
     with pytest.raises(BenchError):
         band_settle(8, 7)

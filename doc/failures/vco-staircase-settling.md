@@ -17,11 +17,14 @@ value 4 ns after a unit was switched in or unit 0 was switched out. After unit 1
 
 ## Fix
 Each staircase now holds vctrl and walks the bands in reflected Gray order from the operating point at band 0,
-so every step switches one unit and the larger units are switched out at most once or twice. The settle after a
-step is 4 ns when units are only switched in, and 6, 10 or 16 ns when unit 0, 1 or 2 is switched out. On the
-walk above these settles put every band within 0.06 % of its settled value at N = 16. At N = 8, 0.5 V the walk
-held each band too briefly to check the 16 ns after unit 2. At typical the band table now reads f_low
-262.58 MHz and f_high 1121.39 MHz, and the band overlap rose from 60.39 to 62.28 %. At slow it rose from
-48.39 to 58.71 %. The former N = 16 staircase, run again at slow, read band 0 at 0.5 V 2.2 % fast right after
-the start in band 8, which had set the 48.39 % of bands 0 and 1. The bench costs 12.3 / 10.1 / 14.6 CPU
-minutes at typical / slow / fast.
+so every step switches one unit and the larger units are switched out at most once or twice. The first
+version waited 4 ns after a step that only switched units in, and 6, 10 or 16 ns after one that switched
+out unit 0, 1 or 2. That held at typical, but at the slow corner, N = 8 and 0.5 V, single steps held for 40 ns
+(by hand) read 0.05, 0.06 and 0.3 % fast in those windows: the keepers are slowest there. The bench now waits
+6 ns, or 8, 14 or 24 ns, after which those steps read within 0.05 % of their settled period.
+
+With these settles the bench (by hand on 7aa62b7) reads f_low 262.60 / 229.23 / 314.42 MHz
+and f_high 1121.39 / 981.19 / 1313.94 MHz at typical / slow / fast. The band overlap
+rose from 60.39 / 48.39 / 61.50 % to 62.09 / 58.39 / 62.58 %. The former N = 16
+staircase, run again at slow, read band 0 at 0.5 V 2.2 % fast right after the start in band 8, which had set
+the 48.39 % of bands 0 and 1. The bench costs 16.7 / 14.8 / 21.6 CPU minutes at typical / slow / fast.

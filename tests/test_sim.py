@@ -1,8 +1,10 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 from model import sim
-from model.sim import BenchError, Setting, echoed
+from model.sim import BenchError, Setting, echoed, window_reading
 
 
 def test_echoed_reads_each_tagged_value():
@@ -128,3 +130,54 @@ def test_read_time_holds_the_edge_cycles_of_the_slowest_frequency():
     assert sim.read_time(700e6) == pytest.approx(5e-9, rel=1e-9)
     # rounded up to the next 0.1 ns
     assert sim.read_time(400e6) == pytest.approx(8.8e-9, rel=1e-9)
+
+
+def test_staircase_times_with_a_settle_for_each_step():
+    starts, windows, stop = sim.stair_times([5e-9, 7e-9, 6e-9], [10e-9, 3e-9])
+    first = sim.FIRST_READ
+    assert starts == pytest.approx([0, first + 5e-9, first + 5e-9 + 10e-9 + 7e-9], rel=1e-12)
+    assert [begin - start for start, (begin, _) in zip(starts[1:], windows[1:])] == pytest.approx([10e-9, 3e-9], rel=1e-9)
+    assert [end - begin for begin, end in windows] == pytest.approx([5e-9, 7e-9, 6e-9], rel=1e-9)
+    assert stop == pytest.approx(first + 5e-9 + 10e-9 + 7e-9 + 3e-9 + 6e-9, rel=1e-12)
+    # with the settles swapped the run ends at the same time, the second segment is read earlier and the third alike
+    swapped = sim.stair_times([5e-9, 7e-9, 6e-9], [3e-9, 10e-9])
+    assert swapped[2] == pytest.approx(stop, rel=1e-12)
+    assert swapped[1][1][0] < windows[1][0] and swapped[1][2][0] == pytest.approx(windows[2][0], rel=1e-12)
+
+
+@pytest.mark.parametrize("settles", [[10e-9], [10e-9, 3e-9, 3e-9], [10e-9, 0.0], [10e-9, np.nan]])
+def test_staircase_times_refuse_a_wrong_or_garbled_settle(settles):
+    with pytest.raises(ValueError):
+        sim.stair_times([5e-9, 7e-9, 6e-9], settles)
+
+
+def square_waves(frequency, stop, points=20000, vdd=1.8, silent_after=None):
+    t = np.linspace(0, stop, points)
+    clk = np.where((t * frequency) % 1 < 0.5, vdd, 0.0)
+    if silent_after is not None:
+        clk[t > silent_after] = vdd
+    p = 0.6 + 0.4 * np.sin(2 * np.pi * frequency * t)
+    n = 0.6 - 0.4 * np.sin(2 * np.pi * frequency * t)
+    return {"v(clk0)": (t, clk), "v(p0)": (t, p), "v(n0)": (t, n)}
+
+
+def test_window_reading_of_a_known_clock():
+    run = SimpleNamespace(vdd=1.8)
+    waves = square_waves(400e6, 40e-9)
+    f, ring = window_reading(run, waves, 10e-9, 30e-9, "test", True)
+    assert f == pytest.approx(400e6, rel=1e-3)
+    assert ring[0] == pytest.approx(1.6, rel=1e-3)
+    assert ring[1] == pytest.approx(0.6, abs=1e-6)
+    f, ring = window_reading(run, waves, 10e-9, 30e-9, "test", False)
+    assert f == pytest.approx(400e6, rel=1e-3) and ring is None
+
+
+def test_window_reading_of_a_silent_clock():
+    run = SimpleNamespace(vdd=1.8)
+    waves = square_waves(400e6, 40e-9, silent_after=12e-9)
+    # with swing a silent clk0 is a reading of 0 Hz, without it the run fails
+    assert window_reading(run, waves, 15e-9, 30e-9, "test", True)[0] == 0.0
+    with pytest.raises(BenchError):
+        window_reading(run, waves, 15e-9, 30e-9, "test", False)
+    # the window is the one given: read before the clock stops, it runs
+    assert window_reading(run, waves, 0, 12e-9, "test", True)[0] == pytest.approx(400e6, rel=1e-2)

@@ -23,3 +23,15 @@ loop-step3: model-osdi venv
 # the whole transistor loop for 1 us, about an hour of CPU at one corner
 loop-step4: model-osdi venv ctrl-cosim
 	signoff sim signoff/tyrstrobe.toml loop_whole --corner typical --out $(STEPS_DIR)/loop
+
+# The whole transistor loop at every corner, outside CI: about an hour of CPU a corner, and one ngspice slot
+# each once the lock point is found. make -j3 loop-whole runs the three corners at once.
+WHOLE_CORNERS := typical slow fast
+WHOLE_DIR := $(BUILD)/loop_whole
+
+.PHONY: loop-whole $(addprefix loop-whole-,$(WHOLE_CORNERS))
+
+loop-whole: $(addprefix loop-whole-,$(WHOLE_CORNERS))
+
+$(addprefix loop-whole-,$(WHOLE_CORNERS)): loop-whole-%: model-osdi venv ctrl-cosim
+	signoff sim signoff/tyrstrobe.toml loop_whole --corner $* --out $(WHOLE_DIR)/$*

@@ -3,8 +3,9 @@
 The whole transistor loop would take over an hour of CPU a corner to settle, so two runs stand in for it, as
 the specification allows: the settling run, with the ring and dividers behavioural and fitted to this corner's
 tuning runs and every other block on transistors, runs 1 us from the pump's release and gives the lock wander
-and the static phase error; ten reference cycles of the whole transistor loop from the same start show the
-right count and a correction of the right sign, and give the power and the reference spur.
+and the static phase error; ten reference cycles of the whole transistor loop, started once fb's period is
+steady and judged against a twin with the pump held off, show the right count and the pump's correction, and
+give the power and the reference spur.
 """
 
 import os
@@ -24,7 +25,7 @@ from .sim import (BAND_BITS, F_REF, F_TARGET, N_LOOP, NSEL_BITS, T_REF, TRIM_BIT
 STEP = 25e-12
 RUN = 1e-6
 TRANSISTOR_CYCLES = 10
-TRANSISTOR_WINDOW = (0.5, 2.0)
+TRANSISTOR_WINDOW = (0.75, 1.25)
 # the behavioural ring's input stands for the V2I pair's gate (nfet_03v3_nvt, w = 6, l = 0.5), an estimate
 RING_INPUT_CAP = 20e-15
 INITIAL_ERROR = 100e-12
@@ -33,10 +34,19 @@ START_BELOW = 1e-3
 RESET_RELEASE = 5e-9
 REFINE_DWELL = 16e-9
 MODEL_RUN = 2e-6
-# Detector and pump charge over the transistor run's span: two settling cycles, then fb 225 ps early to 225 ps
-# late. The steps are 25 ps from 75 ps early on, where a run placed late has its span, and 50 ps further early,
-# which only a run that starts early reaches; every span still holds three offsets.
-DETECTOR_OFFSETS = (0, 0) + tuple(k * 1e-12 for k in (-225, -175, -125)) + tuple(k * 25e-12 for k in range(-3, 10))
+# Detector and pump charge over the transistor run's span: two settling cycles, then fb 75 ps early to 150 ps
+# late in 25 ps steps. Both runs start 75 to 125 ps late and the charge crosses zero 15 to 25 ps early, so
+# every span holds at least three offsets.
+DETECTOR_OFFSETS = (0, 0) + tuple(k * 25e-12 for k in range(-3, 7))
+# The transistor cycles start only once fb's period is steady: a line through the twin's last STEADY_PERIODS
+# fb periods before the pump's release must move by at most STEADY_BOUND a cycle. A line rather than each
+# change, because a settled fb period still reads 1 ps up and down from cycle to cycle at the 25 ps step.
+STEADY_PERIODS = 5
+STEADY_BOUND = 0.5e-12
+# the pumped run and its twin must agree at the first pumped edge, before the pump has acted
+TWIN_MATCH = 10e-12
+# the pumped run's reference moves from its last unpumped edge on, by at least this much less than half a cycle
+SHIFT_MARGIN = 1e-9
 TRIM_FILTER_NODES = ["vtr", "vtf"] + [f"rf{k}" for k in range(1, 10)]
 CLOCKS = ["clk0", "clk90", "clk180", "clk270"]
 LOGIC_OUT = ["trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "pump_en", "trim_load"]
@@ -104,20 +114,42 @@ CTRL_OUT = BAND_BITS + TRIM_BITS + ["trim_load"] + NSEL_BITS + ["pump_en", "pres
 # register writes on the reference edges after the reset synchroniser: CONTROL forces band and trim with the
 # search off, then BAND, then WAIT, as the bias is already at its operating point
 CONTROL_FORCED = 0x1A
-# The wait holds the pump off for four cycles after the band write, so that the switched band plates settle
-# before the step: with no wait, fb's period still moved by 20 ps a cycle at the release.
-PLATE_WAIT = 4
+# The wait holds the pump off after the band write, so that the switched band plates settle before the
+# step. fb's period moved by 20 ps a cycle at the release with no wait, and by up to 5 ps a cycle after four.
+PLATE_WAIT = 6
 FIRST_WRITE_EDGE = 3
 
 
-def register_writes(band):
-    return [(0x1, CONTROL_FORCED), (0x2, band), (0x4, PLATE_WAIT)]
+def register_writes(band, wait=PLATE_WAIT):
+    return [(0x1, CONTROL_FORCED), (0x2, band), (0x4, wait)]
 
 
 def pumped_edge_index(writes):
-    """The first reference edge that ctrl pumps on: PLATE_WAIT cycles after the edge of the last write, and one
-    more for pump_en to rise."""
-    return FIRST_WRITE_EDGE + len(writes) - 1 + PLATE_WAIT + 1
+    """The first reference edge that ctrl pumps on: the last wait written, counted from the edge of the last
+    write, and one more for pump_en to rise."""
+    waits = [data for address, data in writes if address == 0x4]
+    if not waits:
+        raise BenchError("the register writes set no wait")
+    return FIRST_WRITE_EDGE + len(writes) - 1 + waits[-1] + 1
+
+
+def reference_source(vdd, t_ref_delay, stop, shift=(0, 0.0)):
+    """The reference as a PWL square wave with 100 ps edges from t_ref_delay, every edge from index shift[0] on
+    moved by shift[1], which must leave that cycle longer than half a period."""
+    edge, delay = shift
+    if not -T_REF / 2 + 200e-12 < delay < T_REF:
+        raise BenchError(f"a reference shift of {delay * 1e9:.3f} ns is outside the cycle")
+    points = [(0.0, 0.0)]
+    k = 0
+    while True:
+        rise = t_ref_delay + k * T_REF + (delay if k >= edge else 0.0)
+        if rise > stop:
+            break
+        points += [(rise, 0.0), (rise + 100e-12, vdd), (rise + T_REF / 2, vdd), (rise + T_REF / 2 + 100e-12, 0.0)]
+        k += 1
+    pairs = [f"{t:.6e} {v:.4f}" for t, v in points]
+    lines = [" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+    return "vref ref_src 0 pwl(" + "\n+ ".join(lines) + ")\n"
 
 
 def register_sources(writes, t_ref_delay, vdd):
@@ -192,11 +224,13 @@ cwire_cmp_lo cmp_lo 0 6f
 """
 
 
-def loop_deck(run, band, v_start, v_trim, t_ref_delay, stop, ring=None):
+def loop_deck(run, band, v_start, v_trim, t_ref_delay, stop, ring=None, wait=PLATE_WAIT, shift=(0, 0.0),
+              pump_off=False):
     """The loop with the control logic in d_cosim, its outputs through kit buffers.
 
     ring is None for the whole transistor loop, or (gain, curvature, v_lock) of the lock band for the
-    settling run, whose ring and dividers are behavioural.
+    settling run, whose ring and dividers are behavioural. shift moves the reference (reference_source). With
+    pump_off the pump's enable is held low by the bench, and ctrl's own enable drives only a load.
     """
     vdd = run.vdd
     so = run.root / "build" / "cosim" / "ctrl_cosim.so"
@@ -219,9 +253,9 @@ def loop_deck(run, band, v_start, v_trim, t_ref_delay, stop, ring=None):
 vdd vdd 0 {vdd}
 vdd_bench vdd_bench 0 {vdd}
 * reference through 50 ohm with 100 ps edges
-vref ref_src 0 pulse(0 {vdd} {t_ref_delay:.6e} 100p 100p {T_REF / 2 - 100e-12:.6e} {T_REF:.6e})
 rref ref_src ref_in 50
 """
+    deck += reference_source(vdd, t_ref_delay, stop, shift)
     if ring is None:
         deck += TOP + clock_loads(CLOCKS)
     else:
@@ -239,7 +273,7 @@ xbuf_preset_off s_preset_off 0 0 vdd_bench vdd_bench preset_off sky130_fd_sc_hd_
 * by an edge at 10 ps; the release comes after the first reference edge.
 v_rst rst 0 pwl(0 {vdd} 10p {vdd} 60p 0 {release:.6e} 0 {release + 50e-12:.6e} {vdd})
 """
-    deck += register_sources(register_writes(band), t_ref_delay, vdd)
+    deck += register_sources(register_writes(band, wait), t_ref_delay, vdd)
     digital_in = [f"d_{name}" for name in CTRL_IN]
     digital_out = [f"d_{name}" for name in CTRL_OUT]
     deck += f"a_in [{' '.join(CTRL_IN)}] [{' '.join(digital_in)}] logic_in\n"
@@ -253,6 +287,9 @@ v_rst rst 0 pwl(0 {vdd} 10p {vdd} 60p 0 {release:.6e} 0 {release + 50e-12:.6e} {
     for name in CTRL_OUT:
         if name in ("preset1", "preset0", "lock", "error") or (ring is not None and name in ("bypass", *BAND_BITS)):
             deck += f"cload_{name} l_{name} 0 2f\n"
+        elif name == "pump_en" and pump_off:
+            deck += "cload_pump_en l_pump_en 0 2f\nv_pump_off s_pump_off 0 dc 0\n"
+            deck += "xbuf_pump_en s_pump_off 0 0 vdd_bench vdd_bench pump_en sky130_fd_sc_hd__buf_2\n"
         else:
             deck += f"xbuf_{name} l_{name} 0 0 vdd_bench vdd_bench {name} sky130_fd_sc_hd__buf_2\n"
     deck += f".ic v({at}vctrl)={v_start:.6f} v({at}vc1)={v_start:.6f}"
@@ -276,7 +313,7 @@ def model_residue(run, gain, curvature, v_lock, step, detector, f_start):
     """The behavioural loop from the same start, its ring the lock band fitted about the lock voltage and its
     detector and pump the line fitted to their measured charge over the step's span.
 
-    The ring's frequency is scaled so that it starts at f_start, the transistor run's before the release, and
+    The ring's frequency is scaled so that it starts at f_start, the twin's over the transistor cycles, and
     detector is (gain, phase of zero charge, pump current). Returns the phase errors, one per reference cycle.
     """
     kpd, phase_zero, icp = detector
@@ -303,9 +340,10 @@ def model_residue(run, gain, curvature, v_lock, step, detector, f_start):
 
 def loop_vectors(transistor):
     """The vectors that a loop run writes, by role, in their order: ref and fb at the detector, vctrl and
-    pump_en, and on transistors clk0 and the supply current."""
+    ctrl's pump enable (before its buffer, so a twin with the pump held off still shows ctrl's release), and on
+    transistors clk0 and the supply current."""
     at = "xtop." if transistor else ""
-    roles = {"ref": f"v({at}ref)", "fb": f"v({at}fb)", "vctrl": f"v({at}vctrl)", "pump_en": "v(pump_en)"}
+    roles = {"ref": f"v({at}ref)", "fb": f"v({at}fb)", "vctrl": f"v({at}vctrl)", "pump_en": "v(l_pump_en)"}
     if transistor:
         roles |= {"clk0": "v(clk0)", "supply": "i(vdd)"}
     return roles
@@ -380,12 +418,13 @@ class LoopRun:
     release: float
 
 
-def loop_run(run, name, band, v_start, v_trim, t_ref_delay, after_release, ring=None):
+def loop_run(run, name, band, v_start, v_trim, t_ref_delay, after_release, ring=None, wait=PLATE_WAIT, shift=(0, 0.0),
+             pump_off=False):
     """A loop run to after_release past the first pumped reference edge, which must be the one that the
-    register writes set."""
-    index = pumped_edge_index(register_writes(band))
-    stop = t_ref_delay + index * T_REF + after_release
-    deck = loop_deck(run, band, v_start, v_trim, t_ref_delay, stop, ring)
+    register writes set. A twin with the pump held off counts ctrl's release all the same."""
+    index = pumped_edge_index(register_writes(band, wait))
+    stop = t_ref_delay + index * T_REF + shift[1] + after_release
+    deck = loop_deck(run, band, v_start, v_trim, t_ref_delay, stop, ring, wait, shift, pump_off)
     run.ngspice(name, deck.replace("loop.txt", f"{name}.txt"))
     data = read_loop(run, f"{name}.txt", ring is None)
     ref_edges, fb_edges = detector_edges(data, run.vdd, f"{name}.txt")
@@ -403,56 +442,133 @@ def pre_run(run, name, band, v_start, v_trim, t_ref_delay, expected, ring=None):
     return free_running_error(made.fb_edges, made.release, made.pumped_edge, expected)
 
 
-def secant(points):
-    """The reference delay that the line through the last two (delay, error) points puts at INITIAL_ERROR."""
-    (d1, e1), (d2, e2) = points[-2:]
-    slope = (e2 - e1) / (d2 - d1) if abs(d2 - d1) > 1e-12 else -1.0
-    # the ring runs in ctrl's reset band until the band write, so the error moves by about minus the ratio
-    # of that band's frequency to the lock band's, and by more while the switched plates settle
-    if not -2.5 < slope < -0.4:
-        raise BenchError(f"the phase error moved by {slope:.2f} s/s with the reference's delay, -0.4 to -2.5 expected")
-    return d2 + (INITIAL_ERROR - e2) / slope
+def placed_run(run, name, band, v_start, v_trim, after_release, ring, window=(0.75, 1.25)):
+    """The settling run, its reference placed by a pre-run so that the first pumped cycle starts INITIAL_ERROR
+    late, within the window (shares of INITIAL_ERROR).
 
-
-def placed_run(run, name, band, v_start, v_trim, after_release, ring=None, window=(0.75, 1.25), either_sign=False):
-    """Pre-runs place the reference so that the first pumped cycle starts INITIAL_ERROR late, then the run,
-    which must start within the window (shares of INITIAL_ERROR), early or late where either_sign.
-
-    Returns the run and the phase errors from its first pumped reference edge on.
+    The behavioural ring keeps one band, so the error moves by exactly minus the reference's delay. Returns
+    the run and the phase errors from its first pumped reference edge on.
     """
-    # ctrl switches the band from its reset value to the forced one on a reference edge, so on transistors the
-    # fb edges move with the reference's delay as well, and not quite in proportion while the switched plates
-    # settle. Two pre-runs give the error at two delays, and the run takes the delay that the line through them
-    # puts at the initial error; a run that misses is itself a third point, and the run is made once more from
-    # the line through the last two. The behavioural ring keeps one band, so there the error moves by exactly
-    # minus the delay and one pre-run places it.
     first_delay = T_REF / 2 + 2e-9
     first_error, period = pre_run(run, f"{name}_prerun", band, v_start, v_trim, first_delay, 0.0, ring)
     if first_delay + first_error - INITIAL_ERROR < 1e-9:
         first_error += period
-    second_delay = first_delay + first_error - INITIAL_ERROR
-    points = [(first_delay, first_error)]
-    if ring is None:
-        second_error, _ = pre_run(run, f"{name}_prerun2", band, v_start, v_trim, second_delay, INITIAL_ERROR)
-        points.append((second_delay, second_error))
-        t_ref_delay = secant(points)
-    else:
-        t_ref_delay = second_delay
+    made = loop_run(run, name, band, v_start, v_trim, first_delay + first_error - INITIAL_ERROR, after_release, ring)
+    times, errors = pumped_errors(made)
+    if not window[0] * INITIAL_ERROR < errors[0] < window[1] * INITIAL_ERROR:
+        raise BenchError(f"the first pumped cycle of {name} starts {errors[0] * 1e12:.1f} ps off, not near "
+                         f"{INITIAL_ERROR * 1e12:.0f} ps: the fb edges moved between the pre-run and the run")
+    return made, times, errors
 
-    for attempt in range(2 if ring is None else 1):
-        made = loop_run(run, name if attempt == 0 else f"{name}_again", band, v_start, v_trim, t_ref_delay,
-                        after_release, ring)
-        ref_edges = made.ref_edges[made.ref_edges >= made.pumped_edge - T_REF / 4]
-        ref_edges = ref_edges[ref_edges < made.fb_edges[-1] - T_REF / 2]
-        times, errors = measure.phase_errors(ref_edges, made.fb_edges)
-        start = abs(errors[0]) if either_sign else errors[0]
-        if window[0] * INITIAL_ERROR < start < window[1] * INITIAL_ERROR:
-            return made, times, errors
-        if ring is None and attempt == 0:
-            points.append((t_ref_delay, free_running_error(made.fb_edges, made.release, made.pumped_edge, INITIAL_ERROR)[0]))
-            t_ref_delay = secant(points)
-    raise BenchError(f"the first pumped cycle of {name} starts {errors[0] * 1e12:.1f} ps off, not near "
-                     f"{INITIAL_ERROR * 1e12:.0f} ps: the fb edges moved between the pre-runs and the run")
+
+def pumped_errors(made):
+    """Reference edges and phase errors of a run from its first pumped edge to its last whole cycle."""
+    ref_edges = made.ref_edges[made.ref_edges >= made.pumped_edge - T_REF / 4]
+    ref_edges = ref_edges[ref_edges < made.fb_edges[-1] - T_REF / 2]
+    return measure.phase_errors(ref_edges, made.fb_edges)
+
+
+def steady_drift(fb_edges, release):
+    """fb's period change per cycle at the release: the slope of a line through the last STEADY_PERIODS periods
+    before it, which must lie within STEADY_BOUND."""
+    before = measure._increasing("fb edges", fb_edges, 1)
+    before = before[before < release]
+    if len(before) < STEADY_PERIODS + 1:
+        raise BenchError(f"{len(before)} fb edges before the pump's release, {STEADY_PERIODS + 1} needed")
+    periods = np.diff(before[-(STEADY_PERIODS + 1):])
+    slope = float(np.polyfit(np.arange(STEADY_PERIODS), periods, 1)[0])
+    if not abs(slope) <= STEADY_BOUND:
+        raise BenchError(f"fb's period still moves by {slope * 1e12:.2f} ps a cycle at the pump's release, "
+                         f"{STEADY_BOUND * 1e12:.1f} ps allowed: the wait is too short")
+    return slope
+
+
+def placement_shift(ref_edge, fb_edges, error):
+    """The move of the reference from its last unpumped edge on that puts ref_edge, the twin's first pumped
+    reference edge, error ahead of one of the twin's fb edges: the smallest move of at least SHIFT_MARGIN
+    more than minus half a cycle."""
+    ref_edge = measure._number("reference edge", ref_edge)
+    moves = measure._increasing("fb edges", fb_edges, 1) - error - ref_edge
+    moves = moves[moves >= -T_REF / 2 + SHIFT_MARGIN]
+    if not len(moves) or moves[0] > T_REF / 2 + SHIFT_MARGIN:
+        raise BenchError("the twin has no fb edge within a cycle of its first pumped reference edge")
+    return float(moves[0])
+
+
+def twin_errors(pumped_times, twin):
+    """The twin's phase errors at the pumped run's reference edges."""
+    _, errors = measure.phase_errors(pumped_times, twin.fb_edges)
+    return errors
+
+
+def pump_correction(pumped, twin, model):
+    """The pumped run's correction towards zero relative to its twin, over the model's relative to a ring left at
+    the twin's drift, both over the same cycles from the pumped run's first error.
+
+    A dead pump gives a ratio near 0, a reversed one a negative ratio. Returns the ratio and the two corrections.
+    """
+    pumped = measure._series("pumped errors", pumped, 2)
+    twin = measure._series("twin errors", twin, 2)
+    model = measure._series("model errors", model, 2)
+    if not len(pumped) == len(twin) == len(model):
+        raise ValueError(f"{len(pumped)} pumped, {len(twin)} twin and {len(model)} model errors")
+    sign = np.sign(pumped[0])
+    if sign == 0:
+        raise ValueError("the pumped run starts at zero error")
+    drift = twin[-1] - twin[0]
+    transistor = sign * (drift - (pumped[-1] - pumped[0]))
+    modelled = sign * (drift - (model[-1] - model[0]))
+    if not modelled > 0:
+        raise ValueError(f"the model corrects by {modelled * 1e12:.2f} ps, towards zero expected")
+    return float(transistor / modelled), float(transistor), float(modelled)
+
+
+def model_error(pumped, model):
+    """Largest gap between the pumped run and the model over the same cycles, over the first error."""
+    pumped = measure._series("pumped errors", pumped, 2)
+    model = measure._series("model errors", model, len(pumped))
+    if pumped[0] == 0:
+        raise ValueError("the pumped run starts at zero error")
+    return float(np.max(np.abs(pumped - model[:len(pumped)])) / abs(pumped[0]))
+
+
+@dataclass
+class TransistorRuns:
+    """The ten pumped transistor cycles and their twin, with the start's drift and the reference's move."""
+    made: LoopRun
+    times: np.ndarray
+    errors: np.ndarray
+    twin: LoopRun
+    twin_errors: np.ndarray
+    drift: float
+    shift: float
+
+
+def transistor_runs(run, band, v_start, v_trim, after_release):
+    """The twin with the pump held off, then the pumped run with its reference moved so that its first pumped
+    cycle starts INITIAL_ERROR late.
+
+    Up to the last unpumped reference edge the two decks are the same, so the twin's fb edges there are the
+    pumped run's. The twin runs half a cycle further, for the pumped run's longer last cycle. ctrl counts its
+    wait in reference edges, so moving the reference from the last unpumped edge on leaves the band write
+    and the plates' settling where they were, and the first pumped edge is still the one that the writes set.
+    """
+    t_ref_delay = T_REF / 2 + 2e-9
+    twin = loop_run(run, "twin", band, v_start, v_trim, t_ref_delay, after_release + T_REF / 2 + SHIFT_MARGIN,
+                    pump_off=True)
+    drift = steady_drift(twin.fb_edges, twin.release)
+    shift = placement_shift(twin.pumped_edge, twin.fb_edges, INITIAL_ERROR)
+    index = pumped_edge_index(register_writes(band))
+    made = loop_run(run, "loop", band, v_start, v_trim, t_ref_delay, after_release, shift=(index - 1, shift))
+    times, errors = pumped_errors(made)
+    if not TRANSISTOR_WINDOW[0] * INITIAL_ERROR < errors[0] < TRANSISTOR_WINDOW[1] * INITIAL_ERROR:
+        raise BenchError(f"the first pumped cycle starts {errors[0] * 1e12:.1f} ps off, not near "
+                         f"{INITIAL_ERROR * 1e12:.0f} ps as the twin placed it")
+    twin_at = twin_errors(times, twin)
+    if abs(errors[0] - twin_at[0]) > TWIN_MATCH:
+        raise BenchError(f"the pumped run and its twin differ by {(errors[0] - twin_at[0]) * 1e12:.1f} ps at the "
+                         "first pumped edge, before the pump has acted")
+    return TransistorRuns(made, times, errors, twin, twin_at, drift, shift)
 
 
 def clock_edges(made, vdd):
@@ -462,18 +578,14 @@ def clock_edges(made, vdd):
 
 
 def transistor_checks(clk_edges, fb_edges, times, errors):
-    """Ring cycles in each fb cycle, and the sign of the correction, over the transistor run's pumped cycles."""
+    """Ring cycles in each fb cycle over the transistor run's pumped cycles, and its correction towards zero
+    (the pump's own share is judged against the twin)."""
     fb_edges = fb_edges[(fb_edges >= times[0] - T_REF / 2) & (fb_edges <= times[-1] + T_REF / 2)]
     counts = [int(np.count_nonzero((clk_edges >= a) & (clk_edges < b))) for a, b in zip(fb_edges[:-1], fb_edges[1:])]
     if len(counts) < TRANSISTOR_CYCLES - 1 or set(counts) != {N_LOOP}:
         raise BenchError(f"the transistor run counted {sorted(set(counts))} ring cycles in {len(counts)} fb cycles, "
                          f"{N_LOOP} in each expected")
-    # towards zero, from either side
-    correction = (errors[0] - errors[-1]) * np.sign(errors[0])
-    if not correction > 0:
-        raise BenchError(f"the transistor run moved the phase error from {errors[0] * 1e12:.1f} to "
-                         f"{errors[-1] * 1e12:.1f} ps: a correction of the wrong sign")
-    return len(counts), correction
+    return len(counts), float((errors[0] - errors[-1]) * np.sign(errors[0]))
 
 
 def clock_figures(made, clk_edges, vdd, window):
@@ -490,16 +602,13 @@ def loop_bench(run):
     gain, curvature = fitted_ring(samples, v_lock)
     v_start = v_lock - START_BELOW
 
-    # the ten transistor cycles and the settling run from the same start, side by side
-    # On transistors the switched band plates settle by an amount that depends on the ring's phase at the band
-    # write, so the placement missed by 200 ps at the fast corner; the transistor run takes 50 to 200 ps early
-    # or late, and the model starts from the error that the transistor run started with.
+    # the transistor runs, the settling run and the detector run side by side
     after = (TRANSISTOR_CYCLES + 0.75) * T_REF
-    whole, settling, detector = side_by_side([
-        (placed_run, run, "loop", band, v_start, v_trim, after, None, TRANSISTOR_WINDOW, True),
+    pair, settling, detector = side_by_side([
+        (transistor_runs, run, band, v_start, v_trim, after),
         (placed_run, run, "settle", band, v_start, v_trim, RUN, (gain, curvature, v_lock)),
         (detector_charges, run, N_LOOP, v_lock, DETECTOR_OFFSETS, "pump_charge", True)])
-    made, times, errors = whole
+    made, times, errors = pair.made, pair.times, pair.errors
     settled, s_times, s_errors = settling
     charges, icp, _, _ = detector
 
@@ -516,13 +625,17 @@ def loop_bench(run):
         kpd, phase_zero = span_line(DETECTOR_OFFSETS, charges, icp, errors[0])
     except ValueError as error:
         raise BenchError(f"detector and pump charge: {error}") from None
-    f_start = N_LOOP / free_period(made.fb_edges, made.release)
+    # The model's ring runs at the twin's mean fb period over the ten cycles, which holds the ring's own step
+    # when trim_load falls at the release; the model error is then judged on the steady start.
+    twin_period = T_REF + (pair.twin_errors[-1] - pair.twin_errors[0]) / (len(errors) - 1)
+    f_start = N_LOOP / twin_period
     modelled = model_residue(run, gain, curvature, v_lock, errors[0], (kpd, phase_zero, icp), f_start)
     if len(modelled) < max(90, len(s_errors)):
         raise BenchError(f"the behavioural run gave {len(modelled)} cycles, {max(90, len(s_errors))} needed")
-    model_error = np.max(np.abs(errors - modelled[:len(errors)])) / abs(errors[0])
+    ratio, pumped_share, model_share = pump_correction(errors, pair.twin_errors, modelled[:len(errors)])
+    mismatch = model_error(errors, modelled)
 
-    plot_lock(run, s_times, s_errors, settled.data["vctrl"], settled.pumped_edge, times, errors)
+    plot_lock(run, s_times, s_errors, settled.data["vctrl"], settled.pumped_edge, times, errors, pair.twin_errors)
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {v_lock:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
@@ -531,8 +644,15 @@ def loop_bench(run):
     print(f"lock_wander_ps = {wander * 1e12:.3f}")
     print(f"static_phase_error_ps = {static * 1e12:.3f}")
     print(f"settling_cycles = {len(s_errors)}")
+    print(f"start_drift_ps = {pair.drift * 1e12:.3f}")
+    print(f"reference_shift_ns = {pair.shift * 1e9:.3f}")
     print(f"transistor_initial_error_ps = {errors[0] * 1e12:.2f}")
     print(f"transistor_correction_ps = {correction * 1e12:.2f}")
+    print(f"twin_start_offset_ps = {(errors[0] - pair.twin_errors[0]) * 1e12:.2f}")
+    print(f"twin_drift_ps = {(pair.twin_errors[-1] - pair.twin_errors[0]) * 1e12:.2f}")
+    print(f"pump_correction_ps = {pumped_share * 1e12:.2f}")
+    print(f"model_correction_ps = {model_share * 1e12:.2f}")
+    print(f"pump_correction_ratio = {ratio:.3f}")
     print(f"transistor_fb_cycles = {count}")
     print(f"ref_spur_dbc = {spur:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
@@ -543,18 +663,27 @@ def loop_bench(run):
     print(f"detector_zero_ps = {phase_zero * 1e12:.2f}")
     print(f"model_window_ps = {np.mean(modelled[len(s_errors) - 10:len(s_errors)]) * 1e12:.3f}")
     print(f"model_residue_ps = {np.mean(modelled[80:90]) * 1e12:.3f}")
-    print(f"model_error_pct = {100 * model_error:.2f}")
+    print(f"model_error_pct = {100 * mismatch:.2f}")
 
 
 def whole_bench(run):
-    """The whole transistor loop for 1 us after the release, outside the sign-off run (about an hour of CPU)."""
+    """The whole transistor loop for 1 us after the release, outside the sign-off run (about an hour of CPU).
+    A pump-off pre-run to the first pumped edge places it, as the twin does in the loop bench."""
     band, v_lock, vmid, kvco, v_trim, samples = lock_point(run)
-    made, times, errors = placed_run(run, "loop", band, v_lock - START_BELOW, v_trim, RUN, None, TRANSISTOR_WINDOW, True)
+    v_start = v_lock - START_BELOW
+    t_ref_delay = T_REF / 2 + 2e-9
+    pre = loop_run(run, "prerun", band, v_start, v_trim, t_ref_delay, T_REF + SHIFT_MARGIN, pump_off=True)
+    drift = steady_drift(pre.fb_edges, pre.release)
+    shift = placement_shift(pre.pumped_edge, pre.fb_edges, INITIAL_ERROR)
+    index = pumped_edge_index(register_writes(band))
+    made = loop_run(run, "loop", band, v_start, v_trim, t_ref_delay, RUN, shift=(index - 1, shift))
+    times, errors = pumped_errors(made)
     clk_edges = clock_edges(made, run.vdd)
     count, correction = transistor_checks(clk_edges, made.fb_edges, times, errors)
     _, spur, power = clock_figures(made, clk_edges, run.vdd, (times[-11], times[-1]))
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {v_lock:.4f}")
+    print(f"start_drift_ps = {drift * 1e12:.3f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
     print(f"lock_wander_ps = {measure.lock_wander(errors, 10) * 1e12:.3f}")
     print(f"static_phase_error_ps = {measure.static_phase_error(errors, 10) * 1e12:.3f}")
@@ -563,14 +692,15 @@ def whole_bench(run):
     print(f"fb_cycles = {count}")
 
 
-def plot_lock(run, times, errors, vctrl, release, t_whole, e_whole):
+def plot_lock(run, times, errors, vctrl, release, t_whole, e_whole, e_twin):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     upper.plot((times - release) * 1e9, errors * 1e12, marker=".", lw=1, label="settling run (ring and dividers behavioural)")
-    upper.plot((t_whole - release) * 1e9, e_whole * 1e12, marker="x", lw=0, label="whole loop on transistors")
+    upper.plot((t_whole - t_whole[0]) * 1e9, e_whole * 1e12, marker="x", lw=0, label="whole loop on transistors")
+    upper.plot((t_whole - t_whole[0]) * 1e9, e_twin * 1e12, marker="+", lw=0, label="its twin, pump held off")
     upper.axhline(0, color="k", lw=0.5)
     upper.set_ylabel("phase error (ps)")
     upper.legend(fontsize=7)
@@ -578,7 +708,7 @@ def plot_lock(run, times, errors, vctrl, release, t_whole, e_whole):
     upper.set_title(f"tyrstrobe lock, N = 16, {run.corner} corner, schematic")
     lower.plot((t - release) * 1e9, v, lw=0.8)
     lower.set_ylabel("vctrl, settling run (V)")
-    lower.set_xlabel("time from pump release (ns)")
+    lower.set_xlabel("time from the first pumped reference edge (ns)")
     figure.tight_layout()
     figure.savefig(run.folder / "lock.png", dpi=80)
     plt.close(figure)

@@ -69,13 +69,13 @@ def test_charge_inputs_shared_by_both_fits():
 
 def test_span_line_on_the_loop_offsets():
     from model.loop import DETECTOR_OFFSETS
-    for start in (-150e-12, 60e-12, 200e-12):
+    for start in (75e-12, 100e-12, 125e-12):
         gain, zero = blocks.span_line(DETECTOR_OFFSETS, line_charges(1.2, -18e-12, DETECTOR_OFFSETS), ICP, start)
         assert gain == pytest.approx(1.2, rel=1e-9)
         assert zero == pytest.approx(-18e-12, abs=1e-15)
 
 
-@pytest.mark.parametrize("start", [55e-12, 100e-12, 130e-12, 195e-12])
+@pytest.mark.parametrize("start", [75e-12, 100e-12, 125e-12])
 def test_loop_offsets_give_the_fine_grid_line_for_a_late_start(start):
     from model.loop import DETECTOR_OFFSETS
     # a step of 40 ps around zero, slope 1 outside it, so the line depends on which offsets fall in the span

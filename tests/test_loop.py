@@ -46,7 +46,7 @@ def run_edges(ring_cycles, t_end=12 * T_REF):
     return clk, fb
 
 
-def test_transistor_checks_count_and_sign():
+def test_transistor_checks_count_and_correction():
     clk, fb = run_edges(16)
     times = 1e-9 + np.arange(11) * T_REF
     errors = np.linspace(100e-12, 40e-12, 11)
@@ -55,11 +55,12 @@ def test_transistor_checks_count_and_sign():
     assert correction == pytest.approx(60e-12, abs=1e-15)
 
 
-def test_transistor_checks_wrong_sign_fails():
+def test_transistor_checks_report_a_move_away_from_zero():
+    # the pump's share is judged against the twin, so a run that drifts away is reported, not failed
     clk, fb = run_edges(16)
     times = 1e-9 + np.arange(11) * T_REF
-    with pytest.raises(BenchError, match="wrong sign"):
-        loop.transistor_checks(clk, fb, times, np.linspace(40e-12, 100e-12, 11))
+    _, correction = loop.transistor_checks(clk, fb, times, np.linspace(40e-12, 100e-12, 11))
+    assert correction == pytest.approx(-60e-12, abs=1e-15)
 
 
 @pytest.mark.parametrize("ring_cycles", [8, 15, 17, 32])
@@ -139,29 +140,13 @@ def test_free_running_error_bad_edges_fail(fb):
         loop.free_running_error(fb, 162e-9, 172e-9, 0.0)
 
 
-def test_secant_lands_on_the_initial_error():
-    # error falls 1.5 s/s with the delay; 12 ns gives -4.6 ns
-    points = [(12e-9, -4.6e-9), (7.3e-9, 2.45e-9)]
-    delay = loop.secant(points)
-    slope = (2.45e-9 + 4.6e-9) / (7.3e-9 - 12e-9)
-    assert 2.45e-9 + slope * (delay - 7.3e-9) == pytest.approx(loop.INITIAL_ERROR, abs=1e-16)
-    # the order of the two points does not matter
-    assert loop.secant(points[::-1]) == pytest.approx(delay, abs=1e-16)
-
-
-@pytest.mark.parametrize("points", [[(10e-9, 1e-9), (12e-9, 3e-9)], [(10e-9, 1e-9), (12e-9, -9e-9)]])
-def test_secant_implausible_slope_fails(points):
-    with pytest.raises(BenchError):
-        loop.secant(points)
-
-
 def test_transistor_checks_early_start_corrects_upwards():
     clk, fb = run_edges(16)
     times = 1e-9 + np.arange(11) * T_REF
     count, correction = loop.transistor_checks(clk, fb, times, np.linspace(-100e-12, -30e-12, 11))
     assert correction == pytest.approx(70e-12, abs=1e-15)
-    with pytest.raises(BenchError, match="wrong sign"):
-        loop.transistor_checks(clk, fb, times, np.linspace(-30e-12, -100e-12, 11))
+    _, correction = loop.transistor_checks(clk, fb, times, np.linspace(-30e-12, -100e-12, 11))
+    assert correction == pytest.approx(-70e-12, abs=1e-15)
 
 
 def test_free_period_of_the_last_edges_before_release():
@@ -176,9 +161,15 @@ def test_free_period_of_the_last_edges_before_release():
 # release edge
 
 def test_pumped_edge_index_follows_the_writes():
-    writes = loop.register_writes(6)
+    writes = loop.register_writes(6, 4)
     assert loop.pumped_edge_index(writes) == 10
-    assert loop.pumped_edge_index(writes + [(0x4, loop.PLATE_WAIT)]) == 11
+    assert loop.pumped_edge_index(writes + [(0x4, 4)]) == 11
+    assert loop.pumped_edge_index(loop.register_writes(6, 7)) == 13
+
+
+def test_pumped_edge_index_without_a_wait_fails():
+    with pytest.raises(BenchError):
+        loop.pumped_edge_index([(0x1, loop.CONTROL_FORCED), (0x2, 6)])
 
 
 class FakeRun:
@@ -191,16 +182,19 @@ class FakeRun:
         return ""
 
 
+INDEX = loop.pumped_edge_index(loop.register_writes(6))
+
+
 def release_waves(release_after):
     """ref every T_REF from 2 ns, fb 100 ps behind it, pump_en rising 3 ns after reference edge release_after."""
-    t = np.arange(0.0, 14 * T_REF, 1e-12)
+    t = np.arange(0.0, (INDEX + 4) * T_REF, 1e-12)
     ref = np.where(((t - 2e-9) % T_REF < T_REF / 2) & (t >= 2e-9), VDD, 0.0)
     fb = np.where(((t - 2.1e-9) % T_REF < T_REF / 2) & (t >= 2.1e-9), VDD, 0.0)
     pump = np.where(t > 2e-9 + release_after * T_REF + 3e-9, VDD, 0.0)
     return {"ref": (t, ref), "fb": (t, fb), "vctrl": (t, t * 0 + 0.9), "pump_en": (t, pump)}
 
 
-@pytest.mark.parametrize("release_after, fails", [(9, False), (8, True), (10, True)])
+@pytest.mark.parametrize("release_after, fails", [(INDEX - 1, False), (INDEX - 2, True), (INDEX, True)])
 def test_loop_run_checks_the_release_edge(monkeypatch, tmp_path, release_after, fails):
     monkeypatch.setattr(loop, "loop_deck", lambda *args: "deck loop.txt")
     monkeypatch.setattr(loop, "read_loop", lambda run, name, transistor=True: release_waves(release_after))
@@ -209,14 +203,14 @@ def test_loop_run_checks_the_release_edge(monkeypatch, tmp_path, release_after, 
             loop.loop_run(FakeRun(tmp_path), "pre", 6, 0.9, 0.8, 2e-9, T_REF / 2)
     else:
         made = loop.loop_run(FakeRun(tmp_path), "pre", 6, 0.9, 0.8, 2e-9, T_REF / 2)
-        assert made.pumped_edge == pytest.approx(2e-9 + 10 * T_REF, abs=30e-12)
-        assert made.release == pytest.approx(2e-9 + 9 * T_REF + 3e-9, abs=30e-12)
+        assert made.pumped_edge == pytest.approx(2e-9 + INDEX * T_REF, abs=30e-12)
+        assert made.release == pytest.approx(2e-9 + (INDEX - 1) * T_REF + 3e-9, abs=30e-12)
         assert made.release < made.pumped_edge
 
 
 def test_pre_run_error_from_the_edges_before_release(monkeypatch, tmp_path):
     monkeypatch.setattr(loop, "loop_deck", lambda *args: "deck loop.txt")
-    monkeypatch.setattr(loop, "read_loop", lambda run, name, transistor=True: release_waves(9))
+    monkeypatch.setattr(loop, "read_loop", lambda run, name, transistor=True: release_waves(INDEX - 1))
     error, period = loop.pre_run(FakeRun(tmp_path), "pre", 6, 0.9, 0.8, 2e-9, 0.0)
     assert error == pytest.approx(100e-12, abs=2e-12)
     assert period == pytest.approx(T_REF, abs=2e-12)
@@ -225,7 +219,7 @@ def test_pre_run_error_from_the_edges_before_release(monkeypatch, tmp_path):
 # detector offsets
 
 @pytest.mark.parametrize("zero", [-45e-12, -20e-12, 5e-12])
-@pytest.mark.parametrize("start", [-200e-12, -120e-12, -50e-12, 50e-12, 130e-12, 200e-12])
+@pytest.mark.parametrize("start", [75e-12, 100e-12, 125e-12])
 def test_detector_offsets_hold_three_in_every_span(start, zero):
     offsets = np.array(loop.DETECTOR_OFFSETS[2:])
     low, high = min(start, zero) - 25e-12, max(start, zero) + 25e-12
@@ -239,3 +233,170 @@ def test_side_by_side_keeps_the_order():
     assert loop.side_by_side([(pow, 2, 3), (pow, 3, 2), (divmod, 7, 2)]) == [8, 9, (3, 1)]
     with pytest.raises(ZeroDivisionError):
         loop.side_by_side([(divmod, 1, 0)])
+
+
+# reference and its move
+
+def reference_rises(text):
+    values = [float(v) for v in text.split("pwl(")[1].split(")")[0].replace("\n+", " ").split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    rising = (levels[1:] > levels[:-1])
+    return 0.5 * (times[1:][rising] + times[:-1][rising])
+
+
+def test_reference_source_moves_the_edges_from_the_shift_on():
+    plain = reference_rises(loop.reference_source(VDD, 12e-9, 200e-9))
+    moved = reference_rises(loop.reference_source(VDD, 12e-9, 200e-9, (5, 3e-9)))
+    assert plain == pytest.approx(12.05e-9 + np.arange(len(plain)) * T_REF, abs=1e-15)
+    assert moved[:5] == pytest.approx(plain[:5], abs=1e-15)
+    assert moved[5:] - plain[5:len(moved)] == pytest.approx(np.full(len(moved) - 5, 3e-9), abs=1e-15)
+
+
+def test_reference_source_moves_back_within_the_cycle():
+    moved = reference_rises(loop.reference_source(VDD, 12e-9, 200e-9, (5, -8e-9)))
+    assert moved[5] - moved[4] == pytest.approx(T_REF - 8e-9, abs=1e-15)
+    assert np.all(np.diff(moved) > 0)
+
+
+@pytest.mark.parametrize("delay", [-T_REF / 2, T_REF, float("nan")])
+def test_reference_source_shift_outside_the_cycle_fails(delay):
+    with pytest.raises(BenchError):
+        loop.reference_source(VDD, 12e-9, 200e-9, (5, delay))
+
+
+# steady start
+
+def settling_edges(changes, period=20.01e-9, count=12):
+    """fb edges whose period moves by changes[k] at cycle k, then stays."""
+    periods = np.full(count, period)
+    for k, change in enumerate(changes):
+        periods[k + 1:] += change
+    return 1e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+
+
+def test_steady_drift_known_answer():
+    # 3 ps then 1 ps a cycle while the plates settle, then 0.2 ps a cycle
+    edges = settling_edges([3e-12, 1e-12] + [0.2e-12] * 9)
+    drift = loop.steady_drift(edges, edges[-1] + 1e-9)
+    assert drift == pytest.approx(0.2e-12, abs=1e-15)
+    falling = settling_edges([-0.3e-12] * 11)
+    assert loop.steady_drift(falling, falling[-1] + 1e-9) == pytest.approx(-0.3e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("changes", [[0.1e-12] * 9 + [3e-12], [0.1e-12] * 9 + [-4e-12], [0.6e-12] * 11, [-0.6e-12] * 11])
+def test_steady_drift_moving_period_fails(changes):
+    edges = settling_edges(changes)
+    with pytest.raises(BenchError, match="still moves"):
+        loop.steady_drift(edges, edges[-1] + 1e-9)
+
+
+def test_steady_drift_reads_through_the_step_noise():
+    # fb periods of a twin at the typical corner before its release, 1 ps up and down about a settled value
+    periods = np.array([21960.75, 20783.53, 19931.30, 20004.41, 20004.92, 20006.04, 20004.90, 20004.94]) * 1e-12
+    edges = 18.165e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    assert loop.steady_drift(edges, edges[-1] + 1e-9) == pytest.approx(0.104e-12, abs=1e-15)
+    with pytest.raises(BenchError, match="still moves"):
+        loop.steady_drift(edges[:-2], edges[-3] + 1e-9)
+
+
+def test_steady_drift_ignores_edges_after_release():
+    edges = settling_edges([0.1e-12] * 8 + [50e-12, 50e-12])
+    assert loop.steady_drift(edges, edges[-4] + 1e-9) == pytest.approx(0.1e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("edges", [np.array([1e-9, 21e-9, 41e-9]), np.array([1e-9, np.nan, 41e-9, 61e-9, 81e-9, 101e-9])])
+def test_steady_drift_short_or_garbled_fails(edges):
+    with pytest.raises((BenchError, ValueError)):
+        loop.steady_drift(edges, 200e-9)
+
+
+# placement
+
+def test_placement_shift_known_answer():
+    fb = 3e-9 + np.arange(12) * 20.004e-9
+    ref_edge = 150e-9
+    shift = loop.placement_shift(ref_edge, fb, 100e-12)
+    assert fb - (ref_edge + shift) == pytest.approx(np.full(12, 100e-12) + np.arange(-7, 5) * 20.004e-9, abs=1e-15)
+    assert -T_REF / 2 < shift <= T_REF / 2 + loop.SHIFT_MARGIN
+
+
+def test_placement_shift_backwards_when_the_fb_edge_is_near():
+    fb = np.array([100e-9, 145e-9, 165e-9])
+    assert loop.placement_shift(150e-9, fb, 100e-12) == pytest.approx(-5.1e-9, abs=1e-15)
+    # too far back for the reference's previous cycle, so the next fb edge is taken
+    fb = np.array([100e-9, 140.5e-9, 160.5e-9])
+    assert loop.placement_shift(150e-9, fb, 100e-12) == pytest.approx(10.4e-9, abs=1e-15)
+
+
+def test_placement_shift_without_a_near_edge_fails():
+    with pytest.raises(BenchError):
+        loop.placement_shift(150e-9, np.array([100e-9, 120e-9]), 100e-12)
+    with pytest.raises(BenchError):
+        loop.placement_shift(150e-9, np.array([100e-9, 200e-9]), 100e-12)
+    with pytest.raises(ValueError):
+        loop.placement_shift(float("nan"), np.array([100e-9, 160e-9]), 100e-12)
+
+
+# pump correction against the twin and the model
+
+K = np.arange(11)
+
+
+def test_pump_correction_of_a_working_pump():
+    # the twin drifts 2 ps a cycle away; the pump takes 6 ps a cycle back, the model 5 ps
+    twin = 100e-12 + 2e-12 * K
+    pumped = 100e-12 - 4e-12 * K
+    model = 100e-12 - 3e-12 * K
+    ratio, transistor, modelled = loop.pump_correction(pumped, twin, model)
+    assert transistor == pytest.approx(60e-12, abs=1e-16)
+    assert modelled == pytest.approx(50e-12, abs=1e-16)
+    assert ratio == pytest.approx(1.2, abs=1e-9)
+    # model and run swapped
+    assert loop.pump_correction(model, twin, pumped)[0] == pytest.approx(50 / 60, abs=1e-9)
+
+
+def test_pump_correction_of_a_dead_pump_that_drifts_towards_zero():
+    # the old check passed this run: it moves towards zero, but only as its twin does
+    twin = 100e-12 - 3e-12 * K
+    ratio, transistor, _ = loop.pump_correction(twin + 0.1e-12, twin, 100e-12 - 8e-12 * K)
+    assert abs(ratio) < 0.01
+    assert transistor == pytest.approx(0.0, abs=1e-16)
+
+
+def test_pump_correction_of_a_reversed_pump_is_negative():
+    twin = 100e-12 + 0.5e-12 * K
+    ratio, _, _ = loop.pump_correction(100e-12 + 5.5e-12 * K, twin, 100e-12 - 4.5e-12 * K)
+    assert ratio == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_pump_correction_from_an_early_start():
+    twin = -100e-12 - 1e-12 * K
+    ratio, transistor, modelled = loop.pump_correction(-100e-12 + 5e-12 * K, twin, -100e-12 + 2e-12 * K)
+    assert transistor == pytest.approx(60e-12, abs=1e-16)
+    assert modelled == pytest.approx(30e-12, abs=1e-16)
+    assert ratio == pytest.approx(2.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("pumped, twin, model", [
+    (100e-12 - 4e-12 * K, 100e-12 + 0 * K, 100e-12 + 1e-12 * K),
+    (100e-12 - 4e-12 * K[:10], 100e-12 + 0 * K, 100e-12 - 4e-12 * K),
+    (100e-12 - 4e-12 * K, 100e-12 + 0 * K, np.append(100e-12 - 4e-12 * K[:10], np.nan)),
+    (np.array([]), np.array([]), np.array([])),
+    (0 * K, 0 * K, -1e-12 * K)])
+def test_pump_correction_bad_input_fails(pumped, twin, model):
+    with pytest.raises(ValueError):
+        loop.pump_correction(pumped, twin, model)
+
+
+def test_model_error_known_answer():
+    pumped = 100e-12 - 6e-12 * K
+    model = 100e-12 - 3e-12 * K
+    assert loop.model_error(pumped, np.append(model, [1e-9] * 5)) == pytest.approx(0.3, abs=1e-12)
+    assert loop.model_error(-pumped, -model) == pytest.approx(0.3, abs=1e-12)
+
+
+def test_model_error_short_or_garbled_fails():
+    with pytest.raises(ValueError):
+        loop.model_error(100e-12 - 6e-12 * K, 100e-12 - 3e-12 * K[:10])
+    with pytest.raises(ValueError):
+        loop.model_error(np.append(100e-12 - 6e-12 * K[:10], np.nan), 100e-12 - 3e-12 * K)

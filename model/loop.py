@@ -462,9 +462,11 @@ def placed_run(run, name, band, v_start, v_trim, after_release, ring, window=(0.
 
 
 def pumped_errors(made):
-    """Reference edges and phase errors of a run from its first pumped edge to its last whole cycle."""
+    """Reference edges and phase errors of a run from its first pumped edge on, every edge whose half cycle
+    either side lies within the run."""
+    end = made.data["fb"][0][-1]
     ref_edges = made.ref_edges[made.ref_edges >= made.pumped_edge - T_REF / 4]
-    ref_edges = ref_edges[ref_edges < made.fb_edges[-1] - T_REF / 2]
+    ref_edges = ref_edges[ref_edges <= end - T_REF / 2]
     return measure.phase_errors(ref_edges, made.fb_edges)
 
 

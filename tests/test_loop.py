@@ -400,3 +400,29 @@ def test_model_error_short_or_garbled_fails():
         loop.model_error(100e-12 - 6e-12 * K, 100e-12 - 3e-12 * K[:10])
     with pytest.raises(ValueError):
         loop.model_error(np.append(100e-12 - 6e-12 * K[:10], np.nan), 100e-12 - 3e-12 * K)
+
+
+# pumped cycles
+
+def pumped_run(fb_lag, end):
+    ref = 2e-9 + np.arange(0, 20) * T_REF
+    ref = ref[ref < end]
+    fb = ref + fb_lag
+    fb = fb[fb < end]
+    t = np.array([0.0, end])
+    return loop.LoopRun({"fb": (t, t * 0)}, ref, fb, ref[3], ref[3] - 10e-9)
+
+
+@pytest.mark.parametrize("lag", [100e-12, -100e-12])
+def test_pumped_errors_hold_every_cycle_within_the_run(lag):
+    # from the first pumped edge (the fourth) to the run's end 0.75 cycles after the 14th edge
+    made = pumped_run(lag, 2e-9 + 13.75 * T_REF)
+    times, errors = loop.pumped_errors(made)
+    assert times == pytest.approx(made.ref_edges[3:14], abs=1e-15)
+    assert errors == pytest.approx(np.full(11, lag), abs=1e-15)
+
+
+def test_pumped_errors_leave_out_a_cycle_cut_short():
+    made = pumped_run(100e-12, 2e-9 + 13.25 * T_REF)
+    times, _ = loop.pumped_errors(made)
+    assert len(times) == 10

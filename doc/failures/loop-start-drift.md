@@ -1,0 +1,31 @@
+# Loop bench: transistor cycles started while fb's period still moved
+
+## What failed
+The loop bench's ten transistor cycles started four reference cycles after ctrl's band write, and their only
+closed-loop check was a correction of the right sign from a start of 50 to 200 ps either way. A ring whose
+period still grows at the release drifts towards zero on its own from a late start, so that check would pass
+a dead pump. With the ring's tail filters in, the cycles moved away from zero at typical and fast.
+
+## Cause
+The band plates that the band write switches take several reference cycles to settle. In the pre-run of the
+whole-loop bench at the slow corner (on c69eff7, cosim built with --x-initial-edge) fb's period changed by
++223, +45, +5.3 and -0.3 ps over the four cycles after the band write. At typical the twin below gave fb
+periods of 19931.3, 20004.4, 20004.9, 20006.0, 20004.9 and 20004.9 ps after the band write. A second move
+comes at the release itself: when ctrl drops trim_load with pump_en, the pump-off twin's period steps from
+20004.9 to about 20012 ps at typical (the trim filter's bypass opening), and stays there. The model used to
+start at the period before the release, so it missed that step.
+
+## Fix
+The bench writes a wait of six cycles, and the twin, the same deck with the pump's enable held low by the
+bench, must show a steady fb period before the release: a line through its last five periods may move by
+at most 0.5 ps a cycle. A first version bounded each change of period instead, and failed at typical on 1.14
+ps, because a settled period reads about 1 ps up and down from cycle to cycle at the 25 ps step. The pumped
+run is placed from the twin's edges, and its correction is judged relative to the twin, which carries the
+plates' tail and the step at the release. The model's ring runs at the twin's mean period over the ten
+cycles.
+
+At typical (loop bench by hand on c7fa8b0) the start
+drifted by 0.103 ps a cycle, the twin moved 122.26 ps away from zero over the ten cycles, and the pumped run
+corrected from 100.68 ps by 82.47 ps, so the pump's own share was 204.72 ps against the model's 205.76 ps
+(ratio 0.995). The model error on that start was 13.93 %, against 25.36 % in the clean-clone run of .ci/run on
+dc5d7ba.

@@ -258,6 +258,18 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        0.402 dB at typical by hand (model bench on 87aa5f2). In the clean-clone run of .ci/run on dc5d7ba:
        kvco_spread 12.81, 16.40 and 10.26 %, bandwidth 2.99 to 3.39 MHz over N and corners, peaking at most
        0.48 dB, met.
+   * - R4-5
+     - The loop bench's ten transistor cycles started while fb's period still moved, and their only check, a
+       correction of the right sign, would pass a dead pump whose ring drifts the right way.
+     - serious
+     - ctrl's cosim is built with --x-initial-edge, the wait is six cycles, and a twin with the pump held off
+       must show fb's period steady before the release (a line through five periods within 0.5 ps a cycle).
+       The twin places the pumped run, whose correction relative to the twin over the model's is printed as
+       pump_correction_ratio, a row of the project's own (at least 0.5).
+     - Row pump_correction (loop bench, own row): 0.995, 1.009 and 1.004 at the typical, slow and
+       fast corners by hand on c7fa8b0, met; start drift 0.103, 0.492 and -0.076 ps a cycle; model_agreement
+       13.93, 8.88 and 23.60 %, not met at fast. The whole transistor loop for 1 us (loop_whole by hand on 8791957)
+       gave static phase errors of 2.0, 27.9 and 10.9 ps, the slow one still settling (doc/design.rst).
    * - R4-7
      - At N = 8 at typical the search kept band 8 and the loop settled above the window, with little of the
        band's reach left.

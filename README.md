@@ -42,19 +42,21 @@ drift and hold range are rows of the project's own.
 | Phase excursion while tracking (codes followed) | at most 25 ps | 2.10 (5) / 20.81 (6) / 13.76 (5) ps | model bench, sign-off run, ctrl in d_cosim |
 | Hold range each way, worst over N | at least 4 % | 7.26 / 6.38 / 8.61 % | model bench, sign-off run |
 | Integrated jitter at 800 MHz (estimate) | at most 10 ps | 10.78 / 10.64 / 10.28 ps (not met; bias path 10.67 / 10.50 / 10.21 ps, ring 1.38 / 1.55 / 1.07 ps) | model bench, sign-off run, noise budget |
-| Lock wander, last 10 cycles | at most 10 ps | 0.48 / 0.34 / 0.17 ps | settling run of the loop bench (ring and dividers behavioural, every other block on transistors), sign-off run |
-| Static phase error, last 10 cycles | at most 40 ps | 11.2 / 7.7 / 7.6 ps | settling run of the loop bench, sign-off run |
-| Reference spur | at most -32 dBc | -48.2 / -52.5 / -48.0 dBc | transistor run of the loop bench (10 cycles on transistors), sign-off run |
-| Power at 800 MHz | at most 20 mW (typical) | 8.23 / 6.60 / 10.09 mW | transistor run of the loop bench, sign-off run |
-| Transistor run: first error, correction towards zero over 10 cycles | a correction of the right sign | 107.1, 90.0 / 103.7, 54.5 / 109.8, 116.7 ps | transistor run of the loop bench, sign-off run |
-| Model agreement with the transistor run | at most 20 % | 25.4 / 12.9 / 32.0 % (not met at typical and fast) | loop bench, sign-off run |
-| Detector and pump over the step's span: gain, phase of zero charge | | 1.36, -22.0 ps / 1.56, -15.7 ps / 1.25, -19.7 ps | loop bench's detector run, sign-off run |
+| Lock wander, last 10 cycles | at most 10 ps | 0.46 / 0.34 / 0.18 ps | settling run of the loop bench (ring and dividers behavioural, every other block on transistors), loop bench by hand on c7fa8b0 |
+| Static phase error, last 10 cycles | at most 40 ps | 11.3 / 7.7 / 7.6 ps | settling run of the loop bench, loop bench by hand on c7fa8b0 |
+| Reference spur | at most -32 dBc | -48.7 / -52.4 / -49.7 dBc | transistor run of the loop bench (10 cycles on transistors), loop bench by hand on c7fa8b0 |
+| Power at 800 MHz | at most 20 mW (typical) | 8.23 / 6.59 / 10.09 mW | transistor run of the loop bench, loop bench by hand on c7fa8b0 |
+| Pump correction against a pump-off twin, over the model's | at least 0.5 | 0.995 / 1.009 / 1.004 | transistor run and its twin, loop bench by hand on c7fa8b0 |
+| Transistor run: start drift, first error, correction towards zero, twin's drift over 10 cycles | | 0.10, 100.7, 82.5, 122.3 ps / 0.49, 98.9, 47.8, 223.2 ps / -0.08, 100.1, 108.7, 50.7 ps | loop bench by hand on c7fa8b0 |
+| Model agreement with the transistor run | at most 20 % | 13.9 / 8.9 / 23.6 % (not met at fast) | loop bench by hand on c7fa8b0 |
+| Detector and pump over the step's span: gain, phase of zero charge | | 1.36, -22.0 ps / 1.64, -14.1 ps / 1.25, -19.7 ps | loop bench's detector run, loop bench by hand on c7fa8b0 |
 | Quadrature, nominal devices | at most 12 ps | 0.245 / 0.234 / 0.225 ps | quad bench, sign-off run |
 | Duty cycle, nominal devices | 48 to 52 %, stretch | 50.05 to 50.10 / 49.63 to 49.70 / 50.41 to 50.48 % | quad bench, sign-off run |
 | Quadrature, 30 mismatch samples (typical) | at most 12 ps | 1.69 to 12.31 ps, two over 12 ps (not met) | quad bench, sign-off run |
 | Control logic bench and reset test | 0 failures, 0 unknowns | 0 failures, 0 unknown outputs | logic bench (Icarus), sign-off run |
 | Start from rest (supply ramp, standby release) | at most 1000 ns | 977.7 ns (eight runs) / 961.2 to 1037.2 ns (four of eight runs) / 756.1 and 975.4 ns (two of eight runs); not met at slow | start-up bench by hand on 8021189, before the pump, V2I and qbuf changes |
-| CPU of the loop bench (both runs, their pre-runs and the detector run) | | 47.1 / 44.2 / 55.9 CPU minutes | sign-off run |
+| CPU of the loop bench (twin, transistor run, settling run and its pre-run, detector run, lock point) | | 25.5 / 21.3 / 29.6 CPU minutes | loop bench by hand on c7fa8b0 |
+| Whole transistor loop for 1 us: static phase error, lock wander | | 2.0, 2.1 / 27.9, 5.1 / 10.9, 4.3 ps (slow still settling) | loop_whole bench by hand on 8791957, 21.7 / 24.0 / 32.1 CPU minutes |
 | CPU of the model bench | | 31.8 / 29.0 / 39.0 CPU minutes | sign-off run |
 
 The ring's tail filters (R4-1 in doc/design_review.rst) brought the jitter estimate to 6.16 / 4.81 / 4.97 ps in
@@ -62,8 +64,8 @@ a clean-clone run of .ci/run on b456c9a, but that run's loop bench moved the pha
 transistor cycles at typical and fast, so they are not in the design yet (doc/failures/loop-tail-filter-kick.md).
 
 The loop figures come from the two runs that the specification allows where the whole transistor loop would take
-over 30 minutes a corner (doc/design.rst, Testbenches): the whole transistor loop for 1 us costs over an hour of
-CPU a corner here. The estimates of jitter and phase noise come from simulated sensitivities and device noise
+over 30 minutes a corner (doc/design.rst, Testbenches). The whole transistor loop for 1 us took 21.7 to 32.1 CPU
+minutes a corner by hand on 8791957, which is about what the loop bench costs. The estimates of jitter and phase noise come from simulated sensitivities and device noise
 (.noise at frozen points of the ring's cycle, charge kicks for the impulse sensitivity), because ngspice has no
 periodic noise analysis. The start-up bench costs about 107 CPU minutes a corner, so it is left out of the sign-off
 run (signoff/pending). The tuning curves, the lock transient and the phase noise by source in doc/img/
@@ -80,8 +82,8 @@ Two commands do all the set-up on a fresh machine (Python packages go into build
 
 `.ci/run` runs both and prints the open items in signoff/pending. `make crossings` runs the oscillator, trim,
 quadrature, model, loop and start-up benches at ss, -40 C, 1.71 V and ff, 125 C, 1.89 V, outside CI. `signoff sim signoff/startup.toml
-startup --corner typical` runs the start-up bench, which the sign-off run leaves out for its cost. `signoff sim signoff/tyrstrobe.toml loop_whole
---corner typical` runs the whole transistor loop for 1 us from the loop bench's start (about an hour of CPU), outside CI.
+startup --corner typical` runs the start-up bench, which the sign-off run leaves out for its cost. `make -j3 loop-whole` runs the whole
+transistor loop for 1 us from the loop bench's start at the three corners (22 to 32 CPU minutes each), outside CI.
 
 The project needs `signoff`, the sign-off tool installed on this machine. Only its last line counts: SIGNOFF PASS is
 signed off, while SIGNOFF OPEN means that every failing row is listed in signoff/pending with its reason. It also

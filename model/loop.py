@@ -39,10 +39,10 @@ MODEL_RUN = 2e-6
 # every span holds at least three offsets.
 DETECTOR_OFFSETS = (0, 0) + tuple(k * 25e-12 for k in range(-3, 7))
 # The transistor cycles start only once fb's period is steady: a line through the twin's last STEADY_PERIODS
-# fb periods before the pump's release must move by at most STEADY_BOUND a cycle. A line rather than each
-# change, because a settled fb period still reads 1 ps up and down from cycle to cycle at the 25 ps step.
+# fb periods before the pump's release gives the start's drift a cycle, which row start_drift bounds. A line
+# rather than each change, because a settled fb period still reads 1 ps up and down from cycle to cycle at the
+# 25 ps step.
 STEADY_PERIODS = 5
-STEADY_BOUND = 0.5e-12
 # the pumped run and its twin must agree at the first pumped edge, before the pump has acted
 TWIN_MATCH = 10e-12
 # the pumped run's reference moves from its last unpumped edge on, by at least this much less than half a cycle
@@ -472,17 +472,13 @@ def pumped_errors(made):
 
 def steady_drift(fb_edges, release):
     """fb's period change per cycle at the release: the slope of a line through the last STEADY_PERIODS periods
-    before it, which must lie within STEADY_BOUND."""
+    before it."""
     before = measure._increasing("fb edges", fb_edges, 1)
     before = before[before < release]
     if len(before) < STEADY_PERIODS + 1:
         raise BenchError(f"{len(before)} fb edges before the pump's release, {STEADY_PERIODS + 1} needed")
     periods = np.diff(before[-(STEADY_PERIODS + 1):])
-    slope = float(np.polyfit(np.arange(STEADY_PERIODS), periods, 1)[0])
-    if not abs(slope) <= STEADY_BOUND:
-        raise BenchError(f"fb's period still moves by {slope * 1e12:.2f} ps a cycle at the pump's release, "
-                         f"{STEADY_BOUND * 1e12:.1f} ps allowed: the wait is too short")
-    return slope
+    return float(np.polyfit(np.arange(STEADY_PERIODS), periods, 1)[0])
 
 
 def placement_shift(ref_edge, fb_edges, error):
@@ -646,7 +642,8 @@ def loop_bench(run):
     print(f"lock_wander_ps = {wander * 1e12:.3f}")
     print(f"static_phase_error_ps = {static * 1e12:.3f}")
     print(f"settling_cycles = {len(s_errors)}")
-    print(f"start_drift_ps = {pair.drift * 1e12:.3f}")
+    print(f"start_slope_ps = {pair.drift * 1e12:.3f}")
+    print(f"start_drift_ps = {abs(pair.drift) * 1e12:.3f}")
     print(f"reference_shift_ns = {pair.shift * 1e9:.3f}")
     print(f"transistor_initial_error_ps = {errors[0] * 1e12:.2f}")
     print(f"transistor_correction_ps = {correction * 1e12:.2f}")
@@ -685,7 +682,8 @@ def whole_bench(run):
     _, spur, power = clock_figures(made, clk_edges, run.vdd, (times[-11], times[-1]))
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {v_lock:.4f}")
-    print(f"start_drift_ps = {drift * 1e12:.3f}")
+    print(f"start_slope_ps = {drift * 1e12:.3f}")
+    print(f"start_drift_ps = {abs(drift) * 1e12:.3f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
     print(f"lock_wander_ps = {measure.lock_wander(errors, 10) * 1e12:.3f}")
     print(f"static_phase_error_ps = {measure.static_phase_error(errors, 10) * 1e12:.3f}")

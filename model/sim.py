@@ -120,6 +120,7 @@ class Run:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
         except KeyError as missing:
             raise BenchError(f"{missing} is not set: run this bench through signoff") from None
         self.root = Path.cwd()
@@ -384,10 +385,11 @@ def window_reading(run, waves, begin, end, where, swing):
     return measure.clock_frequency(t[inside], v[inside], run.vdd), ring
 
 
-def operating_points(run, name, n, points, read, swing=False):
+def operating_points(run, name, n, points, read, swing=False, temp=None):
     """Frequencies of clk0 at N, each (band, vctrl, trim) point in a transient from its own operating point,
     read from FIRST_READ for read (one time, or one a point): {(band, vctrl, trim): Hz}. With swing, a silent
-    point reads 0 Hz and a second dict gives the ring's (swing, common mode) under the same keys."""
+    point reads 0 Hz and a second dict gives the ring's (swing, common mode) under the same keys. With temp,
+    every point is run at that temperature in C rather than the corner's."""
     reads = [read] * len(points) if np.isscalar(read) else list(read)
     if len(reads) != len(points):
         raise BenchError(f"{name}: {len(points)} points for {len(reads)} read times")
@@ -399,6 +401,8 @@ def operating_points(run, name, n, points, read, swing=False):
     deck = deck.replace(old, f"vctl vctrl_src 0 dc {vctrl:.5f}")
     vectors = ["v(clk0)", "v(p0)", "v(n0)"] if swing else ["v(clk0)"]
     control = [".control", "option klu", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors)]
+    if temp is not None:
+        control.append(f"option temp={temp}")
     for k, ((band, vctrl, trim), read) in enumerate(zip(points, reads)):
         control += [f"alter vctl dc = {vctrl:.5f}", alter_setting(Setting(n=n, band=band, trim=trim), run.vdd, BAND_BITS + TRIM_BITS).rstrip(),
                     f"tran {SWEEP_STEP:.3e} {FIRST_READ + read:.6e} {FIRST_READ:.6e} {SWEEP_STEP:.3e}",

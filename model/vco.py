@@ -169,6 +169,16 @@ def band8_points(run, n, slowest):
             {point[2]: swings[point] for point in trims})
 
 
+def kvco_points(run, n, slowest, temp):
+    """clk0 frequency in KVCO_BAND at trim 32 at KVCO_HALF_STEP either side of each of KVCO_VCTRL at temp in C,
+    every point from its own operating point: {vctrl: Hz}. The reads hold the cycles of a tenth below slowest,
+    because the ring drifts by up to 3 % over temperature."""
+    volts = [round(v + side * KVCO_HALF_STEP, 4) for v in KVCO_VCTRL for side in (-1, 1)]
+    name = f"kvco_n{n}_{'m' if temp < 0 else ''}{abs(temp)}c"
+    found = operating_points(run, name, n, [(KVCO_BAND, v, 32) for v in volts], read_time(0.9 * slowest), temp=temp)
+    return {v: found[(KVCO_BAND, v, 32)] for v in volts}
+
+
 def local_kvco(points, volts=KVCO_VCTRL, half=KVCO_HALF_STEP):
     """K_vco in Hz/V at each of volts from the points half a step either side: {vctrl: Hz/V}."""
     slopes = {}
@@ -212,6 +222,9 @@ def vco_bench(run):
         drift_runs = [(n, pool.submit(drift_frequencies, run, n, walk)) for n, walk in walks]
         slowest = {n: table[(n, KVCO_BAND, EDGE_VCTRL[0])] or band_floor(n, EDGE_VCTRL[0], KVCO_BAND) for n in (8, 16)}
         point_runs = {n: pool.submit(band8_points, run, n, slowest[n]) for n in (8, 16)}
+        # K_vco at the drift temperatures other than the corner's own, at the corner's process and supply
+        kvco_temps = [temp for temp in DRIFT_TEMPS if temp != run.temp]
+        kvco_runs = {(n, temp): pool.submit(kvco_points, run, n, slowest[n], temp) for n in (8, 16) for temp in kvco_temps}
 
         # A silent segment is reported and reads 0 Hz. A figure that would rest on one is left out, so that
         # its row fails for want of a figure rather than on a made-up number.
@@ -229,7 +242,9 @@ def vco_bench(run):
         drift = {}
         for n, future in drift_runs:
             drift |= {(n, band): found for band, found in future.result().items()}
-        slopes = {(n, v): k for n in (8, 16) for v, k in local_kvco(points[n][0]).items()}
+        slopes = {(n, v, run.temp): k for n in (8, 16) for v, k in local_kvco(points[n][0]).items()}
+        for (n, temp), future in kvco_runs.items():
+            slopes |= {(n, v, temp): k for v, k in local_kvco(future.result()).items()}
         currents = {n: future.result() for n, future in current_runs.items()}
         tau = tau_run.result()
     ends = {n: points[n][1] for n in (8, 16)}
@@ -275,8 +290,8 @@ def vco_bench(run):
         if running(table[(n, 8, 1.3)], table[(n, 8, 0.5)]):
             kvco = (table[(n, 8, 1.3)] - table[(n, 8, 0.5)]) / 0.8
             print(f"kvco{n}_mhz_per_v = {kvco / 1e6:.1f}")
-    for (n, v), k in slopes.items():
-        print(f"kvco{n}_{round(v * 1000)}mv_mhz_per_v = {k / 1e6:.1f}")
+    for (n, v, temp), k in slopes.items():
+        print(f"kvco{n}_{round(v * 1000)}mv_{'m' if temp < 0 else ''}{abs(round(temp))}c_mhz_per_v = {k / 1e6:.1f}")
     print(f"kvco_spread_pct = {kvco_spread_pct(slopes):.2f}")
     for n in (8, 16):
         print(f"drift_band{n} = {bands[n]}")

@@ -283,11 +283,16 @@ def test_steady_drift_known_answer():
     assert loop.steady_drift(falling, falling[-1] + 1e-9) == pytest.approx(-0.3e-12, abs=1e-15)
 
 
-@pytest.mark.parametrize("changes", [[0.1e-12] * 9 + [3e-12], [0.1e-12] * 9 + [-4e-12], [0.6e-12] * 11, [-0.6e-12] * 11])
-def test_steady_drift_moving_period_fails(changes):
+@pytest.mark.parametrize("changes, slope", [([0.6e-12] * 11, 0.6e-12), ([-0.6e-12] * 11, -0.6e-12)])
+def test_steady_drift_keeps_the_sign_of_a_moving_period(changes, slope):
     edges = settling_edges(changes)
-    with pytest.raises(BenchError, match="still moves"):
-        loop.steady_drift(edges, edges[-1] + 1e-9)
+    assert loop.steady_drift(edges, edges[-1] + 1e-9) == pytest.approx(slope, abs=1e-15)
+
+
+@pytest.mark.parametrize("step", [3e-12, -4e-12])
+def test_steady_drift_sees_a_late_step(step):
+    edges = settling_edges([0.1e-12] * 9 + [step])
+    assert abs(loop.steady_drift(edges, edges[-1] + 1e-9)) > 0.5e-12
 
 
 def test_steady_drift_reads_through_the_step_noise():
@@ -295,8 +300,7 @@ def test_steady_drift_reads_through_the_step_noise():
     periods = np.array([21960.75, 20783.53, 19931.30, 20004.41, 20004.92, 20006.04, 20004.90, 20004.94]) * 1e-12
     edges = 18.165e-9 + np.concatenate([[0.0], np.cumsum(periods)])
     assert loop.steady_drift(edges, edges[-1] + 1e-9) == pytest.approx(0.104e-12, abs=1e-15)
-    with pytest.raises(BenchError, match="still moves"):
-        loop.steady_drift(edges[:-2], edges[-3] + 1e-9)
+    assert abs(loop.steady_drift(edges[:-2], edges[-3] + 1e-9)) > 0.5e-12
 
 
 def test_steady_drift_ignores_edges_after_release():

@@ -265,13 +265,25 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        correction of the right sign, would pass a dead pump whose ring drifts the right way.
      - serious
      - ctrl's cosim is built with --x-initial-edge, the wait is six cycles, and a twin with the pump held off
-       must show fb's period steady before the release (a line through five periods within 0.5 ps a cycle).
+       must show fb's period steady before the release (a line through five periods within 0.5 ps a cycle,
+       row start_drift of the project's own).
        The twin places the pumped run, whose correction relative to the twin over the model's is printed as
        pump_correction_ratio, a row of the project's own (at least 0.5).
      - Row pump_correction (loop bench, own row): 0.995, 1.009 and 1.004 at the typical, slow and
        fast corners by hand on c7fa8b0, met; start drift 0.103, 0.492 and -0.076 ps a cycle; model_agreement
        13.93, 8.88 and 23.60 %, not met at fast. The whole transistor loop for 1 us (loop_whole by hand on 8791957)
        gave static phase errors of 2.0, 27.9 and 10.9 ps, the slow one still settling (doc/design.rst).
+   * - R4-6
+     - The sign-off run took about 600 CPU minutes on twelve slots over eight cores, without the start-up bench
+       or a circuit fault on a model row, while CI must land within 120 minutes on machines that may have fewer
+       cores.
+     - serious
+     - One slot a core for signoff, and one machine-wide pool of ngspice slots, one a core, that every bench's
+       runs take (model/sim.py), so the benches' own parallel runs never exceed the cores. Every bench prints
+       cpu_min. The oscillator, model, loop, trim and quadrature benches take fewer and shorter runs; the
+       start-up bench and the fault pump_double_mirror are in the sign-off run.
+     - CPU minutes of every bench in the sign-off run (doc/design.rst, Sign-off run). Open while the run is
+       over 400 CPU minutes (signoff/pending, ci_time).
    * - R4-7
      - At N = 8 at typical the search kept band 8 and the loop settled above the window, with little of the
        band's reach left.
@@ -281,3 +293,20 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        search itself is unchanged.
      - Row hold (model bench): 7.26, 6.38 and 8.61 % at the typical, slow and fast corners in the clean-clone
        run of .ci/run on dc5d7ba, met (4.151, 4.670 and 5.359 % before the V2I change, by hand).
+   * - R5-4
+     - At ss, -40 C, 1.71 V the loop bench stopped in its lock-point search, and K_vco spread read 25.88 % there,
+       which the sign-off corners did not see.
+     - serious
+     - The oscillator bench reads K_vco at -40, 27 and 125 C at each corner's process and supply, as it reads
+       the drift and the swing margin (doc/failures/vco-kvco-cold.md). The lock-point refine step that failed
+       ran at 799.2 MHz from band 3 at that crossing by hand on c7fa8b0.
+     - Row kvco_spread (vco bench, own row): 26.98 % at slow by hand on 0aa6a4e, not met, with N = 16 at
+       1.2 V and -40 C the lowest slope. The loop bench has not been rerun at either crossing. Open.
+   * - R5-6
+     - A pump at half its current passes every row, so the planned pump fault would not be caught.
+     - serious
+     - The fault entry pump_double_mirror puts 50 fingers in the bias's pump output mirror in place of 25, so
+       I_cp doubles at every N. The half mirror stays in tests/faults/ as a listed miss.
+     - Row bandwidth_high (model bench): 7.21, 7.09 and 7.14 MHz at the typical, slow and fast corners by hand
+       with the patch, against 5 MHz; caught in the sign-off run. The half mirror gave 1.43 to 1.56 MHz at
+       typical by hand, every row the design meets still met.

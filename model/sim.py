@@ -284,23 +284,15 @@ def tuning_run(run, name, n, segments, trims=(), dwell=None, start=(8, 0.9), ste
     control += ["quit", ".endc", ".end", ""]
     run.ngspice(name, deck + "\n".join(control))
 
-    def read(waves, begin, end, where):
-        t, v = waves["v(clk0)"]
-        if not swing:
-            return segment_frequency(t, v, run.vdd, begin, end, where), None
-        inside = (t >= begin) & (t <= end)
-        ring = measure.differential_swing(t[inside], waves["v(p0)"][1][inside], waves["v(n0)"][1][inside])
-        return measure.clock_frequency(t[inside], v[inside], run.vdd), ring
-
     found, trimmed, swings = {}, {}, {}
     stairs = measure.read_wrdata(run.folder / f"{name}_stairs.txt", vectors)
     for k, (band, vctrl) in enumerate(segments):
         begin = starts[k + 1] + SETTLE
-        found[(band, vctrl)], swings[(band, vctrl)] = read(stairs, begin, starts[k + 1] + dwell,
-                                                           f"N = {n}, band {band}, vctrl {vctrl:.3f} V")
+        found[(band, vctrl)], swings[(band, vctrl)] = window_reading(run, stairs, begin, starts[k + 1] + dwell,
+                                                                     f"N = {n}, band {band}, vctrl {vctrl:.3f} V", swing)
     for code in trims:
         waves = measure.read_wrdata(run.folder / f"{name}_trim{code}.txt", vectors)
-        trimmed[code], swings[("trim", code)] = read(waves, TRIM_FROM, START, f"N = {n}, trim {code}")
+        trimmed[code], swings[("trim", code)] = window_reading(run, waves, TRIM_FROM, START, f"N = {n}, trim {code}", swing)
     if swing:
         return found, trimmed, swings
     return found, trimmed

@@ -18,7 +18,8 @@ start at the period before the release, so it missed that step.
 ## Fix
 The bench writes a wait of six cycles, and the twin, the same deck with the pump's enable held low by the
 bench, must show a steady fb period before the release: a line through its last five periods may move by
-at most 0.5 ps a cycle. A first version bounded each change of period instead, and failed at typical on 1.14
+at most 0.5 ps a cycle (row start_drift, from start_drift_ps, so a start that is not steady fails that row
+rather than stopping the bench). A first version bounded each change of period instead, and failed at typical on 1.14
 ps, because a settled period reads about 1 ps up and down from cycle to cycle at the 25 ps step. The pumped
 run is placed from the twin's edges, and its correction is judged relative to the twin, which carries the
 plates' tail and the step at the release. The model's ring runs at the twin's mean period over the ten

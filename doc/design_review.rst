@@ -270,8 +270,8 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        The twin places the pumped run, whose correction relative to the twin over the model's is printed as
        pump_correction_ratio, a row of the project's own (at least 0.5).
      - Row pump_correction (loop bench, own row): 0.995, 1.009 and 1.004 at the typical, slow and
-       fast corners by hand on c7fa8b0, met; start drift 0.103, 0.492 and -0.076 ps a cycle; model_agreement
-       13.93, 8.88 and 23.60 %, not met at fast. The whole transistor loop for 1 us (loop_whole by hand on 8791957)
+       fast corners in the clean-clone run of .ci/run on 31272ed (as by hand on c7fa8b0), met; row start_drift
+       0.103, 0.492 and 0.076 ps a cycle, met; model_agreement 13.93, 8.88 and 23.60 %, not met at fast. The whole transistor loop for 1 us (loop_whole by hand on 8791957)
        gave static phase errors of 2.0, 27.9 and 10.9 ps, the slow one still settling (doc/design.rst).
    * - R4-6
      - The sign-off run took about 600 CPU minutes on twelve slots over eight cores, without the start-up bench
@@ -282,8 +282,9 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        runs take (model/sim.py), so the benches' own parallel runs never exceed the cores. Every bench prints
        cpu_min. The oscillator, model, loop, trim and quadrature benches take fewer and shorter runs; the
        start-up bench and the fault pump_double_mirror are in the sign-off run.
-     - CPU minutes of every bench in the sign-off run (doc/design.rst, Sign-off run). Open while the run is
-       over 400 CPU minutes (signoff/pending, ci_time).
+     - CPU minutes of every bench in the sign-off run (doc/design.rst, Sign-off run): the clean-clone run of
+       .ci/run on 31272ed took 347.7 CPU minutes and 51 minutes on eight cores, with the start-up bench at 110
+       of them, met. On two cores it would take about three hours, so it stays open (signoff/pending, ci_time).
    * - R4-7
      - At N = 8 at typical the search kept band 8 and the loop settled above the window, with little of the
        band's reach left.
@@ -300,13 +301,14 @@ a few short simulations of its oscillator and hand calculations. The cases and t
      - The oscillator bench reads K_vco at -40, 27 and 125 C at each corner's process and supply, as it reads
        the drift and the swing margin (doc/failures/vco-kvco-cold.md). The lock-point refine step that failed
        ran at 799.2 MHz from band 3 at that crossing by hand on c7fa8b0.
-     - Row kvco_spread (vco bench, own row): 26.98 % at slow by hand on 0aa6a4e, not met, with N = 16 at
-       1.2 V and -40 C the lowest slope. The loop bench has not been rerun at either crossing. Open.
+     - Row kvco_spread (vco bench, own row): 19.64, 26.98 and 22.76 % at the typical, slow and fast corners in
+       the clean-clone run of .ci/run on 31272ed, not met at slow, with N = 16 at 1.2 V and -40 C the lowest
+       slope. The loop bench has not been rerun at either crossing. Open.
    * - R5-6
      - A pump at half its current passes every row, so the planned pump fault would not be caught.
      - serious
      - The fault entry pump_double_mirror puts 50 fingers in the bias's pump output mirror in place of 25, so
        I_cp doubles at every N. The half mirror stays in tests/faults/ as a listed miss.
-     - Row bandwidth_high (model bench): 7.21, 7.09 and 7.14 MHz at the typical, slow and fast corners by hand
-       with the patch, against 5 MHz; caught in the sign-off run. The half mirror gave 1.43 to 1.56 MHz at
-       typical by hand, every row the design meets still met.
+     - Row bandwidth_high (model bench): with the patch 7.21, 7.09 and 7.14 MHz at the typical, slow and fast
+       corners against 5 MHz, caught in the clean-clone run of .ci/run on 31272ed. The half mirror gave 1.43 to
+       1.56 MHz at typical by hand, every row the design meets still met (a listed miss).

@@ -19,57 +19,57 @@ ref_in -> refbuf -> pfd -> cp -> lpf --vctrl--> ring (band[3:0], iring, itrim) -
 ## Results
 
 All figures are on the schematic (junction areas and estimated wire loads). "Sign-off run" is a clean-clone run
-of .ci/run on commit dc5d7ba (oscillator, trim, quadrature, model and loop benches, both faults caught), which
-ended SIGNOFF OPEN in 72 minutes on eight cores. "By hand" means one bench run at that corner with `signoff sim`,
-outside the sign-off run. signoff/pending lists every open row with its reason. The swing margin, K_vco spread,
-drift and hold range are rows of the project's own.
+of .ci/run on commit 31272ed (oscillator, trim, quadrature, model, loop and start-up benches, three faults), which
+ended SIGNOFF OPEN on eight cores; doc/design.rst (Sign-off run) gives its time and the CPU minutes of every
+bench and fault. "By hand" means one bench run at that corner with `signoff sim`, outside the sign-off run.
+signoff/pending lists every open row with its reason. The swing margin, K_vco spread, drift, hold range, pump
+correction, start drift and start-up time are rows of the project's own.
 
 | Row | Limit | Figure (typical / slow / fast) | Run |
 |---|---|---|---|
-| Lowest frequency (N = 8, band 15, vctrl 0.5 V) | at most 400 MHz | 265.3 / 233.9 / 317.0 MHz | vco bench, sign-off run |
-| Highest frequency (N = 16, band 0, vctrl 1.3 V) | at least 800 MHz | 1124.4 / 986.8 / 1314.0 MHz | vco bench, sign-off run |
-| Band overlap, share of the narrower band | at least 20 % | 60.4 / 48.4 / 61.5 % | vco bench, sign-off run |
-| Trim step | at most 0.1 % | 0.0725 / 0.0612 / 0.0774 % | vco bench, sign-off run |
-| Trim step, 30 mismatch samples (typical) | at most 0.1 % | every sample met, 0.0693 to 0.0992 %; with trim DAC legs 1 and 2 swapped (fault) the row fails | trim bench, sign-off run |
+| Lowest frequency (N = 8, band 15, vctrl 0.5 V) | at most 400 MHz | 262.6 / 229.2 / 314.4 MHz | vco bench, sign-off run |
+| Highest frequency (N = 16, band 0, vctrl 1.3 V) | at least 800 MHz | 1121.4 / 981.2 / 1313.9 MHz | vco bench, sign-off run |
+| Band overlap, share of the narrower band | at least 20 % | 62.1 / 58.4 / 62.6 % | vco bench, sign-off run |
+| Trim step | at most 0.1 % | 0.0724 / 0.0611 / 0.0775 % | vco bench, sign-off run |
+| Trim step, 30 mismatch samples (typical) | at most 0.1 % | every sample met, 0.0688 to 0.0977 % | trim bench, sign-off run |
 | Trim filter time constant | at least 2 us | 12.1 / 15.8 / 9.2 us | vco bench, sign-off run |
-| Drift at fixed band, trim and vctrl, -40 to 125 C, lock band and the band either side | at most 3 % | 1.60 / 2.11 / 2.30 % | vco bench, sign-off run |
-| K_vco at N = 8 / N = 16 (band 8) | 150 MHz/V, plan | 157 / 142, 117 / 104, 205 / 189 MHz/V | vco bench, sign-off run |
-| K_vco spread, band 8, 0.6 to 1.2 V, N = 8 and 16 | at most 25 % | 12.81 / 16.40 / 10.26 % | vco bench, sign-off run |
-| Swing margin of the qbuf, -40 to 125 C | at least 30 % | 87.6 / 91.0 / 69.8 % | vco bench, sign-off run |
+| Drift at fixed band, trim and vctrl, -40 to 125 C, lock band and the band either side | at most 3 % | 1.60 / 2.09 / 2.22 % | vco bench, sign-off run |
+| K_vco spread, band 8, 0.6 to 1.2 V, N = 8 and 16, -40, 27 and 125 C | at most 25 % | 19.64 / 26.98 / 22.76 % (not met at slow) | vco bench, sign-off run |
+| Swing margin of the qbuf, -40 to 125 C | at least 30 % | 87.6 / 91.0 / 69.9 % | vco bench, sign-off run |
 | Loop bandwidth over N = 8 to 16 | 1.25 to 5 MHz | 2.99 to 3.33 / 3.08 to 3.39 / 3.12 to 3.33 MHz | model bench, sign-off run |
 | Jitter peaking | at most 1 dB | 0.40 / 0.32 / 0.48 dB | model bench, sign-off run |
-| Cold start, slowest N | at most 15 us | 12.09 / 13.47 / 10.81 us | model bench, sign-off run, ctrl in d_cosim |
-| Phase excursion while tracking (codes followed) | at most 25 ps | 2.10 (5) / 20.81 (6) / 13.76 (5) ps | model bench, sign-off run, ctrl in d_cosim |
+| Cold start, slowest N | at most 15 us | 12.09 / 13.21 / 10.69 us | model bench, sign-off run, ctrl in d_cosim |
+| Phase excursion while tracking | at most 25 ps | 2.10 / 20.81 / 13.27 ps | model bench, sign-off run, ctrl in d_cosim |
 | Hold range each way, worst over N | at least 4 % | 7.26 / 6.38 / 8.61 % | model bench, sign-off run |
-| Integrated jitter at 800 MHz (estimate) | at most 10 ps | 10.78 / 10.64 / 10.28 ps (not met; bias path 10.67 / 10.50 / 10.21 ps, ring 1.38 / 1.55 / 1.07 ps) | model bench, sign-off run, noise budget |
-| Lock wander, last 10 cycles | at most 10 ps | 0.46 / 0.34 / 0.18 ps | settling run of the loop bench (ring and dividers behavioural, every other block on transistors), loop bench by hand on c7fa8b0 |
-| Static phase error, last 10 cycles | at most 40 ps | 11.3 / 7.7 / 7.6 ps | settling run of the loop bench, loop bench by hand on c7fa8b0 |
-| Reference spur | at most -32 dBc | -48.7 / -52.4 / -49.7 dBc | transistor run of the loop bench (10 cycles on transistors), loop bench by hand on c7fa8b0 |
-| Power at 800 MHz | at most 20 mW (typical) | 8.23 / 6.59 / 10.09 mW | transistor run of the loop bench, loop bench by hand on c7fa8b0 |
-| Pump correction against a pump-off twin, over the model's | at least 0.5 | 0.995 / 1.009 / 1.004 | transistor run and its twin, loop bench by hand on c7fa8b0 |
-| Transistor run: start drift, first error, correction towards zero, twin's drift over 10 cycles | | 0.10, 100.7, 82.5, 122.3 ps / 0.49, 98.9, 47.8, 223.2 ps / -0.08, 100.1, 108.7, 50.7 ps | loop bench by hand on c7fa8b0 |
-| Model agreement with the transistor run | at most 20 % | 13.9 / 8.9 / 23.6 % (not met at fast) | loop bench by hand on c7fa8b0 |
-| Detector and pump over the step's span: gain, phase of zero charge | | 1.36, -22.0 ps / 1.64, -14.1 ps / 1.25, -19.7 ps | loop bench's detector run, loop bench by hand on c7fa8b0 |
-| Quadrature, nominal devices | at most 12 ps | 0.245 / 0.234 / 0.225 ps | quad bench, sign-off run |
+| Integrated jitter at 800 MHz (estimate) | at most 10 ps | 10.78 / 10.64 / 10.28 ps (not met) | model bench, sign-off run, noise budget |
+| Lock wander, last 10 cycles | at most 10 ps | 0.46 / 0.34 / 0.18 ps | settling run of the loop bench (ring and dividers behavioural, every other block on transistors), sign-off run |
+| Static phase error, last 10 cycles | at most 40 ps | 11.3 / 7.7 / 7.6 ps | settling run of the loop bench, sign-off run |
+| Reference spur | at most -32 dBc | -48.7 / -52.4 / -49.7 dBc | transistor run of the loop bench (10 cycles on transistors), sign-off run |
+| Power at 800 MHz | at most 20 mW (typical) | 8.23 / 6.60 / 10.09 mW | transistor run of the loop bench, sign-off run |
+| Pump correction against a pump-off twin, over the model's | at least 0.5 | 0.995 / 1.009 / 1.004 | transistor run and its twin, sign-off run |
+| Start drift: fb period change a cycle at the pump's release | at most 0.5 ps | 0.103 / 0.492 / 0.076 ps | twin of the loop bench, sign-off run |
+| Transistor run: first error, correction towards zero | | 100.7, 82.5 / 98.9, 47.8 / 100.1, 108.7 ps | loop bench, sign-off run |
+| Model agreement with the transistor run | at most 20 % | 13.9 / 8.9 / 23.6 % (not met at fast) | loop bench, sign-off run |
+| Quadrature, nominal devices | at most 12 ps | 0.245 / 0.233 / 0.225 ps | quad bench, sign-off run |
 | Duty cycle, nominal devices | 48 to 52 %, stretch | 50.05 to 50.10 / 49.63 to 49.70 / 50.41 to 50.48 % | quad bench, sign-off run |
-| Quadrature, 30 mismatch samples (typical) | at most 12 ps | 1.69 to 12.31 ps, two over 12 ps (not met) | quad bench, sign-off run |
+| Quadrature, 30 mismatch samples (typical) | at most 12 ps | 1.69 to 12.30 ps, two over 12 ps (not met) | quad bench, sign-off run |
 | Control logic bench and reset test | 0 failures, 0 unknowns | 0 failures, 0 unknown outputs | logic bench (Icarus), sign-off run |
-| Start from rest (supply ramp, standby release) | at most 1000 ns | 972.1 ns (eight runs) / 1085.0 ns (three runs without a start) / 1013.0 ns; not met at slow and fast | start-up bench by hand on b6fe9ee |
-| CPU of the loop bench (twin, transistor run, settling run and its pre-run, detector run, lock point) | | 25.5 / 21.3 / 29.6 CPU minutes | loop bench by hand on c7fa8b0 |
+| Start from rest (supply ramp, standby release) | at most 1000 ns | 972.1 / 1085.0 / 1013.0 ns (not met at slow and fast) | start-up bench, sign-off run |
 | Whole transistor loop for 1 us: static phase error, lock wander | | 2.0, 2.1 / 27.9, 5.1 / 10.9, 4.3 ps (slow still settling) | loop_whole bench by hand on 8791957, 21.7 / 24.0 / 32.1 CPU minutes |
-| CPU of the model bench | | 31.8 / 29.0 / 39.0 CPU minutes | sign-off run |
 
 The ring's tail filters (R4-1 in doc/design_review.rst) brought the jitter estimate to 6.16 / 4.81 / 4.97 ps in
 a clean-clone run of .ci/run on b456c9a, but that run's loop bench moved the phase error away from zero over its
 transistor cycles at typical and fast, so they are not in the design yet (doc/failures/loop-tail-filter-kick.md).
+The loop bench now starts its transistor cycles from a steady fb period and judges the pump against a twin with
+the pump held off, on which the filters have not been run yet.
 
 The loop figures come from the two runs that the specification allows where the whole transistor loop would take
 over 30 minutes a corner (doc/design.rst, Testbenches). The whole transistor loop for 1 us took 21.7 to 32.1 CPU
-minutes a corner by hand on 8791957, which is about what the loop bench costs. The estimates of jitter and phase noise come from simulated sensitivities and device noise
-(.noise at frozen points of the ring's cycle, charge kicks for the impulse sensitivity), because ngspice has no
-periodic noise analysis. The start-up bench is in the sign-off configuration, but by hand it took 48.4 / 30.8 / 66.6 CPU
-minutes at typical / slow / fast, over the 15 a corner that the sign-off run can give it. The tuning curves, the lock transient and the phase noise by source in doc/img/
-(tuning_typical.png, lock_typical.png, noise_typical.png) are from the sign-off run, typical corner.
+minutes a corner by hand on 8791957. The estimates of jitter and phase noise come from simulated sensitivities
+and device noise (.noise at frozen points of the ring's cycle, charge kicks for the impulse sensitivity), because
+ngspice has no periodic noise analysis. The tuning curves, the lock transient (with the pump-off twin) and the
+phase noise by source in doc/img/ (tuning_typical.png, lock_typical.png, noise_typical.png) are from the sign-off
+run, typical corner.
 
 ## Use
 

@@ -303,7 +303,10 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        ran at 799.2 MHz from band 3 at that crossing by hand on c7fa8b0.
      - Row kvco_spread (vco bench, own row): 19.64, 26.98 and 22.76 % at the typical, slow and fast corners in
        the clean-clone run of .ci/run on 31272ed, not met at slow, with N = 16 at 1.2 V and -40 C the lowest
-       slope. The loop bench has not been rerun at either crossing. Open.
+       slope; the cause is the V2I's native device in triode when cold, and doubling the V2I's diode and mirror
+       met the spread but broke the drift at fast (doc/failures/vco-kvco-cold.md). The loop bench by hand met
+       every loop row at ff, 125 C, 1.89 V, and at ss, -40 C, 1.71 V again gave no edge in a refine run of its
+       lock-point search (doc/failures/loop-cold-crossing-start.md). Open.
    * - R5-6
      - A pump at half its current passes every row, so the planned pump fault would not be caught.
      - serious

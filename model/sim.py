@@ -298,6 +298,11 @@ def tuning_run(run, name, n, segments, trims=(), dwell=None, start=(8, 0.9), ste
     return found, trimmed
 
 
+def temperature_tag(temp):
+    """A temperature in C as it goes into file and figure names: -40 as m40c, 27.0 as 27c."""
+    return f"{'m' if temp < 0 else ''}{abs(round(temp))}c"
+
+
 def segment_frequency(t, v, vdd, begin, end, where):
     inside = (t >= begin) & (t <= end)
     edges = measure.crossings(t[inside], v[inside], vdd / 2, "rise")

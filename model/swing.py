@@ -5,7 +5,7 @@ import os
 import numpy as np
 
 from . import measure
-from .sim import BenchError, Setting, clock_loads, logic_sources, oscillator_deck
+from .sim import BenchError, Setting, clock_loads, logic_sources, oscillator_deck, temperature_tag
 
 # The threshold deck steps a differential drive down from 2 V peak to peak to 50 mV in steps of 10 %, so
 # that the coupled inputs settle once and every later step starts from a running buffer. An amplitude is the
@@ -113,7 +113,7 @@ def swing_margin(run, readings, extremes, pool):
         if running:
             points[temp] = min(running.values(), key=lambda reading: reading[0])
     temps = sorted(points)
-    found = pool.map(lambda temp: qbuf_threshold(run, f"threshold_{'m' if temp < 0 else ''}{abs(temp)}c", temp,
+    found = pool.map(lambda temp: qbuf_threshold(run, f"threshold_{temperature_tag(temp)}", temp,
                                                  points[temp][1], points[temp][2]), temps)
     thresholds = dict(zip(temps, found))
 

@@ -9,8 +9,8 @@ import numpy as np
 from . import measure
 from .blocks import trim_time_constant
 from .sim import (BAND_BITS, BANDS, EDGE_VCTRL, F_REF, FIRST_READ, SWEEP_STEP, BenchError, Setting, main,
-                  operating_points, oscillator_deck, read_time, stair_times, staircase, stepped_sources, trim_currents,
-                  window_levels, window_reading)
+                  operating_points, oscillator_deck, read_time, stair_times, staircase, stepped_sources, temperature_tag,
+                  trim_currents, window_levels, window_reading)
 from .swing import EXTREME_SETTINGS, extreme_readings, swing_margin
 
 # Band tables: one transient for each N and band edge, from the operating point at band 0 and in reflected
@@ -146,12 +146,12 @@ def drift_frequencies(run, n, walk):
     control = [".control", "option klu", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save v(clk0)"]
     for temp in DRIFT_TEMPS:
         control += [f"option temp={temp}", f"tran {SWEEP_STEP:.3e} {stop:.6e} {FIRST_READ:.6e} {SWEEP_STEP:.3e}",
-                    f"wrdata {name}_{'m' if temp < 0 else ''}{abs(temp)}c.txt v(clk0)", "destroy all"]
+                    f"wrdata {name}_{temperature_tag(temp)}.txt v(clk0)", "destroy all"]
     control += ["quit", ".endc", ".end", ""]
     run.ngspice(name, tied + "\n".join(control))
     found = {band: {} for band in walk}
     for temp in DRIFT_TEMPS:
-        waves = measure.read_wrdata(run.folder / f"{name}_{'m' if temp < 0 else ''}{abs(temp)}c.txt", ["v(clk0)"])
+        waves = measure.read_wrdata(run.folder / f"{name}_{temperature_tag(temp)}.txt", ["v(clk0)"])
         for band, (begin, end) in zip(walk, windows):
             found[band][temp], _ = window_reading(run, waves, begin, end, f"N = {n}, band {band}, {temp} C", False)
     return found
@@ -174,7 +174,7 @@ def kvco_points(run, n, slowest, temp):
     every point from its own operating point: {vctrl: Hz}. The reads hold the cycles of a tenth below slowest,
     because the ring drifts by up to 3 % over temperature."""
     volts = [round(v + side * KVCO_HALF_STEP, 4) for v in KVCO_VCTRL for side in (-1, 1)]
-    name = f"kvco_n{n}_{'m' if temp < 0 else ''}{abs(temp)}c"
+    name = f"kvco_n{n}_{temperature_tag(temp)}"
     found = operating_points(run, name, n, [(KVCO_BAND, v, 32) for v in volts], read_time(0.9 * slowest), temp=temp)
     return {v: found[(KVCO_BAND, v, 32)] for v in volts}
 
@@ -291,12 +291,12 @@ def vco_bench(run):
             kvco = (table[(n, 8, 1.3)] - table[(n, 8, 0.5)]) / 0.8
             print(f"kvco{n}_mhz_per_v = {kvco / 1e6:.1f}")
     for (n, v, temp), k in slopes.items():
-        print(f"kvco{n}_{round(v * 1000)}mv_{'m' if temp < 0 else ''}{abs(round(temp))}c_mhz_per_v = {k / 1e6:.1f}")
+        print(f"kvco{n}_{round(v * 1000)}mv_{temperature_tag(temp)}_mhz_per_v = {k / 1e6:.1f}")
     print(f"kvco_spread_pct = {kvco_spread_pct(slopes):.2f}")
     for n in (8, 16):
         print(f"drift_band{n} = {bands[n]}")
         for temp in DRIFT_TEMPS:
-            print(f"drift{n}_{'m' if temp < 0 else ''}{abs(temp)}c_mhz = {drift[(n, bands[n])][temp] / 1e6:.2f}")
+            print(f"drift{n}_{temperature_tag(temp)}_mhz = {drift[(n, bands[n])][temp] / 1e6:.2f}")
         for band in drift_bands(bands[n]):
             print(f"drift{n}_band{band}_pct = {drift_span_pct(drift[(n, band)]):.2f}")
         print(f"drift{n}_pct = {worst_drift_pct({key: found for key, found in drift.items() if key[0] == n}):.2f}")

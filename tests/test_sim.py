@@ -181,3 +181,8 @@ def test_window_reading_of_a_silent_clock():
         window_reading(run, waves, 15e-9, 30e-9, "test", False)
     # the window is the one given: read before the clock stops, it runs
     assert window_reading(run, waves, 0, 12e-9, "test", True)[0] == pytest.approx(400e6, rel=1e-2)
+
+
+@pytest.mark.parametrize("temp, tag", [(-40, "m40c"), (27, "27c"), (27.0, "27c"), (125.0, "125c"), (-40.0, "m40c")])
+def test_temperature_tag(temp, tag):
+    assert sim.temperature_tag(temp) == tag

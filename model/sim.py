@@ -219,13 +219,28 @@ vmeter_itrim itrim itrim_bias 0
 {ring_and_buffers}* divider input and dummy, estimated
 cdiv_in ring_clk 0 12f
 cdummy dummy_clk 0 4f
-.ic v(p0)={vhigh} v(n0)={vlow}
+{start}
 """
 
 
-def oscillator_deck(run, title, setting, skip=()):
+def pair_start(vdd):
+    """The oscillator deck's kick: p0 held high and n0 low for the operating point."""
+    return f".ic v(p0)={0.75 * vdd} v(n0)={0.35 * vdd}"
+
+
+# Stage 0 has just switched, so stage 1 alone is driven against its held outputs and the operating point only
+# has to solve the bias. With p0 and n0 alone held, the other stages fought stage 0's drivers.
+RUNNING_RING = {"p0": 0, "n0": 1, "p1": 1, "n1": 0, "p2": 1, "n2": 0, "p3": 1, "n3": 0}
+
+
+def running_start(vdd):
+    """Every ring output held where a running ring has it, high at 0.75 vdd and low at 0 V."""
+    return ".ic " + " ".join(f"v({node})={0.75 * vdd * high:.4f}" for node, high in RUNNING_RING.items())
+
+
+def oscillator_deck(run, title, setting, skip=(), start=None):
     text = run.preamble(title)
-    text += OSCILLATOR.format(vdd=run.vdd, vhigh=0.75 * run.vdd, vlow=0.35 * run.vdd, ring_and_buffers=RING_AND_BUFFERS)
+    text += OSCILLATOR.format(vdd=run.vdd, start=start or pair_start(run.vdd), ring_and_buffers=RING_AND_BUFFERS)
     text += logic_sources(setting, run.vdd, skip=skip + ("bypass", "pump_en"))
     text += clock_loads(["clk0", "clk90", "clk180", "clk270"])
     return text
@@ -269,7 +284,8 @@ def tuning_run(run, name, n, segments, trims=(), dwell=None, start=(8, 0.9), ste
     starts = [0.0] + [START + k * dwell for k in range(len(segments))]
     stop = START + len(segments) * dwell
 
-    deck = oscillator_deck(run, f"{name}: tuning at N = {n}", Setting(n=n, band=8, trim=32), skip=("vctl",) + tuple(BAND_BITS))
+    deck = oscillator_deck(run, f"{name}: tuning at N = {n}", Setting(n=n, band=8, trim=32), skip=("vctl",) + tuple(BAND_BITS),
+                           start=running_start(run.vdd))
     deck = stepped_sources(run, deck, steps, starts)
     # only clk0 is kept, so that a long staircase holds a few MB rather than most of a GB
     vectors = ["v(clk0)", "v(p0)", "v(n0)"] if swing else ["v(clk0)"]
@@ -282,7 +298,7 @@ def tuning_run(run, name, n, segments, trims=(), dwell=None, start=(8, 0.9), ste
         control.append(f"wrdata {name}_trim{code}.txt {' '.join(vectors)}")
         control.append("destroy all")
     control += ["quit", ".endc", ".end", ""]
-    run.ngspice(name, deck + "\n".join(control))
+    dc_starts(run.ngspice(name, deck + "\n".join(control)), 1 + len(trims), name)
 
     found, trimmed, swings = {}, {}, {}
     stairs = measure.read_wrdata(run.folder / f"{name}_stairs.txt", vectors)
@@ -296,6 +312,20 @@ def tuning_run(run, name, n, segments, trims=(), dwell=None, start=(8, 0.9), ste
     if swing:
         return found, trimmed, swings
     return found, trimmed
+
+
+def dc_starts(log, count, name):
+    """Check that each of a run's count transients started from a solved operating point.
+
+    When gmin and source stepping both fail, ngspice takes its operating point from a 10 us transient instead,
+    which leaves the bias's 10 and 18 us filters short of their levels. At ss, -40 C and 1.71 V such a start
+    held the ring sink's gate at 0.59 V rather than 0.80 V, and the ring gave no edge for 49 ns.
+    """
+    if re.search(r"transient op started", log, re.I):
+        raise BenchError(f"{name}: ngspice found no operating point and fell back to a transient op")
+    found = len(re.findall(r"^\s*Initial Transient Solution\s*$", log, re.M))
+    if found != count:
+        raise BenchError(f"{name}: {found} initial transient solutions in the log, {count} expected")
 
 
 def temperature_tag(temp):

@@ -186,3 +186,44 @@ def test_window_reading_of_a_silent_clock():
 @pytest.mark.parametrize("temp, tag", [(-40, "m40c"), (27, "27c"), (27.0, "27c"), (125.0, "125c"), (-40.0, "m40c")])
 def test_temperature_tag(temp, tag):
     assert sim.temperature_tag(temp) == tag
+
+
+def test_pair_start_is_the_oscillator_decks_kick():
+    assert sim.pair_start(1.71) == f".ic v(p0)={0.75 * 1.71} v(n0)={0.35 * 1.71}"
+
+
+def test_running_start_levels():
+    line = sim.running_start(1.8)
+    assert line == (".ic v(p0)=0.0000 v(n0)=1.3500 v(p1)=1.3500 v(n1)=0.0000 "
+                    "v(p2)=1.3500 v(n2)=0.0000 v(p3)=1.3500 v(n3)=0.0000")
+
+
+def test_running_start_drives_only_stage_one_against_its_outputs():
+    high = {node: bool(level) for node, level in sim.RUNNING_RING.items()}
+    # stage 0 takes the crossed pair: p0 = not p3, n0 = not n3; stage k: pk = not n(k-1), nk = not p(k-1)
+    wanted = {0: (not high["p3"], not high["n3"])}
+    wanted |= {k: (not high[f"n{k - 1}"], not high[f"p{k - 1}"]) for k in (1, 2, 3)}
+    against = [k for k, levels in wanted.items() if levels != (high[f"p{k}"], high[f"n{k}"])]
+    assert against == [1]
+    assert all(high[f"p{k}"] != high[f"n{k}"] for k in range(4))
+
+
+SOLVED = "Note: Starting true gmin stepping\nNote: True gmin stepping completed\nInitial Transient Solution\n"
+
+
+def test_dc_starts_pass_a_solved_start():
+    sim.dc_starts(SOLVED, 1, "test")
+    sim.dc_starts(SOLVED * 3, 3, "test")
+
+
+def test_dc_starts_fail_a_transient_op():
+    log = ("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+           "Initial Transient Solution\n")
+    with pytest.raises(BenchError, match="transient op"):
+        sim.dc_starts(log, 1, "test")
+
+
+@pytest.mark.parametrize("log, count", [("", 1), (SOLVED, 2), (SOLVED * 2, 1), ("Initial Transient Solutions\n", 1)])
+def test_dc_starts_fail_a_missing_or_extra_start(log, count):
+    with pytest.raises(BenchError, match="initial transient"):
+        sim.dc_starts(log, count, "test")

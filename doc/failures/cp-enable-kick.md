@@ -6,5 +6,8 @@ In the pump bench's enable step (one pump steered up, one down, vctrl held at 0.
 ## Cause
 While the pump is off, the output cascode gates (vcasp_sw, vcasn_sw) sit at the rails. When pump_en rises they share their charge with vcasp and vcasn, which are held only by weak diodes at a quarter of I_cp. At the typical corner vcasp jumped from 0.48 to 0.82 V and vcasn fell from 0.90 to 0.54 V, and both took about 20 ns to settle back.
 
+## In the loop bench
+The loop bench's pumped run meets the kick in its first pumped cycle, which starts about 10 ns after ctrl raises pump_en, while its model has a pump that was never off. At ss, -40 C and 1.71 V (loop bench on 413d558) the transistor run corrected its 97.79 ps start to 30.74 ps in that cycle, where the model reached 62.68 ps, and the gap of up to 40.49 ps over the ten cycles gave a model error of 41.41 % (row model_agreement, at most 20 %). The pump's share over the ten cycles still matched the model's (67.49 against 70.52 ps). By hand with the same bias, pump and detector at that crossing and vctrl at 0.9738 V, fb 98 ps late and pump_en raised 9.6 ns before the reference edge, the cycle carried 19.99 fC, against 7.10 fC with the pump on from the start, and the next cycle 7.17 fC against 7.19 fC. At the edge vcasp_sw stood at 0.402 V (settled 0.336 V) and vcasn at 1.040 V (settled 0.908 V). The same hand run gave 15.30 against 7.39 fC at the fast corner (vctrl 0.9607 V), where the loop bench's model error has read 23.6 to 23.7 % since 31272ed, and 9.37 against 6.05 fC at ff, 125 C, 1.89 V (vctrl 0.8784 V), where it read 4.43 %.
+
 ## Fix
 None yet. Only the first reference cycle after release sees it. Holding the switched gates near their bias while the pump is off, or a stiffer cascode bias, would remove it.

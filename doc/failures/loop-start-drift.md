@@ -30,3 +30,19 @@ drifted by 0.103 ps a cycle, the twin moved 122.26 ps away from zero over the te
 corrected from 100.68 ps by 82.47 ps, so the pump's own share was 204.72 ps against the model's 205.76 ps
 (ratio 0.995). The model error on that start was 13.93 %, against 25.36 % in the clean-clone run of .ci/run on
 dc5d7ba.
+
+## The window depends on fb's start phase
+At the slow corner the start drift read 0.492 ps a cycle in the clean-clone run on 31272ed and 3.906 ps on
+413d558, whose only change for this bench is the start of its tuning runs. That start moved the lock voltage
+by about 0.6 mV (to 0.7370 V in band 2), and the twin's operating point with it. By hand, the same twin deck
+started 0.6 mV higher put fb's first edge at 25.605 ns instead of 28.958 ns, so the divider came out of its
+operating point in another state. The band write comes on a fixed reference edge, so fb's phase decides which
+of its periods fall in the five before the release. On 413d558 the window opened on the last period still
+settling from the band write: 20002.6 ps, then 20020.1, 20020.6, 20020.8 and 20021.9 ps, after 22718.2 and
+19849.7 ps across the write. The four settled periods still rise by about 0.6 ps a cycle, so one more cycle of
+wait would not meet the 0.5 ps bound either. At the crossings the five periods scatter by 2.5 to 3 ps from one
+cycle to the next (0.698 ps at ss, -40 C and 0.567 ps at ff, 125 C), so there the bound sits inside the
+reading's scatter.
+
+Not fixed. The wait must cover the plates' tail at ss, 125 C with a margin for fb's phase, and the line
+should not rest on five periods whose reading scatters by a few ps.

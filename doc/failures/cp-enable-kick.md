@@ -34,3 +34,18 @@ The hand deck of bias, pump and detector above, with pump_en raised 9.6 ns befor
 This deck drives ref and fb through kit buffers rather than the reference buffer, so its figures before the fix differ a little from the hand run above. At the edge vcasp still stands about 36 mV above its settled level and vcasn 14 to 18 mV below, so a residue of 1.3 to 3.7 % stays in the first cycle. Half the capacitance (200 and 80 um2) left 4.0 % at fast and 8.2 % at the cold crossing.
 
 The next cycle carries within 0.6 % of the twin's charge at all three corners. The capacitors also slow vcasp and vcasn when the bias starts from standby, and the start-up bench has not been run with them.
+
+The loop bench then ran with `signoff sim`, one corner at a time, on 30fc11f with the bench's wait before the release at eight reference cycles rather than six. That wait alone moves the start drift and the first error a little. The old figures are the runs on 413d558 above.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| model error (%) | 13.40 / 4.92 | 9.44 / 8.25 | 23.67 / 4.53 |
+| pump correction | 0.988 / 0.988 | 1.010 / 1.01 | 1.005 / 0.99 |
+| static phase error (ps) | 11.293 / 11.292 | 7.660 / 7.621 | 7.585 / 7.609 |
+| lock wander (ps) | 0.600 / 0.405 | 0.379 / 0.296 | 0.147 / 0.162 |
+| spur (dBc) | -49.60 / -51.67 | -51.28 / -51.28 | -49.16 / -52.24 |
+| power (mW) | 8.232 / 8.225 | 6.595 / 6.591 | 10.088 / 10.082 |
+| start drift (ps) | 0.140 / 0.198 | 3.906 / 0.448 | 0.108 / 0.326 |
+| CPU (min) | 20.2 | 19.4 | 21.5 |
+
+Row model_agreement is met at all three corners, with fast down from 23.67 to 4.53 %. The pump's current in the loop bench (pump_ua) reads 42.28 / 34.89 / 50.72 uA at typical / slow / fast.

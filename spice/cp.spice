@@ -37,9 +37,9 @@ xmn_cbn   vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=1 ad=0.377 as=0.37
 * cascode bias decoupling
 * When pump_en rises, the output cascode gates come off the rails and take their charge from vcasp
 * and vcasn, which the weak diodes restore only over about 20 ns. Without these capacitors the first
-* pumped cycle after a release carried 2.2 to 2.9 times its charge.
-xmp_decp  vdd vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=5 mult=5 $ MOS capacitor, 10 times the up cascode's gate area, inverted at every corner
-xmn_decn  vss vcasn vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ MOS capacitor, 10 times the down cascode's gate area, inverted at every corner
+* pumped cycle after a release carried 1.7 to 2.9 times its charge.
+xmp_decp  vdd vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=5 mult=5 $ MOS capacitor, 10 times the up cascode's gate area
+xmn_decn  vss vcasn vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ MOS capacitor, 10 times the down cascode's gate area
 
 * pump_en low cuts both output cascodes
 * vcasn sits near 0.93 V at ss, -40 C and 1.71 V, which leaves an nfet alone little gate drive, so

@@ -10,9 +10,9 @@ While the pump is off, the output cascode gates (vcasp_sw, vcasn_sw) sit at the 
 The loop bench's pumped run meets the kick in its first pumped cycle, which starts about 10 ns after ctrl raises pump_en, while its model has a pump that was never off. At ss, -40 C and 1.71 V (loop bench on 413d558) the transistor run corrected its 97.79 ps start to 30.74 ps in that cycle, where the model reached 62.68 ps, and the gap of up to 40.49 ps over the ten cycles gave a model error of 41.41 % (row model_agreement, at most 20 %). The pump's share over the ten cycles still matched the model's (67.49 against 70.52 ps). By hand with the same bias, pump and detector at that crossing and vctrl at 0.9738 V, fb 98 ps late and pump_en raised 9.6 ns before the reference edge, the cycle carried 19.99 fC, against 7.10 fC with the pump on from the start, and the next cycle 7.17 fC against 7.19 fC. At the edge vcasp_sw stood at 0.402 V (settled 0.336 V) and vcasn at 1.040 V (settled 0.908 V). The same hand run gave 15.30 against 7.39 fC at the fast corner (vctrl 0.9607 V), where the loop bench's model error has read 23.6 to 23.7 % since 31272ed, and 9.37 against 6.05 fC at ff, 125 C, 1.89 V (vctrl 0.8784 V), where it read 4.43 %.
 
 ## Fix
-A MOS capacitor now holds each cascode bias node: a pfet of 500 um2 from vcasp to vdd and an nfet of 160 um2 from vcasn to vss, ten times the gate area of the up and down output cascodes. Both stay inverted at every corner, since vcasp sits 1.2 to 1.5 V below vdd and vcasn 0.85 to 0.91 V above vss. They change neither the pump's DC current nor its current with pump_en low, because they carry no DC current.
+A MOS capacitor now holds each cascode bias node: a pfet of 500 um2 from vcasp to vdd and an nfet of 160 um2 from vcasn to vss, ten times the gate area of the up and down output cascodes. Both are inverted, since vcasp sat 1.27 to 1.37 V below vdd and vcasn 0.85 to 0.91 V above vss in the hand deck below at typical, fast and the cold crossing. They change neither the pump's DC current nor its current with pump_en low, because they carry no DC current.
 
-The pump bench's enable step before (on 413d558, through `signoff sim`) and after (the same decks with the new pump, by hand):
+The pump bench's enable step before (on 5f191a1, through `signoff sim`) and after (the same decks with the new pump, by hand):
 
 | Corner | 90 % of I_cp, before | after | up, down from 15 to 20 ns, before | after |
 |---|---|---|---|---|
@@ -23,7 +23,7 @@ The pump bench's enable step before (on 413d558, through `signoff sim`) and afte
 
 At ss, -40 C and 1.71 V the down current still comes up slowly, because vcasn's diode is weakest there. In the hand deck below vcasn dips 32 mV at that crossing. The DC currents, the mismatch, the leakage with pump_en low and the locked charge read the same as before to the printed digits.
 
-The hand deck of bias, pump and detector above, with pump_en raised 9.6 ns before the reference edge and fb 98 ps late, now gives the following charge in the first pumped cycle, against a twin whose pump was on from the start (vctrl held at 0.9 V at typical):
+A hand deck of bias, pump and detector like the one above, with pump_en raised 9.6 ns before the reference edge and fb 98 ps late, now gives the following charge in the first pumped cycle, against a twin whose pump was on from the start (vctrl held at 0.9 V at typical):
 
 | Corner | vctrl | first cycle, before | after | pump on from the start |
 |---|---|---|---|---|
@@ -48,4 +48,4 @@ The loop bench then ran with `signoff sim`, one corner at a time, on 30fc11f wit
 | start drift (ps) | 0.140 / 0.198 | 3.906 / 0.448 | 0.108 / 0.326 |
 | CPU (min) | 20.2 | 19.4 | 21.5 |
 
-Row model_agreement is met at all three corners, with fast down from 23.67 to 4.53 %. The pump's current in the loop bench (pump_ua) reads 42.28 / 34.89 / 50.72 uA at typical / slow / fast.
+In these runs row model_agreement is met at all three corners, with fast down from 23.67 to 4.53 %. The pump's current in the loop bench (pump_ua) reads 42.28 / 34.89 / 50.72 uA at typical / slow / fast.

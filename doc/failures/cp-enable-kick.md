@@ -37,15 +37,15 @@ The next cycle carries within 0.6 % of the twin's charge at all three corners. T
 
 The loop bench then ran with `signoff sim`, one corner at a time, on 30fc11f with the bench's wait before the release at eight reference cycles rather than six. That wait alone moves the start drift and the first error a little. The old figures are the runs on 413d558 above.
 
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| model error (%) | 13.40 / 4.92 | 9.44 / 8.25 | 23.67 / 4.53 |
-| pump correction | 0.988 / 0.988 | 1.010 / 1.01 | 1.005 / 0.99 |
-| static phase error (ps) | 11.293 / 11.292 | 7.660 / 7.621 | 7.585 / 7.609 |
-| lock wander (ps) | 0.600 / 0.405 | 0.379 / 0.296 | 0.147 / 0.162 |
-| spur (dBc) | -49.60 / -51.67 | -51.28 / -51.28 | -49.16 / -52.24 |
-| power (mW) | 8.232 / 8.225 | 6.595 / 6.591 | 10.088 / 10.082 |
-| start drift (ps) | 0.140 / 0.198 | 3.906 / 0.448 | 0.108 / 0.326 |
-| CPU (min) | 20.2 | 19.4 | 21.5 |
+| Figure | typical | slow | fast | ss, -40 C, 1.71 V |
+|---|---|---|---|---|
+| model error (%) | 13.40 / 4.92 | 9.44 / 8.25 | 23.67 / 4.53 | 41.41 / 9.19 |
+| pump correction | 0.988 / 0.988 | 1.010 / 1.01 | 1.005 / 0.99 | 0.957 / 0.943 |
+| static phase error (ps) | 11.293 / 11.292 | 7.660 / 7.621 | 7.585 / 7.609 | 3.894 / 3.689 |
+| lock wander (ps) | 0.600 / 0.405 | 0.379 / 0.296 | 0.147 / 0.162 | 1.537 / 1.341 |
+| spur (dBc) | -49.60 / -51.67 | -51.28 / -51.28 | -49.16 / -52.24 | -46.65 / -58.70 |
+| power (mW) | 8.232 / 8.225 | 6.595 / 6.591 | 10.088 / 10.082 | 7.736 / 7.729 |
+| start drift (ps) | 0.140 / 0.198 | 3.906 / 0.448 | 0.108 / 0.326 | 0.698 / 0.503 |
+| CPU (min) | 20.2 | 19.4 | 21.5 | 21.4 |
 
-In these runs row model_agreement is met at all three corners, with fast down from 23.67 to 4.53 %. The pump's current in the loop bench (pump_ua) reads 42.28 / 34.89 / 50.72 uA at typical / slow / fast.
+In these runs row model_agreement is met at all three corners and at the cold crossing, with fast down from 23.67 to 4.53 % and the cold crossing from 41.41 to 9.19 %. At the cold crossing start_drift still misses (0.503 ps against 0.5), as it did before (0.698 ps), from the scatter of the twin's periods before the release. The pump's current in the loop bench (pump_ua) reads 42.28 / 34.89 / 50.72 / 47.56 uA.

@@ -48,4 +48,4 @@ The loop bench then ran with `signoff sim`, one corner at a time, on 30fc11f wit
 | start drift (ps) | 0.140 / 0.198 | 3.906 / 0.448 | 0.108 / 0.326 | 0.698 / 0.503 |
 | CPU (min) | 20.2 | 19.4 | 21.5 | 21.4 |
 
-In these runs row model_agreement is met at all three corners and at the cold crossing, with fast down from 23.67 to 4.53 % and the cold crossing from 41.41 to 9.19 %. At the cold crossing start_drift still misses (0.503 ps against 0.5), as it did before (0.698 ps), from the scatter of the twin's periods before the release. The pump's current in the loop bench (pump_ua) reads 42.28 / 34.89 / 50.72 / 47.56 uA.
+In these runs row model_agreement is met at all three corners and at the cold crossing, with fast down from 23.67 to 4.53 % and the cold crossing from 41.41 to 9.19 %. At the cold crossing start_drift still misses (0.503 ps against 0.5), as it did before (0.698 ps), which earlier runs put down to the scatter of the twin's periods before the release. That cause was not checked again here. The pump's current in the loop bench (pump_ua) reads 42.28 / 34.89 / 50.72 / 47.56 uA.

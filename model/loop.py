@@ -116,7 +116,9 @@ CTRL_OUT = BAND_BITS + TRIM_BITS + ["trim_load"] + NSEL_BITS + ["pump_en", "pres
 CONTROL_FORCED = 0x1A
 # The wait holds the pump off after the band write, so that the switched band plates settle before the
 # step. fb's period moved by 20 ps a cycle at the release with no wait, and by up to 5 ps a cycle after four.
-PLATE_WAIT = 6
+# After six, the five periods before the release still took in the plates' last step at slow whenever the
+# lock point put fb's first edge a few ns later, so the wait is eight.
+PLATE_WAIT = 8
 FIRST_WRITE_EDGE = 3
 
 

@@ -7,4 +7,44 @@ The oscillator bench now reads K_vco at -40, 27 and 125 C at each corner's proce
 The V2I's vctrl-side native device runs out of drain voltage when cold. On the oscillator deck at the slow corner (N = 16, band 8, trim 32, node voltages averaged over 20 ns of a running ring, by hand on 31272ed), the low-threshold diode holds v2i at 0.91 V at -40 C, against 1.03 V at 27 C and 1.19 V at 125 C, because its source-gate voltage grows to 0.8 V when cold at 1.71 V. At vctrl = 1.2 V the native device's source sits at 0.76 V, so it has 0.15 V of drain voltage for a gate overdrive of about 0.44 V and works in triode, and the V2I's gain falls. At vctrl = 0.6 V it still has 0.61 V. At 125 C the same point has 0.31 V. At the ss, -40 C, 1.71 V crossing the former sweep, at that temperature alone, had read 25.88 % on db262a7.
 
 ## Fix
-Not fixed yet. A first attempt doubled the units of the V2I's low-threshold diode, its vmid-side copy and its output mirror (80, 80 and 360 units, the same 4.5 ratio), so the diode's source-gate voltage falls and v2i rises. The oscillator bench by hand read a K_vco spread of 18.34, 18.22 and 21.43 % at typical, slow and fast, but the drift rose from 1.60 to 2.33 % at typical and from 2.22 to 3.54 % at fast, over its 3 %, so the change was not kept. The larger output mirror moves the ring's current with temperature along with the drain voltage. The next try should give the native device its drain voltage without changing the output mirror, for example a diode that is only made shorter or a level shift between the diode and the pair's drain. Row kvco_spread stays listed in signoff/pending.
+The V2I pair is half as wide (w = 3, four fingers at l = 0.65), and the V2I's low-threshold diode, its vmid-side copy and its output mirror are 60, 60 and 270 units at l = 0.8 (the same 4.5 ratio). The narrower pair runs at a larger overdrive, so its sources sit 70 mV lower, and the lower current density in the diode lifts v2i by about 17 mV. At the slow corner, -40 C, N = 16 and vctrl = 1.25 V the native device now has 0.21 V of drain voltage against 0.12 V (0.926 V on v2i, 0.719 V on src1). The longer output copies its diode more closely while the ring supply moves with temperature, which is what the first attempt lacked. The drift fell at typical and fast and rose by 0.2 % at slow.
+
+The oscillator bench by hand on 288fe2a, one corner at a time, against the clean-clone run of .ci/run on 31272ed:
+
+| Row | Before (31272ed), typical / slow / fast | After (288fe2a), typical / slow / fast |
+|---|---|---|
+| range_low | 262.60 / 229.23 / 314.42 MHz | 264.29 / 230.40 / 316.80 MHz |
+| range_high | 1121.39 / 981.19 / 1313.94 MHz | 1114.85 / 975.15 / 1303.63 MHz |
+| band_overlap | 62.09 / 58.39 / 62.58 % | 60.66 / 56.43 / 61.21 % |
+| trim_lsb | 0.0724 / 0.0611 / 0.0775 % | 0.0725 / 0.0615 / 0.0781 % |
+| trim_filter | 12.081 / 15.763 / 9.207 us | 12.081 / 15.763 / 9.207 us |
+| drift | 1.60 / 2.09 / 2.22 % | 1.39 / 2.29 / 1.69 % |
+| kvco_spread | 19.64 / 26.98 / 22.76 % | 19.19 / 19.55 / 18.14 % |
+| swing_margin | 87.6 / 91.0 / 69.9 % | 88.0 / 91.0 / 70.4 % |
+
+The runs took 17.9 / 18.0 / 20.6 CPU minutes. At slow the spread is now set by N = 16 at 0.6 V and -40 C (136.1 MHz/V, 19.6 % over the mean of about 114 MHz/V). The lowest slopes are N = 16 at 1.2 V, 92.9 MHz/V at 125 C and 93.0 MHz/V at -40 C. At the ss, -40 C, 1.71 V crossing the bench by hand on 288fe2a read a spread of 18.94 %, a drift of 2.29 %, a range of 224.79 to 1004.4 MHz, an overlap of 58.33 %, a trim step of 0.0786 % and a swing margin of 91.0 % (24.5 CPU minutes). The model bench by hand at typical on 288fe2a gave a bandwidth of 2.833 to 3.141 MHz (2.990 to 3.333 MHz before), peaking of 0.418 dB, a cold start of 12.13 us, a tracking step of 7.51 ps, a hold of 6.682 % and a jitter estimate of 11.081 ps against 10.776 ps (13.4 CPU minutes). K_vco at the lock points fell by about 4 %, which lowers the bandwidth, and the jitter estimate, already over its 10 ps, rose with it. The estimate comes from simulated sensitivities and device noise.
+
+The V2I's output settles more slowly. With the ring supply held at 0.97 V, N = 8 and the typical corner, a 0.8 V step of vctrl from 0.5 V is 74.1 % settled after 4 ns against 88.6 % before, which puts the V2I's pole near 50 MHz rather than 90 MHz (V2I deck by hand on 288fe2a).
+
+## Attempts
+Every candidate below was first run on a study deck of our own: the oscillator deck of ring, bias and qbuf at band 8 and trim 32, one transient from its own operating point for each vctrl of 0.55, 0.65, 0.85, 0.9, 0.95, 1.15 and 1.25 V, at N = 8 and 16 and at -40, 27 and 125 C. It gives the spread of the 18 local slopes as the bench reads them, and a drift proxy, the span over temperature of the band 8 frequency at 0.9 V (N = 8 / N = 16). Each run applied the change to a copy of the ring on 02ddc70 and took 5.5 to 8.0 CPU minutes. On the unchanged ring the deck read a spread of 27.70 % at slow (the bench 26.98 %) and 21.48 % at fast, with drift proxies of 2.11 / 1.71 % and 0.79 / 1.25 %.
+
+| Attempt | Change | Slow: spread, drift proxy | Fast: spread, drift proxy | Kept |
+|---|---|---|---|---|
+| 1 | diode, copy and output at 80 / 80 / 360 units, l = 0.7 | 17.65 %, 2.89 / 2.27 % | not run on the deck | no, the bench's drift at fast rose to 3.54 % |
+| 2 | diode, copy and output at l = 0.5, 40 / 40 / 180 units | 22.57 %, 5.51 / 4.11 % | not run | no, drift |
+| 3 | pair at w = 3 | 22.13 %, 2.11 / 1.73 % | not run | no, alone it leaves little margin |
+| 4 | pair at w = 2 | 28.20 %, 2.14 / 1.76 % | not run | no |
+| 5 | pair at l = 0.9 | 25.49 %, 2.12 / 1.73 % | not run | no |
+| 6 | diode, copy and output at 52 / 52 / 234 units, l = 0.7 | 22.86 %, 2.40 / 1.93 % | 20.75 %, 0.94 / 1.60 % | no |
+| 7 | attempts 3 and 6 together | 19.27 %, 2.40 / 1.95 % | 22.38 %, 1.00 / 1.64 % | no, drift and the fast spread rose |
+| 8 | pair at w = 3, diode, copy and output at 60 / 60 / 270 units, l = 0.7 | 17.86 %, 2.55 / 2.06 % | 21.30 %, 1.12 / 1.83 % | no, drift |
+| 9 | attempt 8 with the diode, copy and output at l = 0.8 | 19.65 %, 1.81 / 1.53 % | 21.26 %, 0.94 / 1.05 % | yes |
+| 10 | pair at w = 3, diode, copy and output at 80 / 80 / 360 units, l = 0.9 | 20.07 %, 1.45 / 1.24 % | not run | no, slower V2I for no gain in spread |
+| 11 | attempt 9 with the pair at its former w = 6 | 23.38 %, 1.81 / 1.50 % | not run | no |
+| 12 | pair at w = 3, diode, copy and output at 40 / 40 / 180 units, l = 0.8 | 24.14 %, 1.45 / 1.25 % | not run | no, spread |
+| 13 | pair at w = 3, diode, copy and output at 52 / 52 / 234 units, l = 0.8 | 20.99 %, 1.68 / 1.43 % | not run | no, less margin than attempt 9 |
+
+Attempt 9 read 18.58 % and 1.37 / 1.05 % at typical on the same deck. A pair at l = 1.3 could not be run, because the kit's native device has no model above l = 0.908 um. On the held-supply V2I deck at typical the 0.8 V step was 88.6 % settled after 4 ns on the former sizes, 82.7 % with attempt 12, 77.4 % with attempt 13 and 74.1 % with attempt 9. The deck and the bench differ by up to 3 points of spread (attempt 9 at fast: 21.26 % on the deck, 18.14 % on the bench). The deck sizes its read windows from one fixed floor frequency rather than from the corner's band table, and the difference is not traced further, so the deck served only to rank candidates.
+
+Two lessons came out of these runs. At vmid the pair's split is fixed by its sinks, so the pair's size changes K_vco but not the drift, while every change of the diode and output mirror moves the output's copy error with temperature and so the drift. A lower current density in the mirror helps the spread, and a longer mirror keeps the drift in check, at the cost of settling.

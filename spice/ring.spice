@@ -21,29 +21,24 @@ xs2 src2 vsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 * V2I pair, G = 1/(R_deg + 2/gm) with R_deg about 6 kohm
 * native devices keep the sources above the sinks' saturation voltage down to vctrl = 0.5 V
 * l = 0.65: at l = 0.5 the threshold rose as the vctrl side's drain voltage fell, and the V2I's gain fell by a
-* quarter from vctrl = 0.6 to 1.2 V; at l = 0.65 by a tenth
-* w = 3, half the former width: the larger overdrive puts the sources 70 mV lower, which gives the vctrl side
-* 0.2 V of drain voltage rather than 0.12 V at 1.25 V, -40 C and the slow corner. The sinks keep 0.23 V there
-* at vctrl = 0.55 V
-xv1 v2i vctrl src1 vss sky130_fd_pr__nfet_03v3_nvt w=3 l=0.65 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4
-xv2 v2d vmid src2 vss sky130_fd_pr__nfet_03v3_nvt w=3 l=0.65 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4
+* quarter from vctrl = 0.6 to 1.2 V; at l = 0.65 by a tenth. Four fingers keep the sources within 0.1 V of
+* those at l = 0.5, so the sinks keep their headroom at vctrl = 0.5 V
+xv1 v2i vctrl src1 vss sky130_fd_pr__nfet_03v3_nvt w=6 l=0.65 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 mult=4
+xv2 v2d vmid src2 vss sky130_fd_pr__nfet_03v3_nvt w=6 l=0.65 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4 mult=4
 * sets K_vco near 150 MHz/V with the 4.5 x mirror below
 xrdeg src1 src2 vss sky130_fd_pr__res_high_po_0p35 l=6.3
 
 * V2I output, 4.5 x the vctrl side into the ring supply
-* a low-threshold diode at 1.3 to 2.7 uA a unit at vmid holds v2i at 1.2 to 1.3 V at the typical corner, so
-* the vctrl side stays saturated up to 1.3 V; the l = 0.3 pfet_01v8 diode held it near 0.9 V, and K_vco at
-* 1.2 V fell to a fifth of that at 0.9 V
-* 60 units at l = 0.8: the lower current density lifts v2i when cold, and the longer output copies the diode
-* closer over the ring supply's swing with temperature. 80 units at l = 0.7 lifted v2i further but moved the
-* output's current with temperature enough to break the drift row. A 0.8 V step of vctrl is 74 % settled
-* after 4 ns at N = 8, against 89 % with 40 units at l = 0.7
-xvdio v2i v2i vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=60 mult=60
-* 4.5 x the diode, which keeps the former current at vmid and the band plan
-xvout vring v2i vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=270 mult=270
+* a low-threshold diode at 2 to 4 uA a unit holds v2i at 1.2 to 1.3 V, so the vctrl side stays saturated
+* up to 1.3 V; the l = 0.3 pfet_01v8 diode held it near 0.9 V, and K_vco at 1.2 V fell to a fifth of that at 0.9 V
+* l = 0.7, twice the device's minimum; 40 units settle a 0.8 V step of vctrl as fast as before (89 % after
+* 4 ns at N = 8), where 80 units at l = 1 reached 53 %
+xvdio v2i v2i vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40 mult=40
+* 180 units rather than 200 give the former current at vmid, so the band plan stays
+xvout vring v2i vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=180 mult=180
 * the vmid side drains into a copy of the diode, so both native devices see the same drain voltage
 * with its drain on vdd the pair split unevenly at vmid, and the V2I gave 0.28 to 0.71 mA over -40 to 125 C
-xvdum v2d v2d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=60 mult=60
+xvdum v2d v2d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40 mult=40
 
 * no decoupling on vring, so the supply node follows the tail current
 cwire_vring vring vss 30f

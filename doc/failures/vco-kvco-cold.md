@@ -40,7 +40,7 @@ The runs took 17.9 / 18.0 / 20.6 CPU minutes. At slow the spread is now set by N
 | pump correction | 0.995 | 0.983 | 1.009 | 1.022 |
 | start drift | 0.103 ps | 0.279 ps | 0.492 ps | 5.617 ps |
 
-At slow the twin's fb period was still changing by 5.617 ps a cycle at the pump's release, against 0.5 ps, so row start_drift, met before, fails. The lock wander at slow also rose, from 0.34 to 1.143 ps, within its 10 ps. The same bench by hand on e555f2b, with the former ring, read 0.492 ps again (17.8 CPU minutes), so the change of the V2I moved it. The twin's fb periods show how. In both runs the ring starts from the lock point's state and fb's period then settles over about three cycles, and the pump is released at 242.5 ns. The five periods before the release are read from the edge after 137.6 ns with the former ring, whose first period is already within 6 ps of its final 20.019 ns. With the candidate every edge comes 5 ns later (lock point 0.7475 V against 0.7378 V), so the window starts one edge earlier and takes in a period still 27 ps short (19.994 ns), which gives the 5.617 ps slope. The start drift at slow was 0.492 ps against 0.5 ps before, so any change that moves the ring's start by a few ns can cross it. A start that waits one more fb cycle before the release is the next step, and with it the candidate can be tried again.
+At slow the twin's fb period was still changing by 5.617 ps a cycle at the pump's release, against 0.5 ps, so row start_drift, met before, fails. The lock wander at slow also rose, from 0.34 to 1.143 ps, within its 10 ps. The same bench by hand on e555f2b, with the former ring, read 0.492 ps again (17.8 CPU minutes), so the change of the V2I moved it. The twin's fb periods show how. In both runs fb's first periods are long (26.8 ns) and its period then settles over about three cycles, and the pump is released at 242.5 ns. The five periods before the release are read from the edge after 137.6 ns with the former ring, whose first period is already within 6 ps of its final 20.019 ns. With the candidate every edge comes 5 ns later (lock point 0.7475 V against 0.7378 V), so the window starts one edge earlier and takes in a period still about 26 ps short (19.994 ns), which gives the 5.617 ps slope. The start drift at slow was 0.492 ps against 0.5 ps before, so any change that moves the ring's start by a few ns can cross it. A start that waits one more fb cycle before the release is the next step, and with it the candidate can be tried again.
 
 The mean K_vco on the study deck below fell by 3 % at slow (117.2 to 113.7 MHz/V) and 6 % at fast (193.5 to 182.7 MHz/V), and the model bench reads 143.95 to 157.66 MHz/V at the lock points over N. The lower gain lowers the bandwidth and the hold, and the jitter estimate, already over its 10 ps, rose with the lower bandwidth. The estimate comes from simulated sensitivities and device noise. R_deg a few percent shorter would bring K_vco back, but was not tried.
 

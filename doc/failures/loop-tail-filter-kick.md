@@ -66,3 +66,78 @@ With the cosim built with Verilator's --x-initial-edge, ctrl's outputs hold thei
 instant. The loop bench at typical on the ring without filters (by hand, same circuit as the clean-clone run of
 .ci/run on dc5d7ba) then corrected from 102.85 ps by 84.38 ps over its ten transistor cycles, against 107.12 and
 90.01 ps before, and the model error read 24.2 % against 25.4 %. The filters have not yet been run on that build.
+
+## Fourth attempt: the filters on the steady-start loop bench
+
+The filters went back on the ring as in b456c9a, with the half-size dummy switches on the filtered side. The
+loop bench at the typical corner (`signoff sim` by hand, schematic) then met every row but start_drift: the
+twin's fb period grew by 0.589 ps a cycle at the release, against 0.103 ps without filters. The pump itself
+was right, with a ratio of 0.980 to the model and a model error of 15.22 %.
+
+The ring's start moves both filtered gates through the tail and sink mirrors' gate-drain capacitance. In the
+oscillator deck at the lock point (N = 16, band 6, vctrl 0.9886 V, trim 32) with trim_load low, iring_f sat
+414 uV and vsink_f 262 uV below their diodes from the first 20 ns on, and the filter held them there, so the
+ring ran at 1249.96 ps. With trim_load high the bypass took the offsets out and the ring settled at 1252.26
+ps, 0.18 % slower. Through the w = 1 bypass iring_f settled in about 30 ns but vsink_f in about 50 ns, and it
+still held 11 uV 140 ns after the start. The loop bench releases the pump 240 ns after its ring starts, so
+the twin's period was still growing then. With the bypass switches at w = 2 (dummies at w = 1) vsink_f was
+under 1 uV from 120 ns on, and the start drift fell to 0.127 ps.
+
+The same offset explains why the pumped cycles move away from zero. The lock point comes from oscillator
+runs with trim_load low, which read the ring with the start's offset held on its gates, 0.18 % fast. The
+loop deck holds trim_load high until the release, so its ring runs at the slower, settled frequency, and the
+twin moves 421 ps away from zero over the ten cycles (122 ps without filters). The pump's share against the
+twin is the model's, so the pump is not at fault. The offset stays on the gates of any oscillator run with
+trim_load low for the filter's 250 us, so every tuning figure of the oscillator and model benches reads the
+ring with it. That bias has not been removed from the benches. Against the runs without filters the twins'
+drifts grew by about 300 ps over the ten cycles at typical and fast (about 0.15 %), and not at slow.
+
+Wider switches leak more onto the filtered side when hot. In an operating point at the typical corner the
+filtered gates sat above their diodes by 285 and 300 uV (iring_f, vsink_f) at 125 C with w = 1, by 470 and
+485 uV with w = 2, and by 33 and 22 uV at 27 C in both. An nfet-only bypass at w = 4 leaked the other way, by
+2.05 mV at 125 C.
+
+At the slow and fast corners the start drift then missed with the bypass at w = 2 as well, by 1.046 and
+-0.934 ps a cycle, against 0.492 and -0.076 ps without filters. At slow the twin's periods over the five
+cycles before the release were 20016.8, 20020.8, 20021.6, 20021.7 and 20021.6 ps, so the band plates were
+still settling (the lock band is 2, written over band 8), as they were without filters, where the start drift
+sat just inside its bound. In the oscillator deck at slow (band 8 to band 2 at 100 ns, trim_load high) the
+filtered gates still held 5 to 6 uV 40 ns after the band step at w = 2 and about 1 uV at w = 4. From 40 to
+60 ns after the step the ring's period at w = 2 was 0.075 ps shorter than without filters, which is about
+1.2 ps of fb period. At fast the twin's fb periods scattered by 3 to 4 ps from cycle to cycle, both
+before and after the release, against about 1 ps at typical.
+
+| Loop bench | typical | slow | fast |
+|------------|---------|------|------|
+| start drift, no filters (CI on 31272ed) | 0.103 ps | 0.492 ps | -0.076 ps |
+| start drift, filters, bypass w = 1 | 0.589 ps | not run | not run |
+| start drift, filters, bypass w = 2 | 0.127 ps | 1.046 ps | -0.934 ps |
+| twin's drift over ten cycles, no filters | 122.26 ps | 223.25 ps | 50.74 ps |
+| twin's drift, bypass w = 2 | 421.44 ps | 216.07 ps | 343.08 ps |
+| pump correction ratio, no filters | 0.995 | 1.009 | 1.004 |
+| pump correction ratio, w = 1 / w = 2 | 0.980 / 0.976 | 1.010 (w = 2) | 1.002 (w = 2) |
+| model error, no filters | 13.93 % | 8.88 % | 23.60 % |
+| model error, w = 1 / w = 2 | 15.22 / 13.25 % | 8.95 % (w = 2) | 18.11 % (w = 2) |
+| lock wander, no filters / w = 2 | 0.462 / 0.382 ps | 0.343 / 1.448 ps | 0.179 / 0.106 ps |
+| static phase error, no filters / w = 2 | 11.263 / 11.12 ps | 7.689 / 7.681 ps | 7.560 / 7.458 ps |
+| reference spur, no filters / w = 2 | -48.67 / -45.07 dBc | -52.42 / -52.43 dBc | -49.69 / -44.23 dBc |
+| power, no filters / w = 2 | 8.232 / 8.227 mW | 6.595 / 6.595 mW | 10.087 / 10.084 mW |
+| CPU, no filters / w = 2 | 20.4 / 24.1 min | 18.9 / 20.8 min | 23.4 / 27.6 min |
+
+The filter runs were made with `signoff sim` by hand on the schematic, one corner at a time; the bypass at
+w = 1 ran at typical alone (20.5 CPU minutes). The traces above are hand runs of the oscillator deck from the
+bench's own run folders. On the same design with the bypass at w = 2 the oscillator bench met every row at
+typical (drift 1.42 %, K_vco spread 16.13 %, swing margin 87.6 %, 20.3 CPU minutes), and the start-up bench
+read 990.7 ns at typical (972.1 ns without filters, 35.5 CPU minutes against 31.3). With the bypass at w = 1
+the oscillator bench read a drift of 1.50 % and a K_vco spread of 20.31 % at typical (19.9 CPU minutes). The oscillator and model
+benches were not run at slow and fast, and the quadrature and trim benches not at all.
+
+## Status
+
+The filters are not in the design. Two things stand before a fifth attempt:
+
+- the gates' recovery through the bypass at slow and fast. A bypass at w = 4 settles them within about 40 ns
+  at slow, but leaks 0.8 mV across each filter at 125 C (typical corner). The slow corner's start drift also
+  holds the band plates' own tail, which left it at 0.492 ps without filters.
+- the oscillator runs with trim_load low, which read the ring 0.18 % fast at typical with the start's offset
+  held on the filtered gates, so the lock point is not where the loop deck's ring runs.

@@ -41,3 +41,15 @@ In the clean-clone run of .ci/run on b456c9a the model bench estimated 6.16 ps o
 corner (5.92 ps from the bias path, xs1 82 % of the tail noise) and 4.81 ps at slow, but the loop bench's
 transistor run failed at typical and fast (doc/failures/loop-tail-filter-kick.md), so the filters are not
 in the design either.
+
+## Fourth trial
+
+The same filters with half-size dummy switches on the filtered side, first with the bypass at w = 1, were run
+on the loop bench that starts from a steady fb period (doc/failures/loop-tail-filter-kick.md). The model bench
+at the typical corner (`signoff sim` by hand, schematic, bypass at w = 1) estimated 5.217 ps of jitter, 4.997
+ps of it from the bias path and 1.356 ps from the ring, with xs1 94.3 % of the tail noise. Every model row
+was met there: bandwidth 3.026 to 3.278 MHz, peaking 0.398 dB, cold start 11.75 us, tracking 4.89 ps
+and hold 7.452 %. The run took 16.7 CPU minutes, against 13.6 in the clean-clone run of .ci/run on 31272ed.
+The loop bench's start drift then missed at typical, and with the bypass at w = 2 at slow and fast, so the
+filters are not in the design. The model bench was not run at slow and fast, nor at typical with the bypass
+at w = 2.

@@ -129,8 +129,9 @@ w = 1 ran at typical alone (20.5 CPU minutes). The traces above are hand runs of
 bench's own run folders. On the same design with the bypass at w = 2 the oscillator bench met every row at
 typical (drift 1.42 %, K_vco spread 16.13 %, swing margin 87.6 %, 20.3 CPU minutes), and the start-up bench
 read 990.7 ns at typical (972.1 ns without filters, 35.5 CPU minutes against 31.3). With the bypass at w = 1
-the oscillator bench read a drift of 1.50 % and a K_vco spread of 20.31 % at typical (19.9 CPU minutes). The oscillator and model
-benches were not run at slow and fast, and the quadrature and trim benches not at all.
+the oscillator bench read a drift of 1.50 % and a K_vco spread of 20.31 % at typical (19.9 CPU minutes). The model
+bench's figures are in doc/failures/noise-ring-tail-filter.md. The oscillator bench was not run at slow and fast,
+the start-up bench not at slow and fast, and the quadrature and trim benches not at all.
 
 ## Status
 

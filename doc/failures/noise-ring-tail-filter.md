@@ -51,5 +51,10 @@ ps of it from the bias path and 1.356 ps from the ring, with xs1 94.3 % of the t
 was met there: bandwidth 3.026 to 3.278 MHz, peaking 0.398 dB, cold start 11.75 us, tracking 4.89 ps
 and hold 7.452 %. The run took 16.7 CPU minutes, against 13.6 in the clean-clone run of .ci/run on 31272ed.
 The loop bench's start drift then missed at typical, and with the bypass at w = 2 at slow and fast, so the
-filters are not in the design. The model bench was not run at slow and fast, nor at typical with the bypass
-at w = 2.
+filters are not in the design. With the bypass at w = 2 the model bench at slow (by hand as above) estimated
+4.871 ps, 4.553 ps of it from the bias path and 1.567 ps from the ring, and met every model row: bandwidth 3.086
+to 3.394 MHz, peaking 0.321 dB, cold start 12.83 us, tracking 21.1 ps and hold 6.381 % (13.4 CPU minutes,
+against 12.4). At fast it estimated 5.351 ps (5.183 ps from the bias path, 1.213 ps from the ring) with
+bandwidth 3.195 to 3.440 MHz, peaking 0.471 dB, cold start 10.81 us, tracking 14.43 ps and hold 8.981 % (19.8
+CPU minutes, against 16.3). xs1 led the tail noise at both (92.0 and 95.7 %). The model bench was not run at
+typical with the bypass at w = 2.

@@ -264,7 +264,7 @@ a few short simulations of its oscillator and hand calculations. The cases and t
      - The loop bench's ten transistor cycles started while fb's period still moved, and their only check, a
        correction of the right sign, would pass a dead pump whose ring drifts the right way.
      - serious
-     - ctrl's cosim is built with --x-initial-edge, the wait is six cycles, and a twin with the pump held off
+     - ctrl's cosim is built with --x-initial-edge, the wait is eight cycles, and a twin with the pump held off
        must show fb's period steady before the release (a line through five periods within 0.5 ps a cycle,
        row start_drift of the project's own).
        The twin places the pumped run, whose correction relative to the twin over the model's is printed as

@@ -16,7 +16,7 @@ comes at the release itself: when ctrl drops trim_load with pump_en, the pump-of
 start at the period before the release, so it missed that step.
 
 ## Fix
-The bench writes a wait of six cycles, and the twin, the same deck with the pump's enable held low by the
+The bench writes a wait before the release (six cycles at first, eight now), and the twin, the same deck with the pump's enable held low by the
 bench, must show a steady fb period before the release: a line through its last five periods may move by
 at most 0.5 ps a cycle (row start_drift, from start_drift_ps, so a start that is not steady fails that row
 rather than stopping the bench). A first version bounded each change of period instead, and failed at typical on 1.14
@@ -44,5 +44,11 @@ wait would not meet the 0.5 ps bound either. At the crossings the five periods s
 cycle to the next (0.698 ps at ss, -40 C and 0.567 ps at ff, 125 C), so there the bound sits inside the
 reading's scatter.
 
-Not fixed. The wait must cover the plates' tail at ss, 125 C with a margin for fb's phase, and the line
-should not rest on five periods whose reading scatters by a few ps.
+The bench now writes a wait of eight cycles rather than six, so the five periods start two cycles later and
+leave the band write's last step out whatever fb's phase. On 413d558 with that wait the slow corner read
+0.448 ps a cycle (loop bench by hand, 20.4 CPU minutes), with the settled periods at 20020.8, 20021.9, 20022.2,
+20022.3 and 20021.8 ps. What is left there is the plates' slow tail and the reading's scatter, so the slow
+corner still sits close to the bound. With the pump's cascode decoupling as well (30fc11f, loop bench by hand)
+the start drift read 0.198, 0.448 and 0.326 ps at typical, slow and fast, and 0.503 ps at ss, -40 C, 1.71 V,
+where it still misses. The two extra cycles did not raise the bench's cost measurably (19.4 to 21.5 CPU
+minutes a corner). The hot crossing was not run with the longer wait.

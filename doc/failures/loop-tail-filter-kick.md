@@ -133,7 +133,7 @@ the oscillator bench read a drift of 1.50 % and a K_vco spread of 20.31 % at typ
 bench's figures are in doc/failures/noise-ring-tail-filter.md. The oscillator bench was not run at slow and fast,
 the start-up bench not at slow and fast, and the quadrature and trim benches not at all.
 
-## Status
+## Open after the fourth attempt
 
 The filters are not in the design. Two things stand before a fifth attempt:
 
@@ -142,3 +142,32 @@ The filters are not in the design. Two things stand before a fifth attempt:
   holds the band plates' own tail, which left it at 0.492 ps without filters.
 - the oscillator runs with trim_load low, which read the ring 0.18 % fast at typical with the start's offset
   held on the filtered gates, so the lock point is not where the loop deck's ring runs.
+
+## Fifth attempt: with the longer wait and the new V2I
+
+The filters with the bypass at w = 2 were run once more on 5f191a1 together with the V2I of attempt 9 in
+the K_vco note (doc/failures/vco-kvco-cold.md) and the loop bench's wait of eight cycles, all by hand with
+`signoff sim` on the schematic. The start drift was then met at slow and fast, but the twin's ring ran 0.2 to
+0.3 % below the lock point's frequency at every corner, and the model error followed it.
+
+| Loop bench | typical | slow | fast |
+|------------|---------|------|------|
+| start drift | 0.003 ps | 0.137 ps | 0.348 ps |
+| twin's drift over ten cycles | 629.94 ps | 500.65 ps | 646.46 ps |
+| pump correction ratio | 0.936 | 0.975 | 0.939 |
+| model error | 34.53 % | 12.10 % | 34.86 % |
+| reference spur | -43.52 dBc | -50.05 dBc | -40.73 dBc |
+| CPU | 23.5 min | 18.8 min | 27.3 min |
+
+The model error at typical was met before, so the attempt fails on it. With the lock-point search run with
+trim_load high, as the loop deck holds it before the release, the twin's drift fell to 310.58 ps at typical
+(model error 14.69 %) but rose to 582.24 ps at slow (model error 25.38 %), so the held start offset is not the
+whole of the gap between the tuning runs and the loop deck. That gap is not traced. On the same design the
+model bench met every row at typical and slow, with jitter estimates of 5.28 and 4.895 ps (from simulated
+sensitivities and device noise), the oscillator bench met every row at slow and fast (K_vco spread 19.07 and
+22.91 %, drift 2.5 and 1.95 %), and the start-up bench read 995.2 ns at typical against its 1000 ns.
+
+## Status
+
+The filters are not in the design. A sixth attempt needs the lock point read in the state that the loop deck's
+ring is in at the release, which the trim_load change above did not give at slow.

@@ -58,3 +58,12 @@ against 12.4). At fast it estimated 5.351 ps (5.183 ps from the bias path, 1.213
 bandwidth 3.195 to 3.440 MHz, peaking 0.471 dB, cold start 10.81 us, tracking 14.43 ps and hold 8.981 % (19.8
 CPU minutes, against 16.3). xs1 led the tail noise at both (92.0 and 95.7 %). The model bench was not run at
 typical with the bypass at w = 2.
+
+## Fifth trial
+
+With the filters at w = 2, the V2I of the K_vco note's attempt 9 and the loop bench's wait of eight cycles (on
+5f191a1, by hand), the model bench estimated 5.28 ps at typical and 4.895 ps at slow and met every model row:
+bandwidth 2.839 to 3.085 and 2.911 to 3.301 MHz, peaking 0.418 and 0.335 dB, cold start 12.57 and 12.39 us,
+tracking 4.1 and 15.61 ps, hold 6.857 and 6.213 %. The fast corner was not run to its end. The loop bench's
+model error missed at typical and fast on that design (doc/failures/loop-tail-filter-kick.md), so the filters
+are still not in the design.

@@ -46,6 +46,15 @@ The mean K_vco on the study deck below fell by 3 % at slow (117.2 to 113.7 MHz/V
 
 The candidate's V2I output settles more slowly. With the ring supply held at 0.97 V, N = 8 and the typical corner, a 0.8 V step of vctrl from 0.5 V is 74.1 % settled after 4 ns against 88.6 % before, which puts the V2I's pole near 50 MHz rather than 90 MHz (V2I deck by hand on 288fe2a).
 
+## With the longer wait
+The loop bench now waits eight cycles after the band write (doc/failures/loop-start-drift.md). The candidate
+was run with that wait only together with the ring's tail filters (on 5f191a1, by hand): the start drift at
+slow then read 0.137 ps and the oscillator bench met every row at slow and fast (K_vco spread 19.07 and
+22.91 %, drift 2.5 and 1.95 %), but the loop bench's model error missed at typical and fast with the filters
+(doc/failures/loop-tail-filter-kick.md). A rerun of the candidate alone at slow with the former wait of six
+read 5.369 ps again. The candidate alone with the wait of eight has not been run, so it is still not in the
+design, and row kvco_spread stays open at slow.
+
 ## Attempts
 Every candidate below was first run on a study deck of our own: the oscillator deck of ring, bias and qbuf at band 8 and trim 32, one transient from its own operating point for each vctrl of 0.55, 0.65, 0.85, 0.9, 0.95, 1.15 and 1.25 V, at N = 8 and 16 and at -40, 27 and 125 C. It gives the spread of the 18 local slopes as the bench reads them, and a drift proxy, the span over temperature of the band 8 frequency at 0.9 V (N = 8 / N = 16). Each run applied the change to a copy of the ring on 02ddc70 and took 5.5 to 8.0 CPU minutes. On the unchanged ring the deck read a spread of 27.70 % at slow (the bench 26.98 %) and 21.48 % at fast, with drift proxies of 2.11 / 1.71 % and 0.79 / 1.25 %.
 

@@ -268,10 +268,12 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        must show fb's period steady before the release (a line through five periods within 0.5 ps a cycle,
        row start_drift of the project's own).
        The twin places the pumped run, whose correction relative to the twin over the model's is printed as
-       pump_correction_ratio, a row of the project's own (at least 0.5).
-     - Row pump_correction (loop bench, own row): 0.995, 1.009 and 1.004 at the typical, slow and
-       fast corners in the clean-clone run of .ci/run on 31272ed (as by hand on c7fa8b0), met; row start_drift
-       0.103, 0.492 and 0.076 ps a cycle, met; model_agreement 13.93, 8.88 and 23.60 %, not met at fast. The whole transistor loop for 1 us (loop_whole by hand on 8791957)
+       pump_correction_ratio, a row of the project's own (at least 0.5). The pump's cascode bias is decoupled,
+       so its first pumped cycle after a release carries the charge of a pump that was on before.
+     - Rows pump_correction, start_drift and model_agreement (loop bench): see the sign-off run's figures in
+       README. By hand on 30fc11f with the wait of eight cycles: pump correction 0.988 / 1.010 / 0.990, start
+       drift 0.198 / 0.448 / 0.326 ps, model error 4.92 / 8.25 / 4.53 % at typical / slow / fast, met. The whole
+       transistor loop for 1 us (loop_whole by hand on 8791957, before the longer wait and the decoupling)
        gave static phase errors of 2.0, 27.9 and 10.9 ps, the slow one still settling (doc/design.rst).
    * - R4-6
      - The sign-off run took about 600 CPU minutes on twelve slots over eight cores, without the start-up bench
@@ -299,14 +301,14 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        which the sign-off corners did not see.
      - serious
      - The oscillator bench reads K_vco at -40, 27 and 125 C at each corner's process and supply, as it reads
-       the drift and the swing margin (doc/failures/vco-kvco-cold.md). The lock-point refine step that failed
-       ran at 799.2 MHz from band 3 at that crossing by hand on c7fa8b0.
-     - Row kvco_spread (vco bench, own row): 19.64, 26.98 and 22.76 % at the typical, slow and fast corners in
-       the clean-clone run of .ci/run on 31272ed, not met at slow, with N = 16 at 1.2 V and -40 C the lowest
-       slope; the cause is the V2I's native device in triode when cold, and doubling the V2I's diode and mirror
-       met the spread but broke the drift at fast (doc/failures/vco-kvco-cold.md). The loop bench by hand met
-       every loop row at ff, 125 C, 1.89 V, and at ss, -40 C, 1.71 V again gave no edge in a refine run of its
-       lock-point search (doc/failures/loop-cold-crossing-start.md). Open.
+       the drift and the swing margin (doc/failures/vco-kvco-cold.md). The lock-point search stopped because
+       ngspice fell back to its transient op, which left the bias's filters unsettled: the tuning runs now
+       start from a running ring's state, and a run whose log shows that fallback fails
+       (doc/failures/loop-cold-crossing-start.md).
+     - The loop bench ran through at ss, -40 C, 1.71 V by hand on 30fc11f, with every loop row met but
+       start_drift (0.503 ps a cycle against 0.5). Row kvco_spread (vco bench, own row) still misses at slow
+       (signoff/pending, with thirteen attempts); the best sizing met it at the three corners and at the cold
+       crossing (18.94 %) by hand on 288fe2a, but has not yet run on the loop bench with the longer wait. Open.
    * - R5-6
      - A pump at half its current passes every row, so the planned pump fault would not be caught.
      - serious

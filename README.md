@@ -19,7 +19,7 @@ ref_in -> refbuf -> pfd -> cp -> lpf --vctrl--> ring (band[3:0], iring, itrim) -
 ## Results
 
 All figures are on the schematic (junction areas and estimated wire loads). "Sign-off run" is a clean-clone run
-of .ci/run on commit 31272ed (oscillator, trim, quadrature, model, loop and start-up benches, three faults), which
+of .ci/run on commit 50b4508 (oscillator, trim, quadrature, model, loop and start-up benches, three faults), which
 ended SIGNOFF OPEN on eight cores; doc/design.rst (Sign-off run) gives its time and the CPU minutes of every
 bench and fault. "By hand" means one bench run at that corner with `signoff sim`, outside the sign-off run.
 signoff/pending lists every open row with its reason. The swing margin, K_vco spread, drift, hold range, pump
@@ -42,14 +42,14 @@ correction, start drift and start-up time are rows of the project's own.
 | Phase excursion while tracking | at most 25 ps | 2.10 / 20.81 / 13.27 ps | model bench, sign-off run, ctrl in d_cosim |
 | Hold range each way, worst over N | at least 4 % | 7.26 / 6.38 / 8.61 % | model bench, sign-off run |
 | Integrated jitter at 800 MHz (estimate) | at most 10 ps | 10.78 / 10.64 / 10.28 ps (not met) | model bench, sign-off run, noise budget |
-| Lock wander, last 10 cycles | at most 10 ps | 0.46 / 0.34 / 0.18 ps | settling run of the loop bench (ring and dividers behavioural, every other block on transistors), sign-off run |
-| Static phase error, last 10 cycles | at most 40 ps | 11.3 / 7.7 / 7.6 ps | settling run of the loop bench, sign-off run |
-| Reference spur | at most -32 dBc | -48.7 / -52.4 / -49.7 dBc | transistor run of the loop bench (10 cycles on transistors), sign-off run |
-| Power at 800 MHz | at most 20 mW (typical) | 8.23 / 6.60 / 10.09 mW | transistor run of the loop bench, sign-off run |
-| Pump correction against a pump-off twin, over the model's | at least 0.5 | 0.995 / 1.009 / 1.004 | transistor run and its twin, sign-off run |
-| Start drift: fb period change a cycle at the pump's release | at most 0.5 ps | 0.103 / 0.492 / 0.076 ps | twin of the loop bench, sign-off run |
-| Transistor run: first error, correction towards zero | | 100.7, 82.5 / 98.9, 47.8 / 100.1, 108.7 ps | loop bench, sign-off run |
-| Model agreement with the transistor run | at most 20 % | 13.9 / 8.9 / 23.6 % (not met at fast) | loop bench, sign-off run |
+| Lock wander, last 10 cycles | at most 10 ps | 0.41 / 0.30 / 0.16 ps | settling run of the loop bench (ring and dividers behavioural, every other block on transistors), sign-off run |
+| Static phase error, last 10 cycles | at most 40 ps | 11.3 / 7.6 / 7.6 ps | settling run of the loop bench, sign-off run |
+| Reference spur | at most -32 dBc | -51.7 / -51.3 / -52.2 dBc | transistor run of the loop bench (10 cycles on transistors), sign-off run |
+| Power at 800 MHz | at most 20 mW (typical) | 8.23 / 6.59 / 10.08 mW | transistor run of the loop bench, sign-off run |
+| Pump correction against a pump-off twin, over the model's | at least 0.5 | 0.988 / 1.010 / 0.990 | transistor run and its twin, sign-off run |
+| Start drift: fb period change a cycle at the pump's release | at most 0.5 ps | 0.198 / 0.448 / 0.326 ps | twin of the loop bench, sign-off run |
+| Transistor run: first error, correction towards zero | | 100.3, 85.3 / 99.3, 39.8 / 101.0, 106.4 ps | loop bench, sign-off run |
+| Model agreement with the transistor run | at most 20 % | 4.92 / 8.25 / 4.53 % | loop bench, sign-off run |
 | Quadrature, nominal devices | at most 12 ps | 0.245 / 0.233 / 0.225 ps | quad bench, sign-off run |
 | Duty cycle, nominal devices | 48 to 52 %, stretch | 50.05 to 50.10 / 49.63 to 49.70 / 50.41 to 50.48 % | quad bench, sign-off run |
 | Quadrature, 30 mismatch samples (typical) | at most 12 ps | 1.69 to 12.30 ps, two over 12 ps (not met) | quad bench, sign-off run |
@@ -57,11 +57,12 @@ correction, start drift and start-up time are rows of the project's own.
 | Start from rest (supply ramp, standby release) | at most 1000 ns | 972.1 / 1085.0 / 1013.0 ns (not met at slow and fast) | start-up bench, sign-off run |
 | Whole transistor loop for 1 us: static phase error, lock wander | | 2.0, 2.1 / 27.9, 5.1 / 10.9, 4.3 ps (slow still settling) | loop_whole bench by hand on 8791957, 21.7 / 24.0 / 32.1 CPU minutes |
 
-The ring's tail filters (R4-1 in doc/design_review.rst) brought the jitter estimate to 6.16 / 4.81 / 4.97 ps in
-a clean-clone run of .ci/run on b456c9a, but that run's loop bench moved the phase error away from zero over its
-transistor cycles at typical and fast, so they are not in the design yet (doc/failures/loop-tail-filter-kick.md).
-The loop bench now starts its transistor cycles from a steady fb period and judges the pump against a twin with
-the pump held off, on which the filters have not been run yet.
+The ring's tail filters (R4-1 in doc/design_review.rst) take the jitter estimate to about 5 ps (5.28 / 4.895 ps at
+typical / slow by hand on a trial of the filters with the V2I sizing that meets the K_vco spread, every model and
+oscillator row met there). On the loop bench with its pump-off twin and the wait of eight cycles they met the start
+drift, but the twin's ring ran 0.2 to 0.3 % below the lock point, and the model error missed at typical and fast
+(34.5 and 34.9 %), so neither change is in the design yet (doc/failures/loop-tail-filter-kick.md,
+vco-kvco-cold.md).
 
 The loop figures come from the two runs that the specification allows where the whole transistor loop would take
 over 30 minutes a corner (doc/design.rst, Testbenches). The whole transistor loop for 1 us took 21.7 to 32.1 CPU

@@ -273,8 +273,10 @@ a few short simulations of its oscillator and hand calculations. The cases and t
      - Rows pump_correction, start_drift and model_agreement (loop bench): see the sign-off run's figures in
        README. By hand on 30fc11f with the wait of eight cycles: pump correction 0.988 / 1.010 / 0.990, start
        drift 0.198 / 0.448 / 0.326 ps, model error 4.92 / 8.25 / 4.53 % at typical / slow / fast, met. The whole
-       transistor loop for 1 us (loop_whole by hand on 8791957, before the longer wait and the decoupling)
-       gave static phase errors of 2.0, 27.9 and 10.9 ps, the slow one still settling (doc/design.rst).
+       transistor loop for 1 us (loop_whole by hand on d772013) gave static phase errors of 0.44, 32.3 and
+       10.9 ps and lock wander of 3.1, 4.0 and 4.6 ps, the slow one still settling (doc/design.rst). The loop
+       bench at ff, 125 C, 1.89 V on d772013 met every loop row; at ss, -40 C, 1.71 V (30fc11f with the wait
+       of eight cycles) every loop row but start_drift (0.503 ps).
    * - R4-6
      - The sign-off run took about 600 CPU minutes on twelve slots over eight cores, without the start-up bench
        or a circuit fault on a model row, while CI must land within 120 minutes on machines that may have fewer

@@ -55,7 +55,7 @@ correction, start drift and start-up time are rows of the project's own.
 | Quadrature, 30 mismatch samples (typical) | at most 12 ps | 1.69 to 12.30 ps, two over 12 ps (not met) | quad bench, sign-off run |
 | Control logic bench and reset test | 0 failures, 0 unknowns | 0 failures, 0 unknown outputs | logic bench (Icarus), sign-off run |
 | Start from rest (supply ramp, standby release) | at most 1000 ns | 972.1 / 1085.0 / 1013.0 ns (not met at slow and fast) | start-up bench, sign-off run |
-| Whole transistor loop for 1 us: static phase error, lock wander | | 2.0, 2.1 / 27.9, 5.1 / 10.9, 4.3 ps (slow still settling) | loop_whole bench by hand on 8791957, 21.7 / 24.0 / 32.1 CPU minutes |
+| Whole transistor loop for 1 us: static phase error, lock wander | | 0.44, 3.11 / 32.30, 4.02 / 10.91, 4.60 ps (slow still settling) | loop_whole bench by hand on d772013, 15.8 / 14.6 / 20.2 CPU minutes |
 
 The ring's tail filters (R4-1 in doc/design_review.rst) take the jitter estimate to about 5 ps (5.28 / 4.895 ps at
 typical / slow by hand on a trial of the filters with the V2I sizing that meets the K_vco spread, every model and
@@ -65,8 +65,8 @@ drift, but the twin's ring ran 0.2 to 0.3 % below the lock point, and the model 
 vco-kvco-cold.md).
 
 The loop figures come from the two runs that the specification allows where the whole transistor loop would take
-over 30 minutes a corner (doc/design.rst, Testbenches). The whole transistor loop for 1 us took 21.7 to 32.1 CPU
-minutes a corner by hand on 8791957. The estimates of jitter and phase noise come from simulated sensitivities
+over 30 minutes a corner (doc/design.rst, Testbenches). The whole transistor loop for 1 us took 14.6 to 20.2 CPU
+minutes a corner by hand on d772013. The estimates of jitter and phase noise come from simulated sensitivities
 and device noise (.noise at frozen points of the ring's cycle, charge kicks for the impulse sensitivity), because
 ngspice has no periodic noise analysis. The tuning curves, the lock transient (with the pump-off twin) and the
 phase noise by source in doc/img/ (tuning_typical.png, lock_typical.png, noise_typical.png) are from the sign-off
@@ -84,7 +84,7 @@ Two commands do all the set-up on a fresh machine (Python packages go into build
 `.ci/run` runs both and prints the open items in signoff/pending. `make crossings` runs the oscillator, trim,
 quadrature, model, loop and start-up benches at ss, -40 C, 1.71 V and ff, 125 C, 1.89 V, outside CI. `signoff sim signoff/tyrstrobe.toml
 startup --corner typical` runs the start-up bench alone. `make -j3 loop-whole` runs the whole
-transistor loop for 1 us from the loop bench's start at the three corners (22 to 32 CPU minutes each), outside CI.
+transistor loop for 1 us from the loop bench's start at the three corners (15 to 20 CPU minutes each on d772013), outside CI.
 
 The project needs `signoff`, the sign-off tool installed on this machine. Only its last line counts: SIGNOFF PASS is
 signed off, while SIGNOFF OPEN means that every failing row is listed in signoff/pending with its reason. It also

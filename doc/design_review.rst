@@ -286,9 +286,11 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        runs take (model/sim.py), so the benches' own parallel runs never exceed the cores. Every bench prints
        cpu_min. The oscillator, model, loop, trim and quadrature benches take fewer and shorter runs; the
        start-up bench and the fault pump_double_mirror are in the sign-off run.
-     - CPU minutes of every bench in the sign-off run (doc/design.rst, Sign-off run): the clean-clone run of
-       .ci/run on 31272ed took 347.7 CPU minutes and 51 minutes on eight cores, with the start-up bench at 110
-       of them, met. On two cores it would take about three hours, so it stays open (signoff/pending, ci_time).
+     - CPU minutes of every bench and fault in the sign-off run (doc/design.rst, Sign-off run): the clean-clone
+       run of .ci/run on d772013 took 299.8 CPU minutes and 49.7 minutes on eight cores, with the start-up
+       bench at 97.9 of them and the faults at 47.9, met (416.6 and 65.5 on 50b4508 with the same decks on a
+       slower day). On two cores it would take about two and a half hours, so it stays open (signoff/pending,
+       ci_time).
    * - R4-7
      - At N = 8 at typical the search kept band 8 and the loop settled above the window, with little of the
        band's reach left.

@@ -19,8 +19,8 @@ ref_in -> refbuf -> pfd -> cp -> lpf --vctrl--> ring (band[3:0], iring, itrim) -
 ## Results
 
 All figures are on the schematic (junction areas and estimated wire loads). "Sign-off run" is a clean-clone run
-of .ci/run on commit 50b4508 (oscillator, trim, quadrature, model, loop and start-up benches, three faults), which
-ended SIGNOFF OPEN on eight cores; doc/design.rst (Sign-off run) gives its time and the CPU minutes of every
+of .ci/run on commit d772013 (oscillator, trim, quadrature, model, loop and start-up benches, three faults), which
+ended SIGNOFF OPEN in 49.7 minutes and 299.8 CPU minutes on eight cores; doc/design.rst (Sign-off run) gives its time and the CPU minutes of every
 bench and fault. "By hand" means one bench run at that corner with `signoff sim`, outside the sign-off run.
 signoff/pending lists every open row with its reason. The swing margin, K_vco spread, drift, hold range, pump
 correction, start drift and start-up time are rows of the project's own.

@@ -28,12 +28,14 @@ vtrim_load trim_load_src 0 dc {vdd} pwl(0 0 50n {vdd} 7.0u {vdd} 7001n 0 24.0u 0
 xbuf_trim_load trim_load_src 0 0 vdd vdd trim_load sky130_fd_sc_hd__buf_2
 vstandby standby_src 0 dc 0 pwl(0 0 50n 0 3.0u 0 3001n {vdd} 3.5u {vdd} 3501n 0 26.0u 0 26001n {vdd} 27.0u {vdd} 27001n 0)
 xbuf_standby standby_src 0 0 vdd vdd standby sky130_fd_sc_hd__buf_2
+vbypass bypass_src 0 dc 0 pwl(0 0 30.0u 0 30001n {vdd} 31.0u {vdd} 31001n 0)
+xbuf_bypass bypass_src 0 0 vdd vdd bypass sky130_fd_sc_hd__buf_2
 vpreset1 preset1_src 0 dc 0 pwl(0 0 50n {vdd} 15.0u {vdd} 15001n 0)
 xbuf_preset1 preset1_src 0 0 vdd vdd preset1 sky130_fd_sc_hd__buf_2
 vpreset0 preset0_src 0 dc 0 pwl(0 0 50n 0 8.0u 0 8001n {vdd} 15.0u {vdd} 15001n 0)
 xbuf_preset0 preset0_src 0 0 vdd vdd preset0 sky130_fd_sc_hd__buf_2
 
-xdut n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
+xdut n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby bypass preset1 preset0
 + vctrl vc1 ipump iring itrim vhi vmid vlo vdd_bias 0 bias
 
 * consumers: diode-connected pfets as in the pump and the ring
@@ -68,11 +70,12 @@ cwire_vmid vmid 0 10f
 *   8     preset vhi, released at 15
 *   24    N = 8, code 32, trim_load high
 *   26    standby, released at 27
+*   30    bypass, released at 31
 .control
 set num_threads=1
 * gear: trap rings on the currents of the large diode loads at the fast corner
 option method=gear
-tran 2n 30u 0 5n
+tran 2n 32u 0 5n
 set tranplot = $curplot
 
 let tw = time
@@ -164,6 +167,21 @@ let r8win = (tw gt 27u)*(tw lt 29.5u)
 let r8off = (abs(ip/ip8 - 1) gt 0.01) + (abs(ir/ir8 - 1) gt 0.01) + (abs(it/it8 - 1) gt 0.01)
 let restart_n8_us = (vecmax(tw*r8win*(r8off gt 0)) - 27u)*1e6
 print restart_n8_us
+
+* bypass at N = 8: the ring, pump and trim sinks off, the ladder kept for the preset, then the restart
+meas tran byp_supply avg i(vsense_bias) from=30.8u to=31u
+meas tran byp_p avg i(vsense_pump) from=30.8u to=31u
+meas tran byp_r avg i(vsense_ring) from=30.8u to=31u
+meas tran byp_t avg i(vsense_trim) from=30.8u to=31u
+meas tran byp_vmid avg v(vmid) from=30.8u to=31u
+let bypass_supply_ua = byp_supply*1e6
+let bypass_sink_na = (byp_p + byp_r + byp_t)*1e9
+let bypass_vmid_v = byp_vmid
+print bypass_supply_ua bypass_sink_na bypass_vmid_v
+let bwin = (tw gt 31u)*(tw lt 32u)
+let boff = (abs(ip/ip8 - 1) gt 0.01) + (abs(ir/ir8 - 1) gt 0.01) + (abs(it/it8 - 1) gt 0.01)
+let restart_bypass_us = (vecmax(tw*bwin*(boff gt 0)) - 31u)*1e6
+print restart_bypass_us
 
 * static DAC transfer at N = 16 from operating points, one a code
 op

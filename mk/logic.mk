@@ -2,7 +2,7 @@
 
 BUILD ?= build
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
-CTRL_SOURCES := rtl/ctrl.sv rtl/ctrl_seq.sv rtl/ctrl_regs.sv rtl/fb_counter.sv rtl/reset_sync.sv rtl/tracker.sv
+CTRL_SOURCES := rtl/ctrl.sv rtl/ctrl_seq.sv rtl/ctrl_regs.sv rtl/fb_counter.sv rtl/ref_watchdog.sv rtl/reset_sync.sv rtl/tracker.sv
 CTRL_COSIM_DIR := $(BUILD)/cosim
 
 .PHONY: ctrl-cosim ctrl-cosim-smoke logic-bench

@@ -17,7 +17,7 @@ BIAS_AND_PUMP = """
 vdd vdd 0 {vdd}
 vdd_bench vdd_bench 0 {vdd}
 vctl vctrl 0 dc {vctrl:.5f}
-xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
+xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby 0 preset1 preset0
 + vctrl vctrl ipump iring itrim vhi vmid vlo vdd 0 bias
 xring_load iring iring vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtrim_load itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -193,7 +193,7 @@ TRIM_FILTER = """
 vdd vdd 0 {vdd}
 vdd_bench vdd_bench 0 {vdd}
 vctl vctrl 0 dc 0.9
-xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
+xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby 0 preset1 preset0
 + vctrl vctrl ipump iring itrim_bias vhi vmid vlo vdd 0 bias
 vmeter_itrim itrim itrim_bias 0
 xpump_load ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -34,6 +34,21 @@ TRACK_MARGIN = 3e-3
 # the oscillator lands a time point on every edge, so the long runs take larger steps in between
 CTRL_STEP = 500e-12
 
+# Reference loss: the cold start at this N stops its reference a quarter cycle after the end of its settled tail,
+# where the reference is low, and runs on for REF_LOSS_RUN, so that ctrl's watchdog on fb must drop lock and the
+# pump and raise error.
+REF_LOSS_RATIO = 16
+REF_LOSS_STOP = COLD_RUN + T_REF / 4
+REF_LOSS_RUN = 600e-9
+REF_LOSS = """meas tran lock_off when v(lock_flag)=0.5 fall=last
+meas tran pump_off when v(pump_en)=0.5 fall=last
+meas tran error_on when v(error_flag)=0.5 rise=last
+meas tran lock_at_stop find v(lock_flag) at={stop:.6e}
+meas tran vctrl_low min v(vctrl) from={stop:.6e} to={end:.6e}
+"""
+REF_LOSS_NAMES = ["lock_at_stop", "vctrl_low"]
+REF_LOSS_EVENTS = ["lock_off", "pump_off", "error_on"]
+
 
 CTRL_LOGIC = """* logic: the control logic in d_cosim
 * reset is asserted by an edge at 10 ps, because d_cosim acts only on events
@@ -73,9 +88,15 @@ def ctrl_logic(n, library, first_ref=FIRST_REF, release=RESET_RELEASE):
     return CTRL_LOGIC.format(release=release, release_end=release + 50e-12, register="\n".join(register), library=library)
 
 
-def ctrl_deck(run, corner, n, library, title, tstop, drift=None):
+def ctrl_deck(run, corner, n, library, title, tstop, drift=None, ref_stop=None):
+    """The behavioural loop with ctrl from reset; ref_stop, where given, is the time at which the reference stops."""
     deck = behavioural_deck(run, corner, n, title, tstop, logic=ctrl_logic(n, library), drift=drift,
                             initial={"vctrl": 0.0, "vc1": 0.0, "vtf": 0.0}, step=CTRL_STEP)
+    if ref_stop is not None:
+        deck, count = re.subn(r"^vref_on ref_on 0 1$", f"vref_on ref_on 0 pwl(0 1 {ref_stop:.6e} 1 {ref_stop + 50e-12:.6e} 0)",
+                              deck, flags=re.M)
+        if count != 1:
+            raise BenchError("the behavioural deck has no reference enable to stop")
     phase0 = 1 - F_REF * (FIRST_REF - 1e-12)
     deck, count = re.subn(r"phase0=\{1 - fref \* \(tref1 - tdigital\)\}", f"phase0={phase0:.9f}", deck)
     if count != 1:
@@ -94,15 +115,27 @@ meas tran band_end find v(band) at={end:.6e}
 CHECKED = ["lock_end", "error_max", "nsel_end", "bypass_max", "standby_max", "trim_end", "band_end"]
 
 
-def run_ctrl(run, name, deck, stop, extra=(), extra_names=()):
-    """Run a deck with the control logic and read its detector edges and the checked logic levels."""
-    checks = CHECKS.format(end=stop - 1e-9, stop=stop, after=RESET_RELEASE + 10e-9) + "".join(line + "\n" for line in extra)
+def run_ctrl(run, name, deck, stop, extra=(), extra_names=(), checked=None, optional=()):
+    """Run a deck with the control logic and read its detector edges and the checked logic levels.
+
+    The logic levels are checked up to `checked`, the run's stop unless given. The optional measures may fail in
+    the deck, and read NaN then.
+    """
+    checked = stop if checked is None else checked
+    checks = CHECKS.format(end=checked - 1e-9, stop=checked, after=RESET_RELEASE + 10e-9) + "".join(line + "\n" for line in extra)
     names = CHECKED + list(extra_names)
     checks += "".join(f"echo check {key} $&{key}\n" for key in names)
+    checks += "".join(f"echo optional {key} $&{key}\n" for key in optional)
     deck = deck.replace("wrdata detector.txt v(ref_probe) v(fb_probe) v(vctrl) v(vc1)",
                         f"wrdata {name}.txt v(ref_probe) v(fb_probe)\n" + checks)
     log = run.ngspice(name, deck)
     found = echoed(log, "check", names)
+    for key in optional:
+        value = re.findall(rf"^optional {re.escape(key)} (\S+)\s*$", log, re.M)
+        try:
+            found[key] = float(value[0]) if len(value) == 1 else float("nan")
+        except ValueError:
+            found[key] = float("nan")
     waves = measure.read_wrdata(run.folder / f"{name}.txt", ["v(ref_probe)", "v(fb_probe)"])
     # these waveforms run to a hundred megabytes, and the edges are all the bench keeps of them
     (run.folder / f"{name}.txt").unlink()
@@ -168,6 +201,9 @@ class ColdStart:
     declared: bool    # the control logic declared lock by the end
     settled: bool     # the phase settled within the run
     why: str = ""
+    ref_loss: float | None = None    # last reference edge to lock and the pump off and error raised, where run
+    ref_loss_why: str = ""
+    ref_loss_vctrl: float = float("nan")    # lowest vctrl after the reference stopped
 
 
 def cold_figure(found, ref, fb, run_length=COLD_RUN):
@@ -185,14 +221,47 @@ def cold_figure(found, ref, fb, run_length=COLD_RUN):
     return ColdStart(settled - RESET_RELEASE, final, band, True, True)
 
 
+def reference_loss(found, ref_edges, stop=REF_LOSS_STOP):
+    """Time from the last reference edge to the latest of lock falling, the pump stopping and error rising.
+
+    found holds the deck's reference-loss measures, each the time of its signal's last crossing, NaN where it
+    never crossed. Returns (seconds, ""), or (None, why) where the loop was not locked when the reference stopped
+    or one of the three never came after it, so that the row has no figure and fails.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    if ref.ndim != 1 or ref.size < 2 or not np.all(np.isfinite(ref)):
+        raise BenchError("no reference edges before the reference stopped")
+    last = float(ref[-1])
+    if not stop - T_REF <= last < stop:
+        raise BenchError(f"the last reference edge is at {last:.6e} s, not in the cycle before the stop at {stop:.6e} s")
+    if found["lock_at_stop"] < 0.5:
+        return None, "the loop was not locked when the reference stopped"
+    late = [name for name in REF_LOSS_EVENTS if not found[name] >= last]
+    if late:
+        return None, f"{', '.join(late)} never came after the reference stopped"
+    return max(found[name] for name in REF_LOSS_EVENTS) - last, ""
+
+
 def cold_start(run, corner, n, library):
     """The cold start at N. A loop that does not settle within the run gives the run's length as its figure,
-    so that a slow loop fails the row rather than the bench."""
+    so that a slow loop fails the row rather than the bench. At REF_LOSS_RATIO the reference then stops."""
     name = f"cold{n}"
-    deck = ctrl_deck(run, corner, n, library, f"cold start at N = {n}", COLD_RUN)
-    found, ref, fb = run_ctrl(run, name, deck, COLD_RUN)
+    if n != REF_LOSS_RATIO:
+        deck = ctrl_deck(run, corner, n, library, f"cold start at N = {n}", COLD_RUN)
+        found, ref, fb = run_ctrl(run, name, deck, COLD_RUN)
+        check_logic(found, n, name, lock=False)
+        return cold_figure(found, ref, fb)
+    stop = REF_LOSS_STOP + REF_LOSS_RUN
+    deck = ctrl_deck(run, corner, n, library, f"cold start at N = {n}, then the reference stopped", stop,
+                     ref_stop=REF_LOSS_STOP)
+    extra = REF_LOSS.format(stop=REF_LOSS_STOP, end=stop).splitlines()
+    found, ref, fb = run_ctrl(run, name, deck, stop, extra, REF_LOSS_NAMES, checked=REF_LOSS_STOP,
+                              optional=REF_LOSS_EVENTS)
     check_logic(found, n, name, lock=False)
-    return cold_figure(found, ref, fb)
+    figure = cold_figure(found, ref, fb[fb < REF_LOSS_STOP])
+    figure.ref_loss, figure.ref_loss_why = reference_loss(found, ref)
+    figure.ref_loss_vctrl = found["vctrl_low"]
+    return figure
 
 
 def tracking_drift(ratio, corner, band=None):

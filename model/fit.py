@@ -12,7 +12,7 @@ import numpy as np
 
 from .behavioural import osdi_ready
 from .blocks import trim_time_constant
-from .cold_start import cold_start, ctrl_library, tracking
+from .cold_start import REF_LOSS_RATIO, cold_start, ctrl_library, tracking
 from .detector import GAIN_RATIOS, detector_gain
 from .loop_filter import filter_values
 from .parameters import Corner, Ratio
@@ -204,6 +204,12 @@ def print_figures(corner, colds, agreement, tracked, noisy):
             else:
                 print(f"# cold start at N = {n} not settled by the end of its run: {cold.why}")
             print(f"cold_band{n} = {cold.band}")
+            if n == REF_LOSS_RATIO:
+                if cold.ref_loss is None:
+                    print(f"# reference loss at N = {n}: no figure, {cold.ref_loss_why}")
+                else:
+                    print(f"ref_loss_ns = {cold.ref_loss * 1e9:.1f}")
+                print(f"ref_loss_vctrl_min_v = {cold.ref_loss_vctrl:.4f}")
         if agreement.get(n) is not None:
             print(f"model_tf_error{n}_pct = {agreement[n]:.2f}")
     if len(bandwidths) == len(RATIOS):

@@ -9,7 +9,7 @@ from pathlib import Path
 from .sim import cpu_report
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["rtl/ctrl.sv", "rtl/ctrl_seq.sv", "rtl/ctrl_regs.sv", "rtl/fb_counter.sv", "rtl/reset_sync.sv",
+RTL = ["rtl/ctrl.sv", "rtl/ctrl_seq.sv", "rtl/ctrl_regs.sv", "rtl/fb_counter.sv", "rtl/ref_watchdog.sv", "rtl/reset_sync.sv",
        "rtl/tracker.sv"]
 
 

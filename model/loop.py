@@ -183,7 +183,7 @@ xpfd ref fb up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb ipump pump_en vctrl vdd 0 cp
 xlpf vctrl vc1 0 lpf
 xwincmp vctrl vhi vlo refb cmp_hi cmp_lo vdd 0 wincmp
-xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset_off preset_off
+xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby 0 preset_off preset_off
 + vctrl vc1 ipump iring itrim vhi vmid vlo vdd 0 bias
 * the ring's diodes on the bias's ring and trim currents, as in the ring
 xdring iring iring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16

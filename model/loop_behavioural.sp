@@ -45,7 +45,10 @@ vunity unity 0 1
 * point now and then, which moved the detector's reference edge by 2.4 ps.
 nrefosc 0 unity ref refb vdd 0 reference_clock
 .model reference_clock ring f0={fref} kvco=0 vmid=0 phase0={1 - fref * (tref1 - tdigital)}
-aref [ref] [ref_d] adc
+* ref_on stays at 1 but where a run stops the reference
+vref_on ref_on 0 1
+bref_gate ref_gated 0 v = v(ref) * v(ref_on)
+aref [ref_gated] [ref_d] adc
 .model adc adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay={tdigital} fall_delay={tdigital}
 
 * logic: fixed settings
@@ -95,7 +98,12 @@ apump [up_d dn_d] [up dn] pump_switch
 * so a long ramp loses pump charge to interpolation. 1 ps keeps the loss
 * under 0.1 ps of phase a cycle (10 ps ramps lost up to 0.5 ps).
 .model pump_switch dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
-bpump 0 vctrl i = kpd * v(pump_en) * (iup * v(up) - idn * v(dn))
+* Its output devices leave saturation near either rail, so each current falls to zero over the last
+* vsat before its rail and vctrl stops there (vsat is an estimate: the output cascode's drain-source
+* saturation, about twice its overdrive).
+.param vsat = 0.2
+bpump 0 vctrl i = kpd * v(pump_en) * (iup * v(up) * min(1, max(0, (vdd - v(vctrl)) / vsat))
++ - idn * v(dn) * min(1, max(0, v(vctrl) / vsat)))
 
 * loop filter
 .include ../spice/lpf.spice

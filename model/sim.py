@@ -213,7 +213,7 @@ vdd vdd 0 {vdd}
 vdd_bench vdd_bench 0 {vdd}
 vctl vctrl_src 0 dc 0.9
 rctl vctrl_src vctrl 1k
-xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
+xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby 0 preset1 preset0
 + vctrl vctrl ipump iring itrim_bias vhi vmid vlo vdd 0 bias
 vmeter_itrim itrim itrim_bias 0
 {ring_and_buffers}* divider input and dummy, estimated

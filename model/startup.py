@@ -54,7 +54,7 @@ vctl vctrl_src 0 {vmid}
 rctl vctrl_src vctrl 1k
 
 * bias, ring, phase buffers, divider tap and dummy as in the top
-xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
+xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby 0 preset1 preset0
 + vctrl vctrl ipump iring itrim vhi vmid vlo vdd 0 bias
 {ring_and_buffers}
 * feedback dividers

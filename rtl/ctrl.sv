@@ -2,7 +2,9 @@
 // and the tracker. The reference clock runs everything but the fb counter, which runs on fb itself,
 // and rst_n is synchronised into both domains. The band output follows the BAND register as soon as
 // force_band is set. The trim output is the tracker's code, or with force_trim the forced code offset
-// by the tracker's move from 32 and clamped at both ends.
+// by the tracker's move from 32 and clamped at both ends. A watchdog on fb gates lock, the pump and the
+// trim filter off and raises error when the reference stops, since everything on the reference then
+// stands still.
 module ctrl (
   input  logic       ref_clk,
   input  logic       fb_clk,
@@ -28,6 +30,14 @@ module ctrl (
 
   logic       ref_rst_n;
   logic       fb_rst_n;
+
+  logic       ref_lost;
+  logic [1:0] ref_lost_sync;
+  logic       ref_back;
+  logic       lock_seq;
+  logic       error_seq;
+  logic       pump_seq;
+  logic       trim_load_seq;
 
   logic       search_en;
   logic       track_en;
@@ -122,6 +132,7 @@ module ctrl (
     .standby       (standby),
     .wait_cycles   (wait_cycles),
     .cold_request  (cold_request),
+    .ref_lost      (ref_lost_sync[1]),
     .count_ready   (count_ready),
     .count_done    (count_done),
     .count_timeout (count_timeout),
@@ -131,13 +142,37 @@ module ctrl (
     .state         (state),
     .band_search   (band_search),
     .preset        (preset),
-    .pump_en       (pump_en),
-    .trim_load     (trim_load),
-    .lock          (lock),
-    .error         (error),
+    .pump_en       (pump_seq),
+    .trim_load     (trim_load_seq),
+    .lock          (lock_seq),
+    .error         (error_seq),
     .tracking      (tracking),
-    .tracker_rst_n (tracker_rst_n)
+    .tracker_rst_n (tracker_rst_n),
+    .ref_back      (ref_back)
   );
+
+  // Reference watchdog on fb, and its flag brought back to the reference side
+  ref_watchdog watchdog (
+    .ref_clk   (ref_clk),
+    .fb_clk    (fb_clk),
+    .ref_rst_n (ref_rst_n),
+    .fb_rst_n  (fb_rst_n),
+    .back      (ref_back),
+    .ref_lost  (ref_lost)
+  );
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n)
+      ref_lost_sync <= 2'b00;
+    else
+      ref_lost_sync <= {ref_lost_sync[0], ref_lost};
+  end
+
+  // Outputs that must not wait for a reference edge: each is one gate after two flops
+  assign lock      = lock_seq && !ref_lost;
+  assign pump_en   = pump_seq && !ref_lost;
+  assign trim_load = trim_load_seq || ref_lost;
+  assign error     = error_seq || ref_lost;
 
   // Tracker, reset to code 32 through every bias wait
   tracker tracker (

@@ -2,8 +2,11 @@
 // the bias wait, then either searches the band and presets vctrl by the sign of the kept count error,
 // or loads the forced trim, and releases the pump on a falling reference edge. Lock is declared after
 // four windows of exactly 64 fb edges and lost once the fb-minus-reference count since lock has moved
-// by two. A count that times out, an end band still off by more than half a band, or no lock within
-// ACQUIRE_LIMIT windows raises error, which holds until the next cold start.
+// by two. A count that times out during the search starts the cold start again once; a second one, a
+// count that times out later, an end band still off by more than half a band, or no lock within
+// ACQUIRE_LIMIT windows raises error, which holds until the next cold start. A reference lost by the
+// watchdog holds the sequencer in its bias wait, and the cold start resumes once it returns. Bypass
+// holds vctrl at vmid through the preset.
 module ctrl_seq (
   input  logic       clk,
   input  logic       rst_n,
@@ -16,6 +19,7 @@ module ctrl_seq (
   input  logic       standby,
   input  logic [7:0] wait_cycles,
   input  logic       cold_request,
+  input  logic       ref_lost,
   input  logic       count_ready,
   input  logic       count_done,
   input  logic       count_timeout,
@@ -30,7 +34,8 @@ module ctrl_seq (
   output logic       lock,
   output logic       error,
   output logic       tracking,
-  output logic       tracker_rst_n
+  output logic       tracker_rst_n,
+  output logic       ref_back
 );
 
   localparam logic [3:0] WAIT    = 4'd0;
@@ -69,6 +74,7 @@ module ctrl_seq (
   logic [6:0] windows;
   logic signed [1:0] slip;
   logic       own;
+  logic       retried;
 
   logic       run_search;
   logic       pumping;
@@ -91,7 +97,7 @@ module ctrl_seq (
 
   assign run_search = search_en && !force_band;
   assign pumping    = state == ACQUIRE || state == LOCKED;
-  assign interrupt  = standby || bypass || cold_request || state == BYPASS || state == STANDBY;
+  assign interrupt  = standby || bypass || cold_request || ref_lost || state == BYPASS || state == STANDBY;
   assign result     = own && count_done && !interrupt;
 
   // Band search: binary over the four bits from code 8, then a fifth count of the code it points to,
@@ -171,7 +177,8 @@ module ctrl_seq (
 
         COUNT: begin
           if (own && count_timeout) begin
-            state_next = ERROR;
+            state_next = retried ? ERROR : WAIT;
+            timer_next = 8'd0;
           end else if (result) begin
             timer_next = 8'd0;
             if (step != 3'd4)
@@ -238,6 +245,7 @@ module ctrl_seq (
       windows     <= 7'd0;
       slip        <= 2'sd0;
       own         <= 1'b0;
+      retried     <= 1'b0;
     end else begin
       state <= state_next;
       timer <= timer_next;
@@ -248,6 +256,13 @@ module ctrl_seq (
       else if (count_done || count_timeout ||
                !(state_next == COUNT || state_next == ACQUIRE || state_next == LOCKED))
         own <= 1'b0;
+
+      // One retry a cold start: taken by a time-out in the search, given back once the search ends
+      // or a new cold start begins
+      if (interrupt || state == PRESET)
+        retried <= 1'b0;
+      else if (state == COUNT && own && count_timeout)
+        retried <= 1'b1;
 
       // Search
       if (state_next == WAIT) begin
@@ -298,18 +313,22 @@ module ctrl_seq (
       error         <= 1'b0;
       tracking      <= 1'b0;
       tracker_rst_n <= 1'b0;
+      ref_back      <= 1'b0;
     end else begin
       // We hold the preset off until the cycle after the pump has stopped, so the two never overlap.
       case (pumping ? ACQUIRE : state_next)
         WAIT:          preset <= run_search ? PRESET_VMID : PRESET_NONE;
         SETTLE, COUNT: preset <= PRESET_VMID;
         PRESET:        preset <= (state == PRESET) ? best_preset : preset_kept;
+        BYPASS:        preset <= PRESET_VMID;
         default:       preset <= PRESET_NONE;
       endcase
       lock          <= state_next == LOCKED;
       error         <= state_next == ERROR;
       tracking      <= state_next == LOCKED && track_en;
       tracker_rst_n <= state_next != WAIT;
+      // Tells the watchdog that the reference is back and lock and the pump are off
+      ref_back      <= ref_lost && state == WAIT && !lock && !pump_en;
     end
   end
 

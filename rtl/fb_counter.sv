@@ -2,7 +2,9 @@
 // reference edge, half a cycle from the fb edge in lock, and passes two fb flops before it gates a
 // counter clocked by fb. The counter's busy flag comes back through two reference flops, and once it
 // has fallen the count is frozen and read. Every wait for the fb side has a time-out in reference
-// cycles, so a stopped fb ends in timeout rather than a hang.
+// cycles, so a stopped fb ends in timeout rather than a hang. A window whose busy flag has not come
+// back within START_LIMIT cycles of opening times out at once, so that an fb which starts late in a
+// window is not read as a slow one.
 module fb_counter (
   input  logic       ref_clk,
   input  logic       fb_clk,
@@ -19,6 +21,10 @@ module fb_counter (
   // Longest wait for the busy flag, in reference cycles. It leaves room for an fb several times
   // slower than the slowest band, whose edges must flush two synchroniser stages.
   localparam logic [6:0] ACK_LIMIT = 7'd32;
+  // The busy flag comes back three fb edges and two reference flops after the window opens, within
+  // 7.5 reference cycles at the slowest fb that a band gives during the search (0.6 times the
+  // reference); 12 cycles leave room for an fb down to 0.3 times the reference.
+  localparam logic [6:0] START_LIMIT = 7'd12;
 
   localparam logic [1:0] IDLE  = 2'd0;
   localparam logic [1:0] CLEAR = 2'd1;
@@ -81,7 +87,12 @@ module fb_counter (
 
         OPEN: begin
           seen <= seen || busy_ref;
-          if (timer == last_cycle) begin
+          if (!seen && !busy_ref && timer == START_LIMIT - 7'd1) begin
+            open_request <= 1'b0;
+            timer        <= 7'd0;
+            phase        <= IDLE;
+            timeout      <= 1'b1;
+          end else if (timer == last_cycle) begin
             open_request <= 1'b0;
             timer        <= 7'd0;
             if (seen || busy_ref) begin

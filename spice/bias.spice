@@ -1,12 +1,19 @@
 * tyrstrobe bias: beta multiplier, N legs, trim DAC with RC filter, window ladder, vctrl preset
-.subckt bias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
+* standby turns every current off; bypass turns off the N-scaled part (ring, pump and trim currents) and keeps
+* the references, the ladder and the presets, so that vctrl can be held at vmid
+.subckt bias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby bypass preset1 preset0
 + vctrl vc1 ipump iring itrim vhi vmid vlo vdd vss
 
 * logic polarities
 xistby standby stby_b vdd vss bias_inv
-xinsel0 n_sel0 nsel0_b vdd vss bias_inv
-xinsel1 n_sel1 nsel1_b vdd vss bias_inv
-xinsel2 n_sel2 nsel2_b vdd vss bias_inv
+* part_on is high while the N-scaled part runs, in neither standby nor bypass, and part_off is its complement
+xibyp bypass byp_b vdd vss bias_inv
+xpart_off stby_b byp_b vdd part_off vdd vss bias_nand3
+xpart_on part_off part_on vdd vss bias_inv
+* a leg's switch closes only while its bit is set and the part runs
+xinsel0 n_sel0 part_on vdd nsel0_b vdd vss bias_nand3
+xinsel1 n_sel1 part_on vdd nsel1_b vdd vss bias_nand3
+xinsel2 n_sel2 part_on vdd nsel2_b vdd vss bias_nand3
 xitrim0 trim0 trim0_b vdd vss bias_inv
 xitrim1 trim1 trim1_b vdd vss bias_inv
 xitrim2 trim2 trim2_b vdd vss bias_inv
@@ -95,7 +102,7 @@ cwire_vbxc vbxc vss 5f
 xrleg_fb rf vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrleg_fc rf vcq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=15 mult=15
 xrleg_fx rf vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=23 mult=23
-xrsw_f vbnn vss rf vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=8 mult=8
+xrsw_f vbnn part_off rf vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=8 mult=8
 xrsnk_f vbnn vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98
 xrleg_0b r0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrleg_0c r0 vcq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
@@ -144,7 +151,7 @@ xns_pu3 nspu2 standby nspu3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=
 xns_pu4 nspu3 standby vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xns_pd ns vbnn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 xns_inj vdd ns nsi vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xns_blk nsi stby_b vbnn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xns_blk nsi part_on vbnn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xns_kick ns vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 cwire_ns ns vss 2f
 cwire_nsi nsi vss 1f
@@ -164,7 +171,7 @@ xdac_dio vbpt vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.
 cwire_vbpt vbpt vss 10f
 * while ns is high the DAC gate is pulled down, so the DAC does not wait for vbpt to slew from vdd behind 4 pF
 xtp_pd vbpt ns tpd vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtp_blk tpd stby_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtp_blk tpd part_on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cwire_tpd tpd vss 1f
 
 * thermometer decode of trim5..trim3, on_b<k> low while the top three bits count k or more
@@ -248,22 +255,22 @@ xout_trim_top itrim vtf tos vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.1
 cwire_tos tos vss 2f
 cwire_itrim itrim vss 5f
 
-* standby: every mirror gate to its off rail
+* standby: every mirror gate to its off rail; bypass: those of the N-scaled part (part_off high)
 xoff_vbp vbp stby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xoff_vbn vbn standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* su and ns wait high in standby, so the bias restarts at once when standby falls
+* su and ns wait high in standby (ns in bypass too), so the bias restarts at once when either falls
 xoff_su su stby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xoff_ns ns stby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xoff_vbnn vbnn standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xoff_vbnr vbnr standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoff_ns ns part_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xoff_vbnn vbnn part_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoff_vbnr vbnr part_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoff_vcp vcp stby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xoff_vcq vcq stby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xoff_cb cb standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoff_cs cs stby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xoff_vbpt vbpt stby_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xoff_vtr vtr standby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoff_vbpt vbpt part_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xoff_vtr vtr part_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * vtf discharges through vtr, so in operation this switch has no voltage across it and leaks nothing into the filter
-xoff_vtf vtf standby vtr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoff_vtf vtf part_off vtr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * window ladder, 18 equal units of 250 ohm (8:1:1:8), taps follow vdd
 * 4.5 kohm in all, so a tap moves the 45 pF of vc1 by 100 mV and settles to 5 mV within 0.2 us

@@ -35,7 +35,7 @@ xdivn half n_sel2 n_sel1 n_sel0 fb vdd vss divn
 xwincmp vctrl vhi vlo refb cmp_hi cmp_lo vdd vss wincmp
 
 * bias, trim DAC and window levels
-xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby preset1 preset0
+xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby bypass preset1 preset0
 + vctrl vc1 ipump iring itrim vhi vmid vlo vdd vss bias
 
 * clocks to the logic

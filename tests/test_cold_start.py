@@ -134,3 +134,53 @@ def test_cold_figure_refuses_garbled_edges(garble):
     fb = {"reversed": fb[::-1], "empty": fb[:0], "nan": np.where(np.arange(fb.size) == 5, np.nan, fb)}[garble]
     with pytest.raises(ValueError):
         cold_start.cold_figure(logic_levels(), ref, fb)
+
+
+def loss_found(lock_off, pump_off, error_on, locked=1.0):
+    return {"lock_off": lock_off, "pump_off": pump_off, "error_on": error_on, "lock_at_stop": locked}
+
+
+def stopped_reference():
+    # rising edges at 10 ns and every 20 ns after, as in the deck, the last one three quarters of a cycle before the stop
+    return np.arange(cold_start.FIRST_REF + 50 * T_REF, cold_start.REF_LOSS_STOP, T_REF)
+
+
+def test_reference_loss_is_the_latest_of_the_three_from_the_last_edge():
+    ref = stopped_reference()
+    last = ref[-1]
+    for order in [(150e-9, 180e-9, 230e-9), (230e-9, 180e-9, 150e-9), (180e-9, 230e-9, 150e-9)]:
+        found = loss_found(*(last + t for t in order))
+        figure, why = cold_start.reference_loss(found, ref)
+        assert figure == pytest.approx(230e-9, abs=1e-15) and why == ""
+
+
+def test_reference_loss_has_no_figure_where_an_event_never_came():
+    ref = stopped_reference()
+    last = ref[-1]
+    figure, why = cold_start.reference_loss(loss_found(last + 100e-9, float("nan"), last + 120e-9), ref)
+    assert figure is None and "pump_off" in why
+    # a lock that fell before the stop and never again is no answer to it
+    figure, why = cold_start.reference_loss(loss_found(last - 5e-6, last + 90e-9, last + 95e-9), ref)
+    assert figure is None and "lock_off" in why
+
+
+def test_reference_loss_needs_a_locked_loop_at_the_stop():
+    ref = stopped_reference()
+    figure, why = cold_start.reference_loss(loss_found(*(ref[-1] + 1e-7,) * 3, locked=0.0), ref)
+    assert figure is None and "not locked" in why
+
+
+@pytest.mark.parametrize("garble", ["empty", "late", "early", "nan"])
+def test_reference_loss_refuses_edges_that_do_not_stop_at_the_stop(garble):
+    ref = stopped_reference()
+    if garble == "empty":
+        ref = ref[:0]
+    elif garble == "late":
+        ref = np.append(ref, cold_start.REF_LOSS_STOP + T_REF)
+    elif garble == "early":
+        ref = ref[:-5]
+    else:
+        ref = ref.copy()
+        ref[3] = np.nan
+    with pytest.raises(cold_start.BenchError):
+        cold_start.reference_loss(loss_found(*(cold_start.REF_LOSS_STOP + 1e-7,) * 3), ref)

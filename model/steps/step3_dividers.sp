@@ -58,7 +58,7 @@ xbuf_low s_low 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 xbuf_pump_en s_high 0 0 vdd vdd pump_en sky130_fd_sc_hd__buf_2
 
 * bias
-xbias high low low high low low low low low low low low low
+xbias high low low high low low low low low low low low low low
 + vctrl vc1 ipump iring itrim vhi vmid vlo vdd 0 bias
 * The ring is behavioural here, so its two current inputs are stood in for by the
 * diodes it holds them with.

@@ -30,9 +30,10 @@ module ctrl_tb;
 
   localparam int LOCK_LIMIT = 3000;
 
-  // Reference clock, rising at 10 ns and every 20 ns after
+  // Reference clock, rising at 10 ns and every 20 ns after; held low while ref_stopped is set
   logic ref_clk = 1'b0;
-  always #(T_REF / 2.0) ref_clk = !ref_clk;
+  bit   ref_stopped = 1'b0;
+  always #(T_REF / 2.0) ref_clk = ref_stopped ? 1'b0 : !ref_clk;
 
   int cycle = 0;
   always @(posedge ref_clk) cycle++;
@@ -158,6 +159,10 @@ module ctrl_tb;
 
   always @(negedge lock) lock_falls++;
 
+  // Cold starts taken again after a count time-out in the search
+  int retries;
+  always @(posedge dut.seq.retried) retries++;
+
   always @(posedge ref_clk) begin
     #0.1;
     if (preset != NONE)
@@ -228,6 +233,7 @@ module ctrl_tb;
     acquire_counts.delete();
     error_rises = 0;
     lock_falls = 0;
+    retries = 0;
     last_preset = NONE;
     band_trials.delete();
     band_trials.push_back(int'(band));
@@ -295,6 +301,9 @@ module ctrl_tb;
   // Cases
   int         took;
   int         from;
+  realtime    stop_at;
+  realtime    lock_off_at;
+  realtime    error_on_at;
   int         cycles_in_wait;
   int         search_cycles;
   logic [7:0] data;
@@ -487,6 +496,58 @@ module ctrl_tb;
     check(took >= 0, $sformatf("fb stopped during the search: error raised (%0d cycles)", took));
     run(1000);
     check(pump_rises == 0 && error == 1'b1, "fb stopped during the search: pump never released, error held");
+    check(retries == 1, $sformatf("fb stopped during the search: one retry before error (%0d)", retries));
+
+    // fb never starting: a second cold start, then error
+    start(8.4);
+    model.fb_stopped = 1'b1;
+    wait_error(1000, took);
+    $display("fb_never_error_cycles = %0d", took);
+    check(took >= 0 && retries == 1, $sformatf("fb never starting: error after one retry (%0d cycles, %0d retries)", took, retries));
+    check(took > 52 + 50, $sformatf("fb never starting: no error before the second bias wait (%0d cycles)", took));
+    run(1000);
+    check(pump_rises == 0 && error && !lock, "fb never starting: pump never released, error held");
+
+    // fb starting 1.5 us after reset, inside the first search count: the retry finds it
+    start(8.4);
+    model.fb_stopped = 1'b1;
+    fork
+      #1500 model.fb_stopped = 1'b0;
+    join_none
+    expect_lock("fb starting 1.5 us after reset", 8);
+    check(error_rises == 0 && retries == 1, $sformatf("fb starting 1.5 us after reset: no error, one retry (%0d errors, %0d retries)",
+          error_rises, retries));
+
+    // Reference stopping while locked, then returning
+    start(8.4);
+    expect_lock("reference stopped", 8);
+    run(40);
+    @(posedge ref_clk);
+    from = cycle;
+    ref_stopped = 1'b1;
+    stop_at = $realtime;
+    fork
+      begin
+        wait (lock === 1'b0);
+        lock_off_at = $realtime;
+      end
+      begin
+        wait (error === 1'b1);
+        error_on_at = $realtime;
+      end
+    join
+    $display("ref_loss_lock_ns = %0.1f", lock_off_at - stop_at);
+    $display("ref_loss_error_ns = %0.1f", error_on_at - stop_at);
+    check(lock_off_at - stop_at <= 300.0 && !pump_en,
+          $sformatf("reference stopped: lock and pump off %0.1f ns after the last reference edge", lock_off_at - stop_at));
+    check(error_on_at - stop_at <= 300.0, $sformatf("reference stopped: error %0.1f ns after the last reference edge", error_on_at - stop_at));
+    #2000;
+    check(!lock && !pump_en && error && trim_load, "reference stopped: lock and pump off, error held 2 us later");
+    ref_stopped = 1'b0;
+    run(10);
+    check(!error && !pump_en && !lock, "reference returned: error cleared, a cold start under way");
+    expect_lock("reference returned", 8);
+    check(error_rises == 1, $sformatf("reference returned: error raised once (%0d)", error_rises));
 
     // Bypass in and out
     start_writable(8.4);
@@ -494,7 +555,7 @@ module ctrl_tb;
     trim_held = trim;
     write(CONTROL, CONTROL_RESET | BYPASS_BIT);
     run(2);
-    check(bypass && !lock && !pump_en && preset == NONE, "bypass: bypass set, lock, pump and preset off within two cycles");
+    check(bypass && !lock && !pump_en && preset == VMID, "bypass: bypass set, lock and pump off, vctrl held at vmid within two cycles");
     error_rises = 0;
     run(3000);
     check(error_rises == 0 && !error, "bypass: no time-out in 3000 cycles with fb stopped");

@@ -23,7 +23,7 @@ of .ci/run on commit 50b4508 (oscillator, trim, quadrature, model, loop and star
 ended SIGNOFF OPEN on eight cores; doc/design.rst (Sign-off run) gives its time and the CPU minutes of every
 bench and fault. "By hand" means one bench run at that corner with `signoff sim`, outside the sign-off run.
 signoff/pending lists every open row with its reason. The swing margin, K_vco spread, drift, hold range, pump
-correction, start drift and start-up time are rows of the project's own.
+correction, start drift, reference loss and start-up time are rows of the project's own.
 
 | Row | Limit | Figure (typical / slow / fast) | Run |
 |---|---|---|---|
@@ -39,6 +39,7 @@ correction, start drift and start-up time are rows of the project's own.
 | Loop bandwidth over N = 8 to 16 | 1.25 to 5 MHz | 2.99 to 3.33 / 3.08 to 3.39 / 3.12 to 3.33 MHz | model bench, sign-off run |
 | Jitter peaking | at most 1 dB | 0.40 / 0.32 / 0.48 dB | model bench, sign-off run |
 | Cold start, slowest N | at most 15 us | 12.09 / 13.21 / 10.69 us | model bench, sign-off run, ctrl in d_cosim |
+| Reference loss: lock and the pump off and error raised after the last reference edge, N = 16 | at most 400 ns | 241.3 / 227.6 / 244.4 ns | model bench by hand on b0e6230, ctrl in d_cosim |
 | Phase excursion while tracking | at most 25 ps | 2.10 / 20.81 / 13.27 ps | model bench, sign-off run, ctrl in d_cosim |
 | Hold range each way, worst over N | at least 4 % | 7.26 / 6.38 / 8.61 % | model bench, sign-off run |
 | Integrated jitter at 800 MHz (estimate) | at most 10 ps | 10.78 / 10.64 / 10.28 ps (not met) | model bench, sign-off run, noise budget |

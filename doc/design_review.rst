@@ -260,6 +260,18 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        0.402 dB at typical by hand (model bench on 87aa5f2). In the clean-clone run of .ci/run on dc5d7ba:
        kvco_spread 12.81, 16.40 and 10.26 %, bandwidth 2.99 to 3.39 MHz over N and corners, peaking at most
        0.48 dB, met.
+   * - R4-4
+     - From rest the ring started in 961 to 1037 ns at the slow corner, and at ss, -40 C, 1.71 V it stayed latched
+       until 1.3 to 1.6 us after a 1 us supply ramp. The sequencer counts band 8 from 1.2 us after reset, and a
+       count that timed out raised error at once.
+     - serious
+     - One automatic restart of the cold start after a time-out in the search, and a window whose fb does not
+       answer within 12 cycles of opening times out rather than being read as a slow band. A faster bias start
+       is a candidate only (doc/failures/bias-startup-settle.md).
+     - Logic bench (Icarus, sign-off run): fb starting 1.5 us after reset locks with one retry and no error, and
+       fb never starting raises error after the second bias wait, 140 cycles after reset. Row startup (start-up
+       bench): 972.1 / 1085.0 / 1013.0 ns in the sign-off run on d772013, open. The bias candidate gave 747.1 /
+       859.2 / 623.3 ns by hand but stopped the oscillator bench at fast, so it is not in the design.
    * - R4-5
      - The loop bench's ten transistor cycles started while fb's period still moved, and their only check, a
        correction of the right sign, would pass a dead pump whose ring drifts the right way.
@@ -298,6 +310,33 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        search itself is unchanged.
      - Row hold (model bench): 7.26, 6.38 and 8.61 % at the typical, slow and fast corners in the clean-clone
        run of .ci/run on dc5d7ba, met (4.151, 4.670 and 5.359 % before the V2I change, by hand).
+   * - R5-2
+     - The reference stopping while locked left lock high and error low, while the model's pump pulled vctrl to
+       -14.8 V.
+     - serious
+     - A watchdog on fb (rtl/ref_watchdog.sv) gates lock and pump_en off and raises error after 8 fb cycles
+       without a reference edge, and the cold start resumes once the reference returns. The model's pump stops
+       at the rails.
+     - Logic bench: lock and the pump off and error raised 227.9 ns after the last reference edge, a new lock once
+       it returns. Row reference_loss (model bench, own row): 241.3 / 227.6 / 244.4 ns at typical / slow / fast
+       by hand on b0e6230, vctrl no lower than 0.065 V, met.
+   * - R5-3
+     - Leaving standby at N = 8 the bias took 2.14 us to restart at typical, against the sequencer's 50-cycle
+       wait, and a count time-out still went straight to error.
+     - serious
+     - The retry of R4-4. The bias restart itself is open.
+     - Logic bench cases of R4-4, met. Bias testbench: restart_n8_us 2.11 us at typical, open (signoff/pending,
+       bias_restart_n8); the bias candidate gave 0.84 / 1.03 / 0.67 us by hand.
+   * - R5-5
+     - Bypass set while locked left the ring, the fb and dummy qbufs and both dividers running, with vctrl
+       floating.
+     - serious
+     - Bypass turns the ring, pump and trim currents off in the bias (part_off), as standby does, while the
+       references and the ladder run, and ctrl holds vctrl and vc1 at vmid through the preset.
+     - Bias testbench by hand on b0e6230: in bypass the three sinks carry 10.5 nA at typical and 9.9 nA at
+       fast, vmid stays at 0.902 and 0.946 V, and the currents are back within 1 % 0.58 and 0.39 us after
+       bypass falls. Logic bench: bypass while locked drops lock and the pump and presets vmid, and leaving it
+       ends in a new lock. The transistor bench of both modes is not built yet (signoff/pending).
    * - R5-4
      - At ss, -40 C, 1.71 V the loop bench stopped in its lock-point search, and K_vco spread read 25.88 % there,
        which the sign-off corners did not see.

@@ -268,7 +268,7 @@ a few short simulations of its oscillator and hand calculations. The cases and t
      - One automatic restart of the cold start after a time-out in the search, and a window whose fb does not
        answer within 12 cycles of opening times out rather than being read as a slow band. A faster bias start
        is a candidate only (doc/failures/bias-startup-settle.md).
-     - Logic bench (Icarus, sign-off run): fb starting 1.5 us after reset locks with one retry and no error, and
+     - Logic bench (Icarus, by hand on b0e6230): fb starting 1.5 us after reset locks with one retry and no error, and
        fb never starting raises error after the second bias wait, 140 cycles after reset. Row startup (start-up
        bench): 972.1 / 1085.0 / 1013.0 ns in the sign-off run on d772013, open. The bias candidate gave 747.1 /
        859.2 / 623.3 ns by hand but stopped the oscillator bench at fast, so it is not in the design.

@@ -40,11 +40,18 @@ CHECK = 25e-9
 HOLD = 8
 PROBES = ("v(vdd)", "v(standby)", "v(p0)", "v(n0)", "v(fb)")
 
-STARTUP = """
-* KLU: with the default sparse solver, factoring took a seventh of the run
-.option klu
+# Bias runs: the ring's fb judgement stops eight fb periods after the start and cannot see a current that still
+# creeps by a few per cent over microseconds, so the bias alone runs on for BIAS_AFTER and its tail current is
+# judged against the mean of its last BIAS_FINAL.
+BIAS_RUNS = [(mode, n) for mode in MODES for n in RATIOS]
+BIAS_AFTER = 3e-6
+BIAS_FINAL = 100e-9
+BIAS_TOLERANCE = 0.01
+BIAS_STEP = 1e-9
+BIAS_PROBES = ("v(vdd)", "v(standby)", "i(vsense_tail)")
 
-* supplies: the tie cells, the standby buffer and the clock loads rise with the IP's own supply
+SUPPLIES_AND_BIAS = """
+* supplies: the bench's own cells rise with the IP's supply
 vdd vdd 0 {supply}
 vdd_bench vdd_bench 0 {supply}
 
@@ -53,9 +60,15 @@ vdd_bench vdd_bench 0 {supply}
 vctl vctrl_src 0 {vmid}
 rctl vctrl_src vctrl 1k
 
-* bias, ring, phase buffers, divider tap and dummy as in the top
 xbias n_sel2 n_sel1 n_sel0 trim5 trim4 trim3 trim2 trim1 trim0 trim_load standby 0 preset1 preset0
 + vctrl vctrl ipump iring itrim vhi vmid vlo vdd 0 bias
+"""
+
+STARTUP = """
+* KLU: with the default sparse solver, factoring took a seventh of the run
+.option klu
+""" + SUPPLIES_AND_BIAS + """
+* ring, phase buffers, divider tap and dummy as in the top
 {ring_and_buffers}
 * feedback dividers
 xdiv2 ring_clk half halfb vdd 0 div2
@@ -92,27 +105,24 @@ def logic_ties(setting, standby_source=None):
     return "\n".join(lines) + "\n"
 
 
+def mode_sources(run, mode):
+    """Supply, vmid and standby sources of a run from rest, and its nominal reference point."""
+    vdd = run.vdd
+    if mode == "ramp":
+        return f"pwl(0 0 {RAMP:.3e} {vdd})", f"pwl(0 0 {RAMP:.3e} {vdd / 2})", None, 0.9 * RAMP
+    if mode == "standby":
+        return f"dc {vdd}", f"dc {vdd / 2}", f"pwl(0 {vdd} {RELEASE:.3e} {vdd} {RELEASE + 50e-12:.4e} 0)", RELEASE
+    raise BenchError(f"unknown start-up mode {mode}")
+
+
 def startup_deck(run, mode, n, band):
     """One run from rest: no .ic, the transient starts from an operating point with the supply at 0 V or standby high.
 
     Returns the deck, the run's full length and the nominal reference point. The deck only sets ngspice up,
     because the session gives the transient piece by piece.
     """
-    vdd = run.vdd
     setting = Setting(n=n, band=band, trim=32, trim_load=1)
-    if mode == "ramp":
-        supply = f"pwl(0 0 {RAMP:.3e} {vdd})"
-        vmid = f"pwl(0 0 {RAMP:.3e} {vdd / 2})"
-        standby = None
-        nominal = 0.9 * RAMP
-    elif mode == "standby":
-        supply = f"dc {vdd}"
-        vmid = f"dc {vdd / 2}"
-        standby = f"pwl(0 {vdd} {RELEASE:.3e} {vdd} {RELEASE + 50e-12:.4e} 0)"
-        nominal = RELEASE
-    else:
-        raise BenchError(f"unknown start-up mode {mode}")
-
+    supply, vmid, standby, nominal = mode_sources(run, mode)
     deck = run.preamble(f"start-up by {mode}, N = {n}, band {band}")
     deck += STARTUP.format(supply=supply, vmid=vmid, ring_and_buffers=RING_AND_BUFFERS)
     deck += logic_ties(setting, standby)
@@ -120,6 +130,88 @@ def startup_deck(run, mode, n, band):
     deck += "\n".join([".control", "set num_threads=1", "set noaskquit", "set numdgt=12", "set wr_singlescale",
                        "set wr_vecnames", f"save {' '.join(PROBES)}", ".endc", ".end", ""])
     return deck, nominal + AFTER + MARGIN, nominal
+
+
+BIAS = """
+* gear: the bias has no oscillator, and trap rings on the currents of diode loads
+.option method=gear klu
+""" + SUPPLIES_AND_BIAS + """
+xpump_load ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* the ring's current pins as in the ring: its diodes and the gates of its tail and V2I mirrors, whose copies
+* drain into one sensed node held near the ring supply's level
+xdring iring iring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
+xdtrim itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+xtail_ring tail iring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=136 mult=136
+xtail_trim tail itrim vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=34 mult=34
+vsense_tail tail tail_load 0
+rtail tail_load 0 300
+cwire_standby standby 0 20f
+"""
+
+
+def bias_deck(run, mode, n):
+    """The bias alone from rest, as in the ring runs; returns the run's name and its deck."""
+    setting = Setting(n=n, trim=32, trim_load=1)
+    supply, vmid, standby, nominal = mode_sources(run, mode)
+    name = f"bias_{mode}_n{n}"
+    stop = nominal + BIAS_AFTER
+    deck = run.preamble(f"bias from rest by {mode}, N = {n}").replace(".option method=trap\n", "")
+    deck += BIAS.format(supply=supply, vmid=vmid)
+    deck += logic_ties(setting, standby)
+    deck += "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                       f"tran {BIAS_STEP:.1e} {stop:.4e} 0 {BIAS_STEP:.1e}", f"wrdata {name}.txt {' '.join(BIAS_PROBES)}",
+                       ".endc", ".end", ""])
+    return name, deck
+
+
+def settle_time(t, i, reference, tolerance=BIAS_TOLERANCE, final=BIAS_FINAL):
+    """Time from the reference to the last sample more than tolerance off the mean of the final stretch.
+
+    The current must be positive at the end and the waveform must reach past the reference by more than the
+    final stretch. A waveform that is within tolerance from the reference on reads 0.
+    """
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if t.ndim != 1 or i.shape != t.shape or t.size < 2:
+        raise ValueError("t and i must be one-dimensional and of one length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(i))):
+        raise ValueError("t or i holds NaN or infinite values")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("t is not strictly increasing")
+    if not t[-1] - final > reference:
+        raise ValueError(f"the waveform ends {(t[-1] - reference) * 1e9:.1f} ns after its reference, within its final stretch")
+    level = float(np.mean(i[t >= t[-1] - final]))
+    if not level > 0:
+        raise ValueError(f"the current ends at {level:.3e} A: the bias never started")
+    off = (t >= reference) & (np.abs(i / level - 1) > tolerance)
+    if not np.any(off):
+        return 0.0
+    return float(t[np.flatnonzero(off)[-1]] - reference)
+
+
+def reference_point(run, name, mode, data):
+    """The supply's rise through 90 % of vdd (ramp) or standby's fall through vdd / 2 (standby) in a run's data."""
+    t = data["v(vdd)"][0]
+    if mode == "ramp":
+        marks = measure.crossings(t, data["v(vdd)"][1], 0.9 * run.vdd, "rise")
+        what = "the supply never reached 90 %"
+    else:
+        marks = measure.crossings(t, data["v(standby)"][1], run.vdd / 2, "fall")
+        what = "standby never fell"
+    if not len(marks):
+        raise BenchError(f"{name}: {what}")
+    return float(marks[0])
+
+
+def bias_run(run, mode, n):
+    """One bias run; returns its name, settle time and tail current at the end."""
+    name, deck = bias_deck(run, mode, n)
+    run.ngspice(name, deck)
+    data = measure.read_wrdata(run.folder / f"{name}.txt", BIAS_PROBES)
+    t = data["v(vdd)"][0]
+    i = data["i(vsense_tail)"][1]
+    return name, settle_time(t, i, reference_point(run, name, mode, data)), float(i[-1])
 
 
 def ring_cycles(t, p, n):
@@ -290,15 +382,7 @@ def judge(run, name, mode, n):
     """Reference point, start (None where the ring has not started) and ring period of the waveform written so far."""
     data = measure.read_wrdata(run.folder / f"{name}.txt", PROBES)
     t = data["v(vdd)"][0]
-    if mode == "ramp":
-        marks = measure.crossings(t, data["v(vdd)"][1], 0.9 * run.vdd, "rise")
-        what = "the supply never reached 90 %"
-    else:
-        marks = measure.crossings(t, data["v(standby)"][1], run.vdd / 2, "fall")
-        what = "standby never fell"
-    if not len(marks):
-        raise BenchError(f"{name}: {what}")
-    reference = float(marks[0])
+    reference = reference_point(run, name, mode, data)
     fb_edges = measure.crossings(t, data["v(fb)"][1], run.vdd / 2, "rise")
     start, period = start_time(t, data["v(p0)"][1], data["v(n0)"][1], fb_edges, n, reference)
     settled = start is not None and held(fb_edges, reference + start)
@@ -342,8 +426,10 @@ def startup_bench(run):
     # The transistor loop is the longest run of the sign-off; this bench yields the cores to it.
     run.niceness = 10
     # every run waits for one of the machine's ngspice slots
-    with ThreadPoolExecutor(len(RUNS)) as pool:
+    with ThreadPoolExecutor(len(RUNS) + len(BIAS_RUNS)) as pool:
+        bias = [pool.submit(bias_run, run, *job) for job in BIAS_RUNS]
         results = list(pool.map(lambda job: startup_run(run, *job), RUNS))
+        bias = [job.result() for job in bias]
 
     print(f"start_ns = {max(start for _, start, *_ in results) * 1e9:.1f}")
     for name, start, period, length, analysis, points in results:
@@ -353,6 +439,11 @@ def startup_bench(run):
         print(f"length_ns_{name} = {length * 1e9:.1f}")
         print(f"analysis_s_{name} = {analysis:.1f}")
         print(f"points_{name} = {points}")
+
+    print(f"bias_settle_ns = {max(settle for _, settle, _ in bias) * 1e9:.1f}")
+    for name, settle, tail in bias:
+        print(f"settle_ns_{name} = {settle * 1e9:.1f}")
+        print(f"tail_ua_{name} = {tail * 1e6:.2f}")
 
 
 if __name__ == "__main__":

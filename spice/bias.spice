@@ -25,8 +25,9 @@ xiload trim_load load_b vdd vss bias_inv
 * beta multiplier, 8 uA at typical, rising with temperature
 * K = 4; rs sets the current, long devices keep the supply dependence and the flicker noise low
 * 8 uA rather than 2, at the same current density, so that the mirror gates it drives settle at power-up
-xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
-xmn2 vbp vbn nrs vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32
+* w = l = 2 rather than 4: the same W/L with a quarter of the gate on vbn, which took 700 ns to charge at ss and -40 C
+xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8
+xmn2 vbp vbn nrs vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 mult=32
 xrs nrs vss vss sky130_fd_pr__res_high_po w=0.35 l=27.8 m=4 mult=4
 xmp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
 xmp2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
@@ -43,9 +44,10 @@ xsu_pu1 su standby supu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.1
 xsu_pu2 supu1 standby supu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsu_pu3 supu2 standby supu3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsu_pu4 supu3 standby vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsu_pd su vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
-xsu_inj vbp su sinj vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsu_blk sinj stby_b vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsu_pd su vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+* w = 1, l = 0.5: at l = 2 the multiplier left standby in 720 ns at ss and -40 C
+xsu_inj vbp su sinj vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsu_blk sinj stby_b vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire_sinj sinj vss 1f
 
 * the pull-up alone is too slow at power-up: the supply ramp kicks su high through this cap
@@ -69,52 +71,64 @@ xccomp cb vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 cwire_ca ca vss 5f
 
 * half a copy of xcm1 hands the falling current to long pfets, whose copies stay accurate up to 125 C
+* diode and legs at w = 1: vcq slews from vdd on leaving standby, and at w = 4 its 2.7 pF took 500 ns
 xcq_snk vcq ca vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=32 mult=32
-xcq_dio vcq vcq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
+xcq_dio vcq vcq vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
 cwire_vcq vcq vss 10f
 
 * start-up of the falling reference: cs is high while ca is low and lifts cb, which turns xcm2 on
-* the sense device still sinks far more than the pull-up at the working ca, so cs falls long before xcm1 reaches its current
+* the sense device, a quarter of xcm1, sinks far more than the pull-up at the working ca, so cs falls long before xcm1
+* reaches its current; with four units the pull-up won at ff and 125 C and the injector kept feeding cb
 * pulling vcp down instead starved xcm2 and held a second state at ss and -40 C
 xcs_pu1 cs standby cspu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcs_pu2 cspu1 standby cspu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcs_pu3 cspu2 standby cspu3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcs_pu4 cspu3 standby vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcs_pd cs ca vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
-* four injector units for the 3.2 pF on cb
-xcs_inj vdd cs csi vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4 mult=4
-xcs_blk csi stby_b cb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4 mult=4
+xcs_pd cs ca vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=16 mult=16
+* native follower and a pfet block, because cb works at 1.33 V at ss and -40 C, above what an nfet follower
+* reaches from vdd
+xcs_inj vdd cs csi vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcs_blk cb standby csi vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcs_kick cs vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* cs clamped at a copy of xcm2 over xcm1, so the follower stops near cb's working level; unclamped, it drove cb
+* past it at ff and 125 C, and the reference overshot, fell back to zero and restarted 0.5 us later
+* the clamp's foot opens in standby, where cs waits at vdd
+xcl_a cs cs cl1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl_b cl1 cl1 cl2 vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcl_sw cl2 stby_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire_cs cs vss 2f
 cwire_csi csi vss 1f
 
 * cold booster: vbxc carries the falling current less the beta multiplier's, zero above room temperature at typical
 * the ring wants more current than a straight line at the cold end
+* diode and legs at w = 0.5, l = 1, so the node carries a sixteenth of the gate it had at w = 4, l = 2; at 27 C its
+* current is near zero, and the larger gate crept for 2 us after standby
 xbc_src vbxc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xbc_snk vbxc ca vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=28 mult=28
-xbc_dio vbxc vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
+xbc_dio vbxc vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 m=16 mult=16
 cwire_vbxc vbxc vss 5f
 
 * ring legs in N steps, mixed from the falling current (0.52 uA a device at typical), the beta
 * multiplier's (0.65 uA) and the cold booster's, so that the ring's frequency at fixed codes holds over temperature
+* each leg has its diode's size, so the mix keeps its ratios
 * the fixed legs (N = 8) carry half a rising unit and xrsnk_f takes 0.4 of one out of them
 * switches of l = 0.5, because at l = 0.15 the off legs leaked up to 10 % of the N = 8 current into vbnn at ff and 125 C
 xrleg_fb rf vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrleg_fc rf vcq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=15 mult=15
-xrleg_fx rf vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=23 mult=23
+xrleg_fc rf vcq vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 mult=15
+xrleg_fx rf vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 m=23 mult=23
 xrsw_f vbnn part_off rf vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=8 mult=8
-xrsnk_f vbnn vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98
+xrsnk_f vbnn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.46 as=0.46 pd=3.78 ps=3.78
 xrleg_0b r0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrleg_0c r0 vcq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
-xrleg_0x r0 vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+xrleg_0c r0 vcq vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3
+xrleg_0x r0 vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 m=2 mult=2
 xrsw_0 vbnn nsel0_b r0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=2 mult=2
 xrleg_1b r1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3
-xrleg_1c r1 vcq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
-xrleg_1x r1 vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 mult=5
+xrleg_1c r1 vcq vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xrleg_1x r1 vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 m=5 mult=5
 xrsw_1 vbnn nsel1_b r1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=4 mult=4
 xrleg_2b r2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6 mult=6
-xrleg_2c r2 vcq vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9 mult=9
-xrleg_2x r2 vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=11 mult=11
+xrleg_2c r2 vcq vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=9 mult=9
+xrleg_2x r2 vbxc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 m=11 mult=11
 xrsw_2 vbnn nsel2_b r2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=8 mult=8
 cwire_rf rf vss 2f
 cwire_r0 r0 vss 2f
@@ -127,6 +141,8 @@ cwire_vbnn vbnn vss 20f
 
 * ring sink gate filtered at 9 kHz against the references' flicker noise (2.1 Mohm, 8.5 pf)
 * trim_load bypasses the resistor, so the bias still starts within 1 us
+* w = 8 switches: at ss and -40 C vbnn sits at 0.8 V, where the w = 1 pair barely conducted and the 8.5 pF lagged
+* by 1 us; half-size dummies on vbnr take back their channel charge when trim_load falls
 xrg1 vbnn rg1 vss sky130_fd_pr__res_high_po w=0.35 l=204.7
 xrg2 rg1 rg2 vss sky130_fd_pr__res_high_po w=0.35 l=204.7
 xrg3 rg2 rg3 vss sky130_fd_pr__res_high_po w=0.35 l=204.7
@@ -138,8 +154,10 @@ xrg8 rg7 rg8 vss sky130_fd_pr__res_high_po w=0.35 l=204.7
 xrg9 rg8 rg9 vss sky130_fd_pr__res_high_po w=0.35 l=204.7
 xrg10 rg9 vbnr vss sky130_fd_pr__res_high_po w=0.35 l=204.7
 xcg vss vbnr vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 mult=10
-xrbyp_n vbnn trim_load vbnr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrbyp_p vbnn load_b vbnr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrbyp_n vbnn trim_load vbnr vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrbyp_p vbnn load_b vbnr vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrdum_n vbnr load_b vbnr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdum_p vbnr trim_load vbnr vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwire_vbnr vbnr vss 10f
 
 * start-up of the ring sink: ns is high while vbnn is low and lets a follower charge the filter gate
@@ -245,8 +263,11 @@ xcf vtf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 cwire_vtf vtf vss 10f
 
 * filter bypass while trim_load is high
-xbyp_n vtr trim_load vtf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbyp_p vtr load_b vtf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* w = 4 for the cold corner, as in the ring sink's bypass, with half-size dummies on vtf
+xbyp_n vtr trim_load vtf vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbyp_p vtr load_b vtf vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbdum_n vtf load_b vtf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbdum_p vtf trim_load vtf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * trim sink, self-cascoded
 * a plain mirror's ratio moved by 11 % over the codes, because its drain sat up to 0.7 V above the diode's

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from model.sim import BenchError
-from model.startup import Session, counting_start, held, ring_cycles, start_time, swing_start
+from model.startup import (Session, counting_start, held, reference_point, ring_cycles, settle_time, start_time,
+                           swing_start)
 
 STEP = 5e-12
 
@@ -193,3 +194,76 @@ def test_an_ngspice_error_fails_the_session(tmp_path):
     with pytest.raises(BenchError, match="no such vector"):
         with Session(SimpleNamespace(folder=tmp_path, niceness=0), "garbled", deck) as spice:
             spice.send("tran 10p 30n 0 10p", "wrdata garbled.txt v(nowhere)")
+
+
+def settling(tau, begin=0.2e-6, stop=4e-6, level=1e-3, step=1e-9):
+    t = np.arange(0, stop, step)
+    return t, level * (1 - np.exp(-np.clip(t - begin, 0, None) / tau))
+
+
+def test_settle_time_of_an_exponential():
+    # within 1 % from begin + tau ln 100 on
+    t, i = settling(100e-9)
+    assert settle_time(t, i, 0.1e-6) == pytest.approx(0.1e-6 + 100e-9 * np.log(100), abs=2e-9)
+    t, i = settling(200e-9)
+    assert settle_time(t, i, 0.1e-6) == pytest.approx(0.1e-6 + 200e-9 * np.log(100), abs=2e-9)
+
+
+def test_settle_time_sees_a_late_creep_and_an_overshoot():
+    t, i = settling(50e-9)
+    # 3 % that creeps back with 1 us: within 1 % of the final mean (0.06 % low) after 1 us x ln(0.03 / 0.01058)
+    creep = i * (1 - 0.03 * np.exp(-t / 1e-6))
+    assert settle_time(t, creep, 0) == pytest.approx(1e-6 * np.log(0.03 / 0.01058), abs=3e-9)
+    bump = i * (1 + 0.02 * ((t > 1.5e-6) & (t < 1.6e-6)))
+    assert settle_time(t, bump, 0) == pytest.approx(1.6e-6, abs=2e-9)
+
+
+def test_settle_time_from_the_reference_on():
+    t, i = settling(100e-9, begin=0)
+    assert settle_time(t, i, 1e-6) == 0.0
+    assert settle_time(t, i, 0.2e-6) == pytest.approx(100e-9 * np.log(100) - 0.2e-6, abs=2e-9)
+
+
+def test_settle_time_fails_on_bad_input():
+    t, i = settling(100e-9)
+    with pytest.raises(ValueError):
+        settle_time(t, -i, 0)
+    with pytest.raises(ValueError):
+        settle_time(t, np.zeros_like(i), 0)
+    with pytest.raises(ValueError):
+        settle_time(t, i[:-1], 0)
+    with pytest.raises(ValueError):
+        settle_time(t[::-1], i, 0)
+    bad = i.copy()
+    bad[10] = np.nan
+    with pytest.raises(ValueError):
+        settle_time(t, bad, 0)
+    with pytest.raises(ValueError):
+        settle_time(t, i, t[-1] - 50e-9)
+
+
+def ramp_data(rise_at=100e-9, fall_at=300e-9, vdd=1.8):
+    """Supply rising 0 to vdd over 100 ns from rise_at; standby falling over 1 ns at fall_at."""
+    t = np.arange(0, 600e-9, 0.5e-9)
+    supply = np.clip((t - rise_at) / 100e-9, 0, 1) * vdd
+    standby = np.clip(1 - (t - fall_at) / 1e-9, 0, 1) * vdd
+    return {"v(vdd)": (t, supply), "v(standby)": (t, standby)}
+
+
+@pytest.mark.parametrize("rise_at, fall_at", [(100e-9, 300e-9), (250e-9, 120e-9)])
+def test_reference_point_of_each_mode(rise_at, fall_at):
+    run = SimpleNamespace(vdd=1.8)
+    data = ramp_data(rise_at, fall_at)
+    # the supply passes 90 % 90 ns into its ramp; standby passes vdd / 2 half-way down its fall
+    assert reference_point(run, "r", "ramp", data) == pytest.approx(rise_at + 90e-9, abs=0.1e-9)
+    assert reference_point(run, "s", "standby", data) == pytest.approx(fall_at + 0.5e-9, abs=0.1e-9)
+
+
+def test_reference_point_fails_without_its_edge():
+    run = SimpleNamespace(vdd=1.8)
+    t, _ = ramp_data()["v(vdd)"]
+    flat = {"v(vdd)": (t, np.full(t.size, 1.5)), "v(standby)": (t, np.full(t.size, 1.8))}
+    with pytest.raises(BenchError, match="90 %"):
+        reference_point(run, "r", "ramp", flat)
+    with pytest.raises(BenchError, match="standby never fell"):
+        reference_point(run, "s", "standby", flat)

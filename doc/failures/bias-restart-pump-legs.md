@@ -11,3 +11,10 @@ Not traced. It is not the pump's gate load on vbnn, because the same mirror on t
 ## Fix
 
 None yet. The pump itself is not needed until the search ends, more than 5 us after the bias wait, but the ring's current steers the search from 1.2 us on.
+
+## Status
+
+Closed by the bias repair of doc/failures/bias-startup-settle.md. The bias testbench's restart from standby at
+N = 8 reads 0.67 / 0.86 / 0.52 us at typical / slow / fast, 0.83 us at ss, -40 C, 1.71 V and 0.97 us at ff,
+125 C, 1.89 V (by hand). Its criterion includes the pump and trim currents, and the trim current is the last at
+slow. The cause of the 2.14 us was not traced further.

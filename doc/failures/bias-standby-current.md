@@ -20,3 +20,7 @@ then have to slew down to its working value, which already sets part of the star
 xrsw_f is now opened by part_off, like the switched legs, so in standby and bypass the booster's tail has no path
 into vbnn. The testbench now reads 19.5 nA at typical and 13.1 nA at fast, and the operating point 3.9 nA at
 typical.
+
+After the start-up repair of doc/failures/bias-startup-settle.md the testbench reads 42.8 nA at typical, while
+an operating point of a bias deck in standby (with its kit buffers) gives 6.7 nA against 6.3 nA before. The
+reading is again a turn-off tail inside the testbench's window, not traced to a node this time.

@@ -66,3 +66,6 @@ periods, ran all eight runs at every corner by hand on b6fe9ee: 972.1 ns at typi
 (three N = 8 runs with fb's period still falling by about 1 % a period at 1080 ns) and 1013.0 ns at fast
 (standby, N = 8, band 0, whose period still crept after a first reading of 884.5 ns). doc/design.rst,
 Testbenches, lists every run.
+
+The bias repair of doc/failures/bias-startup-settle.md took the bench to 560.9 / 701.1 / 479.2 ns at typical /
+slow / fast by hand, and the row is met.

@@ -23,6 +23,10 @@ from .sim import (BAND_BITS, F_REF, F_TARGET, N_LOOP, NSEL_BITS, T_REF, TRIM_BIT
                   tuning_run, tuning_runs, window_levels)
 
 STEP = 25e-12
+# The twin and the pumped transistor runs take half the step: at 25 ps single fb periods of the fast corner's
+# twin scattered by up to 6 ps, and a line through five of them read 0.76 ps a cycle on a twin whose periods
+# held within 1 ps at 12.5 ps (doc/failures/loop-start-drift-step.md).
+PAIR_STEP = 12.5e-12
 RUN = 1e-6
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_WINDOW = (0.75, 1.25)
@@ -76,7 +80,9 @@ def lock_point(run):
     # band change the plates take tens of ns to settle, and a run started in band 8 read the lock band up to
     # 1.7 % fast (doc/failures/ring-plate-keeper-slow.md).
     volts = [vmid - 0.2, vmid, vmid + 0.2]
-    found, _ = tuning_run(run, "bracket", N_LOOP, [(band, v) for v in volts], dwell=REFINE_DWELL, start=(band, volts[0]))
+    # read at the transistor pair's own step, whose integration sets the ring's frequency to about 0.1 %
+    found, _ = tuning_run(run, "bracket", N_LOOP, [(band, v) for v in volts], dwell=REFINE_DWELL, start=(band, volts[0]),
+                          step=PAIR_STEP)
     freqs = np.array([found[(band, v)] for v in volts])
     order = np.argsort(freqs)
     if not freqs[order[0]] <= F_TARGET <= freqs[order[-1]]:
@@ -85,7 +91,8 @@ def lock_point(run):
     guess = float(np.interp(F_TARGET, freqs[order], np.array(volts)[order]))
     samples = list(zip(volts, freqs))
     for step in range(2):
-        found, _ = tuning_run(run, f"refine{step}", N_LOOP, [(band, guess)], dwell=REFINE_DWELL, start=(band, guess))
+        found, _ = tuning_run(run, f"refine{step}", N_LOOP, [(band, guess)], dwell=REFINE_DWELL, start=(band, guess),
+                              step=PAIR_STEP)
         samples.append((guess, found[(band, guess)]))
         below = max((s for s in samples if s[1] <= F_TARGET), key=lambda s: s[1], default=None)
         above = min((s for s in samples if s[1] >= F_TARGET), key=lambda s: s[1], default=None)
@@ -227,7 +234,7 @@ cwire_cmp_lo cmp_lo 0 6f
 
 
 def loop_deck(run, band, v_start, v_trim, t_ref_delay, stop, ring=None, wait=PLATE_WAIT, shift=(0, 0.0),
-              pump_off=False):
+              pump_off=False, step=STEP):
     """The loop with the control logic in d_cosim, its outputs through kit buffers.
 
     ring is None for the whole transistor loop, or (gain, curvature, v_lock) of the lock band for the
@@ -304,10 +311,10 @@ v_rst rst 0 pwl(0 {vdd} 10p {vdd} 60p 0 {release:.6e} 0 {release + 50e-12:.6e} {
     held = (BAND_BITS if ring is None else []) + TRIM_BITS + NSEL_BITS + ["trim_load"]
     deck += ".ic " + " ".join(f"v({name})={vdd if reset_bits[name] else 0}" for name in held) + "\n"
     vectors = " ".join(loop_vectors(ring is None).values())
-    # XSPICE devices cut trtol to 1, which triples the number of steps; the 25 ps bound holds either way.
+    # XSPICE devices cut trtol to 1, which triples the number of steps; the step bound holds either way.
     control = [".control"] + ([f"pre_osdi {osdi}"] if ring is not None else [])
     control += ["set xtrtol=7", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", f"save {vectors}",
-                f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}", f"wrdata loop.txt {vectors}", "quit", ".endc", ".end", ""]
+                f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", f"wrdata loop.txt {vectors}", "quit", ".endc", ".end", ""]
     return deck + "\n".join(control)
 
 
@@ -421,12 +428,12 @@ class LoopRun:
 
 
 def loop_run(run, name, band, v_start, v_trim, t_ref_delay, after_release, ring=None, wait=PLATE_WAIT, shift=(0, 0.0),
-             pump_off=False):
+             pump_off=False, step=STEP):
     """A loop run to after_release past the first pumped reference edge, which must be the one that the
     register writes set. A twin with the pump held off counts ctrl's release all the same."""
     index = pumped_edge_index(register_writes(band, wait))
     stop = t_ref_delay + index * T_REF + shift[1] + after_release
-    deck = loop_deck(run, band, v_start, v_trim, t_ref_delay, stop, ring, wait, shift, pump_off)
+    deck = loop_deck(run, band, v_start, v_trim, t_ref_delay, stop, ring, wait, shift, pump_off, step)
     run.ngspice(name, deck.replace("loop.txt", f"{name}.txt"))
     data = read_loop(run, f"{name}.txt", ring is None)
     ref_edges, fb_edges = detector_edges(data, run.vdd, f"{name}.txt")
@@ -555,11 +562,12 @@ def transistor_runs(run, band, v_start, v_trim, after_release):
     """
     t_ref_delay = T_REF / 2 + 2e-9
     twin = loop_run(run, "twin", band, v_start, v_trim, t_ref_delay, after_release + T_REF / 2 + SHIFT_MARGIN,
-                    pump_off=True)
+                    pump_off=True, step=PAIR_STEP)
     drift = steady_drift(twin.fb_edges, twin.release)
     shift = placement_shift(twin.pumped_edge, twin.fb_edges, INITIAL_ERROR)
     index = pumped_edge_index(register_writes(band))
-    made = loop_run(run, "loop", band, v_start, v_trim, t_ref_delay, after_release, shift=(index - 1, shift))
+    made = loop_run(run, "loop", band, v_start, v_trim, t_ref_delay, after_release, shift=(index - 1, shift),
+                    step=PAIR_STEP)
     times, errors = pumped_errors(made)
     if not TRANSISTOR_WINDOW[0] * INITIAL_ERROR < errors[0] < TRANSISTOR_WINDOW[1] * INITIAL_ERROR:
         raise BenchError(f"the first pumped cycle starts {errors[0] * 1e12:.1f} ps off, not near "

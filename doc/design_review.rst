@@ -266,12 +266,17 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        count that timed out raised error at once.
      - serious
      - One automatic restart of the cold start after a time-out in the search, and a window whose fb does not
-       answer within 12 cycles of opening times out rather than being read as a slow band. A faster bias start
-       is a candidate only (doc/failures/bias-startup-settle.md).
+       answer within 12 cycles of opening times out rather than being read as a slow band. A bias whose
+       slewing nodes are sized for their currents, a clamped native starter for the falling reference, and wide
+       bypass pairs with dummies across the ring sink's and trim's filters (doc/failures/bias-startup-settle.md).
+       The start-up bench also runs the bias alone for 3 us and prints bias_settle_ns, a row of the project's
+       own at most the 1000 ns wait, because the ring's judgement cannot see a slow creep
+       (doc/failures/startup-bench-creep.md).
      - Logic bench (Icarus, by hand on b0e6230): fb starting 1.5 us after reset locks with one retry and no error, and
-       fb never starting raises error after the second bias wait, 140 cycles after reset. Row startup (start-up
-       bench): 972.1 / 1085.0 / 1013.0 ns in the sign-off run on d772013, open. The bias candidate gave 747.1 /
-       859.2 / 623.3 ns by hand but stopped the oscillator bench at fast, so it is not in the design.
+       fb never starting raises error after the second bias wait, 140 cycles after reset. Rows startup and
+       bias_settle (start-up bench, `signoff sim` by hand on the circuits of 0b7887d): 560.9 / 701.1 / 479.2 ns and 586.6 /
+       722.4 / 486.5 ns at typical / slow / fast, met; at ss, -40 C, 1.71 V 959.8 and 975.5 ns, and at ff, 125 C,
+       1.89 V 892.7 and 950.2 ns, with no latched run (doc/design.rst, Testbenches).
    * - R4-5
      - The loop bench's ten transistor cycles started while fb's period still moved, and their only check, a
        correction of the right sign, would pass a dead pump whose ring drifts the right way.
@@ -288,7 +293,11 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        transistor loop for 1 us (loop_whole by hand on d772013) gave static phase errors of 0.44, 32.3 and
        10.9 ps and lock wander of 3.1, 4.0 and 4.6 ps, the slow one still settling (doc/design.rst). The loop
        bench at ff, 125 C, 1.89 V on d772013 met every loop row; at ss, -40 C, 1.71 V (30fc11f with the wait
-       of eight cycles) every loop row but start_drift (0.503 ps).
+       of eight cycles) every loop row but start_drift (0.503 ps). After the bias's start-up repair the 25 ps
+       step read a start drift of 0.762 ps at fast on a twin whose periods held within 1 ps at 12.5 ps, so the
+       pair and its lock-point runs now take 12.5 ps (doc/failures/loop-start-drift-step.md): start drift
+       0.012 / 0.016 / 0.067 ps, pump correction 0.990 / 0.915 / 0.991 and model error 5.45 / 5.94 / 3.97 % at
+       typical / slow / fast by hand on db86bbd.
    * - R4-6
      - The sign-off run took about 600 CPU minutes on twelve slots over eight cores, without the start-up bench
        or a circuit fault on a model row, while CI must land within 120 minutes on machines that may have fewer
@@ -326,9 +335,12 @@ a few short simulations of its oscillator and hand calculations. The cases and t
      - Leaving standby at N = 8 the bias took 2.14 us to restart at typical, against the sequencer's 50-cycle
        wait, and a count time-out still went straight to error.
      - serious
-     - The retry of R4-4. The bias restart itself is open.
-     - Logic bench cases of R4-4, met. Bias testbench: restart_n8_us 2.11 us at typical, open (signoff/pending,
-       bias_restart_n8); the bias candidate gave 0.84 / 1.03 / 0.67 us by hand.
+     - The retry of R4-4, and the bias repair of R4-4.
+     - Logic bench cases of R4-4, met. Start-up bench: the standby release at N = 8 starts the ring in 549.1 to
+       560.9 / 501.5 to 701.1 / 470.9 to 474.3 ns at typical / slow / fast (bands 0 and 15) and the bias alone
+       settles in 586.6 / 722.4 / 480.0 ns, met. Bias testbench (pump and trim currents included): restart_n8_us
+       0.67 / 0.86 / 0.52 us, 0.83 us at ss, -40 C, 1.71 V and 0.97 us at ff, 125 C, 1.89 V, by hand on
+       the circuits of 0b7887d.
    * - R5-5
      - Bypass set while locked left the ring, the fb and dummy qbufs and both dividers running, with vctrl
        floating.

@@ -19,44 +19,45 @@ ref_in -> refbuf -> pfd -> cp -> lpf --vctrl--> ring (band[3:0], iring, itrim) -
 ## Results
 
 All figures are on the schematic (junction areas and estimated wire loads). "Sign-off run" is a clean-clone run
-of .ci/run on commit d772013 (oscillator, trim, quadrature, model, loop and start-up benches, three faults), which
-ended SIGNOFF OPEN in 49.7 minutes and 299.8 CPU minutes on eight cores; doc/design.rst (Sign-off run) gives its time and the CPU minutes of every
-bench and fault. "By hand" means one bench run at that corner with `signoff sim`, outside the sign-off run.
+of .ci/run on commit d9c6b47 (oscillator, trim, quadrature, model, loop and start-up benches, three faults), which
+ended SIGNOFF OPEN on eight cores; its benches printed 289.2 CPU minutes (vco 52.0, loop 92.3, model 39.0, start-up
+86.4, quad 8.6, trim 10.8, logic 0.1) and the three faults 57.8, 347.0 in all, in 54.7 minutes. "By hand" means one bench run at that corner with `signoff sim`, outside the sign-off run.
 signoff/pending lists every open row with its reason. The swing margin, K_vco spread, drift, hold range, pump
-correction, start drift, reference loss and start-up time are rows of the project's own.
+correction, start drift, reference loss, start-up time and bias settling are rows of the project's own.
 
 | Row | Limit | Figure (typical / slow / fast) | Run |
 |---|---|---|---|
-| Lowest frequency (N = 8, band 15, vctrl 0.5 V) | at most 400 MHz | 262.6 / 229.2 / 314.4 MHz | vco bench, sign-off run |
-| Highest frequency (N = 16, band 0, vctrl 1.3 V) | at least 800 MHz | 1121.4 / 981.2 / 1313.9 MHz | vco bench, sign-off run |
-| Band overlap, share of the narrower band | at least 20 % | 62.1 / 58.4 / 62.6 % | vco bench, sign-off run |
-| Trim step | at most 0.1 % | 0.0724 / 0.0611 / 0.0775 % | vco bench, sign-off run |
-| Trim step, 30 mismatch samples (typical) | at most 0.1 % | every sample met, 0.0688 to 0.0977 % | trim bench, sign-off run |
+| Lowest frequency (N = 8, band 15, vctrl 0.5 V) | at most 400 MHz | 258.3 / 225.7 / 309.3 MHz | vco bench, sign-off run |
+| Highest frequency (N = 16, band 0, vctrl 1.3 V) | at least 800 MHz | 1116.4 / 976.4 / 1308.0 MHz | vco bench, sign-off run |
+| Band overlap, share of the narrower band | at least 20 % | 62.2 / 58.6 / 62.9 % | vco bench, sign-off run |
+| Trim step | at most 0.1 % | 0.0725 / 0.0613 / 0.0769 % | vco bench, sign-off run |
+| Trim step, 30 mismatch samples (typical) | at most 0.1 % | every sample met, 0.0728 to 0.0896 % | trim bench, sign-off run |
 | Trim filter time constant | at least 2 us | 12.1 / 15.8 / 9.2 us | vco bench, sign-off run |
-| Drift at fixed band, trim and vctrl, -40 to 125 C, lock band and the band either side | at most 3 % | 1.60 / 2.09 / 2.22 % | vco bench, sign-off run |
-| K_vco spread, band 8, 0.6 to 1.2 V, N = 8 and 16, -40, 27 and 125 C | at most 25 % | 19.64 / 26.98 / 22.76 % (not met at slow) | vco bench, sign-off run |
-| Swing margin of the qbuf, -40 to 125 C | at least 30 % | 87.6 / 91.0 / 69.9 % | vco bench, sign-off run |
-| Loop bandwidth over N = 8 to 16 | 1.25 to 5 MHz | 2.99 to 3.33 / 3.08 to 3.39 / 3.12 to 3.33 MHz | model bench, sign-off run |
-| Jitter peaking | at most 1 dB | 0.40 / 0.32 / 0.48 dB | model bench, sign-off run |
-| Cold start, slowest N | at most 15 us | 12.09 / 13.21 / 10.69 us | model bench, sign-off run, ctrl in d_cosim |
-| Reference loss: lock and the pump off and error raised after the last reference edge, N = 16 | at most 400 ns | 241.3 / 227.6 / 244.4 ns | model bench by hand on b0e6230, ctrl in d_cosim |
-| Phase excursion while tracking | at most 25 ps | 2.10 / 20.81 / 13.27 ps | model bench, sign-off run, ctrl in d_cosim |
-| Hold range each way, worst over N | at least 4 % | 7.26 / 6.38 / 8.61 % | model bench, sign-off run |
-| Integrated jitter at 800 MHz (estimate) | at most 10 ps | 10.78 / 10.64 / 10.28 ps (not met) | model bench, sign-off run, noise budget |
-| Lock wander, last 10 cycles | at most 10 ps | 0.41 / 0.30 / 0.16 ps | settling run of the loop bench (ring and dividers behavioural, every other block on transistors), sign-off run |
-| Static phase error, last 10 cycles | at most 40 ps | 11.3 / 7.6 / 7.6 ps | settling run of the loop bench, sign-off run |
-| Reference spur | at most -32 dBc | -51.7 / -51.3 / -52.2 dBc | transistor run of the loop bench (10 cycles on transistors), sign-off run |
-| Power at 800 MHz | at most 20 mW (typical) | 8.23 / 6.59 / 10.08 mW | transistor run of the loop bench, sign-off run |
-| Pump correction against a pump-off twin, over the model's | at least 0.5 | 0.988 / 1.010 / 0.990 | transistor run and its twin, sign-off run |
-| Start drift: fb period change a cycle at the pump's release | at most 0.5 ps | 0.198 / 0.448 / 0.326 ps | twin of the loop bench, sign-off run |
-| Transistor run: first error, correction towards zero | | 100.3, 85.3 / 99.3, 39.8 / 101.0, 106.4 ps | loop bench, sign-off run |
-| Model agreement with the transistor run | at most 20 % | 4.92 / 8.25 / 4.53 % | loop bench, sign-off run |
-| Quadrature, nominal devices | at most 12 ps | 0.245 / 0.233 / 0.225 ps | quad bench, sign-off run |
-| Duty cycle, nominal devices | 48 to 52 %, stretch | 50.05 to 50.10 / 49.63 to 49.70 / 50.41 to 50.48 % | quad bench, sign-off run |
-| Quadrature, 30 mismatch samples (typical) | at most 12 ps | 1.69 to 12.30 ps, two over 12 ps (not met) | quad bench, sign-off run |
+| Drift at fixed band, trim and vctrl, -40 to 125 C, lock band and the band either side | at most 3 % | 1.51 / 1.99 / 2.09 % | vco bench, sign-off run |
+| K_vco spread, band 8, 0.6 to 1.2 V, N = 8 and 16, -40, 27 and 125 C | at most 25 % | 19.47 / 26.93 / 19.81 % (not met at slow) | vco bench, sign-off run |
+| Swing margin of the qbuf, -40 to 125 C | at least 30 % | 86.8 / 90.6 / 68.9 % | vco bench, sign-off run |
+| Loop bandwidth over N = 8 to 16 | 1.25 to 5 MHz | 2.96 to 3.33 / 3.04 to 3.32 / 3.11 to 3.34 MHz | model bench, sign-off run |
+| Jitter peaking | at most 1 dB | 0.41 / 0.33 / 0.48 dB | model bench, sign-off run |
+| Cold start, slowest N | at most 15 us | 12.05 / 13.07 / 10.67 us | model bench, sign-off run, ctrl in d_cosim |
+| Reference loss: lock and the pump off and error raised after the last reference edge, N = 16 | at most 400 ns | 241.9 / 227.9 / 244.8 ns | model bench, sign-off run, ctrl in d_cosim |
+| Phase excursion while tracking | at most 25 ps | 9.66 / 3.70 / 10.13 ps | model bench, sign-off run, ctrl in d_cosim |
+| Hold range each way, worst over N | at least 4 % | 6.76 / 6.95 / 7.85 % | model bench, sign-off run |
+| Integrated jitter at 800 MHz (estimate) | at most 10 ps | 10.83 / 10.76 / 10.34 ps (not met) | model bench, sign-off run, noise budget |
+| Lock wander, last 10 cycles | at most 10 ps | 0.38 / 0.46 / 0.19 ps | settling run of the loop bench (ring and dividers behavioural, every other block on transistors), sign-off run |
+| Static phase error, last 10 cycles | at most 40 ps | 1.5 / 8.8 / 8.0 ps | settling run of the loop bench, sign-off run |
+| Reference spur | at most -32 dBc | -53.3 / -59.7 / -50.5 dBc | transistor run of the loop bench (10 cycles on transistors), sign-off run |
+| Power at 800 MHz | at most 20 mW (typical) | 7.98 / 6.58 / 10.08 mW | transistor run of the loop bench, sign-off run |
+| Pump correction against a pump-off twin, over the model's | at least 0.5 | 0.990 / 0.915 / 0.991 | transistor run and its twin, sign-off run |
+| Start drift: fb period change a cycle at the pump's release | at most 0.5 ps | 0.012 / 0.016 / 0.067 ps | twin of the loop bench (12.5 ps step), sign-off run |
+| Transistor run: first error, correction towards zero | | 100.2, 97.2 / 98.8, 131.7 / 100.1, 103.7 ps | loop bench, sign-off run |
+| Model agreement with the transistor run | at most 20 % | 5.45 / 5.94 / 3.97 % | loop bench, sign-off run |
+| Quadrature, nominal devices | at most 12 ps | 0.282 / 0.308 / 0.272 ps | quad bench, sign-off run |
+| Duty cycle, nominal devices | 48 to 52 %, stretch | 50.05 to 50.10 / 49.64 to 49.70 / 50.42 to 50.48 % | quad bench, sign-off run |
+| Quadrature, 30 mismatch samples (typical) | at most 12 ps | 1.01 to 11.64 ps, every sample met on this netlist's draw (two over 12 ps on the netlist before) | quad bench, sign-off run |
 | Control logic bench and reset test | 0 failures, 0 unknowns | 0 failures, 0 unknown outputs | logic bench (Icarus), sign-off run |
-| Start from rest (supply ramp, standby release) | at most 1000 ns | 972.1 / 1085.0 / 1013.0 ns (not met at slow and fast) | start-up bench, sign-off run |
-| Whole transistor loop for 1 us: static phase error, lock wander | | 0.44, 3.11 / 32.30, 4.02 / 10.91, 4.60 ps (slow still settling) | loop_whole bench by hand on d772013, 15.8 / 14.6 / 20.2 CPU minutes |
+| Start from rest (supply ramp, standby release) | at most 1000 ns | 560.9 / 701.1 / 479.2 ns; 959.8 ns at ss, -40 C, 1.71 V and 892.7 ns at ff, 125 C, 1.89 V by hand on the circuits of 0b7887d | start-up bench, sign-off run |
+| Bias settled alone (tail current within 1 % of its value 3 us later) | at most 1000 ns | 583.1 / 716.6 / 484.5 ns; 975.5 ns and 950.2 ns at the two crossings by hand on the circuits of 0b7887d | start-up bench, sign-off run |
+| Whole transistor loop for 1 us: static phase error, lock wander | | 0.44, 3.11 / 32.30, 4.02 / 10.91, 4.60 ps (slow still settling) | loop_whole bench by hand on d772013, before the bias's start-up repair, 15.8 / 14.6 / 20.2 CPU minutes |
 
 The ring's tail filters (R4-1 in doc/design_review.rst) take the jitter estimate to about 5 ps (5.28 / 4.895 ps at
 typical / slow by hand on a trial of the filters with the V2I sizing that meets the K_vco spread, every model and

@@ -59,6 +59,11 @@ correction, start drift, reference loss, start-up time and bias settling are row
 | Bias settled alone (tail current within 1 % of its value 3 us later) | at most 1000 ns | 583.1 / 716.6 / 484.5 ns; 975.5 ns and 950.2 ns at the two crossings by hand on the circuits of 0b7887d | start-up bench, sign-off run |
 | Whole transistor loop for 1 us: static phase error, lock wander | | 0.44, 3.11 / 32.30, 4.02 / 10.91, 4.60 ps (slow still settling) | loop_whole bench by hand on d772013, before the bias's start-up repair, 15.8 / 14.6 / 20.2 CPU minutes |
 
+At the crossings of the ranges, by hand on f199d5f: the loop bench met every loop row at ss, -40 C, 1.71 V and at
+ff, 125 C, 1.89 V (start drift 0.052 / 0.027 ps, model error 5.44 / 5.31 %), and the model bench every row but the
+jitter estimate (11.02 / 10.31 ps). The 30 quadrature draws read up to 16.21 ps at the hot crossing, seven over
+12 ps, and the trim bench stopped on its own checks there (doc/design.rst, Crossings; signoff/pending).
+
 The ring's tail filters (R4-1 in doc/design_review.rst) take the jitter estimate to about 5 ps (5.28 / 4.895 ps at
 typical / slow by hand on a trial of the filters with the V2I sizing that meets the K_vco spread, every model and
 oscillator row met there). On the loop bench with its pump-off twin and the wait of eight cycles they met the start

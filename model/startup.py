@@ -156,8 +156,12 @@ def bias_deck(run, mode, n):
     supply, vmid, standby, nominal = mode_sources(run, mode)
     name = f"bias_{mode}_n{n}"
     stop = nominal + BIAS_AFTER
-    deck = run.preamble(f"bias from rest by {mode}, N = {n}").replace(".option method=trap\n", "")
-    deck += BIAS.format(supply=supply, vmid=vmid)
+    # the bias runs take gear (BIAS) in place of the preamble's trap
+    trap = ".option method=trap\n"
+    deck = run.preamble(f"bias from rest by {mode}, N = {n}")
+    if deck.count(trap) != 1:
+        raise BenchError("the preamble has no single trap option for the bias runs to replace")
+    deck = deck.replace(trap, "") + BIAS.format(supply=supply, vmid=vmid)
     deck += logic_ties(setting, standby)
     deck += "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                        f"tran {BIAS_STEP:.1e} {stop:.4e} 0 {BIAS_STEP:.1e}", f"wrdata {name}.txt {' '.join(BIAS_PROBES)}",

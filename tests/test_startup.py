@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model.sim import BenchError
-from model.startup import (Session, counting_start, held, reference_point, ring_cycles, settle_time, start_time,
+from model.startup import (Session, bias_deck, counting_start, held, reference_point, ring_cycles, settle_time, start_time,
                            swing_start)
 
 STEP = 5e-12
@@ -267,3 +267,16 @@ def test_reference_point_fails_without_its_edge():
         reference_point(run, "r", "ramp", flat)
     with pytest.raises(BenchError, match="standby never fell"):
         reference_point(run, "s", "standby", flat)
+
+
+def test_bias_deck_takes_gear_in_place_of_the_preamble_trap():
+    run = SimpleNamespace(vdd=1.8, preamble=lambda title: f"* {title}\n.option method=trap\n")
+    name, deck = bias_deck(run, "standby", 8)
+    assert name == "bias_standby_n8"
+    assert "method=trap" not in deck and ".option method=gear klu" in deck
+
+
+def test_bias_deck_fails_without_the_preamble_trap():
+    run = SimpleNamespace(vdd=1.8, preamble=lambda title: f"* {title}\n")
+    with pytest.raises(BenchError, match="trap"):
+        bias_deck(run, "ramp", 16)

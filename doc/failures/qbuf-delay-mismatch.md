@@ -57,3 +57,7 @@ duty cycle.
 On the qbuf with the mirror load (quadrature bench by hand, typical, d780056) the 30 samples ran from 3.73 to
 15.65 ps, four over 12 ps (samples 5, 7, 19 and 20), and 0.242 ps with nominal devices. The spread was not
 split by device.
+
+At ff, 125 C, 1.89 V on f199d5f (quadrature bench by hand) the same 30 draws ran from 1.04 to 16.21 ps, seven
+over 12 ps, against 1.01 to 11.64 ps at the typical corner in the sign-off run on af7104f, with 0.446 ps for
+nominal devices. The spread grows with temperature and the fast corner. No attempt has been made on it yet.

@@ -297,7 +297,7 @@ a few short simulations of its oscillator and hand calculations. The cases and t
        step read a start drift of 0.762 ps at fast on a twin whose periods held within 1 ps at 12.5 ps, so the
        pair and its lock-point runs now take 12.5 ps (doc/failures/loop-start-drift-step.md): start drift
        0.012 / 0.016 / 0.067 ps, pump correction 0.990 / 0.915 / 0.991 and model error 5.45 / 5.94 / 3.97 % at
-       typical / slow / fast in the sign-off run on af7104f. By hand on f199d5f every loop row was met at
+       typical / slow / fast in the sign-off run on 6832f04. By hand on f199d5f every loop row was met at
        both crossings: start drift 0.052 ps at ss, -40 C, 1.71 V and 0.027 ps at ff, 125 C, 1.89 V, model
        error 5.44 / 5.31 %, pump correction 0.98 / 0.882.
    * - R4-6

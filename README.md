@@ -19,9 +19,9 @@ ref_in -> refbuf -> pfd -> cp -> lpf --vctrl--> ring (band[3:0], iring, itrim) -
 ## Results
 
 All figures are on the schematic (junction areas and estimated wire loads). "Sign-off run" is a clean-clone run
-of .ci/run on commit af7104f (oscillator, trim, quadrature, model, loop and start-up benches, three faults), which
-ended SIGNOFF OPEN on eight cores; its benches printed 290.8 CPU minutes (vco 51.3, loop 91.6, model 39.1, start-up
-89.1, quad 10.0, trim 9.7, logic 0.0) and the three faults 56.9, 347.7 in all, in 54.7 minutes. "By hand" means one bench run at that corner with `signoff sim`, outside the sign-off run.
+of .ci/run on commit 6832f04 (oscillator, trim, quadrature, model, loop and start-up benches, three faults), which
+ended SIGNOFF OPEN on eight cores; its benches printed 272.8 CPU minutes (vco 53.5, loop 76.3, model 40.5, start-up
+81.2, quad 10.5, trim 10.7, logic 0.1) and the three faults 47.7, 320.5 in all, in 48.2 minutes. "By hand" means one bench run at that corner with `signoff sim`, outside the sign-off run.
 signoff/pending lists every open row with its reason. The swing margin, K_vco spread, drift, hold range, pump
 correction, start drift, reference loss, start-up time and bias settling are rows of the project's own.
 

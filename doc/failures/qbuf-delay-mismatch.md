@@ -59,5 +59,5 @@ On the qbuf with the mirror load (quadrature bench by hand, typical, d780056) th
 split by device.
 
 At ff, 125 C, 1.89 V on f199d5f (quadrature bench by hand) the same 30 draws ran from 1.04 to 16.21 ps, seven
-over 12 ps, against 1.01 to 11.64 ps at the typical corner in the sign-off run on af7104f, with 0.446 ps for
+over 12 ps, against 1.01 to 11.64 ps at the typical corner in the sign-off run on 6832f04, with 0.446 ps for
 nominal devices. The spread grows with temperature and the fast corner. No attempt has been made on it yet.

@@ -31,6 +31,15 @@ TRACK_LAG = 1
 CODE_INTERVAL = 22e-6
 TRACK_MARGIN = 3e-3
 
+# Forced-band start from standby at N = 8, its ring starting 1.6 us after the standby release, as the bias's
+# restart from standby at N = 8 once allowed
+FORCED_RATIO = 8
+FORCED_CONTROL = 0x0A
+STANDBY_BIT = 0x40
+FORCED_RELEASE = 1e-6
+FORCED_RING_LATE = 1.6e-6
+FORCED_RUN = 16e-6
+
 # the oscillator lands a time point on every edge, so the long runs take larger steps in between
 CTRL_STEP = 500e-12
 
@@ -73,25 +82,67 @@ bnsel_code nsel 0 v = 4 * v(s2_a) + 2 * v(s1_a) + v(s0_a)
 """
 
 
-def ctrl_logic(n, library, first_ref=FIRST_REF, release=RESET_RELEASE):
-    """The logic section with reset released mid-cycle and, for N other than 16, DIVIDE written on the next rising edge."""
+REGISTER_PINS = ["reg_en_a", "reg_we_a"] + [f"reg_a{k}" for k in (3, 2, 1, 0)] + [f"reg_w{k}" for k in range(7, -1, -1)]
+DIVIDE, CONTROL, BAND = 0x0, 0x1, 0x2
+
+
+def first_write(first_ref=FIRST_REF, release=RESET_RELEASE):
+    """The falling reference edge from which the first register write after reset is held."""
     fall = first_ref + T_REF / 2
-    write = (fall + np.ceil((release - fall) / T_REF + WRITE_AFTER) * T_REF) if n != 16 else None
-    names = ["reg_en_a", "reg_we_a"] + [f"reg_a{k}" for k in (3, 2, 1, 0)] + [f"reg_w{k}" for k in range(7, -1, -1)]
-    levels = {"reg_en_a": 1, "reg_we_a": 1} | {f"reg_a{k}": 0 for k in range(4)} | {f"reg_w{k}": (n >> k) & 1 for k in range(8)}
-    register = []
-    for name in names:
-        if write is None or not levels[name]:
-            register.append(f"v_{name} {name} 0 0")
-        else:
-            register.append(f"v_{name} {name} 0 pwl(0 0 {write:.6e} 0 {write + 50e-12:.6e} 1 {write + T_REF:.6e} 1 {write + T_REF + 50e-12:.6e} 0)")
-    return CTRL_LOGIC.format(release=release, release_end=release + 50e-12, register="\n".join(register), library=library)
+    return fall + np.ceil((release - fall) / T_REF + WRITE_AFTER) * T_REF
 
 
-def ctrl_deck(run, corner, n, library, title, tstop, drift=None, ref_stop=None):
+def register_sources(writes):
+    """Sources on the register port's pins for writes [(start, address, data)], each held for one reference
+    cycle from its start, a falling edge, so that it spans one rising edge."""
+    writes = sorted(writes)
+    for (start, _, _), (later, _, _) in zip(writes, writes[1:]):
+        if later < start + T_REF - 1e-12:
+            raise BenchError(f"register writes at {start:.6e} and {later:.6e} s overlap")
+    for _, address, data in writes:
+        if not (0 <= address < 16 and 0 <= data < 256):
+            raise BenchError(f"register write of {data} to {address} is outside the port")
+
+    def level(name, address, data):
+        if name in ("reg_en_a", "reg_we_a"):
+            return 1
+        bits, value = (address, int(name[5:])) if name.startswith("reg_a") else (data, int(name[5:]))
+        return (bits >> value) & 1
+
+    lines = []
+    for name in REGISTER_PINS:
+        changes, now = [], 0
+        for k, (start, address, data) in enumerate(writes):
+            held = level(name, address, data)
+            if held != now:
+                changes.append((start, now, held))
+                now = held
+            end = start + T_REF
+            if now and not (k + 1 < len(writes) and writes[k + 1][0] <= end + 1e-12):
+                changes.append((end, now, 0))
+                now = 0
+        if not changes:
+            lines.append(f"v_{name} {name} 0 0")
+            continue
+        points = ["0 0"] + [f"{at:.6e} {before} {at + 50e-12:.6e} {after}" for at, before, after in changes]
+        lines.append(f"v_{name} {name} 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
+
+
+def ctrl_logic(n, library, first_ref=FIRST_REF, release=RESET_RELEASE, writes=None):
+    """The logic section with reset released mid-cycle and, unless writes are given, DIVIDE written on the next
+    rising edge for N other than 16."""
+    if writes is None:
+        writes = [(first_write(first_ref, release), DIVIDE, n)] if n != 16 else []
+    return CTRL_LOGIC.format(release=release, release_end=release + 50e-12, register=register_sources(writes),
+                             library=library)
+
+
+def ctrl_deck(run, corner, n, library, title, tstop, drift=None, ref_stop=None, writes=None, initial=None):
     """The behavioural loop with ctrl from reset; ref_stop, where given, is the time at which the reference stops."""
-    deck = behavioural_deck(run, corner, n, title, tstop, logic=ctrl_logic(n, library), drift=drift,
-                            initial={"vctrl": 0.0, "vc1": 0.0, "vtf": 0.0}, step=CTRL_STEP)
+    initial = initial or {"vctrl": 0.0, "vc1": 0.0, "vtf": 0.0}
+    deck = behavioural_deck(run, corner, n, title, tstop, logic=ctrl_logic(n, library, writes=writes), drift=drift,
+                            initial=initial, step=CTRL_STEP)
     if ref_stop is not None:
         deck, count = re.subn(r"^vref_on ref_on 0 1$", f"vref_on ref_on 0 pwl(0 1 {ref_stop:.6e} 1 {ref_stop + 50e-12:.6e} 0)",
                               deck, flags=re.M)
@@ -262,6 +313,73 @@ def cold_start(run, corner, n, library):
     figure.ref_loss, figure.ref_loss_why = reference_loss(found, ref)
     figure.ref_loss_vctrl = found["vctrl_low"]
     return figure
+
+
+@dataclass
+class ForcedStart:
+    """A forced-band start from standby: times from the standby release, and what the logic did."""
+    band: int
+    vstart: float       # vctrl and vc1 at the start, the lock point
+    releases: int       # pump releases after the standby release
+    lock: float         # lock declared, NaN if never
+    settled: float      # phase settled within SETTLE_TOLERANCE, NaN if not by the end
+    error: bool         # error raised at any time
+    vctrl_peak: float   # highest vctrl after the standby release
+    vc1_release: float  # vc1 at the last pump release
+
+
+FORCED = """meas tran standby_off when v(standby_flag)=0.5 fall=1
+meas tran vctrl_peak max v(vctrl) from={release:.6e} to={end:.6e}
+wrdata {name}_levels.txt v(pump_en) v(lock_flag) v(vc1)
+"""
+FORCED_NAMES = ["standby_off", "vctrl_peak"]
+
+
+def rises(t, v, after):
+    """Times of the rising crossings of 0.5 after a time."""
+    edges = measure.crossings(np.asarray(t), np.asarray(v), 0.5, "rise")
+    return edges[edges > after]
+
+
+def forced_writes(n, band, release):
+    """DIVIDE, BAND and CONTROL with the band forced and standby set after reset, then standby cleared at release."""
+    start = first_write()
+    return [(start, DIVIDE, n), (start + T_REF, BAND, band), (start + 2 * T_REF, CONTROL, FORCED_CONTROL | STANDBY_BIT),
+            (release, CONTROL, FORCED_CONTROL)]
+
+
+def forced_start(run, corner, n=FORCED_RATIO, library=None):
+    """The loop set up in its fitted band at N with the band forced and standby set, standby released, and the
+    ring held at the oscillator model's floor for FORCED_RING_LATE after the release."""
+    ratio = corner.ratios[n]
+    vstart, _ = lock_voltage(ratio.f0, ratio.kvco, ratio.kvco2, corner.vmid, ratio.target)
+    release = first_write() + np.ceil((FORCED_RELEASE - first_write()) / T_REF) * T_REF
+    ring_on = release + FORCED_RING_LATE
+    # scale 0 puts the model ring at its 1 MHz floor, whose few edges before the release reach fb at most once
+    drift = f"pwl(0 -1 {ring_on:.6e} -1 {ring_on + 10e-9:.6e} 0)"
+    name = f"forced{n}"
+    deck = ctrl_deck(run, corner, n, library, f"forced band {ratio.band} from standby at N = {n}, ring {FORCED_RING_LATE * 1e6:.1f} us late",
+                     FORCED_RUN, drift=drift, writes=forced_writes(n, ratio.band, release),
+                     initial={"vctrl": vstart, "vc1": vstart, "vtf": 32.0})
+    extra = FORCED.format(release=release + T_REF, end=FORCED_RUN, name=name).splitlines()
+    found, ref, fb = run_ctrl(run, name, deck, FORCED_RUN, extra, FORCED_NAMES)
+    if not abs(found["standby_off"] - release - T_REF / 2) < T_REF:
+        raise BenchError(f"{name}: standby fell at {found['standby_off']:.6e} s, not on the edge after {release:.6e} s")
+    if found["bypass_max"] > 0.5 or found["standby_max"] < 0.5 or round(found["nsel_end"]) != (n - 8) // 2:
+        raise BenchError(f"{name}: the register writes did not set N, the band and standby as intended")
+    levels = measure.read_wrdata(run.folder / f"{name}_levels.txt", ["v(pump_en)", "v(lock_flag)", "v(vc1)"])
+    (run.folder / f"{name}_levels.txt").unlink()
+    pumped = rises(*levels["v(pump_en)"], release)
+    vc1_last = float(np.interp(pumped[-1], *levels["v(vc1)"])) if pumped.size else float("nan")
+    locks = rises(*levels["v(lock_flag)"], release)
+    lock = float(locks[0]) - release if locks.size and found["lock_end"] >= 0.5 else float("nan")
+    try:
+        settled, _ = settling_time(ref, fb, SETTLE_TOLERANCE, SETTLED_TAIL)
+        settled -= release
+    except ValueError:
+        settled = float("nan")
+    return ForcedStart(round(found["band_end"]), vstart, pumped.size, lock, settled, found["error_max"] > 0.5,
+                       found["vctrl_peak"], vc1_last)
 
 
 def tracking_drift(ratio, corner, band=None):

@@ -12,7 +12,7 @@ import numpy as np
 
 from .behavioural import osdi_ready
 from .blocks import trim_time_constant
-from .cold_start import REF_LOSS_RATIO, cold_start, ctrl_library, tracking
+from .cold_start import FORCED_RATIO, REF_LOSS_RATIO, cold_start, ctrl_library, forced_start, tracking
 from .detector import GAIN_RATIOS, detector_gain
 from .loop_filter import filter_values
 from .parameters import Corner, Ratio
@@ -185,6 +185,31 @@ def model_bench(run, library=None):
         raise BenchError("; ".join(str(error) for error in failures))
 
 
+def forced_bench(run):
+    """The forced-band start from standby at the corner, on the loop fitted at its N alone. No row reads it."""
+    osdi_ready(run)
+    library = ctrl_library(run)
+    corner = window(run)
+    n = FORCED_RATIO
+    with ThreadPoolExecutor(8) as pool:
+        walk = pool.submit(band_walk, run, n, corner.vmid)
+        alone = pool.submit(band_alone, run, n, corner.vmid)
+        gains = {k: pool.submit(detector_gain, run, k, corner.vmid) for k in GAIN_RATIOS}
+        shared_blocks(run, corner)
+        corner.ratios[n] = ratio_blocks(run, corner, n, walk, alone, gains)
+    found = forced_start(run, corner, n, library)
+    print(f"forced_band = {found.band}")
+    print(f"forced_vstart_v = {found.vstart:.4f}")
+    print(f"forced_releases = {found.releases}")
+    print(f"forced_error = {int(found.error)}")
+    print(f"forced_vctrl_peak_v = {found.vctrl_peak:.4f}")
+    print(f"forced_vc1_release_v = {found.vc1_release:.4f}")
+    for key, value in (("lock", found.lock), ("settled", found.settled)):
+        if math.isnan(value):
+            raise BenchError(f"the forced-band start has no {key} time by the end of its run")
+        print(f"forced_{key}_us = {value * 1e6:.3f}")
+
+
 def print_figures(corner, colds, agreement, tracked, noisy):
     """The loop's figures for every N that has them, and each row's figure once every N has its own."""
     loops = {n: corner.loop(n) for n in RATIOS if n in corner.kept}
@@ -269,4 +294,4 @@ def print_blocks(corner):
 
 
 if __name__ == "__main__":
-    sys.exit(main(model_bench))
+    sys.exit(main(forced_bench if sys.argv[1:] == ["forced"] else model_bench))

@@ -4,7 +4,8 @@
 // force_band is set. The trim output is the tracker's code, or with force_trim the forced code offset
 // by the tracker's move from 32 and clamped at both ends. A watchdog on fb gates lock, the pump and the
 // trim filter off and raises error when the reference stops, since everything on the reference then
-// stands still.
+// stands still. Bypass and standby stop fb, so a loss that the reference's return has already answered
+// is kept off error through the mode and until the watchdog clears it in the bias wait after it.
 module ctrl (
   input  logic       ref_clk,
   input  logic       fb_clk,
@@ -33,6 +34,11 @@ module ctrl (
 
   logic       ref_lost;
   logic [1:0] ref_lost_sync;
+  logic       lost_epoch;
+  logic [1:0] epoch_sync;
+  logic       masked;
+  logic       masked_epoch;
+  logic       lost_shown;
   logic       ref_back;
   logic       lock_seq;
   logic       error_seq;
@@ -158,21 +164,42 @@ module ctrl (
     .ref_rst_n (ref_rst_n),
     .fb_rst_n  (fb_rst_n),
     .back      (ref_back),
-    .ref_lost  (ref_lost)
+    .ref_lost  (ref_lost),
+    .epoch     (lost_epoch)
   );
 
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-    if (!ref_rst_n)
+    if (!ref_rst_n) begin
       ref_lost_sync <= 2'b00;
-    else
+      epoch_sync    <= 2'b00;
+    end else begin
       ref_lost_sync <= {ref_lost_sync[0], ref_lost};
+      epoch_sync    <= {epoch_sync[0], lost_epoch};
+    end
   end
 
-  // Outputs that must not wait for a reference edge: each is one gate after two flops
+  // Loss answered by a mode. A register write has just proved that the reference runs, but the
+  // watchdog cannot clear ref_lost until fb runs again after the mode, so error leaves it out until
+  // then. A new loss toggles the epoch and shows at once.
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      masked       <= 1'b0;
+      masked_epoch <= 1'b0;
+    end else if ((bypass || standby) && ref_lost_sync[1]) begin
+      masked       <= 1'b1;
+      masked_epoch <= epoch_sync[1];
+    end else if (!ref_lost_sync[1]) begin
+      masked <= 1'b0;
+    end
+  end
+
+  assign lost_shown = ref_lost && !(bypass || standby || (masked && lost_epoch == masked_epoch));
+
+  // Outputs that must not wait for a reference edge: gates after flops only
   assign lock      = lock_seq && !ref_lost;
   assign pump_en   = pump_seq && !ref_lost;
   assign trim_load = trim_load_seq || ref_lost;
-  assign error     = error_seq || ref_lost;
+  assign error     = error_seq || lost_shown;
 
   // Tracker, reset to code 32 through every bias wait
   tracker tracker (

@@ -2,11 +2,11 @@
 // the bias wait, then either searches the band and presets vctrl by the sign of the kept count error,
 // or loads the forced trim, and releases the pump on a falling reference edge. Lock is declared after
 // four windows of exactly 64 fb edges and lost once the fb-minus-reference count since lock has moved
-// by two. A count that times out during the search starts the cold start again once; a second one, a
-// count that times out later, an end band still off by more than half a band, or no lock within
-// ACQUIRE_LIMIT windows raises error, which holds until the next cold start. A reference lost by the
-// watchdog holds the sequencer in its bias wait, and the cold start resumes once it returns. Bypass
-// holds vctrl at vmid through the preset.
+// by two. A count that times out during the search, or in the first lock window after a forced band is
+// loaded, starts the cold start again once; a second one, a count that times out later, an end band
+// still off by more than half a band, or no lock within ACQUIRE_LIMIT windows raises error, which holds
+// until the next cold start. A reference lost by the watchdog holds the sequencer in its bias wait, and
+// the cold start resumes once it returns. Bypass holds vctrl at vmid through the preset.
 module ctrl_seq (
   input  logic       clk,
   input  logic       rst_n,
@@ -75,6 +75,7 @@ module ctrl_seq (
   logic signed [1:0] slip;
   logic       own;
   logic       retried;
+  logic       first_window;
 
   logic       run_search;
   logic       pumping;
@@ -201,7 +202,10 @@ module ctrl_seq (
         end
 
         ACQUIRE: begin
-          if (own && count_timeout)
+          if (own && count_timeout && first_window && !retried) begin
+            state_next = WAIT;
+            timer_next = 8'd0;
+          end else if (own && count_timeout)
             state_next = ERROR;
           else if (result && count == {1'b0, LOCK_WINDOW} && good == LOCK_WINDOWS - 3'd1)
             state_next = LOCKED;
@@ -246,6 +250,7 @@ module ctrl_seq (
       slip        <= 2'sd0;
       own         <= 1'b0;
       retried     <= 1'b0;
+      first_window <= 1'b0;
     end else begin
       state <= state_next;
       timer <= timer_next;
@@ -257,12 +262,19 @@ module ctrl_seq (
                !(state_next == COUNT || state_next == ACQUIRE || state_next == LOCKED))
         own <= 1'b0;
 
-      // One retry a cold start: taken by a time-out in the search, given back once the search ends
-      // or a new cold start begins
-      if (interrupt || state == PRESET)
+      // One retry a cold start: taken by a time-out in the search or in the first lock window after
+      // LOAD, given back once the search ends, fb has been counted in a lock window, or a new cold
+      // start begins. A forced band gets no count before the pump runs, so a ring that starts late
+      // is first seen as a time-out there.
+      if (interrupt || state == PRESET || (state == ACQUIRE && result))
         retried <= 1'b0;
-      else if (state == COUNT && own && count_timeout)
+      else if ((state == COUNT || (state == ACQUIRE && first_window)) && own && count_timeout)
         retried <= 1'b1;
+
+      if (state == LOAD)
+        first_window <= 1'b1;
+      else if (state != ACQUIRE || result)
+        first_window <= 1'b0;
 
       // Search
       if (state_next == WAIT) begin

@@ -6,7 +6,8 @@
 // no move, ref_lost rises: ctrl gates lock and pump_en off and raises error with it, without a
 // reference edge. ref_lost falls only once the reference side, running again, has sent the sequencer
 // back to its bias wait with lock and the pump off and says so through back, so the gated outputs
-// never show a stale lock while the two sides hand over.
+// never show a stale lock while the two sides hand over. epoch toggles on every new loss, even with
+// ref_lost still set, so the reference side can tell a loss it has already dealt with from a new one.
 module ref_watchdog #(
   // 8 fb cycles, 160 ns at lock: at the fastest fb that a band gives during the search, 1.6 times the
   // reference, at most one fb cycle in a row passes with no reference edge
@@ -17,7 +18,8 @@ module ref_watchdog #(
   input  logic ref_rst_n,
   input  logic fb_rst_n,
   input  logic back,
-  output logic ref_lost
+  output logic ref_lost,
+  output logic epoch
 );
 
   logic [3:0] edges;
@@ -51,6 +53,7 @@ module ref_watchdog #(
       back_sync <= 2'b00;
       quiet     <= 4'd0;
       ref_lost  <= 1'b0;
+      epoch     <= 1'b0;
     end else begin
       gray_meta <= gray;
       gray_sync <= gray_meta;
@@ -64,6 +67,8 @@ module ref_watchdog #(
         ref_lost <= 1'b1;
       else if (moved && back_sync[1])
         ref_lost <= 1'b0;
+      if (!moved && quiet + 4'd1 == 4'(LIMIT))
+        epoch <= !epoch;
     end
   end
 

@@ -63,6 +63,37 @@ def test_register_write_spans_one_rising_reference_edge():
     assert not np.any(np.isclose(edges, cold_start.RESET_RELEASE, rtol=0, atol=1e-12))
 
 
+def levels_at(line, times):
+    numbers = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
+    return np.interp(times, numbers[0::2], numbers[1::2])
+
+
+def test_back_to_back_writes_hold_enable_and_change_fields_at_the_boundary():
+    start = cold_start.first_write()
+    lines = {line.split()[0]: line for line in cold_start.register_sources(
+        [(start, cold_start.BAND, 5), (start + T_REF, cold_start.CONTROL, 0x4A)]).splitlines()}
+    middle = [start + T_REF / 2, start + 3 * T_REF / 2]
+    assert list(levels_at(lines["v_reg_en_a"], middle + [start + 5 * T_REF / 2])) == [1, 1, 0]
+    # BAND is address 2, CONTROL address 1
+    assert list(levels_at(lines["v_reg_a1"], middle)) == [1, 0]
+    assert list(levels_at(lines["v_reg_a0"], middle)) == [0, 1]
+    assert list(levels_at(lines["v_reg_w6"], middle)) == [0, 1]
+    assert list(levels_at(lines["v_reg_w0"], middle)) == [1, 0]
+    assert lines["v_reg_a3"].endswith(" 0 0")
+
+
+def test_forced_start_writes_release_standby_last():
+    writes = cold_start.forced_writes(8, 6, 1.01e-6)
+    assert [(address, data) for _, address, data in writes] == [(0, 8), (2, 6), (1, 0x4A), (1, 0x0A)]
+    assert writes[-1][0] == 1.01e-6
+
+
+@pytest.mark.parametrize("writes", [[(1e-6, 1, 0x0A), (1e-6 + T_REF / 2, 2, 3)], [(1e-6, 16, 0)], [(1e-6, 1, 256)]])
+def test_register_sources_refuse_overlapping_or_outside_writes(writes):
+    with pytest.raises(cold_start.BenchError):
+        cold_start.register_sources(writes)
+
+
 def drift_points(source):
     numbers = np.array([float(x) for x in source[4:-1].split()])
     return numbers[0::2], numbers[1::2]
@@ -184,3 +215,17 @@ def test_reference_loss_refuses_edges_that_do_not_stop_at_the_stop(garble):
         ref[3] = np.nan
     with pytest.raises(cold_start.BenchError):
         cold_start.reference_loss(loss_found(*(cold_start.REF_LOSS_STOP + 1e-7,) * 3), ref)
+
+
+def test_rises_counts_only_rising_crossings_after_the_time():
+    t = np.linspace(0, 10e-6, 10001)
+    pulses = ((t > 2e-6) & (t < 3e-6)) | ((t > 5e-6) & (t < 6e-6)) | (t > 8e-6)
+    found = cold_start.rises(t, pulses.astype(float), 4e-6)
+    assert found.size == 2 and found[0] == pytest.approx(5e-6, abs=2e-9) and found[1] == pytest.approx(8e-6, abs=2e-9)
+    # the inverse rises where the pulses fall, and a level high from the start is no rise
+    assert cold_start.rises(t, 1.0 - pulses, 0) == pytest.approx([3e-6, 6e-6], abs=2e-9)
+
+
+def test_rises_refuses_a_garbled_waveform():
+    with pytest.raises(ValueError):
+        cold_start.rises([0, 1e-9], [0.0, float("nan")], 0)

@@ -156,7 +156,7 @@ module analog_model (
     forever begin
       if (fb_stopped || bypass || standby) begin
         fb_clk = 1'b0;
-        @(posedge ref_clk);
+        @(posedge ref_clk or negedge fb_stopped or negedge bypass or negedge standby);
         ideal_edge = $realtime + T_REF / ratio();
       end else begin
         spread = jitter * real'($dist_uniform(seed, -1000, 1000)) / 1000.0;

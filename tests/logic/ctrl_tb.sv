@@ -25,6 +25,7 @@ module ctrl_tb;
 
   localparam logic [7:0] CONTROL_RESET = 8'h07;
   localparam logic [7:0] CONTROL_FORCED = 8'h1A;
+  localparam logic [7:0] CONTROL_BAND = 8'h0A;
   localparam logic [7:0] BYPASS_BIT = 8'h20;
   localparam logic [7:0] STANDBY_BIT = 8'h40;
 
@@ -158,6 +159,13 @@ module ctrl_tb;
       acquire_counts.push_back(int'(dut.count));
 
   always @(negedge lock) lock_falls++;
+
+  // Cycles with error high while watched
+  bit watch_error = 1'b0;
+  int error_cycles = 0;
+  always @(negedge ref_clk)
+    if (watch_error && error === 1'b1)
+      error_cycles++;
 
   // Cold starts taken again after a count time-out in the search
   int retries;
@@ -318,6 +326,9 @@ module ctrl_tb;
   int         trim_peak;
   bit         trim_wrapped;
   bit         trim_reversed;
+  logic [7:0] mode_bits[2] = '{BYPASS_BIT, STANDBY_BIT};
+  string      mode_names[2] = '{"bypass", "standby"};
+  int         stop_after[2] = '{1, 4};
 
   initial begin
     // Reset values and the bias wait
@@ -580,6 +591,99 @@ module ctrl_tb;
     read(STATUS, data);
     check(!standby && trim_load && data[7:4] == S_WAIT && preset == VMID, "standby: leaving it starts a cold start");
     expect_lock("standby: relock", 8);
+
+    // Forced band, standby released and fb starting 1.6 us later: one retry, then lock
+    start_writable(8.4);
+    write(BAND, 8'd8);
+    write(CONTROL, CONTROL_BAND);
+    expect_lock("forced band 8", 8);
+    write(CONTROL, CONTROL_BAND | STANDBY_BIT);
+    run(100);
+    model.fb_stopped = 1'b1;
+    retries = 0;
+    error_rises = 0;
+    pump_rises = 0;
+    write(CONTROL, CONTROL_BAND);
+    fork
+      #1600 model.fb_stopped = 1'b0;
+    join_none
+    expect_lock("forced band 8, fb 1.6 us after the standby release", 8);
+    check(error_rises == 0 && retries == 1 && pump_rises == 2,
+          $sformatf("forced band 8, fb 1.6 us after the standby release: one retry, no error (%0d retries, %0d errors, %0d releases)",
+          retries, error_rises, pump_rises));
+
+    // Forced band, standby released and fb never starting: error after the retry
+    start_writable(8.4);
+    write(BAND, 8'd8);
+    write(CONTROL, CONTROL_BAND);
+    expect_lock("forced band 8, fb never starting", 8);
+    write(CONTROL, CONTROL_BAND | STANDBY_BIT);
+    run(100);
+    model.fb_stopped = 1'b1;
+    retries = 0;
+    error_rises = 0;
+    write(CONTROL, CONTROL_BAND);
+    from = cycle;
+    wait_error(1000, took);
+    $display("forced_fb_never_error_cycles = %0d", took);
+    check(took > 2 * 50 && retries == 1,
+          $sformatf("forced band 8, fb never starting: error after one retry and a second bias wait (%0d cycles, %0d retries)", took, retries));
+    run(1000);
+    check(error && !lock && !pump_en && error_rises == 1, "forced band 8, fb never starting: error held, lock and pump off");
+
+    // Reference stopped while locked, returned, then bypass or standby written on its second edge
+    foreach (mode_bits[i]) begin
+      start_writable(8.4);
+      expect_lock($sformatf("reference back before %s", mode_names[i]), 8);
+      run(40);
+      @(posedge ref_clk);
+      ref_stopped = 1'b1;
+      #2000;
+      check(!lock && error && !pump_en && dut.ref_lost,
+            $sformatf("reference back before %s: lock 0, error 1, ref_lost 1 while it is stopped", mode_names[i]));
+      ref_stopped = 1'b0;
+      @(posedge ref_clk);
+      write(CONTROL, CONTROL_RESET | mode_bits[i]);
+      run(3);
+      check(!error, $sformatf("reference back before %s: error low three cycles after the write", mode_names[i]));
+      error_rises = 0;
+      error_cycles = 0;
+      watch_error = 1'b1;
+      run(3000);
+      check(error_cycles == 0 && !lock && !pump_en,
+            $sformatf("reference back before %s: error low, lock and pump off through 3000 cycles of it (%0d cycles with error)",
+            mode_names[i], error_cycles));
+      check(dut.ref_lost, $sformatf("reference back before %s: ref_lost held until the bias wait after it", mode_names[i]));
+      write(CONTROL, CONTROL_RESET);
+      expect_lock($sformatf("reference back before %s: relock after it", mode_names[i]), 8);
+      watch_error = 1'b0;
+      check(error_cycles == 0 && error_rises == 0 && !dut.ref_lost,
+            $sformatf("reference back before %s: no error from the write to lock, ref_lost cleared (%0d cycles, %0d rises)",
+            mode_names[i], error_cycles, error_rises));
+    end
+
+    // The same, with the reference stopping again just after bypass is left: the new loss shows
+    foreach (stop_after[i]) begin
+      start_writable(8.4);
+      expect_lock($sformatf("reference lost again %0d cycles after bypass", stop_after[i]), 8);
+      run(40);
+      @(posedge ref_clk);
+      ref_stopped = 1'b1;
+      #2000;
+      ref_stopped = 1'b0;
+      @(posedge ref_clk);
+      write(CONTROL, CONTROL_RESET | BYPASS_BIT);
+      run(100);
+      write(CONTROL, CONTROL_RESET);
+      repeat (stop_after[i] - 1) @(posedge ref_clk);
+      ref_stopped = 1'b1;
+      stop_at = $realtime;
+      #1000;
+      check(error && !lock && !pump_en,
+            $sformatf("reference lost again %0d cycles after bypass: error raised, lock and pump off", stop_after[i]));
+      ref_stopped = 1'b0;
+      expect_lock($sformatf("reference lost again %0d cycles after bypass: relock", stop_after[i]), 8);
+    end
 
     // N changed while locked
     start_writable(8.4);

@@ -1,6 +1,8 @@
-"""Oscillator bench (python3 -m model.vco): tuning curves, band overlap, trim step and filter, drift, swing margin."""
+"""Oscillator bench (python3 -m model.vco): tuning curves, band overlap, trim step and filter, drift, supply pushing,
+swing margin."""
 
 import itertools
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -8,9 +10,9 @@ import numpy as np
 
 from . import measure
 from .blocks import trim_time_constant
-from .sim import (BAND_BITS, BANDS, EDGE_VCTRL, F_REF, FIRST_READ, SWEEP_STEP, BenchError, Setting, main,
-                  operating_points, oscillator_deck, read_time, stair_times, staircase, stepped_sources, temperature_tag,
-                  trim_currents, window_levels, window_reading)
+from .sim import (BAND_BITS, BANDS, EDGE_VCTRL, F_REF, FIRST_READ, SWEEP_STEP, BenchError, Setting, alter_setting,
+                  dc_starts, main, operating_points, oscillator_deck, read_time, segment_frequency, stair_times, staircase,
+                  stepped_sources, temperature_tag, trim_currents, window_levels, window_reading)
 from .swing import EXTREME_SETTINGS, extreme_readings, swing_margin
 
 # Band tables: one transient for each N and band edge, from the operating point at band 0 and in reflected
@@ -41,6 +43,11 @@ KVCO_BAND = 8
 # trim step: the ring's gain between the end codes, at band 8 and vctrl 0.9 V
 TRIM_CODES = (0, 32, 63)
 TRIM_VCTRL = 0.9
+# supply pushing: band 8, trim 32, vctrl held at vmid as the loop filter holds it, both supplies moved together
+PUSH_SUPPLIES = (1.71, 1.80, 1.89)
+PUSH_BAND = 8
+# largest offset of a supply's mean over a transient from the value it was altered to
+PUSH_SUPPLY_TOLERANCE = 1e-3
 
 
 def largest_unit_out(before, after):
@@ -179,6 +186,80 @@ def kvco_points(run, n, slowest, temp):
     return {v: found[(KVCO_BAND, v, 32)] for v in volts}
 
 
+class SupplyView:
+    """The corner's run seen with another supply, for the decks and the clock threshold."""
+
+    def __init__(self, run, vdd):
+        self.run = run
+        self.vdd = vdd
+
+    def __getattr__(self, name):
+        return getattr(self.run, name)
+
+
+def check_supplies(waves, supply, where):
+    """Check that the IP's and the bench's supply sat at supply over a transient."""
+    for name in ("v(vdd)", "v(vdd_bench)"):
+        if name not in waves:
+            raise BenchError(f"no {name} at {where}")
+        level = float(np.mean(measure._series(name, waves[name][1], 1)))
+        if abs(level - supply) > PUSH_SUPPLY_TOLERANCE:
+            raise BenchError(f"{name} sat at {level:.4f} V rather than {supply:.3f} V at {where}")
+
+
+def supply_points(run, n, vctrl, slowest):
+    """clk0 frequency in PUSH_BAND at trim 32 and vctrl held at vctrl, at each of PUSH_SUPPLIES on both the IP's
+    and the bench's supply, every point from its own operating point and read for the cycles of slowest:
+    {supply: Hz}."""
+    name = f"push_n{n}"
+    setting = Setting(n=n, band=PUSH_BAND, trim=32)
+    deck = oscillator_deck(SupplyView(run, PUSH_SUPPLIES[0]), f"{name}: supply pushing at N = {n}", setting)
+    old = "vctl vctrl_src 0 dc 0.9"
+    if deck.count(old) != 1:
+        raise BenchError(f"the oscillator deck has no line {old!r}")
+    deck = deck.replace(old, f"vctl vctrl_src 0 dc {vctrl:.5f}")
+    logic = re.findall(r"^v_(\w+) s_\1 0 dc ", deck, re.M)
+    if not logic:
+        raise BenchError("the oscillator deck has no logic level sources")
+
+    # Every transient solves its own operating point after the alters, so each supply starts the ring afresh.
+    # The start kick keeps the first supply's levels. At typical the readings agreed with a deck of each
+    # supply's own to 0.03 %, and the bias levels to the last digit.
+    read = read_time(slowest)
+    vectors = ["v(clk0)", "v(vdd)", "v(vdd_bench)"]
+    control = [".control", "option klu", "set numdgt=12", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors)]
+    for k, supply in enumerate(PUSH_SUPPLIES):
+        control += [f"alter vdd dc = {supply:.4f}", f"alter vdd_bench dc = {supply:.4f}",
+                    alter_setting(setting, supply, logic).rstrip(),
+                    f"tran {SWEEP_STEP:.3e} {FIRST_READ + read:.6e} {FIRST_READ:.6e} {SWEEP_STEP:.3e}",
+                    f"wrdata {name}_{k}.txt {' '.join(vectors)}", "destroy all"]
+    control += ["quit", ".endc", ".end", ""]
+    dc_starts(run.ngspice(name, deck + "\n".join(control)), len(PUSH_SUPPLIES), name)
+
+    found = {}
+    for k, supply in enumerate(PUSH_SUPPLIES):
+        waves = measure.read_wrdata(run.folder / f"{name}_{k}.txt", vectors)
+        where = f"N = {n}, band {PUSH_BAND}, vctrl {vctrl:.3f} V, supply {supply:.2f} V"
+        check_supplies(waves, supply, where)
+        t, v = waves["v(clk0)"]
+        found[supply] = segment_frequency(t, v, supply, FIRST_READ, FIRST_READ + read, where)
+    return found
+
+
+def supply_pushing(frequencies):
+    """Supply pushing in Hz/V between the lowest and highest of PUSH_SUPPLIES, frequencies being {supply: Hz}."""
+    missing = [supply for supply in PUSH_SUPPLIES if supply not in frequencies]
+    if missing:
+        raise BenchError(f"no pushing frequency at {missing} V")
+    try:
+        values = np.array([frequencies[supply] for supply in PUSH_SUPPLIES], dtype=float)
+    except (TypeError, ValueError):
+        raise BenchError(f"pushing frequencies {frequencies} are not numbers") from None
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BenchError(f"pushing frequencies {values} are not all positive")
+    return float((values[-1] - values[0]) / (PUSH_SUPPLIES[-1] - PUSH_SUPPLIES[0]))
+
+
 def local_kvco(points, volts=KVCO_VCTRL, half=KVCO_HALF_STEP):
     """K_vco in Hz/V at each of volts from the points half a step either side: {vctrl: Hz/V}."""
     slopes = {}
@@ -222,6 +303,7 @@ def vco_bench(run):
         drift_runs = [(n, pool.submit(drift_frequencies, run, n, walk)) for n, walk in walks]
         slowest = {n: table[(n, KVCO_BAND, EDGE_VCTRL[0])] or band_floor(n, EDGE_VCTRL[0], KVCO_BAND) for n in (8, 16)}
         point_runs = {n: pool.submit(band8_points, run, n, slowest[n]) for n in (8, 16)}
+        push_runs = {n: pool.submit(supply_points, run, n, levels["vmid"], slowest[n]) for n in (8, 16)}
         # K_vco at the drift temperatures other than the corner's own, at the corner's process and supply
         kvco_temps = [temp for temp in DRIFT_TEMPS if temp != run.temp]
         kvco_runs = {(n, temp): pool.submit(kvco_points, run, n, slowest[n], temp) for n in (8, 16) for temp in kvco_temps}
@@ -246,6 +328,8 @@ def vco_bench(run):
         for (n, temp), future in kvco_runs.items():
             slopes |= {(n, v, temp): k for v, k in local_kvco(future.result()).items()}
         currents = {n: future.result() for n, future in current_runs.items()}
+        pushed = {n: future.result() for n, future in push_runs.items()}
+        pushing = {n: supply_pushing(pushed[n]) for n in (8, 16)}
         tau = tau_run.result()
     ends = {n: points[n][1] for n in (8, 16)}
 
@@ -301,6 +385,10 @@ def vco_bench(run):
             print(f"drift{n}_band{band}_pct = {drift_span_pct(drift[(n, band)]):.2f}")
         print(f"drift{n}_pct = {worst_drift_pct({key: found for key, found in drift.items() if key[0] == n}):.2f}")
     print(f"drift_pct = {worst_drift_pct(drift):.2f}")
+    for n in (8, 16):
+        for supply, f in pushed[n].items():
+            print(f"push{n}_{round(supply * 1000)}mv_mhz = {f / 1e6:.2f}")
+        print(f"push{n}_mhz_per_v = {pushing[n] / 1e6:.1f}")
     print(f"silent_segments = {silent}")
     print(f"swing_margin_pct = {margin:.1f}")
 

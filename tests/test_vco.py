@@ -1,10 +1,10 @@
 import numpy as np
 import pytest
 
-from model.sim import BenchError
-from model.vco import (BAND_WALK, FLOORS, SWITCH_IN_SETTLE, UNIT_SETTLE, band_floor, band_settle, drift_bands,
-                       drift_span_pct, drift_walks, kvco_spread_pct, largest_unit_out, local_kvco, lock_band,
-                       worst_drift_pct)
+from model.sim import BenchError, Setting, oscillator_deck
+from model.vco import (BAND_WALK, FLOORS, SWITCH_IN_SETTLE, UNIT_SETTLE, SupplyView, band_floor, band_settle,
+                       check_supplies, drift_bands, drift_span_pct, drift_walks, kvco_spread_pct, largest_unit_out,
+                       local_kvco, lock_band, supply_pushing, worst_drift_pct)
 
 
 def tuning_table(n, slope):
@@ -192,3 +192,49 @@ def test_drift_walks_refuse_empty_or_repeated_bands():
         drift_walks([])
     with pytest.raises(BenchError):
         drift_walks([6, 6, 7])
+
+
+def test_supply_pushing_of_known_frequencies():
+    # the ends only: (741.0 - 689.2) MHz over 0.18 V
+    assert supply_pushing({1.71: 689.2e6, 1.80: 716.2e6, 1.89: 741.0e6}) == pytest.approx(51.8e6 / 0.18, rel=1e-9)
+    # a ring that slows as the supply rises gives a negative pushing
+    assert supply_pushing({1.71: 741.0e6, 1.80: 716.2e6, 1.89: 689.2e6}) == pytest.approx(-51.8e6 / 0.18, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequencies", [{1.71: 689.2e6, 1.89: 741.0e6}, {1.71: 0.0, 1.80: 716.2e6, 1.89: 741.0e6},
+                                         {1.71: 689.2e6, 1.80: np.nan, 1.89: 741.0e6},
+                                         {1.71: 689.2e6, 1.80: 716.2e6, 1.89: -741.0e6},
+                                         {1.71: 689.2e6, 1.80: 716.2e6, 1.89: "x"}, {}])
+def test_supply_pushing_refuses_a_missing_or_garbled_point(frequencies):
+    with pytest.raises(BenchError):
+        supply_pushing(frequencies)
+
+
+class Corner:
+    vdd = 1.8
+    folder = "corner"
+
+    def preamble(self, title):
+        return f"* {title}\n"
+
+
+def test_supply_view_moves_every_supply_of_the_deck_alone():
+    corner = Corner()
+    view = SupplyView(corner, 1.71)
+    deck = oscillator_deck(view, "view", Setting(n=16, band=8, trim=32))
+    for line in ("vdd vdd 0 1.71", "vdd_bench vdd_bench 0 1.71", "v_band3 s_band3 0 dc 1.7100", "v_band2 s_band2 0 dc 0.0000"):
+        assert line in deck.splitlines()
+    assert "1.8" not in deck
+    assert view.folder == "corner" and corner.vdd == 1.8
+
+
+def test_check_supplies_refuses_a_supply_off_its_value():
+    t = np.linspace(0, 30e-9, 7)
+    waves = {"v(vdd)": (t, np.full(7, 1.71)), "v(vdd_bench)": (t, np.full(7, 1.71))}
+    check_supplies(waves, 1.71, "here")
+    with pytest.raises(BenchError, match="vdd"):
+        check_supplies(waves, 1.80, "here")
+    with pytest.raises(BenchError, match="vdd_bench"):
+        check_supplies(waves | {"v(vdd_bench)": (t, np.full(7, 1.80))}, 1.71, "here")
+    with pytest.raises(BenchError, match="vdd_bench"):
+        check_supplies({"v(vdd)": waves["v(vdd)"]}, 1.71, "here")

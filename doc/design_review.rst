@@ -374,3 +374,44 @@ a few short simulations of its oscillator and hand calculations. The cases and t
      - Row bandwidth_high (model bench): with the patch 7.21, 7.09 and 7.14 MHz at the typical, slow and fast
        corners against 5 MHz, caught in the clean-clone run of .ci/run on 31272ed. The half mirror gave 1.43 to
        1.56 MHz at typical by hand, every row the design meets still met (a listed miss).
+   * - R6-1
+     - With the band forced (CONTROL = 0x0A) and the loop locked, standby was set and released, and fb started
+       1.6 us after the release. The first lock window timed out and the sequencer went straight to ERROR,
+       because the retry was taken only in the search.
+     - serious
+     - A time-out in the first lock window after LOAD returns to the bias wait once, with the pump off, and
+       only a second raises error.
+     - Logic bench (Icarus, sign-off run): with fb 1.6 us late, lock 488 cycles after the release with one
+       retry, two pump releases and no error; with fb never starting, error after the second bias wait (171
+       cycles). Met. The fault logic_forced_retry_spent is caught by the logic bench. Bench forced_start
+       (fitted loop with ctrl in d_cosim, N = 8, by hand at typical on ad38a4a): lock 7.97 us after the
+       standby release, no error (doc/design.rst, Control logic).
+   * - R6-2
+     - The reference stopped while locked and came back, and bypass was written on its second edge. The
+       sequencer entered BYPASS before its bias wait, bypass stopped fb, and error and ref_lost held for the
+       whole mode. Standby did the same.
+     - moderate
+     - ctrl leaves ref_lost out of error while bypass or standby is set and after it until the watchdog clears
+       ref_lost in the bias wait. A new loss, told apart by the watchdog's epoch bit, still shows at once.
+     - Logic bench, both modes: error low from the write through 3000 cycles of the mode and the relock after
+       it, ref_lost held through the mode and cleared after it. Two further cases stop the reference again 1
+       and 4 cycles after bypass is left, and error rises. Met. The fault logic_mode_mask_short is caught by
+       the logic bench.
+   * - R6-3
+     - The extraction ratio will differ between the ends of the band bank, since band 0's load is mostly
+       wiring and junctions and band 15's mostly MIM plates, and scaling the ring's current meets both range
+       ends only while the ratio at band 0 is at least 0.64 of that at band 15.
+     - serious
+     - Measure the extracted ratio at both ends of the bank on a first drawn stage at each corner, and
+       re-centre the ring's current and the bank on band 0 at vmid of at least 880 MHz at N = 16 (slow) and
+       band 15 at vmid of at most 360 MHz at N = 8 (fast).
+     - Belongs to the drawn ring, which is not built yet (signoff/pending, ring_layout). Open.
+   * - R6-4
+     - 86 % of the bias path's jitter variance comes from four devices that no filter reaches: the bias's
+       ring sink, the V2I tail sinks xsdio and xs1 (97 % flicker) and the ring's iring diode.
+     - serious (jitter row)
+     - Size these devices for flicker by area, checking the settling of the V2I and the tail and the
+       start-up.
+     - Waits until the whole specification is built, because the jitter row already has five recorded
+       attempts and gets no new one before then (signoff/pending, jitter). The drawn ring's script will take
+       these sizes as parameters. Open.

@@ -35,6 +35,7 @@ correction, start drift, reference loss, start-up time and bias settling are row
 | Trim filter time constant | at least 2 us | 12.1 / 15.8 / 9.2 us | vco bench, sign-off run |
 | Drift at fixed band, trim and vctrl, -40 to 125 C, lock band and the band either side | at most 3 % | 1.51 / 1.99 / 2.09 % | vco bench, sign-off run |
 | K_vco spread, band 8, 0.6 to 1.2 V, N = 8 and 16, -40, 27 and 125 C | at most 25 % | 19.47 / 26.93 / 19.81 % (not met at slow) | vco bench, sign-off run |
+| Supply pushing, band 8, trim 32, vctrl at vmid, 1.71 to 1.89 V, N = 8 and 16 | | 149.9 and 260.9 / 69.5 and 144.4 / 256.7 and 421.9 MHz/V, beside K_vco of 162.5 and 144.6 / 126.1 and 108.3 / 206.7 and 191.2 MHz/V | vco bench, by hand on 923c5b6 |
 | Swing margin of the qbuf, -40 to 125 C | at least 30 % | 86.8 / 90.6 / 68.9 % | vco bench, sign-off run |
 | Loop bandwidth over N = 8 to 16 | 1.25 to 5 MHz | 2.96 to 3.33 / 3.04 to 3.32 / 3.11 to 3.34 MHz | model bench, sign-off run |
 | Jitter peaking | at most 1 dB | 0.41 / 0.33 / 0.48 dB | model bench, sign-off run |
@@ -55,9 +56,15 @@ correction, start drift, reference loss, start-up time and bias settling are row
 | Duty cycle, nominal devices | 48 to 52 %, stretch | 50.05 to 50.10 / 49.64 to 49.70 / 50.42 to 50.48 % | quad bench, sign-off run |
 | Quadrature, 30 mismatch samples (typical) | at most 12 ps | 1.01 to 11.64 ps, every sample met on this netlist's draw (two over 12 ps on the netlist before) | quad bench, sign-off run |
 | Control logic bench and reset test | 0 failures, 0 unknowns | 0 failures, 0 unknown outputs | logic bench (Icarus), sign-off run |
+| Forced-band start from standby, N = 8, band 7, ring 1.6 us late | | lock 7.97 us after the standby release, one retry, no error (typical) | forced_start bench by hand on ad38a4a, fitted loop with ctrl in d_cosim |
 | Start from rest (supply ramp, standby release) | at most 1000 ns | 560.9 / 701.1 / 479.2 ns; 959.8 ns at ss, -40 C, 1.71 V and 892.7 ns at ff, 125 C, 1.89 V by hand on the circuits of 0b7887d | start-up bench, sign-off run |
 | Bias settled alone (tail current within 1 % of its value 3 us later) | at most 1000 ns | 583.1 / 716.6 / 484.5 ns; 975.5 ns and 950.2 ns at the two crossings by hand on the circuits of 0b7887d | start-up bench, sign-off run |
 | Whole transistor loop for 1 us: static phase error, lock wander | | 0.44, 3.11 / 32.30, 4.02 / 10.91, 4.60 ps (slow still settling) | loop_whole bench by hand on d772013, before the bias's start-up repair, 15.8 / 14.6 / 20.2 CPU minutes |
+
+The supply pushing sets what the PLL's supply must hold. A ripple dV from a few hundred kHz up to the loop
+bandwidth f_c (about 3 MHz) moves the output edges by about K_push dV / (2 pi f_c f_out), so 1 ps peak at 800 MHz
+allows 58 uV peak at the typical corner and 36 uV at the fast one. The IP needs a quiet, regulated supply of its own
+(doc/design.rst, Supply pushing).
 
 At the crossings of the ranges, by hand on f199d5f: the loop bench met every loop row at ss, -40 C, 1.71 V and at
 ff, 125 C, 1.89 V (start drift 0.052 / 0.027 ps, model error 5.44 / 5.31 %), and the model bench every row but the
@@ -91,7 +98,9 @@ Two commands do all the set-up on a fresh machine (Python packages go into build
 `.ci/run` runs both and prints the open items in signoff/pending. `make crossings` runs the oscillator, trim,
 quadrature, model, loop and start-up benches at ss, -40 C, 1.71 V and ff, 125 C, 1.89 V, outside CI. `signoff sim signoff/tyrstrobe.toml
 startup --corner typical` runs the start-up bench alone. `make -j3 loop-whole` runs the whole
-transistor loop for 1 us from the loop bench's start at the three corners (15 to 20 CPU minutes each on d772013), outside CI.
+transistor loop for 1 us from the loop bench's start at the three corners (15 to 20 CPU minutes each on d772013), outside CI. `signoff sim
+signoff/tyrstrobe.toml forced_start --corner typical` runs the forced-band start from standby at N = 8 with the
+ring 1.6 us late, through the fitted loop with ctrl in d_cosim (about 2.3 CPU minutes), outside CI.
 
 The project needs `signoff`, the sign-off tool installed on this machine. Only its last line counts: SIGNOFF PASS is
 signed off, while SIGNOFF OPEN means that every failing row is listed in signoff/pending with its reason. It also

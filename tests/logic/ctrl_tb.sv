@@ -306,6 +306,21 @@ module ctrl_tb;
     check(error == 1'b1 && lock == 1'b0, $sformatf("%s: error held, lock low 2000 cycles later", name));
   endtask
 
+  // Locked in forced band 8, then standby set and released with fb held stopped
+  task automatic forced_standby_release(input string name);
+    start_writable(8.4);
+    write(BAND, 8'd8);
+    write(CONTROL, CONTROL_BAND);
+    expect_lock(name, 8);
+    write(CONTROL, CONTROL_BAND | STANDBY_BIT);
+    run(100);
+    model.fb_stopped = 1'b1;
+    retries = 0;
+    error_rises = 0;
+    pump_rises = 0;
+    write(CONTROL, CONTROL_BAND);
+  endtask
+
   // Cases
   int         took;
   int         from;
@@ -593,17 +608,7 @@ module ctrl_tb;
     expect_lock("standby: relock", 8);
 
     // Forced band, standby released and fb starting 1.6 us later: one retry, then lock
-    start_writable(8.4);
-    write(BAND, 8'd8);
-    write(CONTROL, CONTROL_BAND);
-    expect_lock("forced band 8", 8);
-    write(CONTROL, CONTROL_BAND | STANDBY_BIT);
-    run(100);
-    model.fb_stopped = 1'b1;
-    retries = 0;
-    error_rises = 0;
-    pump_rises = 0;
-    write(CONTROL, CONTROL_BAND);
+    forced_standby_release("forced band 8");
     fork
       #1600 model.fb_stopped = 1'b0;
     join_none
@@ -613,17 +618,7 @@ module ctrl_tb;
           retries, error_rises, pump_rises));
 
     // Forced band, standby released and fb never starting: error after the retry
-    start_writable(8.4);
-    write(BAND, 8'd8);
-    write(CONTROL, CONTROL_BAND);
-    expect_lock("forced band 8, fb never starting", 8);
-    write(CONTROL, CONTROL_BAND | STANDBY_BIT);
-    run(100);
-    model.fb_stopped = 1'b1;
-    retries = 0;
-    error_rises = 0;
-    write(CONTROL, CONTROL_BAND);
-    from = cycle;
+    forced_standby_release("forced band 8, fb never starting");
     wait_error(1000, took);
     $display("forced_fb_never_error_cycles = %0d", took);
     check(took > 2 * 50 && retries == 1,

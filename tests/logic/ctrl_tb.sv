@@ -321,6 +321,16 @@ module ctrl_tb;
     write(CONTROL, CONTROL_BAND);
   endtask
 
+  // Locked, then the reference stopped for 2 us just after a rising edge
+  task automatic stop_reference_locked(input string name);
+    start_writable(8.4);
+    expect_lock(name, 8);
+    run(40);
+    @(posedge ref_clk);
+    ref_stopped = 1'b1;
+    #2000;
+  endtask
+
   // Cases
   int         took;
   int         from;
@@ -628,12 +638,7 @@ module ctrl_tb;
 
     // Reference stopped while locked, returned, then bypass or standby written on its second edge
     foreach (mode_bits[i]) begin
-      start_writable(8.4);
-      expect_lock($sformatf("reference back before %s", mode_names[i]), 8);
-      run(40);
-      @(posedge ref_clk);
-      ref_stopped = 1'b1;
-      #2000;
+      stop_reference_locked($sformatf("reference back before %s", mode_names[i]));
       check(!lock && error && !pump_en && dut.ref_lost,
             $sformatf("reference back before %s: lock 0, error 1, ref_lost 1 while it is stopped", mode_names[i]));
       ref_stopped = 1'b0;
@@ -659,12 +664,7 @@ module ctrl_tb;
 
     // The same, with the reference stopping again just after bypass is left: the new loss shows
     foreach (stop_after[i]) begin
-      start_writable(8.4);
-      expect_lock($sformatf("reference lost again %0d cycles after bypass", stop_after[i]), 8);
-      run(40);
-      @(posedge ref_clk);
-      ref_stopped = 1'b1;
-      #2000;
+      stop_reference_locked($sformatf("reference lost again %0d cycles after bypass", stop_after[i]));
       ref_stopped = 1'b0;
       @(posedge ref_clk);
       write(CONTROL, CONTROL_RESET | BYPASS_BIT);
@@ -672,7 +672,6 @@ module ctrl_tb;
       write(CONTROL, CONTROL_RESET);
       repeat (stop_after[i] - 1) @(posedge ref_clk);
       ref_stopped = 1'b1;
-      stop_at = $realtime;
       #1000;
       check(error && !lock && !pump_en,
             $sformatf("reference lost again %0d cycles after bypass: error raised, lock and pump off", stop_after[i]));

@@ -312,8 +312,8 @@ a few short simulations of its oscillator and hand calculations. The cases and t
      - CPU minutes of every bench and fault in the sign-off run (doc/design.rst, Sign-off run): the clean-clone
        run of .ci/run on d772013 took 299.8 CPU minutes and 49.7 minutes on eight cores, with the start-up
        bench at 97.9 of them and the faults at 47.9, met (416.6 and 65.5 on 50b4508 with the same decks on a
-       slower day). On two cores it would take about two and a half hours, so it stays open (signoff/pending,
-       ci_time).
+       slower day). The run on 3bf4b24 took 277.4 CPU minutes and 45.0 minutes with five faults. On two cores
+       it would take at least 140 minutes, so it stays open (signoff/pending, ci_time).
    * - R4-7
      - At N = 8 at typical the search kept band 8 and the loop settled above the window, with little of the
        band's reach left.

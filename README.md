@@ -19,9 +19,10 @@ ref_in -> refbuf -> pfd -> cp -> lpf --vctrl--> ring (band[3:0], iring, itrim) -
 ## Results
 
 All figures are on the schematic (junction areas and estimated wire loads). "Sign-off run" is a clean-clone run
-of .ci/run on commit 6832f04 (oscillator, trim, quadrature, model, loop and start-up benches, three faults), which
-ended SIGNOFF OPEN on eight cores; its benches printed 272.8 CPU minutes (vco 53.5, loop 76.3, model 40.5, start-up
-81.2, quad 10.5, trim 10.7, logic 0.1) and the three faults 47.7, 320.5 in all, in 48.2 minutes. "By hand" means one bench run at that corner with `signoff sim`, outside the sign-off run.
+of .ci/run on commit 3bf4b24 (oscillator, trim, quadrature, model, loop, start-up and logic benches, five faults),
+which ended SIGNOFF OPEN on eight cores; its benches printed 232.5 CPU minutes (vco 47.5, loop 66.1, model 34.0,
+start-up 68.6, quad 7.2, trim 9.1, logic 0.0) and the five faults 44.9, 277.4 in all, in 45.0 minutes. Every row
+figure equals that of the run on 6832f04, which printed 320.5 CPU minutes on a busier machine. "By hand" means one bench run at that corner with `signoff sim`, outside the sign-off run.
 signoff/pending lists every open row with its reason. The swing margin, K_vco spread, drift, hold range, pump
 correction, start drift, reference loss, start-up time and bias settling are rows of the project's own.
 
@@ -35,7 +36,7 @@ correction, start drift, reference loss, start-up time and bias settling are row
 | Trim filter time constant | at least 2 us | 12.1 / 15.8 / 9.2 us | vco bench, sign-off run |
 | Drift at fixed band, trim and vctrl, -40 to 125 C, lock band and the band either side | at most 3 % | 1.51 / 1.99 / 2.09 % | vco bench, sign-off run |
 | K_vco spread, band 8, 0.6 to 1.2 V, N = 8 and 16, -40, 27 and 125 C | at most 25 % | 19.47 / 26.93 / 19.81 % (not met at slow) | vco bench, sign-off run |
-| Supply pushing, band 8, trim 32, vctrl at vmid, 1.71 to 1.89 V, N = 8 and 16 | | 149.9 and 260.9 / 69.5 and 144.4 / 256.7 and 421.9 MHz/V, beside K_vco of 162.5 and 144.6 / 126.1 and 108.3 / 206.7 and 191.2 MHz/V | vco bench, by hand on 923c5b6 |
+| Supply pushing, band 8, trim 32, vctrl at vmid, 1.71 to 1.89 V, N = 8 and 16 | | 149.9 and 260.9 / 69.5 and 144.4 / 256.7 and 421.9 MHz/V, beside K_vco of 162.5 and 144.6 / 126.1 and 108.3 / 206.7 and 191.2 MHz/V | vco bench, sign-off run (no row) |
 | Swing margin of the qbuf, -40 to 125 C | at least 30 % | 86.8 / 90.6 / 68.9 % | vco bench, sign-off run |
 | Loop bandwidth over N = 8 to 16 | 1.25 to 5 MHz | 2.96 to 3.33 / 3.04 to 3.32 / 3.11 to 3.34 MHz | model bench, sign-off run |
 | Jitter peaking | at most 1 dB | 0.41 / 0.33 / 0.48 dB | model bench, sign-off run |

@@ -1,77 +1,106 @@
-wincmp: decisions, thresholds and kickback
+wincmp: decisions, thresholds against the ladder, and kickback
 .option scale=1u
 
 vvdd vdd 0 {vdd}
 
-* clock: reference through 50 ohm into a kit inverter, so clk rises on the falling reference edge
+* clock as in the top: reference through 50 ohm with 100 ps edges, refbuf and a kit inverter,
+* so clk rises on the falling reference edge
 vref refsrc 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
-rref refsrc ref 50
-xclk ref 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
-cwire_clk clk 0 10f
+rref refsrc ref_in 50
+xrefbuf ref_in ref vdd 0 refbuf
+xrefinv ref 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+cwire_ref ref 0 12f
 
-* window levels from a 10 kohm source, standing in for the bias ladder
-vhi_src vhis 0 1.0
-vlo_src vlos 0 0.8
-rhi vhis vhi 10k
-rlo vlos vlo 10k
+* other loads on the clock net: the logic's clock inverter and two qbuf bypass inputs
+xrefout clk 0 0 vdd vdd ref_clk sky130_fd_sc_hd__inv_2
+cqbuf_bypass clk 0 8f
+cwire_clk clk 0 20f
 
-* decisions and thresholds: vctrl stepped, then ramped 1 mV a cycle through each level
-* clk rises at 10 ns + k 20 ns; the decision at edge k reads the level set in cycle k
-vctrl vd 0 pwl(0 0.6 19n 0.6 20n 0.9 39n 0.9 40n 1.2 59n 1.2 60n 0.75 79n 0.75 80n 1.05 99n 1.05
-+ 100n 0.99 500n 1.01 501n 0.79 901n 0.81)
+* window levels from the bias ladder at N = 16, code 32, trim_load high
+xbias vdd 0 0 vdd 0 0 0 0 0 vdd 0 0 0 0
++ vd vsrc ipump iring itrim vhi vmid vlo vdd 0 bias
+xload_pump ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=8 ad=13.92 as=17.4 pd=50.32 ps=62.9
+xload_ring iring iring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
+xload_trim itrim itrim vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+cwire_vhi vhi 0 15f
+cwire_vlo vlo 0 15f
+cwire_vmid vmid 0 15f
+
+* vctrl behind the loop filter's R1 and C2, with C1's plate driven: at vhi from the operating point and
+* mid-window once settled (kickback), five decisions 60 ns apart, then a triangle from vlo - 0.15 V to
+* vhi + 0.15 V and back, 2 mV a clock cycle within 30 mV of either level and 10 mV a cycle elsewhere
+.param lhi={vdd*10/18} llo={vdd*8/18}
+.param tfar={12*20n} tnear={30*20n} tmid={(lhi-llo-60m)/10m*20n}
+.param tramp={2*tfar+2*tnear+tmid}
+.param t0=480n
+.param t1={t0+tfar} t2={t0+tfar+tnear} t3={t0+tfar+tnear+tmid} t4={t0+tramp-tfar} t5={t0+tramp}
+vc1 vsrc 0 pwl(0 {lhi} 59n {lhi} 60n {(lhi+llo)/2} 159n {(lhi+llo)/2}
++ 160n {llo-0.2} 219n {llo-0.2} 220n {lhi+0.2} 279n {lhi+0.2} 280n {llo-0.05} 339n {llo-0.05}
++ 340n {lhi+0.05} 399n {lhi+0.05} 400n {(lhi+llo)/2} 459n {(lhi+llo)/2} 460n {llo-0.15} {t0} {llo-0.15}
++ {t1} {llo-0.03} {t2} {llo+0.03} {t3} {lhi-0.03} {t4} {lhi+0.03} {t5} {lhi+0.15}
++ {t5+tfar} {lhi+0.03} {t5+tfar+tnear} {lhi-0.03} {t5+tfar+tnear+tmid} {llo+0.03}
++ {t5+tramp-tfar} {llo-0.03} {t5+tramp} {llo-0.15})
+xlpf vd vsrc 0 lpf
+cwire_vctrl vd 0 30f
 xdut vd vhi vlo clk hi lo vdd 0 wincmp
-cwire_hi hi 0 2f
-cwire_lo lo 0 2f
 
-* kickback: vctrl held only by the loop filter (25 kohm, 45 pF, 0.4 pF of kit devices), inside the window and at vhi
-xr1 vk1 vc1 0 sky130_fd_pr__res_high_po_1p41 l=106
-xc1 vc1 0 sky130_fd_pr__cap_mim_m3_1 w=150 l=150
-xc2 vk1 0 sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xk1 vk1 vhi vlo clk hi1 lo1 vdd 0 wincmp
-xr2 vk2 vc2 0 sky130_fd_pr__res_high_po_1p41 l=106
-xc3 vc2 0 sky130_fd_pr__cap_mim_m3_1 w=150 l=150
-xc4 vk2 0 sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
-xk2 vk2 vhi vlo clk hi2 lo2 vdd 0 wincmp
-.ic v(vk1)=0.9 v(vc1)=0.9 v(vk2)=1.0 v(vc2)=1.0
+* outputs into the logic: wire and a kit gate
+cwire_hi hi 0 6f
+cwire_lo lo 0 6f
+xhi_in hi 0 0 vdd vdd hi_logic sky130_fd_sc_hd__inv_1
+xlo_in lo 0 0 vdd vdd lo_logic sky130_fd_sc_hd__inv_1
 
-.tran 0.1n 905n
+* trtol=1 holds the latch's decisions near balance at a 0.5 ns step; with the default trtol they
+* needed 0.1 ns, and at 0.5 ns they flipped within 4 mV of the level at 125 C
+.option klu trtol=1
+.tran 0.5n {t0+2*tramp+10n}
 
-* decisions at 0.6, 0.9, 1.2, 0.75 and 1.05 V, read just before the next clk edge
-.meas tran hi_0v60_level find v(hi) at=29.5n
-.meas tran hi_0v60 param={hi_0v60_level > vdd/2 ? 1 : 0}
-.meas tran lo_0v60_level find v(lo) at=29.5n
-.meas tran lo_0v60 param={lo_0v60_level > vdd/2 ? 1 : 0}
-.meas tran hi_0v90_level find v(hi) at=49.5n
-.meas tran hi_0v90 param={hi_0v90_level > vdd/2 ? 1 : 0}
-.meas tran lo_0v90_level find v(lo) at=49.5n
-.meas tran lo_0v90 param={lo_0v90_level > vdd/2 ? 1 : 0}
-.meas tran hi_1v20_level find v(hi) at=69.5n
-.meas tran hi_1v20 param={hi_1v20_level > vdd/2 ? 1 : 0}
-.meas tran lo_1v20_level find v(lo) at=69.5n
-.meas tran lo_1v20 param={lo_1v20_level > vdd/2 ? 1 : 0}
-.meas tran hi_0v75_level find v(hi) at=89.5n
-.meas tran hi_0v75 param={hi_0v75_level > vdd/2 ? 1 : 0}
-.meas tran lo_0v75_level find v(lo) at=89.5n
-.meas tran lo_0v75 param={lo_0v75_level > vdd/2 ? 1 : 0}
-.meas tran hi_1v05_level find v(hi) at=109.5n
-.meas tran hi_1v05 param={hi_1v05_level > vdd/2 ? 1 : 0}
-.meas tran lo_1v05_level find v(lo) at=109.5n
-.meas tran lo_1v05 param={lo_1v05_level > vdd/2 ? 1 : 0}
+* kickback: largest step of vctrl around a clk edge at vhi and mid-window, from its value just before
+.meas tran top_ref find v(vd) at=49.9n
+.meas tran top_max max v(vd) from=49.9n to=59n
+.meas tran top_min min v(vd) from=49.9n to=59n
+.meas tran mid_ref find v(vd) at=149.9n
+.meas tran mid_max max v(vd) from=149.9n to=159n
+.meas tran mid_min min v(vd) from=149.9n to=159n
+.meas tran kickback_mv param={max(max(mid_max-mid_ref,mid_ref-mid_min),max(top_max-top_ref,top_ref-top_min))*1000}
 
-* thresholds: first edge that flips the output, less half a step
-.meas tran v_hi find v(vd) when v(hi)={vdd/2} rise=1 td=120n
-.meas tran v_lo find v(vd) when v(lo)={vdd/2} fall=1 td=520n
-.meas tran threshold_hi_mv param={v_hi*1000-0.5}
-.meas tran threshold_lo_mv param={v_lo*1000-0.5}
+* decisions at vlo - 0.2, vhi + 0.2, vlo - 0.05, vhi + 0.05 V and mid-window, just before the next clk edge
+.meas tran hi_below_level find v(hi) at=229.5n
+.meas tran hi_below param={hi_below_level > vdd/2 ? 1 : 0}
+.meas tran lo_below_level find v(lo) at=229.5n
+.meas tran lo_below param={lo_below_level > vdd/2 ? 1 : 0}
+.meas tran hi_above_level find v(hi) at=289.5n
+.meas tran hi_above param={hi_above_level > vdd/2 ? 1 : 0}
+.meas tran lo_above_level find v(lo) at=289.5n
+.meas tran lo_above param={lo_above_level > vdd/2 ? 1 : 0}
+.meas tran hi_near_lo_level find v(hi) at=349.5n
+.meas tran hi_near_lo param={hi_near_lo_level > vdd/2 ? 1 : 0}
+.meas tran lo_near_lo_level find v(lo) at=349.5n
+.meas tran lo_near_lo param={lo_near_lo_level > vdd/2 ? 1 : 0}
+.meas tran hi_near_hi_level find v(hi) at=409.5n
+.meas tran hi_near_hi param={hi_near_hi_level > vdd/2 ? 1 : 0}
+.meas tran lo_near_hi_level find v(lo) at=409.5n
+.meas tran lo_near_hi param={lo_near_hi_level > vdd/2 ? 1 : 0}
+.meas tran hi_mid_level find v(hi) at=469.5n
+.meas tran hi_mid param={hi_mid_level > vdd/2 ? 1 : 0}
+.meas tran lo_mid_level find v(lo) at=469.5n
+.meas tran lo_mid param={lo_mid_level > vdd/2 ? 1 : 0}
 
-* kickback: largest step of the filter-held vctrl around one clk edge, from its value just before
-.meas tran k1ref find v(vk1) at=409.9n
-.meas tran k1max max v(vk1) from=409.9n to=420n
-.meas tran k1min min v(vk1) from=409.9n to=420n
-.meas tran k2ref find v(vk2) at=409.9n
-.meas tran k2max max v(vk2) from=409.9n to=420n
-.meas tran k2min min v(vk2) from=409.9n to=420n
-.meas tran kickback_mv param={max(max(k1max-k1ref,k1ref-k1min),max(k2max-k2ref,k2ref-k2min))*1000}
+* thresholds: vctrl where each output first changes on either slope, and the ladder's level then.
+* vctrl moved by one step since the edge before, so the threshold is taken half a step back.
+.meas tran hi_up find v(vd) when v(hi)={vdd/2} rise=1 td={t0}
+.meas tran hi_up_level find v(vhi) when v(hi)={vdd/2} rise=1 td={t0}
+.meas tran lo_up find v(vd) when v(lo)={vdd/2} fall=1 td={t0}
+.meas tran lo_up_level find v(vlo) when v(lo)={vdd/2} fall=1 td={t0}
+.meas tran hi_down find v(vd) when v(hi)={vdd/2} fall=1 td={t5}
+.meas tran hi_down_level find v(vhi) when v(hi)={vdd/2} fall=1 td={t5}
+.meas tran lo_down find v(vd) when v(lo)={vdd/2} rise=1 td={t5}
+.meas tran lo_down_level find v(vlo) when v(lo)={vdd/2} rise=1 td={t5}
+.meas tran hi_up_mv param={(hi_up-hi_up_level)*1000 - (abs(hi_up-hi_up_level) < 30m ? 1 : 5)}
+.meas tran hi_down_mv param={(hi_down-hi_down_level)*1000 + (abs(hi_down-hi_down_level) < 30m ? 1 : 5)}
+.meas tran lo_up_mv param={(lo_up-lo_up_level)*1000 - (abs(lo_up-lo_up_level) < 30m ? 1 : 5)}
+.meas tran lo_down_mv param={(lo_down-lo_down_level)*1000 + (abs(lo_down-lo_down_level) < 30m ? 1 : 5)}
+.meas tran threshold_error_mv param={max(max(abs(hi_up_mv),abs(hi_down_mv)),max(abs(lo_up_mv),abs(lo_down_mv)))}
 
 .control
 set num_threads=1

@@ -38,9 +38,19 @@ vcasp and vcasn, so a MOS capacitor of ten times the switched gate's area holds 
 then reaches 90 % of I_cp 1.2 to 1.7 ns after pump_en rises at the three corners and 4.9 ns at ss, -40 C,
 1.71 V, against 6.6 to 7.6 ns without them (pump bench's decks by hand on 30fc11f).
 
-The window comparator samples vctrl on the falling reference edge. The tracker (rtl/tracker.sv) steps an
-11-bit up/down counter once every 32 reference cycles, up while vctrl is above vhi = 1.0 V and down while it
-is below vlo = 0.8 V. The top six bits are the trim code, so a run of decisions moves the DAC at most once
+The window comparator samples vctrl on the falling reference edge. Its levels come from a resistor ladder
+across the supply, so vhi is 10/18 and vlo 8/18 of vdd (1.0 and 0.8 V at 1.8 V, 0.95 and 0.76 V at 1.71 V).
+Each side has an always-on preamp ahead of a StrongARM latch and a set-reset hold stage. The preamp is an
+nfet pair with cascodes, which keep the latch's kickback off vctrl, and diode-connected pfet loads. Those
+loads hold its outputs one pfet V_GS under vdd, which is about 0.5 V when cold at 1.71 V and over 1 V when
+hot, so the latch takes them on a pfet input pair whose sources sit near vdd and always sees about one V_GS
+of drive. With the ladder's levels, the clock through the reference path and vctrl behind the loop filter,
+both trip points lie within 1.1 mV of their levels on either slope of vctrl, at the three corners and at -40
+and 125 C with 1.71 and 1.89 V, and one decision moves vctrl by at most 0.17 mV (wincmp bench by hand,
+schematic).
+
+The tracker (rtl/tracker.sv) steps an 11-bit up/down counter once every 32 reference cycles, up while vctrl
+is above vhi and down while it is below vlo. The top six bits are the trim code, so a run of decisions moves the DAC at most once
 every 1024 cycles. One code is 0.08 % of the ring current, and the DAC output reaches the ring through a
 10 us RC filter, so the loop sees a slow ramp rather than a step. While trim_load is high the filter
 resistor is bypassed so that a new code loads in about 0.1 us.
@@ -83,7 +93,9 @@ spice/tyrstrobe_analog.spice joins them.
        and settles within about 10 ns of a band change
    * - wincmp
      - vctrl vhi vlo clk hi lo vdd vss
-     - two clocked latches with hold stages; hi and lo are static between rising clk edges
+     - two comparators, each a preamp (nfet pair of 1.5/0.5 with cascodes and pfet diode loads) ahead of a
+       StrongARM latch on a pfet input pair and a NAND hold stage; hi and lo are static between rising clk
+       edges
    * - div2
      - in out outb vdd vss
      - TSPC divide-by-2 with nfet_01v8_lvt pull-downs
@@ -687,6 +699,16 @@ cold crossing stayed latched until 1.3 to 1.6 us after the ramp. The bias runs r
 2366.5 ns at the cold crossing and 912.1 ns at the hot one. The hot crossing's standby release has the least
 margin now, because the falling reference still overshoots there (doc/failures/bias-reference-overshoot-hot.md).
 The cold crossing's ramp is slow because the falling reference cannot start until the supply is nearly up.
+
+The window comparator's testbench (benches/wincmp.sp) takes vhi and vlo from the bias's ladder at N = 16
+and code 32, and clocks the comparator from a 50 ohm reference with 100 ps edges through refbuf and the kit
+inverter, as in the top. vctrl sits behind the loop filter's R1 and C2, with C1's plate driven by the source,
+because on the scale of a clock cycle C1 is a voltage source. The source holds vctrl at vhi and mid-window for
+the kickback, steps it across both levels for five decisions, and then runs a triangle from 150 mV below vlo
+to 150 mV above vhi and back, at 2 mV a clock cycle within 30 mV of either level. A trip point is taken half a
+step back from the first decision that changes. Near balance the latch's decisions at a 0.5 ns step were
+wrong by up to 4 mV at 125 C with the default trtol, and right with trtol = 1, which gives the figures of a
+0.1 ns step at half the cost. A run costs about 2.5 CPU minutes, most of it in the bias.
 
 The bias testbench (benches/bias.sp, no row) gives the restart from standby with the pump and trim currents
 included: 0.67 / 0.86 / 0.52 us at N = 8 and 0.50 / 0.69 / 0.49 us at N = 16 at typical / slow / fast, 0.83 and

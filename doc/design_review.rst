@@ -415,3 +415,9 @@ a few short simulations of its oscillator and hand calculations. The cases and t
      - Waits until the whole specification is built, because the jitter row already has five recorded
        attempts and gets no new one before then (signoff/pending, jitter). The drawn ring's script will take
        these sizes as parameters. Open.
+   * - R7-1
+     - Cold at 1.71 V the hi latch never set and lo tripped up to 178 mV off, as the latch's nfet pair barely
+       conducted.
+     - serious
+     - A pfet latch input pair.
+     - Rows window_threshold and window_threshold_ranges, within 1.1 mV. Met.

@@ -39,21 +39,28 @@ cwire_outp outp vss 1f
 cwire_outn outn vss 1f
 .ends wincmp_pre
 
-* StrongARM latch and hold stage; q is high when inp won at the last rising clk
+* StrongARM latch and hold stage; q is high when inp won at the last rising clk.
+* The preamp's diode loads hold inp and inn one pfet V_GS under vdd, so the latch takes them on a pfet
+* pair whose sources sit near vdd. An nfet pair barely conducted from those levels when cold at low supply.
 .subckt wincmp_latch inp inn clk q vdd vss
-xm0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1 sp inp tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2 sn inn tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3 dp dn sp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4 dn dp sn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm5 dp dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm6 dn dp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xck clk clkb vdd vss wincmp_inv
+cwire_clkb clkb vss 0.5f
 
-* precharge while clk is low
-xr1 dp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xr2 dn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xr3 sp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xr4 sn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* tail on while clk is high; the lower input draws more current, so dn rises when inp is above inn
+* pfets at twice the nfets' width for their lower mobility, the tail at twice the pair
+xm0 tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1 sp inp tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2 sn inn tail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3 dp dn sp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4 dn dp sn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5 dp dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm6 dn dp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* discharge while clk is low
+xr1 dp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xr2 dn clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xr3 sp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xr4 sn clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 cwire_dp dp vss 0.5f
 cwire_dn dn vss 0.5f
 
@@ -61,8 +68,8 @@ cwire_dn dn vss 0.5f
 * (a set-reset gate straight on dp and dn gave several mV of hysteresis)
 xi1 dp dpi vdd vss wincmp_inv
 xi2 dn dni vdd vss wincmp_inv
-xs1 dni qb q vdd vss wincmp_nor2
-xs2 dpi q qb vdd vss wincmp_nor2
+xs1 dni qb q vdd vss wincmp_nand2
+xs2 dpi q qb vdd vss wincmp_nand2
 cwire_q q vss 0.5f
 cwire_qb qb vss 0.5f
 .ends wincmp_latch
@@ -73,13 +80,6 @@ xn2 s1 b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=0.3 ps=2.
 xp1 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp2 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends wincmp_nand2
-
-.subckt wincmp_nor2 a b y vdd vss
-xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xp1 s1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=0.3
-xp2 y b s1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=0.3 ps=4.58
-.ends wincmp_nor2
 
 .subckt wincmp_inv a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

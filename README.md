@@ -24,7 +24,8 @@ which ended SIGNOFF OPEN on eight cores; its benches printed 232.5 CPU minutes (
 start-up 68.6, quad 7.2, trim 9.1, logic 0.0) and the five faults 44.9, 277.4 in all, in 45.0 minutes. Every row
 figure equals that of the run on 6832f04, which printed 320.5 CPU minutes on a busier machine. "By hand" means one bench run at that corner with `signoff sim`, outside the sign-off run.
 signoff/pending lists every open row with its reason. The swing margin, K_vco spread, drift, hold range, pump
-correction, start drift, reference loss, start-up time and bias settling are rows of the project's own.
+correction, start drift, reference loss, start-up time, bias settling and the window comparator's trip points
+are rows of the project's own.
 
 | Row | Limit | Figure (typical / slow / fast) | Run |
 |---|---|---|---|
@@ -38,6 +39,8 @@ correction, start drift, reference loss, start-up time and bias settling are row
 | K_vco spread, band 8, 0.6 to 1.2 V, N = 8 and 16, -40, 27 and 125 C | at most 25 % | 19.47 / 26.93 / 19.81 % (not met at slow) | vco bench, sign-off run |
 | Supply pushing, band 8, trim 32, vctrl at vmid, 1.71 to 1.89 V, N = 8 and 16 | | 149.9 and 260.9 / 69.5 and 144.4 / 256.7 and 421.9 MHz/V, beside K_vco of 162.5 and 144.6 / 126.1 and 108.3 / 206.7 and 191.2 MHz/V | vco bench, sign-off run (no row) |
 | Swing margin of the qbuf, -40 to 125 C | at least 30 % | 86.8 / 90.6 / 68.9 % | vco bench, sign-off run |
+| Window comparator trip points from the ladder's vhi and vlo, vctrl rising and falling | at most 10 mV | 0.92 / 0.97 / 0.52 mV | wincmp bench, by hand |
+| The same at -40 and 125 C with 1.71 and 1.89 V, at each corner's process | at most 10 mV | at most 0.84 / 1.10 / 0.74 mV | wincmp bench, by hand |
 | Loop bandwidth over N = 8 to 16 | 1.25 to 5 MHz | 2.96 to 3.33 / 3.04 to 3.32 / 3.11 to 3.34 MHz | model bench, sign-off run |
 | Jitter peaking | at most 1 dB | 0.41 / 0.33 / 0.48 dB | model bench, sign-off run |
 | Cold start, slowest N | at most 15 us | 12.05 / 13.07 / 10.67 us | model bench, sign-off run, ctrl in d_cosim |

@@ -13,3 +13,5 @@ A first fix with weak diode loads (0.5/1) went the other way: at 30 uA the outpu
 ## Fix
 Diode-connected pfet loads of 2/0.5 hold the outputs about one threshold under vdd over the whole
 current range. Every decision is right at typical, slow and fast, and both thresholds are within 0.4 mV.
+That held only at the three corners. Cold at low supply the loads put the outputs where the latch's nfet pair
+barely conducts, so the latch now has a pfet input pair (wincmp-cold-low-supply.md).

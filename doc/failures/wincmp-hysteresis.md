@@ -10,5 +10,6 @@ The held state sets which NAND input has a conducting stack under it, so the two
 different capacitance and the latch favoured the decision it held.
 
 ## Fix
-Two equal inverters now sit between the latch outputs and a NOR hold stage, so both latch outputs
-see the same load in either state. The thresholds are 998 mV and 800 mV at typical.
+Two equal inverters now sit between the latch outputs and the hold stage (NOR gates then, NAND gates
+since the latch's outputs rise to decide), so both latch outputs see the same load in either state. Both
+trip points now lie within 0.92 mV of the ladder's levels on either slope of vctrl at typical.

@@ -11,4 +11,6 @@ and the preamp input pair couples that to vctrl through its gate-drain capacitan
 
 ## Fix
 A cascode with its gate at vdd now sits on each preamp drain, so the input pair's drains barely move,
-and the latch input pair is halved to 1/0.15. The step is 0.024 mV at typical.
+and the latch input pair was halved to 1/0.15, which gave a step of 0.024 mV at typical. The latch now has
+a pfet input pair of 2/0.15 (wincmp-cold-low-supply.md), and the step is 0.081 mV at typical and at most
+0.17 mV over the corners and ranges, with vctrl behind the loop filter's R1 and C2.

@@ -626,13 +626,13 @@ corner the 30 samples took 14.4 CPU minutes, against 19.0 with the earlier 11 an
 figure moved by -2.7 to +1.0 %. The sign-off run on dc5d7ba took about 2 CPU minutes a sample. The two DAC
 sweeps are about 40 % of a sample, and the N = 16 sweep takes twice the Newton iterations of the N = 8 one.
 
-The quadrature bench (model/quad.py, bench quad) sets bias, ring and the six qbufs, each phase loaded by a
-clkbuf_8 and 50 fF, to 800 MHz at N = 16. The search and the measurement share one ngspice run, so a mismatch
+The quadrature bench (model/quad.py, bench quad) sets bias, ring and the six qbufs, each phase loaded by
+50 fF of wire on its clock net and a clkbuf_8, to 800 MHz at N = 16. The search and the measurement share one ngspice run, so a mismatch
 sample keeps its draws. Bands 0 and 15 at vmid (40 ps steps) give the band nearest 800 MHz. One transient at
 12.5 ps steps then runs that band from vmid, starting the ring from a small kick in its own mode around mid
 swing so that the band plates start near their running level. The transient is paused at 7 ns, and again
 4.9 ns after each step of vctrl, to read the first clk0 period after 3.7 ns (or 2 ns after the step). While
-that period is more than 0.2 % from 800 MHz, vctrl takes a Newton step, at most three times, with a slope of
+that period is more than 0.2 % from 800 MHz, vctrl takes a Newton step, at most five times, with a slope of
 150 MHz/V until a step of more than 50 mV gives a secant. The same transient then runs 7 more cycles from
 2.5 ns after the last step (7.5 ns after the start at the earliest). Over the whole clk0 cycles of that
 stretch (at least 5) the bench gives the worst deviation of the four rising-edge spacings from a quarter

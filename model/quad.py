@@ -33,7 +33,7 @@ FIRST_CHECK = 7e-9
 FIRST_LOW = 600e6
 SETTLE_ALTER = 2e-9
 NEAR_LOW = 700e6
-CORRECTIONS = 3
+CORRECTIONS = 5
 SEARCH_TOLERANCE = 0.002
 SLOPE_GUESS = 150e6
 # a secant over a smaller step reads mostly the settling after the step
@@ -158,7 +158,7 @@ def quad_deck(run):
     """
     vdd = run.vdd
     half = vdd / 2
-    deck = oscillator_deck(run, "quad: four phases at 800 MHz", Setting(n=N_LOOP, band=0, trim=32))
+    deck = oscillator_deck(run, "quad: four phases at 800 MHz", Setting(n=N_LOOP, band=0, trim=32), wire_on_net=True)
     shared_kick = re.findall(r"^\.ic .*$", deck, re.M)
     if len(shared_kick) != 1:
         raise BenchError(f"the oscillator deck has {len(shared_kick)} .ic lines, one expected")

@@ -187,12 +187,13 @@ def alter_setting(setting, vdd, names):
     return "\n".join(f"alter v_{name} dc = {vdd * levels[name]:.4f}" for name in names) + "\n"
 
 
-def clock_loads(names):
-    """Each clock output drives one clkbuf_8 with 50 fF of wire, on the bench supply."""
+def clock_loads(names, wire_on_net=False):
+    """Each clock output drives one clkbuf_8 on the bench supply with 50 fF of wire after it, or with the
+    wire on the clock net itself where wire_on_net, the heavier load for the output's timing."""
     lines = ["* output loads"]
     for name in names:
         lines.append(f"xload_{name} {name} 0 0 vdd_bench vdd_bench {name}_far sky130_fd_sc_hd__clkbuf_8")
-        lines.append(f"cload_{name} {name}_far 0 50f")
+        lines.append(f"cload_{name} {name if wire_on_net else name + '_far'} 0 50f")
     return "\n".join(lines) + "\n"
 
 
@@ -238,11 +239,11 @@ def running_start(vdd):
     return ".ic " + " ".join(f"v({node})={0.75 * vdd * high:.4f}" for node, high in RUNNING_RING.items())
 
 
-def oscillator_deck(run, title, setting, skip=(), start=None):
+def oscillator_deck(run, title, setting, skip=(), start=None, wire_on_net=False):
     text = run.preamble(title)
     text += OSCILLATOR.format(vdd=run.vdd, start=start or pair_start(run.vdd), ring_and_buffers=RING_AND_BUFFERS)
     text += logic_sources(setting, run.vdd, skip=skip + ("bypass", "pump_en"))
-    text += clock_loads(["clk0", "clk90", "clk180", "clk270"])
+    text += clock_loads(["clk0", "clk90", "clk180", "clk270"], wire_on_net)
     return text
 
 

@@ -227,3 +227,12 @@ def test_dc_starts_fail_a_transient_op():
 def test_dc_starts_fail_a_missing_or_extra_start(log, count):
     with pytest.raises(BenchError, match="initial transient"):
         sim.dc_starts(log, count, "test")
+
+
+def test_clock_loads_put_the_wire_after_the_clkbuf_or_on_the_clock_net():
+    after = sim.clock_loads(["clk0"])
+    on_net = sim.clock_loads(["clk0"], wire_on_net=True)
+    assert "cload_clk0 clk0_far 0 50f" in after
+    assert "cload_clk0 clk0 0 50f" in on_net
+    for text in (after, on_net):
+        assert "xload_clk0 clk0 0 0 vdd_bench vdd_bench clk0_far sky130_fd_sc_hd__clkbuf_8" in text

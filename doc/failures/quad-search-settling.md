@@ -41,3 +41,8 @@ gave a figure, at 797.6 to 800.8 MHz, for 44 to 81 CPU seconds a sample (66 on a
 CPU seconds after. A 40 ns run by hand of that sample at the same band and vctrl read 21.70 ps over 25
 cycles, each cycle's worst between 21.44 and 21.70 ps, so the 10 cycles the bench now measures (20
 before) catch the same figure.
+
+With its samples run at the slow corner as well, sample 20 there stopped at 795.37 MHz. Its checks after large
+steps still read part of the settling (830.5 MHz at vmid, then 806.2, 793.8 and 794.9 MHz), so the third
+step left it 0.6 % low. The search now takes at most five steps, and the same sample ends at 800.1 MHz and reads
+3.45 ps (by hand on the present qbuf). A check only costs time when it is taken.

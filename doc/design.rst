@@ -150,9 +150,17 @@ The tail currents still scale with N, and the pair never runs out of its tail cu
 The qbuf's former DCVSL level shifter ratioed the ring's swing against cross-coupled pfets driven from the
 full supply, and it stopped at ff, 125 C, where that swing is smallest (doc/failures/qbuf-fast-hot-swing.md).
 Its pull-up on b is now a copy of the current that the inp side draws through a diode-connected pfet on a,
-so it switches where the two input currents cross, whatever the swing. Each ring node sees the same gate area
-as before. An AC-coupled qbuf, also tried, met the margin but raised the ring's drift at fixed codes at the
+so it switches where the two input currents cross, whatever the swing. An AC-coupled qbuf, also tried, met the margin but raised the ring's drift at fixed codes at the
 slow corner from 1.83 to 2.88 %, against 3 %.
+
+The four qbufs' delays from the ring's crossing, about 300 ps, set the quadrature error of the mismatch samples,
+since the ring's taps sit within a few ps of a quarter cycle. A threshold offset on the input nfet moves an
+output edge by about 0.4 ps/mV, and one on the mirror pfet that lifts b by about 0.26 ps/mV, so each device
+of the level shifter has twice the width (and twice the area) that the ring's load first allowed, and the
+ring-select NAND, which sets the duty cycle, was widened and retrimmed with it. The 30 samples then read at
+most 7.79 / 10.06 / 6.57 ps at the typical / slow / fast corners against 12 ps (quad bench by hand,
+schematic), and the wider gates cost the ring about 4 % of its highest frequency at the slow corner
+(doc/failures/qbuf-delay-mismatch.md).
 
 The qbuf has no regenerative inverter pairs after its level shifter. An earlier version restored the
 crossing point with two cross-coupled inverter levels, and together with an unloaded dummy gate this made
@@ -515,12 +523,12 @@ trim                     16 samples 0.0723 to 0.0992 %; 14 stopped  every sample
 
 Every loop row is met at both crossings, and the start drift at the cold crossing, 0.503 ps at the 25 ps step,
 reads 0.052 ps at 12.5 ps. The model bench meets every row there but the jitter estimate (an estimate from
-simulated sensitivities and device noise). The quadrature row is judged at the typical corner, where all 30
-samples meet it. At the hot crossing seven of the same 30 draws miss 12 ps, so the qbufs' delay spread grows
-with temperature and the faster corner (listed under crossings in signoff/pending with the quadrature's earlier
-attempts; no new attempt is made before the specification is built). The trim bench at the hot crossing and
-quadrature sample 5 at the cold one stopped on the benches' own checks, which were set at the typical corner;
-neither cause is traced. At the cold crossing the trim bench's N = 8 gain runs last 7.6 ns, and the ring at band
+simulated sensitivities and device noise). At the hot crossing seven of the same 30 draws
+missed 12 ps on the former qbuf, and sample 5 at the cold crossing stopped on the bench's frequency check. On
+the present qbuf, with the search's five steps, every one of the 30 draws gave a figure at both crossings, at
+most 10.49 ps at ss, -40 C, 1.71 V and 9.88 ps at ff, 125 C, 1.89 V (quad bench by hand, schematic). The trim
+bench at the hot crossing stopped on its own check, which was set at the typical corner; the cause is not
+traced. At the cold crossing the trim bench's N = 8 gain runs last 7.6 ns, and the ring at band
 8 and vmid ran there at a period of about 3.2 ns (sample 1), so 14 samples saw only two rising edges; the 16
 that ran read a largest trim step of 0.0992 %, against the 0.1 % that the row holds at the typical corner.
 The trim bench took 45.3 CPU minutes at the cold crossing and the quadrature bench 11.9 and 10.9.

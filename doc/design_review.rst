@@ -421,3 +421,8 @@ a few short simulations of its oscillator and hand calculations. The cases and t
      - serious
      - A pfet latch input pair.
      - Rows window_threshold and window_threshold_ranges, within 1.1 mV. Met.
+   * - R7-2
+     - With its 30 samples at the slow corner, five qbuf draws missed the 12 ps quadrature spacing, up to 16.21 ps.
+     - serious
+     - Level shifter at twice the area, select NAND retrimmed.
+     - Row quadrature at every corner. Met.

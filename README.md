@@ -58,7 +58,7 @@ are rows of the project's own.
 | Model agreement with the transistor run | at most 20 % | 5.45 / 5.94 / 3.97 % | loop bench, sign-off run |
 | Quadrature, nominal devices | at most 12 ps | 0.282 / 0.308 / 0.272 ps | quad bench, sign-off run |
 | Duty cycle, nominal devices | 48 to 52 %, stretch | 50.05 to 50.10 / 49.64 to 49.70 / 50.42 to 50.48 % | quad bench, sign-off run |
-| Quadrature, 30 mismatch samples (typical) | at most 12 ps | 1.01 to 11.64 ps, every sample met on this netlist's draw (two over 12 ps on the netlist before) | quad bench, sign-off run |
+| Quadrature, 30 mismatch samples at each corner | at most 12 ps | at most 7.79 / 10.06 / 6.57 ps | quad bench, by hand |
 | Control logic bench and reset test | 0 failures, 0 unknowns | 0 failures, 0 unknown outputs | logic bench (Icarus), sign-off run |
 | Forced-band start from standby, N = 8, band 7, ring 1.6 us late | | lock 7.97 us after the standby release, one retry, no error (typical) | forced_start bench by hand on ad38a4a, fitted loop with ctrl in d_cosim |
 | Start from rest (supply ramp, standby release) | at most 1000 ns | 560.9 / 701.1 / 479.2 ns; 959.8 ns at ss, -40 C, 1.71 V and 892.7 ns at ff, 125 C, 1.89 V by hand on the circuits of 0b7887d | start-up bench, sign-off run |
@@ -72,8 +72,9 @@ allows 58 uV peak at the typical corner and 36 uV at the fast one. The IP needs 
 
 At the crossings of the ranges, by hand on f199d5f: the loop bench met every loop row at ss, -40 C, 1.71 V and at
 ff, 125 C, 1.89 V (start drift 0.052 / 0.027 ps, model error 5.44 / 5.31 %), and the model bench every row but the
-jitter estimate (11.02 / 10.31 ps). The 30 quadrature draws read up to 16.21 ps at the hot crossing, seven over
-12 ps, and the trim bench stopped on its own checks there (doc/design.rst, Crossings; signoff/pending).
+jitter estimate (11.02 / 10.31 ps). The trim bench stopped on its own checks there
+(doc/design.rst, Crossings; signoff/pending). On the present qbuf the 30 quadrature draws read at most 10.49 ps
+at ss, -40 C, 1.71 V and 9.88 ps at ff, 125 C, 1.89 V (quad bench by hand).
 
 The ring's tail filters (R4-1 in doc/design_review.rst) take the jitter estimate to about 5 ps (5.28 / 4.895 ps at
 typical / slow by hand on a trial of the filters with the V2I sizing that meets the K_vco spread, every model and

@@ -40,8 +40,9 @@ three, and the same ratio sets the duty cycle.
 
 ## Fix
 
-Not found yet. The qbuf needs a shorter delay from the ring crossing to the output, rather than larger
-devices alone, since its input pair loads the ring directly.
+None was found for that qbuf. We took it then that a qbuf needed a shorter delay from the ring crossing to the
+output, rather than larger devices alone, since its input pair loads the ring directly. The present qbuf's fix
+is in the last section.
 
 ## AC-coupled qbuf
 
@@ -61,3 +62,31 @@ split by device.
 At ff, 125 C, 1.89 V on f199d5f (quadrature bench by hand) the same 30 draws ran from 1.04 to 16.21 ps, seven
 over 12 ps, against 1.01 to 11.64 ps at the typical corner in the sign-off run on 6832f04, with 0.446 ps for
 nominal devices. The spread grows with temperature and the fast corner. No attempt has been made on it yet.
+
+## Split of the mirror-load qbuf, and the fix
+
+With the quadrature row judged at every corner, the slow corner missed: 29 samples ran, five over 12 ps (12.12
+to 16.21 ps), mean 9.49 ps, standard deviation 3.27 ps (quad bench by hand, schematic, with the 50 fF on the
+clock net). A gate offset of 20 mV on each device of one qbuf in turn (nominal devices, slow corner, band 2 at
+0.766 V, in a copy of the netlist) moved its rising output edge by 0.42 ps/mV for the input nfet on inp,
+0.26 ps/mV for the mirror pfet that lifts b, 0.15 for the select NAND's nfet on b, 0.14 for the mirror's diode,
+0.11 for the output NAND's pfet on x and 0.07 for the follower on b. With the kit's threshold mismatch for each
+device's area (3.36 mV um for nfet_01v8 and 5.86 mV um for pfet_01v8 over the square root of the area) that is
+1.8, 2.0, 0.9, 1.0, 0.6 and 0.6 ps, 3.2 ps rms for one edge, about 4.5 ps rms for a spacing between two qbufs.
+
+Attempts at the slow corner on the same 30 draws (quad bench by hand, schematic):
+
+| attempt | worst | over 12 ps | mean, sd | duty, nominal |
+|---|---|---|---|---|
+| (1) input pair, foot and followers twice as wide, mirror at 4/0.3, select NAND twice as wide | 10.07 ps | 0 | 5.29, 2.20 ps | 47.61 to 47.73 % |
+| (2) as (1) with the mirror at 8/0.6 | 12.02 ps | 1 | 5.90, 2.37 ps | 45.00 to 45.12 % |
+| (3) the mirror alone at 4/0.6, select NAND twice as wide | 19.58 ps | 12 | 10.21, 4.16 ps | 43.55 to 43.61 % |
+| (4) as (1) with the select NAND's pfets at 1.6 | 10.06 ps | 0 | 5.21, 2.18 ps | 50.42 to 50.54 % |
+| (5) as (1) with the select NAND's pfets at 1.2 | 10.00 ps | 0 | 5.18, 2.17 ps | 54.17 to 54.30 % |
+
+The longer mirror of (2) and (3) slows node a more than its matching gains. Attempt (4) is the design: the
+level shifter's devices at twice the width (the mirror at twice the width and its length kept), so every one of
+them has twice the area, and the select NAND's ratio retrimmed for the duty cycle. Its 30 samples read at most
+7.79 ps at typical, 10.06 ps at slow and 6.57 ps at fast, and 10.49 ps at ss, -40 C, 1.71 V and 9.88 ps at
+ff, 125 C, 1.89 V, where the former qbuf read up to 16.21 ps. The wider input pair and followers load the ring,
+so the slow corner's highest frequency fell from 976.4 to 935.4 MHz (oscillator bench by hand).

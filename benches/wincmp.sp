@@ -27,19 +27,19 @@ cwire_vlo vlo 0 15f
 cwire_vmid vmid 0 15f
 
 * vctrl behind the loop filter's R1 and C2, with C1's plate driven: at vhi from the operating point and
-* mid-window once settled (kickback), five decisions 60 ns apart, then a triangle from vlo - 0.15 V to
-* vhi + 0.15 V and back, 2 mV a clock cycle within 30 mV of either level and 10 mV a cycle elsewhere
+* mid-window once settled (kickback), five decisions 60 ns apart, then a triangle from vlo - 0.1 V to
+* vhi + 0.1 V and back, 2 mV a clock cycle within 20 mV of either level and 10 mV a cycle elsewhere
 .param lhi={vdd*10/18} llo={vdd*8/18}
-.param tfar={12*20n} tnear={30*20n} tmid={(lhi-llo-60m)/10m*20n}
+.param tfar={8*20n} tnear={20*20n} tmid={(lhi-llo-40m)/10m*20n}
 .param tramp={2*tfar+2*tnear+tmid}
 .param t0=480n
 .param t1={t0+tfar} t2={t0+tfar+tnear} t3={t0+tfar+tnear+tmid} t4={t0+tramp-tfar} t5={t0+tramp}
 vc1 vsrc 0 pwl(0 {lhi} 59n {lhi} 60n {(lhi+llo)/2} 159n {(lhi+llo)/2}
 + 160n {llo-0.2} 219n {llo-0.2} 220n {lhi+0.2} 279n {lhi+0.2} 280n {llo-0.05} 339n {llo-0.05}
-+ 340n {lhi+0.05} 399n {lhi+0.05} 400n {(lhi+llo)/2} 459n {(lhi+llo)/2} 460n {llo-0.15} {t0} {llo-0.15}
-+ {t1} {llo-0.03} {t2} {llo+0.03} {t3} {lhi-0.03} {t4} {lhi+0.03} {t5} {lhi+0.15}
-+ {t5+tfar} {lhi+0.03} {t5+tfar+tnear} {lhi-0.03} {t5+tfar+tnear+tmid} {llo+0.03}
-+ {t5+tramp-tfar} {llo-0.03} {t5+tramp} {llo-0.15})
++ 340n {lhi+0.05} 399n {lhi+0.05} 400n {(lhi+llo)/2} 459n {(lhi+llo)/2} 460n {llo-0.1} {t0} {llo-0.1}
++ {t1} {llo-0.02} {t2} {llo+0.02} {t3} {lhi-0.02} {t4} {lhi+0.02} {t5} {lhi+0.1}
++ {t5+tfar} {lhi+0.02} {t5+tfar+tnear} {lhi-0.02} {t5+tfar+tnear+tmid} {llo+0.02}
++ {t5+tramp-tfar} {llo-0.02} {t5+tramp} {llo-0.1})
 xlpf vd vsrc 0 lpf
 cwire_vctrl vd 0 30f
 xdut vd vhi vlo clk hi lo vdd 0 wincmp
@@ -96,10 +96,10 @@ xlo_in lo 0 0 vdd vdd lo_logic sky130_fd_sc_hd__inv_1
 .meas tran hi_down_level find v(vhi) when v(hi)={vdd/2} fall=1 td={t5}
 .meas tran lo_down find v(vd) when v(lo)={vdd/2} rise=1 td={t5}
 .meas tran lo_down_level find v(vlo) when v(lo)={vdd/2} rise=1 td={t5}
-.meas tran hi_up_mv param={(hi_up-hi_up_level)*1000 - (abs(hi_up-hi_up_level) < 30m ? 1 : 5)}
-.meas tran hi_down_mv param={(hi_down-hi_down_level)*1000 + (abs(hi_down-hi_down_level) < 30m ? 1 : 5)}
-.meas tran lo_up_mv param={(lo_up-lo_up_level)*1000 - (abs(lo_up-lo_up_level) < 30m ? 1 : 5)}
-.meas tran lo_down_mv param={(lo_down-lo_down_level)*1000 + (abs(lo_down-lo_down_level) < 30m ? 1 : 5)}
+.meas tran hi_up_mv param={(hi_up-hi_up_level)*1000 - (abs(hi_up-hi_up_level) < 20m ? 1 : 5)}
+.meas tran hi_down_mv param={(hi_down-hi_down_level)*1000 + (abs(hi_down-hi_down_level) < 20m ? 1 : 5)}
+.meas tran lo_up_mv param={(lo_up-lo_up_level)*1000 - (abs(lo_up-lo_up_level) < 20m ? 1 : 5)}
+.meas tran lo_down_mv param={(lo_down-lo_down_level)*1000 + (abs(lo_down-lo_down_level) < 20m ? 1 : 5)}
 .meas tran threshold_error_mv param={max(max(abs(hi_up_mv),abs(hi_down_mv)),max(abs(lo_up_mv),abs(lo_down_mv)))}
 
 .control

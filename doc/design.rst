@@ -712,8 +712,8 @@ The window comparator's testbench (benches/wincmp.sp) takes vhi and vlo from the
 and code 32, and clocks the comparator from a 50 ohm reference with 100 ps edges through refbuf and the kit
 inverter, as in the top. vctrl sits behind the loop filter's R1 and C2, with C1's plate driven by the source,
 because on the scale of a clock cycle C1 is a voltage source. The source holds vctrl at vhi and mid-window for
-the kickback, steps it across both levels for five decisions, and then runs a triangle from 150 mV below vlo
-to 150 mV above vhi and back, at 2 mV a clock cycle within 30 mV of either level. A trip point is taken half a
+the kickback, steps it across both levels for five decisions, and then runs a triangle from 100 mV below vlo
+to 100 mV above vhi and back, at 2 mV a clock cycle within 20 mV of either level. A trip point is taken half a
 step back from the first decision that changes. Near balance the latch's decisions at a 0.5 ns step were
 wrong by up to 4 mV at 125 C with the default trtol, and right with trtol = 1, which gives the figures of a
 0.1 ns step at half the cost. A run costs about 2.5 CPU minutes, most of it in the bias.

@@ -740,8 +740,11 @@ R, C1 and C2, model/behavioural.py for the fitted deck, model/phase_step.py for 
 model/cold_start.py for the cold start and tracking with ctrl. model/fit.py starts the runs and prints the figures.
 
 For each N it walks bands 0, 1, 3, 7 and 15 at vmid from band 0, so that every step only switches band
-units in (a unit switched off takes 30 to 45 ns to settle), runs band 8 from its own operating point, and fits
-the six periods as a base plus one term per band bit. Each of these runs is read from 16 ns after the ring's
+units in (a unit switched off takes 30 to 45 ns to settle), runs bands 8 and 12 each from its own operating
+point, and fits the seven periods as a base plus a sum S of one term per band bit plus a term in S squared.
+The period grows a little less than the capacitance switched in (the S squared term is about -8 % of S with
+the whole bank in at the fast corner and N = 8), and a sum of bit terms alone missed band 12 there by 1.03 %
+once the qbuf's wider input pair loaded the ring. Each of these runs is read from 16 ns after the ring's
 start, and each walked band is read for 3.5 cycles of a floor under its own frequency rather than under the
 slowest band's. It then runs the band nearest N x 50 MHz at vmid and
 vmid +-0.2 V, each point from its own operating point, checks that the table meets the vmid point within 1 %,

@@ -18,7 +18,7 @@ from .loop_filter import filter_values
 from .parameters import Corner, Ratio
 from .phase_step import phase_step
 from .sim import BenchError, Setting, main, window_levels
-from .tuning import (BAND_ALONE, BAND_MISFIT, band_alone, band_fit, band_table_from_bits, band_walk, hold_margin_pct,
+from .tuning import (BAND_MISFIT, bands_alone, band_fit, band_table_from_bits, band_walk, hold_margin_pct,
                      kept_fit, worst_hold_pct)
 
 RATIOS = (8, 10, 12, 14, 16)
@@ -40,11 +40,11 @@ def shared_blocks(run, corner):
 def ratio_blocks(run, corner, n, walk, alone, gains):
     """The ring's bands, the lock band's tuning curve and trim step, the pump and the detector gain at N.
 
-    walk and alone are the band_walk and band_alone runs at N, and gains maps the ratios of GAIN_RATIOS to
+    walk and alone are the band_walk and bands_alone runs at N, and gains maps the ratios of GAIN_RATIOS to
     their detector_gain runs, all started elsewhere.
     """
     try:
-        bands, misfit = band_table_from_bits(walk.result() | {BAND_ALONE: alone.result()})
+        bands, misfit = band_table_from_bits(walk.result() | alone.result())
     except ValueError as error:
         raise BenchError(f"band table at N = {n}: {error}") from None
     if misfit > BAND_MISFIT:
@@ -139,7 +139,7 @@ def model_bench(run, library=None):
 
         def band_runs(n):
             walk = start(band_walk, run, n, corner.vmid)
-            alone = start(band_alone, run, n, corner.vmid)
+            alone = start(bands_alone, run, n, corner.vmid)
             return walk, alone
 
         # N = 16 first, with the tracking run and the noise budget, the bench's longest runs, right behind its fit
@@ -193,7 +193,7 @@ def forced_bench(run):
     n = FORCED_RATIO
     with ThreadPoolExecutor(8) as pool:
         walk = pool.submit(band_walk, run, n, corner.vmid)
-        alone = pool.submit(band_alone, run, n, corner.vmid)
+        alone = pool.submit(bands_alone, run, n, corner.vmid)
         gains = {k: pool.submit(detector_gain, run, k, corner.vmid) for k in GAIN_RATIOS}
         shared_blocks(run, corner)
         corner.ratios[n] = ratio_blocks(run, corner, n, walk, alone, gains)

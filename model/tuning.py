@@ -3,16 +3,17 @@
 from dataclasses import replace
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from . import measure
 from .blocks import pump_currents
 from .sim import BANDS, F_REF, BenchError, operating_points, read_time, staircase
 
 # Bands measured at vmid: a walk from band 0 up in which every step only switches units in, because a unit
-# switched out takes 30 to 45 ns to settle its bottom plate, and band 8 from its own operating point, which
-# leaves the fit of bit terms a spare band.
+# switched out takes 30 to 45 ns to settle its bottom plate, and bands 8 and 12 each from its own operating
+# point, which leave the table's six terms a spare band.
 BAND_WALK = (0, 1, 3, 7, 15)
-BAND_ALONE = 8
+BANDS_ALONE = (8, 12)
 BAND_MISFIT = 1.0
 SLOWEST_BAND = 0.7
 # Each walked band is read for 3.5 cycles of a floor under its own frequency, this share above band 15's floor.
@@ -63,29 +64,43 @@ def band_walk(run, n, vmid):
     return {band: f for (band, _), f in found.items()}
 
 
-def band_alone(run, n, vmid):
-    """Band BAND_ALONE at vmid and mid trim, from its own operating point."""
-    point = (BAND_ALONE, vmid, 32)
-    return operating_points(run, f"band{BAND_ALONE}_{n}", n, [point], read_time(SLOWEST_BAND * n * F_REF))[point]
+def bands_alone(run, n, vmid):
+    """The bands of BANDS_ALONE at vmid and mid trim, each from its own operating point: {band: Hz}."""
+    points = [(band, vmid, 32) for band in BANDS_ALONE]
+    found = operating_points(run, f"alone{n}", n, points, read_time(SLOWEST_BAND * n * F_REF))
+    return {band: found[point] for band, point in zip(BANDS_ALONE, points)}
 
 
 def band_table_from_bits(freqs):
-    """Every band's frequency from a few, with the period linear in the band bits.
+    """Every band's frequency from a few, with the period a base plus a sum of bit terms S and a term q S^2.
 
-    The bank switches one capacitor a bit, so the period is a base plus one term for each bit that is set.
+    The bank switches one capacitor a bit, but the period grows a little less than the capacitance switched in
+    (q S^2 is about -8 % of S with the whole bank in at the fast corner, N = 8), so a sum of bit terms alone
+    missed band 12 there by 1.03 %. Six terms need seven measured bands, one spare.
     Returns ({band: Hz}, largest misfit of the measured bands in %).
     """
     bands = sorted(freqs)
-    periods = measure._series("band frequencies", [freqs[band] for band in bands], 6)
+    periods = measure._series("band frequencies", [freqs[band] for band in bands], 7)
     if np.any(periods <= 0):
         raise ValueError("a band frequency is not positive")
-    periods = 1 / periods
-    bits = np.array([[1.0] + [float((band >> k) & 1) for k in range(4)] for band in bands])
-    if np.linalg.matrix_rank(bits) < 5:
+    # in units of the shortest period, so that the fit's terms are of order one
+    unit = 1 / periods.max()
+    periods = 1 / periods / unit
+    bits = np.array([[float((band >> k) & 1) for k in range(4)] for band in bands])
+    if np.linalg.matrix_rank(np.hstack([np.ones((len(bands), 1)), bits])) < 5:
         raise ValueError("the measured bands do not set every band bit on its own")
-    solution, _, _, _ = np.linalg.lstsq(bits, periods, rcond=None)
-    misfit = float(np.max(np.abs(bits @ solution / periods - 1))) * 100
-    table = {band: 1 / float(np.dot([1.0] + [(band >> k) & 1 for k in range(4)], solution)) for band in BANDS}
+
+    def period(terms, code_bits):
+        swept = code_bits @ terms[1:5]
+        return terms[0] + swept + terms[5] * swept ** 2
+
+    linear, _, _, _ = np.linalg.lstsq(np.hstack([np.ones((len(bands), 1)), bits]), periods, rcond=None)
+    fit = least_squares(lambda terms: period(terms, bits) / periods - 1, np.append(linear, 0.0))
+    if not fit.success:
+        raise ValueError(f"the band periods do not fit: {fit.message}")
+    misfit = float(np.max(np.abs(fit.fun))) * 100
+    every = np.array([[float((band >> k) & 1) for k in range(4)] for band in BANDS])
+    table = {band: 1 / float(value * unit) for band, value in zip(BANDS, period(fit.x, every))}
     return table, misfit
 
 
@@ -192,5 +207,5 @@ def kept_fit(run, corner, n, ratio, cold):
     if kept == ratio.band:
         return ratio
     # The loop's figures come from the kept band's own curve, so a table that misses it by more than BAND_MISFIT
-    # is printed rather than fatal. The fast corner's N = 8 kept band 12, which the table missed by 1.08 %.
+    # is printed rather than fatal.
     return band_fit(run, corner, ratio, kept, name=f"kept{n}", table_check=False)

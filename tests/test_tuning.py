@@ -51,23 +51,33 @@ def test_lock_voltage_outside_the_range_fails():
 
 
 def test_band_table_from_bits():
-    codes = list(tuning.BAND_WALK) + [tuning.BAND_ALONE]
+    codes = list(tuning.BAND_WALK) + list(tuning.BANDS_ALONE)
     period = {b: 1 / 1.2e9 + sum(((b >> k) & 1) * step for k, step in enumerate((20e-12, 41e-12, 79e-12, 160e-12))) for b in range(16)}
     table, misfit = tuning.band_table_from_bits({b: 1 / period[b] for b in codes})
     assert misfit < 1e-9
     assert [table[b] for b in range(16)] == pytest.approx([1 / period[b] for b in range(16)], rel=1e-9)
 
 
+def test_band_table_from_bits_follows_a_bank_that_grows_the_period_less_than_its_capacitance():
+    codes = list(tuning.BAND_WALK) + list(tuning.BANDS_ALONE)
+    swept = {b: sum(((b >> k) & 1) * step for k, step in enumerate((20e-12, 41e-12, 79e-12, 160e-12))) for b in range(16)}
+    period = {b: 1 / 1.2e9 + swept[b] - 2e8 * swept[b] ** 2 for b in range(16)}
+    table, misfit = tuning.band_table_from_bits({b: 1 / period[b] for b in codes})
+    assert misfit < 1e-6
+    assert [table[b] for b in range(16)] == pytest.approx([1 / period[b] for b in range(16)], rel=1e-6)
+
+
 def test_band_table_from_bits_reports_its_misfit():
-    freqs = {b: 1.2e9 / (1 + 0.05 * b) for b in (0, 1, 2, 4, 8, 15)}
-    freqs[15] *= 1.02
-    assert tuning.band_table_from_bits(freqs)[1] > 0.5
+    freqs = {b: 1.2e9 / (1 + 0.05 * b) for b in (0, 1, 2, 4, 8, 12, 15)}
+    assert tuning.band_table_from_bits(freqs)[1] < 1e-6
+    freqs[12] *= 1.02
+    assert 0.5 < tuning.band_table_from_bits(freqs)[1] < 2
 
 
 def test_band_walk_only_switches_units_in():
     codes = tuning.BAND_WALK
     assert all(earlier & ~later == 0 for earlier, later in zip(codes, codes[1:]))
-    tuning.band_table_from_bits({b: 1e9 / (1 + 0.05 * b) for b in codes + (tuning.BAND_ALONE,)})
+    tuning.band_table_from_bits({b: 1e9 / (1 + 0.05 * b) for b in codes + tuning.BANDS_ALONE})
 
 
 def test_band_check_of_a_band_measured_on_its_own():
@@ -84,11 +94,11 @@ def test_band_check_refuses_a_missing_band_or_garbled_frequency(band, measured):
         tuning.band_check({5: 802e6, 6: 760e6}, band, measured)
 
 
-def test_band_table_needs_every_bit():
-    with pytest.raises(ValueError):
-        tuning.band_table_from_bits({0: 1e9, 1: 0.98e9, 2: 0.96e9, 4: 0.93e9, 15: 0.7e9})
+def test_band_table_needs_every_bit_and_a_spare_band():
+    with pytest.raises(ValueError, match="at least 7"):
+        tuning.band_table_from_bits({0: 1e9, 1: 0.98e9, 2: 0.96e9, 4: 0.93e9, 8: 0.8e9, 15: 0.7e9})
     with pytest.raises(ValueError, match="every band bit"):
-        tuning.band_table_from_bits({0: 1e9, 1: 0.98e9, 2: 0.96e9, 3: 0.95e9, 4: 0.93e9, 7: 0.9e9})
+        tuning.band_table_from_bits({0: 1e9, 1: 0.98e9, 2: 0.96e9, 3: 0.95e9, 4: 0.93e9, 6: 0.91e9, 7: 0.9e9})
 
 
 def test_curve_starts_at_vmid():
